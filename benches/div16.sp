@@ -1,0 +1,187 @@
+div16 bench: div2 then div16 from a buffered VCO-rate clock at 4.2, 5.0 and 6.0 GHz
+* Three chains run side by side, one per clock frequency (the whole VCO range and its middle).
+* Each chain: ideal pulse -> kit inverter (inv_8, real source impedance and edges) -> div2 -> div16.
+* DIV drives a PFD flip-flop's clock pin (kit dfrbp_1), CNTCK a logic flip-flop's clock pin (kit dfrbp_1).
+* div16 has its own supply branch (ammeter) so its power excludes div2 and the loads.
+* DIVRST (through a kit buffer) is high until 1.0 ns, in the middle of a clock low phase, then released.
+VDD vdd 0 {vdd}
+VRST rstin 0 pwl(0 {vdd} 1.0n {vdd} 1.03n 0)
+xbr rst rstin vdd 0 sg13g2_buf_4
+
+VCK42 ck42in 0 pulse(0 {vdd} 0.05n 20p 20p {0.5/4.2e9-20p} {1/4.2e9})
+VCK50 ck50in 0 pulse(0 {vdd} 0.05n 20p 20p {0.5/5.0e9-20p} {1/5.0e9})
+VCK60 ck60in 0 pulse(0 {vdd} 0.05n 20p 20p {0.5/6.0e9-20p} {1/6.0e9})
+xb42 ck42 ck42in vdd 0 sg13g2_inv_8
+xb50 ck50 ck50in vdd 0 sg13g2_inv_8
+xb60 ck60 ck60in vdd 0 sg13g2_inv_8
+
+xd42 vdd 0 ck42 d2_42 rst div2
+xd50 vdd 0 ck50 d2_50 rst div2
+xd60 vdd 0 ck60 d2_60 rst div2
+
+Vm42 vdd vl42 0
+Vm50 vdd vl50 0
+Vm60 vdd vl60 0
+xl42 vl42 0 d2_42 div42 cnt42 rst div16
+xl50 vl50 0 d2_50 div50 cnt50 rst div16
+xl60 vl60 0 d2_60 div60 cnt60 rst div16
+
+xfa42 qa42 qna42 div42 vdd vdd vdd 0 sg13g2_dfrbp_1
+xfa50 qa50 qna50 div50 vdd vdd vdd 0 sg13g2_dfrbp_1
+xfa60 qa60 qna60 div60 vdd vdd vdd 0 sg13g2_dfrbp_1
+xfb42 qb42 qnb42 cnt42 vdd vdd vdd 0 sg13g2_dfrbp_1
+xfb50 qb50 qnb50 cnt50 vdd vdd vdd 0 sg13g2_dfrbp_1
+xfb60 qb60 qnb60 cnt60 vdd vdd vdd 0 sg13g2_dfrbp_1
+
+.options method=trap
+* max step 3 ps: 55 steps a cycle at 6 GHz; three DIV periods after the release at 4.2 GHz
+.tran 1p 28n 0 3p
+
+.control
+run
+let half = v(vdd)[0]/2
+let lo = v(vdd)[0]*0.1
+let hi = v(vdd)[0]*0.9
+let vsup = v(vdd)[0]
+let npt = length(time)
+let tt1 = time[1,npt-1]
+let bad = 0
+let trel = -1e3
+meas tran trel when v(rst)=$&half fall=1 > /dev/null
+if trel lt -999
+  echo "error: no DIVRST release"
+  quit 1
+end
+foreach f 42 50 60
+  let fck = $f * 1e8
+  * --- DIV rising edges after the release: first (alignment), second and third (one full period)
+  let tdv1 = -1e3
+  meas tran tdv1 when v(div$f)=$&half rise=1 > /dev/null
+  let tdv2 = -1e3
+  meas tran tdv2 when v(div$f)=$&half rise=2 > /dev/null
+  let tdv3 = -1e3
+  meas tran tdv3 when v(div$f)=$&half rise=3 > /dev/null
+  let divrst = -1e3
+  meas tran divrst max v(div$f) from=0.3n to=1n > /dev/null
+  let tr10 = -1e3
+  meas tran tr10 when v(div$f)=$&lo rise=2 > /dev/null
+  let tr90 = -1e3
+  meas tran tr90 when v(div$f)=$&hi rise=2 > /dev/null
+  let tf90 = -1e3
+  meas tran tf90 when v(div$f)=$&hi fall=2 > /dev/null
+  let tf10 = -1e3
+  meas tran tf10 when v(div$f)=$&lo fall=2 > /dev/null
+  let tc1 = -1e3
+  meas tran tc1 when v(cnt$f)=$&half rise=3 > /dev/null
+  let tc2 = -1e3
+  meas tran tc2 when v(cnt$f)=$&half rise=5 > /dev/null
+  if tdv1 lt -999 or tdv2 lt -999 or tdv3 lt -999 or divrst lt -999 or tr10 lt -999 or tr90 lt -999 or tf90 lt -999 or tf10 lt -999 or tc1 lt -999 or tc2 lt -999
+    echo "error: a DIV or CNTCK measurement failed at $f"
+    quit 1
+  end
+  let a = tdv2
+  let b = tdv3
+  let iavg = -1e3
+  meas tran iavg avg i(vm$f) from=$&a to=$&b > /dev/null
+  if iavg lt -999
+    echo "error: no supply average at $f"
+    quit 1
+  end
+  * --- D2 rises (div16's CK) in one DIV period
+  let ad2 = v(d2_$f) gt half
+  let rd2 = ad2[1,npt-1] * (1 - ad2[0,npt-2])
+  let inper = (tt1 ge tdv2) * (tt1 lt tdv3)
+  let nd2 = mean(rd2 * inper) * (npt - 1)
+  let relcyc = (tdv1 - trel) * fck
+  let latps = (tdv1 - trel - 32/fck) * 1e12
+  let percyc = (tdv3 - tdv2) * fck
+  let trise = (tr90 - tr10) * 1e12
+  let tfall = (tf10 - tf90) * 1e12
+  let fcnt = 2e-6 / (tc2 - tc1)
+  let cntratio = fck / 1e6 / fcnt
+  let pmw = iavg * vsup * 1e3
+  let dvr = divrst
+  * --- D2 edge (div16's CK) that retimes the first DIV rise, and its delay to DIV
+  let tck = -1e3
+  meas tran tck when v(d2_$f)=$&half rise=last to=$&a > /dev/null
+  * --- retiming margins: data edge to sampling clock edge, both sides, worst over the events
+  let su1 = 1
+  let ho1 = 1
+  let su2 = 1
+  let ho2 = 1
+  foreach ev rise=1 fall=1 rise=2 fall=2
+    let td = -1e3
+    meas tran td when v(xl{$f}.qd)=$&half $ev > /dev/null
+    if td lt -999
+      echo "error: retimer 1 data edge $ev missing at $f"
+      quit 1
+    end
+    let tds = td
+    let tn = -1e3
+    meas tran tn when v(xl{$f}.qab)=$&half rise=1 from=$&tds > /dev/null
+    let tp = -1e3
+    meas tran tp when v(xl{$f}.qab)=$&half rise=last to=$&tds > /dev/null
+    if tn lt -999 or tp lt -999
+      echo "error: retimer 1 clock edge missing at $f"
+      quit 1
+    end
+    if tn - td lt su1
+      let su1 = tn - td
+    end
+    if td - tp lt ho1
+      let ho1 = td - tp
+    end
+    unlet td tn tp
+  end
+  foreach ev fall=1 rise=1 fall=2 rise=2
+    let td = -1e3
+    meas tran td when v(xl{$f}.r1b)=$&half $ev > /dev/null
+    if td lt -999
+      echo "error: retimer 2 data edge $ev missing at $f"
+      quit 1
+    end
+    let tds = td
+    let tn = -1e3
+    meas tran tn when v(d2_$f)=$&half rise=1 from=$&tds > /dev/null
+    let tp = -1e3
+    meas tran tp when v(d2_$f)=$&half rise=last to=$&tds > /dev/null
+    if tn lt -999 or tp lt -999
+      echo "error: retimer 2 clock edge missing at $f"
+      quit 1
+    end
+    if tn - td lt su2
+      let su2 = tn - td
+    end
+    if td - tp lt ho2
+      let ho2 = td - tp
+    end
+    unlet td tn tp
+  end
+  let su1 = su1 * 1e12
+  let ho1 = ho1 * 1e12
+  let su2 = su2 * 1e12
+  let ho2 = ho2 * 1e12
+  if tck lt -999
+    echo "error: no D2 edge before DIV at $f"
+    quit 1
+  end
+  let ckdiv = (tdv2 - tck) * 1e12
+  echo "d2_per_div_$f = $&nd2"
+  echo "div_period_vco_cycles_$f = $&percyc"
+  echo "release_to_div_vco_cycles_$f = $&relcyc"
+  echo "div_latency_ps_$f = $&latps"
+  echo "d2_to_div_ps_$f = $&ckdiv"
+  echo "div_in_reset_v_$f = $&dvr"
+  echo "div_rise_ps_$f = $&trise"
+  echo "div_fall_ps_$f = $&tfall"
+  echo "cntck_mhz_$f = $&fcnt"
+  echo "vco_per_cntck_$f = $&cntratio"
+  echo "retime1_setup_ps_$f = $&su1"
+  echo "retime1_hold_ps_$f = $&ho1"
+  echo "retime2_setup_ps_$f = $&su2"
+  echo "retime2_hold_ps_$f = $&ho2"
+  echo "power_mw_$f = $&pmw"
+  unlet tdv1 tdv2 tdv3 divrst tr10 tr90 tf90 tf10 tc1 tc2 iavg tck
+end
+.endc
+.end

@@ -1,0 +1,89 @@
+outbuf at the top of the VCO range: 6.0 GHz differential tank swing (0.34 V peak a side) through 200 ohm a side, CKDIV into div2
+* Same circuit, source and loads as the outbuf bench, at 6.0 GHz (the band search sweeps the whole VCO range).
+* Prints, from 8 ns on: VCO cycles (CKDIV rises) per D2 rise over 6 D2 cycles, and the duty (mean over 10 cycles)
+* of CKP and CKDIV.
+VDD vdd 0 {vdd}
+VINP sp 0 dc {vdd} sin({vdd} 0.34 6e9 0 0 0)
+VINN sn 0 dc {vdd} sin({vdd} 0.34 6e9 0 0 180)
+RSP sp inp 200
+RSN sn inn 200
+
+* IBBUF stand-in for the bias cell: a bench current source into a PMOS mirror (the bias cell sources it the same way)
+IREF pd 0 50u
+XMPD pd pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XMPM ibm pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+Vmb ibm ibbuf 0
+
+xdut vdd 0 inp inn ibbuf ckp ckn ckdiv outbuf
+
+* loads: two serializer clock pins of 50 fF each on CKP and on CKN (cap_cmim, 5.77 um square, 1.5 fF/um2)
+XCP1 ckp 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
+XCP2 ckp 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
+XCN1 ckn 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
+XCN2 ckn 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
+* CKDIV's next stage: div2 (running, reset low); its D2 into 10 fF for div16's clock pins and wire
+xd2 vdd 0 ckdiv d2 0 div2
+XCD d2 0 cap_cmim w=2.58e-6 l=2.58e-6 m=1
+
+.options method=trap
+* max step 3.3 ps: 50 steps a cycle at 6 GHz
+.tran 1p 12n 0 3.3p
+
+.control
+set bad = 0
+run
+let half = v(vdd)[0]/2
+foreach n ckp ckdiv
+  let tr1 = -1e3
+  meas tran tr1 when v($n)=$&half rise=1 from=8n > /dev/null
+  let tr11 = -1e3
+  meas tran tr11 when v($n)=$&half rise=11 from=8n > /dev/null
+  if tr1 lt -999 or tr11 lt -999
+    echo "error: $n does not cross half the supply 11 times after 8 ns"
+    set bad = 1
+  else
+    let hsum = 0
+    let nh = 0
+    let k = 1
+    while k le 10
+      let tk = -1e3
+      meas tran tk when v($n)=$&half rise=$&k from=8n > /dev/null
+      let tks = tk
+      let fk = -1e3
+      meas tran fk when v($n)=$&half fall=1 from=$&tks > /dev/null
+      if tk gt -999 and fk gt -999
+        let hsum = hsum + (fk - tk)
+        let nh = nh + 1
+      end
+      let k = k + 1
+    end
+    if nh lt 10
+      echo "error: $n has a rise without a following fall"
+      set bad = 1
+    else
+      let per = (tr11 - tr1) / 10
+      let duty = hsum / 10 / per * 100
+      echo "duty_pct_$n = $&duty"
+    end
+  end
+end
+let d1 = -1e3
+meas tran d1 when v(d2)=$&half rise=1 from=8n > /dev/null
+let d7 = -1e3
+meas tran d7 when v(d2)=$&half rise=7 from=8n > /dev/null
+let c1 = -1e3
+meas tran c1 when v(ckdiv)=$&half rise=1 from=8n > /dev/null
+let c13 = -1e3
+meas tran c13 when v(ckdiv)=$&half rise=13 from=8n > /dev/null
+if d1 lt -999 or d7 lt -999 or c1 lt -999 or c13 lt -999
+  echo "error: CKDIV or D2 does not toggle 12 times after 8 ns"
+  set bad = 1
+else
+  let ratio = ((d7 - d1) / 6) / ((c13 - c1) / 12)
+  echo "div2_ratio_60 = $&ratio"
+end
+if $bad = 1
+  quit 1
+end
+.endc
+.end

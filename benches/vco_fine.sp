@@ -1,0 +1,88 @@
+* vco_fine: the fine bank's cell. (1) Slew of one cell's control (no oscillation: VCOEN low): the 10-90 % time of
+* the varactors' source/drain node S after its FB input steps up (S falls) and back down (S rises).
+* (2) The fine step: the VCO's frequency at VCTRL = VMID, CB = 15, with FB = 0000111 and with FB = 0001111.
+* Stimuli at the bench's edge: supply, VCTRL, the bias stand-in's current, FB levels (FB3 of the VCO from a source,
+* the lone cell's FB from a kit buffer), VCOEN (a source level, high for part 2) and a 100 ps, 2 mA kick into OUTP
+* (it stands in for the noise that starts a real oscillator).
+VDD vdd 0 {vdd}
+* bias stand-in: a PMOS mirror fed from a bench current source sources IBVCO = 100 uA
+IREF nref 0 100u
+XMPD nref nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
+XMPO ibvco nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
+VEN vcoen 0 0
+IKICK 0 outp PULSE(0 2m 0.5n 20p 20p 100p 1)
+VC vctrl 0 {0.5*vdd}
+VFB3 fb3 0 0
+* CB = 01111, FB = 000 FB3 111
+XVCO vdd 0 outp outn vctrl 0 vdd vdd vdd vdd 0 0 0 fb3 vdd vdd vdd ibvco vcoen vco
+XL outp outn vdd 0 coil
+* next stage: the output buffer's input, <= 30 fF a side
+XLP outp 0 cparasitic C=30f
+XLN outn 0 cparasitic C=30f
+* part 1: one fine cell alone, its varactor gates at the tank's DC level (VDD), FB from a kit buffer
+VFBI fbin 0 PULSE(0 {vdd} 1u 1n 1n 20u 60u)
+XBF fbt fbin vdd 0 sg13g2_buf_1
+XFT vdd 0 vdd vdd fbt vco_fine
+.options method=trap
+.csparam vddc={vdd}
+.control
+set ok = 1
+* part 1: slew, 20 ns steps (the slowest node moves over microseconds)
+tran 20n 42u 0 20n
+let v90 = 0.9*vddc
+let v10 = 0.1*vddc
+let tf90 = -1
+meas tran tf90 when v(xft.s)=$&v90 fall=1
+let tf10 = -1
+meas tran tf10 when v(xft.s)=$&v10 fall=1
+let tr10 = -1
+meas tran tr10 when v(xft.s)=$&v10 rise=1
+let tr90 = -1
+meas tran tr90 when v(xft.s)=$&v90 rise=1
+if tf90 < 0 or tf10 < 0 or tr10 < 0 or tr90 < 0
+  set ok = 0
+else
+  let slew_fall = (tf10-tf90)*1e6
+  let slew_rise = (tr90-tr10)*1e6
+  let slew_min = slew_fall
+  if slew_rise < slew_min
+    let slew_min = slew_rise
+  end
+  set r_fall = "$&slew_fall"
+  set r_rise = "$&slew_rise"
+  set r_min = "$&slew_min"
+
+end
+* part 2: the fine step at VMID; max step 4 ps (1/50 of a 5 GHz cycle); 24 cycles from 12 ns
+alter ven dc = $&vddc
+foreach k 0 1
+  let lvl = $k*vddc
+  alter vfb3 dc = $&lvl
+  tran 4p 18n 0 4p
+  let vd = v(outp)-v(outn)
+  let ta = -1
+  meas tran ta when vd=0 rise=1 from=12n
+  let tb = -1
+  meas tran tb when vd=0 rise=25 from=12n
+  if ta < 0 or tb < 0
+    set ok = 0
+  else
+    let fnow = 24/(tb-ta)
+    set f$k = "$&fnow"
+  end
+end
+if $ok = 1
+  let f0 = $f0/1e9
+  let f1 = $f1/1e9
+  let step = ($f0 - $f1)/1e6
+  echo "fine_slew_fall_us = $r_fall"
+  echo "fine_slew_rise_us = $r_rise"
+  echo "fine_slew_min_us = $r_min"
+  echo "f_fb_mid_ghz = $&f0"
+  echo "f_fb_mid_plus1_ghz = $&f1"
+  echo "fine_step_mhz = $&step"
+else
+  echo "vco_fine bench: a measurement failed; no figures printed"
+end
+.endc
+.end
