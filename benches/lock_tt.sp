@@ -14,12 +14,15 @@
 * The reference's first edge is at tdel; DIVRST falls at trel, 100 ps after REFCK's third edge (the reference
 * buffer's delay at tt, 229 ps, included), so the PFD and the dividers leave reset between reference edges. The
 * dividers' first DIV edge then comes one reference period plus their latency (1245 ps at tt, from DIVRST at the
-* logic's buffer; bench loop) after trel. At tsw, in the low half of the reference, the reference edges are
-* delayed by tshift, so that the first DIV edge lags REFCK by about 120 ps: the start error. The run then lasts
-* about 13 reference cycles of settling and the 32 cycles that the rows judge.
+* logic's buffer; bench loop) after trel, give or take a VCO period or two: the dividers start from the
+* oscillator's phase at the release. At tsw, in the low half of the reference, the reference edges are delayed by
+* tshift, so that the first DIV edge lags REFCK by 120 ps: the start error. tshift was set from this deck's first
+* DIV edge (at 21.845 ns; the run is deterministic and nothing before that edge depends on tshift): a plan of
+* 0.1 + 1.245 - 0.12 ns gave 193.6 ps, so 73.6 ps were added. The run then lasts about 13 reference cycles of
+* settling and the 32 cycles that the rows judge.
 .param tdel = 1n
 .param trel = {tdel + 2*tref + 0.229n + 0.1n}
-.param tshift = {0.1n + 1.245n - 0.12n}
+.param tshift = {0.1n + 1.245n - 0.12n + 0.0736n}
 .param tsw = {tdel + (2.75 + tshift/(2*tref))*tref}
 .param tstop = {trel + 46*tref}
 

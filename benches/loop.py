@@ -28,7 +28,7 @@ from tools import pllmeas  # noqa: E402
 FNOM = 5.0e9          # target oscillator frequency
 TREF = 6.4e-9         # reference period, 156.25 MHz
 START_PS = 120.0      # start error of the settling run (DIV lagging), >= 100 ps as the row asks, as in lock_tt
-SIGN_PS = 100.0       # imposed lead and lag of the ten-cycle runs
+SIGN_PS = 40.0        # imposed lead and lag of the ten-cycle runs, inside the +-50 ps of lock
 MID_CODE = 15         # first guess of the 5.000 GHz band
 FB_MID = (0, 0, 0, 0, 1, 1, 1)   # FB6..FB0 at mid-code
 ICP = (0, 1)          # ICP1..ICP0: 500 uA
@@ -78,6 +78,19 @@ def code_params(cb):
     names += [f"fb{k}={b}" for k, b in zip((6, 5, 4, 3, 2, 1, 0), FB_MID)]
     names += [f"icp1={ICP[0]}", f"icp0={ICP[1]}"]
     return " ".join(names)
+
+
+CODE_BITS = [f"cb{k}" for k in (4, 3, 2, 1, 0)] + [f"fb{k}" for k in (6, 5, 4, 3, 2, 1, 0)]
+
+
+def code_sources():
+    """The code bits as levels at the logic's buffers' inputs (the bench's edge)."""
+    return "".join(f"V{bit.upper()} l{bit} 0 {{{bit}*vdd}}\n" for bit in CODE_BITS)
+
+
+def code_buffers():
+    """The logic's kit output buffers, as pll_front has them."""
+    return "".join(f"xb{bit} {bit} l{bit} vdd 0 sg13g2_buf_1\n" for bit in CODE_BITS)
 
 
 def head(title):
@@ -130,34 +143,10 @@ VDD vdd 0 {{vdd}}
 VENA ena 0 {{vdd}}
 * the control voltage is this characterisation's input, held by the bench
 VCTRL vctrl 0 {vctrl}
-VCB4 lcb4 0 {{cb4*vdd}}
-VCB3 lcb3 0 {{cb3*vdd}}
-VCB2 lcb2 0 {{cb2*vdd}}
-VCB1 lcb1 0 {{cb1*vdd}}
-VCB0 lcb0 0 {{cb0*vdd}}
-VFB6 lfb6 0 {{fb6*vdd}}
-VFB5 lfb5 0 {{fb5*vdd}}
-VFB4 lfb4 0 {{fb4*vdd}}
-VFB3 lfb3 0 {{fb3*vdd}}
-VFB2 lfb2 0 {{fb2*vdd}}
-VFB1 lfb1 0 {{fb1*vdd}}
-VFB0 lfb0 0 {{fb0*vdd}}
-VDIVRST ldivrst 0 pulse({{vdd}} 0 {trel} 50p 50p 1 2)
+{code_sources()}VDIVRST ldivrst 0 pulse({{vdd}} 0 {trel} 50p 50p 1 2)
 xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
 * the logic's buffers, as in pll_front
-xb4 cb4 lcb4 vdd 0 sg13g2_buf_1
-xb3 cb3 lcb3 vdd 0 sg13g2_buf_1
-xb2 cb2 lcb2 vdd 0 sg13g2_buf_1
-xb1 cb1 lcb1 vdd 0 sg13g2_buf_1
-xb0 cb0 lcb0 vdd 0 sg13g2_buf_1
-xf6 fb6 lfb6 vdd 0 sg13g2_buf_1
-xf5 fb5 lfb5 vdd 0 sg13g2_buf_1
-xf4 fb4 lfb4 vdd 0 sg13g2_buf_1
-xf3 fb3 lfb3 vdd 0 sg13g2_buf_1
-xf2 fb2 lfb2 vdd 0 sg13g2_buf_1
-xf1 fb1 lfb1 vdd 0 sg13g2_buf_1
-xf0 fb0 lfb0 vdd 0 sg13g2_buf_1
-xbr divrst ldivrst vdd 0 sg13g2_buf_2
+{code_buffers()}xbr divrst ldivrst vdd 0 sg13g2_buf_2
 xosc vdd 0 vctrl cb4 cb3 cb2 cb1 cb0 fb6 fb5 fb4 fb3 fb2 fb1 fb0 ibvco vdd ibbuf divrst ckp ckn div cntck pll_osc
 * loads: serializer clock pins, the PFD's DIV flip-flop, the logic's counter on CNTCK (an inv_1 is a kit
 * flip-flop's clock pin)
@@ -253,9 +242,15 @@ xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 
 
 # ---- C: ten reference cycles on transistors -----------------------------------------------------------------
-def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, start_ps):
-    tdel, trel, tsw, tshift = timing(ref_delay, latency, start_ps)
-    tstop = trel + 11 * TREF + latency + 0.5e-9
+def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, start_ps, tshift=None, tstop=None):
+    """A whole-loop run from trel's release; tshift, when given, replaces the planned move of the reference."""
+    tdel, trel, tsw, planned = timing(ref_delay, latency, start_ps)
+    if tshift is not None:
+        tsw = tdel + (3.75 + tshift / TREF / 2) * TREF
+    else:
+        tshift = planned
+    if tstop is None:
+        tstop = trel + 11 * TREF + latency + 0.5e-9
     text = head(f"loop C: ten reference cycles on transistors, start error {start_ps:+.0f} ps")
     text += stimuli_params(cb, tdel, trel, tsw, tshift)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
@@ -269,6 +264,30 @@ xl9 yl9 cntck vddl 0 sg13g2_inv_1
 """
     vectors = ["v(refck)", "v(div)", "v(ckp)", f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", "v(vdd)"]
     return text + control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}"), trel
+
+
+def probe_shift(path, trel, start_ps, tdel=1e-9):
+    """The reference move that puts REFCK's first edge after the release start_ps ahead of the first DIV edge.
+
+    The probe run is the ten-cycle run cut just after its first DIV edge, with the reference unmoved: the first
+    DIV edge depends on the oscillator's phase at the release (up to a VCO period or two), which no bench before
+    it can know, while REFCK's edges before the move give the reference buffer's delay in place. The run is
+    deterministic, so the ten-cycle runs that follow have the same first DIV edge.
+    """
+    wave = pllmeas.read_wrdata(path)
+    t = wave["time"]
+    vdd = float(np.median(wave["v(vdd)"]))
+    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    div = div[div > trel]
+    ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
+    ref = ref[(ref > tdel) & (ref < trel)]
+    if len(div) < 1 or len(ref) < 1:
+        raise BenchError(f"{os.path.basename(path)}: no DIV edge after the release, or no REFCK edge before it")
+    delay = float(np.median(ref - (tdel + np.round((ref - tdel) / TREF) * TREF)))
+    k = int(np.round((div[0] - start_ps * 1e-12 - tdel - delay) / TREF))
+    if k != 4:
+        raise BenchError(f"the first DIV edge pairs with reference edge {k}, where the bench moves edge 4")
+    return float(div[0] - start_ps * 1e-12 - delay - (tdel + k * TREF))
 
 
 def ten_figures(path, trel):
@@ -306,15 +325,20 @@ def main():
         settle_fig = pllmeas.lock_figures(ref[ref > trel], div[div > trel], last=32)
         vctrl_end = float(wave["v(vctrl)"][-1])
         vc1_end = float(wave[f"v(xfront.xlpf.{LPF_C1_NODE.lower()})"][-1])
+        probe, trel_c = ten_deck("ten_probe", cb, vctrl_end, vc1_end, latency, ref_delay, 0.0,
+                                 tstop=timing(ref_delay, latency, 0.0)[1] + TREF + latency + 0.6e-9)
+        probe_path = run_deck(folder, "ten_probe", probe)
         runs = {}
         for label, start in (("lag", SIGN_PS), ("lead", -SIGN_PS)):
-            deck, trel_c = ten_deck(f"ten_{label}", cb, vctrl_end, vc1_end, latency, ref_delay, start)
+            shift = probe_shift(probe_path, trel_c, start)
+            deck, trel_c = ten_deck(f"ten_{label}", cb, vctrl_end, vc1_end, latency, ref_delay, start, tshift=shift)
             runs[label] = (pool.submit(run_deck, folder, f"ten_{label}", deck), trel_c)
         results = {label: ten_figures(future.result(), trel_c) for label, (future, trel_c) in runs.items()}
     counts = np.concatenate([results[label][0] for label in results])
     count = int(counts[np.argmax(np.abs(counts - 32))])
-    # DIV lagging (positive error): the oscillator is slow, so the pump must charge C1 up; leading: down.
-    sign_ok = int(results["lag"][1] > 0 and results["lead"][1] < 0)
+    # DIV lagging (positive error): the oscillator is slow, so the pump must charge C1 up; leading: down. Each
+    # imposed error must also have come out with its sign, or the run shows nothing.
+    sign_ok = int(results["lag"][2] > 0 and results["lag"][1] > 0 and results["lead"][2] < 0 and results["lead"][1] < 0)
     lines = [
         pllmeas.figure("settle_error_ps", settle_fig["worst_error"] * 1e12),
         pllmeas.figure("start_error_ps", settle_fig["start_error"] * 1e12),

@@ -118,3 +118,21 @@ def test_lock_post_prints_figures_and_fails_without_file(tmp_path):
     missing = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lock_post.py")],
                              env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "none")), capture_output=True, text=True)
     assert missing.returncode != 0 and missing.stdout == ""
+
+
+def test_probe_shift_places_refck_ahead_of_div(tmp_path):
+    tdel, ref_delay = 1e-9, 0.23e-9
+    trel = tdel + 3 * loop.TREF + ref_delay + 100e-12
+    div1 = trel + loop.TREF + 1.3e-9
+    t = np.arange(0, div1 + 1e-9, 2e-12)
+    # clock() crosses half the supply 10 ps after the edge it is given
+    ref = clock(t, 1 / loop.TREF, tdel + ref_delay - 10e-12)
+    div = clock(t, 1 / loop.TREF, div1 - 10e-12)
+    path = tmp_path / "probe.txt"
+    write(path, {"time": t, "v(refck)": ref, "v(div)": div, "v(vdd)": np.full_like(t, VDD)})
+    for start_ps in (40.0, -40.0):
+        shift = loop.probe_shift(str(path), trel, start_ps, tdel)
+        refck4 = tdel + 4 * loop.TREF + shift + ref_delay
+        assert div1 - refck4 == pytest.approx(start_ps * 1e-12, abs=0.5e-12)
+    with pytest.raises(loop.BenchError):
+        loop.probe_shift(str(path), trel, 8000.0, tdel)

@@ -8,15 +8,15 @@ the finding, or says "not built yet" and the part that will build it (those part
 | # | finding (in short) | covered by | status |
 |---|---|---|---|
 | R1 | one enable stopped the logic's own clock | refbuf and bias run from ENA and PORB (cells/refbuf.sch, cells/bias.sch; pll_core wires them from the chip pins, never from the logic). The logic-bench cases (power-up, HOLD entry and exit, reference stopped while LOCKED) and the model's cold start from ENA | circuit part built; logic and model cases not built yet (pending: logic, model) |
-| R2 | lock times ignored the filter's slow pole | lpf values R 18 kΩ, C1 30 pF, C2 0.8 pF (cells/lpf.sch, bench lpf); DIVRST aligning the divider: bench div16 prints the release-to-first-DIV latency, and the loop runs release DIVRST on a reference edge. Rows cold_lock, relock and the relock cases after VCTRL held at VLO and VHI | filter and divider alignment shown; model rows not built yet |
-| R3 | the loop-gain spread did not close | bench cp prints Icp·R against 9.0 V at every corner; bench vco prints Kvco over the lock window and its spread. Model bench bandwidth/peaking at VLO, VMID, VHI and both fine-bank ends | block benches built; model not built yet |
+| R2 | lock times ignored the filter's slow pole | bench lpf prints R, C1, C2 and the zero at every corner (17.9 kΩ, 29.5 pF, 0.80 pF, 301 kHz at tt); DIVRST aligning the divider: bench div16 prints the VCO cycles from DIVRST's release to the first DIV rise (rows div16_first_div_*: a full count of 32 plus the latency, never at the release), and lock_tt and bench loop release DIVRST just after a reference edge. Rows cold_lock, relock and the relock cases after VCTRL held at VLO and VHI | filter and divider alignment shown; model rows not built yet |
+| R3 | the loop-gain spread did not close | bench cp prints Icp·R against 9.0 V at every corner (row cp_icpr, ±6 %); bench pfd_cp_window prints the pump's charge slope at VLO, VMID and VHI; bench vco prints Kvco over the lock window and its spread (row vco_kvco_spread, ±12 %). Model bench bandwidth/peaking at VLO, VMID, VHI and both fine-bank ends | block benches built (Kvco itself 73–82 MHz/V, above plan: pending vco_kvco); model not built yet |
 | R4 | the 5-bit coarse bank could not give both overlap and coverage | bench vco_range at every corner: rows vco_fmin, vco_fmax, vco_overlap, printing the smallest overlap with its code | run in CI |
-| R5 | a fine step broke lock; drift could exhaust the bank | bench vco_fine prints the fine cells' slew time and the fine step; the drift sweep in the model and the recentring cases in the logic bench | slew shown; model and logic not built yet |
+| R5 | a fine step broke lock; drift could exhaust the bank | bench vco_fine prints the fine cells' slew time (row vco_fine_slew, ≥ 5 µs) and the fine step (row vco_fine_step, 5–9 MHz); the drift sweep in the model and the recentring cases in the logic bench | slew and step shown; model and logic not built yet |
 | R6 | the search's resolution and exits | logic bench cases CB = 0 and 31, no bracketing band (CALFAIL), reset mid-search | not built yet (logic) |
 | R7 | simulation time broke the 30-minute aim | lock_tt and the settling run start from preset C1 and VCTRL with the start error made by the reference's delayed edge; CI's wall time and each bench's time are in the README | run in CI |
-| R8 | the lock window could sit inside the static phase error | bench lockdet prints the window at every corner; rows static_phase_error (every corner) and static_phase_error_mismatch (20 samples) | run in CI |
+| R8 | the lock window could sit inside the static phase error | bench lockdet prints the window for each sign of the error at every corner; rows static_phase_error (every corner) and static_phase_error_mismatch (20 samples) | run in CI; the window misses 35–50 ps and the mismatch row misses ±30 ps (both pending) |
 | C1 | SETTLE could hop between two usable bands until CALFAIL | rule for SETTLE (keep the band when ABOVE and BELOW alternate after a coarse step) and the logic-bench case | not built yet (pending: logic_settle_hop) |
 | C2 | with no PFD reset, relock could start almost a cycle out | the PFD has a reset input RST, driven by DIVRST: held through HOLD with the dividers and released on a reference edge; bench pfd shows RST clearing a latched UP and the first pair after release giving a normal pulse. The relock bench with DIV early and late waits for the model | PFD fixed; relock runs not built yet (pending: model_relock_both_sides) |
 | C3 | the logic could step several fine cells before the first had slewed | rule for LOCKED (ignore ABOVE/BELOW until the slowest slew and the loop have settled) and a drift case with slewed cells | not built yet (pending: logic_fine_wait) |
-| C4 | a fine step within budget could trip the lock detector | fine cells slew slowly enough that a step adds about 12 ps or less (bench vco_fine prints the slew); the budget static + step + ripple below the narrowest window is shown by the model | slew shown; model not built yet (pending: model_fine_step) |
-| C5 | the divider's retiming flip-flop could sample DIV as it changed | div16 retimes DIV first with the 1.25 GHz stage's output, then with the divide-by-2 clock; bench div16 prints the setup and hold margins of both transfers at every corner | built; margins in bench div16 |
+| C4 | a fine step within budget could trip the lock detector | the fine cells slew over 5.4–8.2 µs (bench vco_fine), ten times the filter's slow pole (R·C1 ≈ 0.54 µs), so a 7.5 MHz step (96 mV of VCTRL at 78 MHz/V, 68 ps of error if it were abrupt: ΔV·Tref/(Icp·R)) leaves about 68 × 0.54 / (0.54 + 5.4) ≈ 6 ps on a linear estimate, not simulated; the budget of static error, step and ripple below the narrowest window is to be shown by the model | slew shown; model not built yet (pending: model_fine_step) |
+| C5 | the divider's retiming flip-flop could sample DIV as it changed | div16 retimes DIV first with the 1.25 GHz stage's output, then with the divide-by-2 clock; bench div16 prints the setup margin at 6.0 GHz and the hold margin at 4.2 GHz of both transfers at every corner (rows div16_retime*, at least 30 ps; the least is 54 ps, the second transfer's setup at slow) | fixed |
