@@ -1,12 +1,12 @@
 """Writes the datasheet's plots from a signoff run's folder (the generator of docs/*.png).
 
-    python3 docs/plots.py build/signoff/horizonclock
+    python3 docs/plots.py build/signoff/horizonclock "LABEL NAMING THE RUN"
 
 lock_tt.png    PFD error at each reference edge and VCTRL against time, from bench lock_tt's waveforms (the whole
                loop on transistors at typical; schematic with wire loads)
 vco_bands.png  each coarse band's span (VCTRL 0.3 V to vdd - 0.3 V, fine bank at mid-code) at tt, slow and fast,
                from bench vco_range's printout (schematic with wire loads)
-Each plot names the run folder that made it. Fails, writing nothing, when an input is missing.
+Each plot carries the label that names the run which made it. Fails when an input is missing.
 """
 import os
 import re
@@ -25,7 +25,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 BAND = re.compile(r"band CB\s*(\d+):\s*([\d.]+)\s*\.\.\s*([\d.]+) GHz")
 
 
-def lock_plot(run):
+def lock_plot(run, label):
     path = os.path.join(run, "spec", "lock_tt", "tt", "lock_tt.txt")
     wave = pllmeas.read_wrdata(path)
     t = wave["time"]
@@ -41,12 +41,12 @@ def lock_plot(run):
     bottom.plot(t * 1e9, wave["v(vctrl)"])
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time (ns)")
-    fig.text(0.01, 0.01, f"run: {os.path.relpath(path)}", fontsize=6)
+    fig.text(0.01, 0.01, f"run: {label}", fontsize=6)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "lock_tt.png"), dpi=100)
 
 
-def band_plot(run):
+def band_plot(run, label):
     fig, axis = plt.subplots(figsize=(6.4, 4.0))
     for offset, corner in enumerate(("tt", "slow", "fast")):
         log = os.path.join(run, "spec", "vco_range", corner, "command.log")
@@ -62,18 +62,18 @@ def band_plot(run):
     axis.set_ylabel("frequency (GHz)")
     axis.set_title("vco_range: band spans, VCTRL 0.3 V to vdd - 0.3 V (schematic)")
     axis.legend()
-    fig.text(0.01, 0.01, f"run: {os.path.relpath(run)}/spec/vco_range", fontsize=6)
+    fig.text(0.01, 0.01, f"run: {label}", fontsize=6)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "vco_bands.png"), dpi=100)
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: python3 docs/plots.py SIGNOFF_RUN_FOLDER", file=sys.stderr)
+    if len(sys.argv) != 3:
+        print("usage: python3 docs/plots.py SIGNOFF_RUN_FOLDER LABEL", file=sys.stderr)
         return 2
     try:
-        lock_plot(sys.argv[1])
-        band_plot(sys.argv[1])
+        lock_plot(sys.argv[1], sys.argv[2])
+        band_plot(sys.argv[1], sys.argv[2])
     except (OSError, KeyError, pllmeas.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -27,7 +27,47 @@ latched UP pulse.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run on a clean clone of this release (`bash .ci/run`, 2026-12-22, `signoff run
+signoff/horizonclock.toml`, verdict SIGNOFF OPEN: every failing row is on the pending list). All are
+**schematic** figures (xschem cells with estimated wire loads; nothing is drawn or extracted yet); none comes
+from a model, since the model is not built. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
+coil Q 10), fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12).
+
+| row (specification) | limit | tt | slow | fast | bench (run) | status |
+|---|---|---|---|---|---|---|
+| whole loop on transistors: worst PFD error, last 32 cycles | ≤ 50 ps | 35.4 ps | – | – | lock_tt | met |
+| whole loop: start error | ≥ 100 ps | 120.1 ps | – | – | lock_tt | met |
+| power of the whole loop in lock | ≤ 30 mW | 16.9 mW | – | – | lock_tt | met |
+| settling run (behavioural VCO and dividers fitted at the corner): worst error, last 32 cycles | ≤ 50 ps | 28.6 ps | 55.2 ps | 7.0 ps | loop | **missed at slow** (pending) |
+| settling run: start error | ≥ 100 ps | 118.1 ps | 117.6 ps | 118.6 ps | loop | met |
+| ten cycles on transistors: VCO cycles per reference cycle | 32 | 32 | 32 | 32 | loop | met |
+| ten cycles on transistors: pump opposes a lead and a lag of 40 ps | 1 | 1 | 1 | 1 | loop | met |
+| oscillator range, lowest (fine bank mid-code, VCTRL 0.3 V) | ≤ 4.90 GHz | 4.645 | 4.443 | 4.866 | vco_range | met |
+| oscillator range, highest (VCTRL vdd − 0.3 V) | ≥ 5.10 GHz | 5.372 | 5.163 | 5.598 | vco_range | met |
+| least overlap of adjacent coarse codes | ≥ 30 % | 46.5 % | 37.6 % | 54.9 % | vco_range | met |
+| static phase error | ±30 ps | −4.0 ps | −12.7 ps | +21.8 ps | pfd_cp | met |
+| static phase error with mismatch, mean ± 3σ of 20 samples at tt | ±30 ps | −34.6…+25.7 ps | – | – | pfd_cp | **missed** (pending) |
+| closed-loop bandwidth, peaking, cold-start lock, relock | see specification | | | | model | not built (pending) |
+| integrated jitter, reference spur, model agreement | see specification | | | | noise, spur, loop | not built (pending) |
+| logic bench, reset test, flow slack and routing, bring-up | see specification | | | | logic, flow, bringup | not built (pending) |
+
+Block figures from the same run (schematic, tt / slow / fast): VCO tail 4.03 / 3.63 / 4.29 mA, power 4.98 mW at
+tt, Kvco 78 / 73 / 82 MHz/V (planned 60: pending), Kvco spread over the lock window 7.3 / 3.8 / 7.4 %, start-up
+13 / 20 / 12 ns, fine step 7.5 / 6.3 / 8.5 MHz with controls slewing over 6.7 / 8.2 / 5.4 µs; band of 5.000 GHz
+at the loop's fit: CB 15 at VCTRL 0.615 V (tt), CB 6 at 0.505 V (slow), CB 25 at 0.464 V (fast). Pump Icp·R
+−0.3 / −5.2 / +5.1 % of 9.0 V, leakage 0.04 / 4.7 / 0.08 nA, power 0.79 / 0.65 / 0.97 mW. Output buffer duty
+51.4 / 49.3 / 51.1 %, edges 26 / 39 / 18 ps, power over budget (pending). Reference buffer edges 28 / 39 / 24 ps.
+Bias start-up 335 / 412 / 272 ns, 0.25 mW. Dividers' latency from DIVRST to the first DIV edge, past 32 VCO
+cycles: 1245 / 1483 / 1106 ps (bench loop). Every block budget that is not met stands in `signoff/pending` with
+its figures.
+
+Plots (made by `docs/plots.py` from the same run): `docs/lock_tt.png` (PFD error and VCTRL of the whole
+transistor loop at tt) and `docs/vco_bands.png` (the 32 bands at each corner).
+
+Times in that run, on 8 cores with every bench in parallel: CI as a whole 2113 s; `signoff run` 2107 s (aim:
+30 minutes, **missed** by 5 minutes). Wall time a corner, under that load: lock_tt 30.2 min (plan 25), loop
+22.9–24.6 min (plan 12), vco_range 8.0–8.3 min (plan 6), refbuf 4.7–5.6, vco 4.4–5.2, div16 4.1–4.4, cmpwin,
+div2, vco_fine, pfd about 1, pfd_cp 0.3–0.7 a sample (20 samples at tt), the rest under 0.5.
 
 ## Set-up and use
 
@@ -48,10 +88,10 @@ pending list, and is not a sign-off.
 
 | folder | what |
 |---|---|
-| `cells/` | the eleven xschem leaf cells (refbuf, pfd, lockdet, cp, lpf, vco with its coarse and fine unit cells, outbuf, div2, div16, cmpwin, bias), each size with its reason beside the device |
+| `cells/` | the eleven xschem leaf cells (refbuf, pfd, lockdet, cp, lpf, vco with its coarse and fine unit cells, outbuf, div2, div16, cmpwin, bias), each size with its reason beside the device. They were first drafted with throwaway scripts that are not kept; the `.sch` files are the sources and are edited in xschem |
 | `spice/` | `coil.spice` (the coil's pi model), `pll_core.spice` (the levels above the leaves), `vcodiv_behav.spice` (behavioural oscillator and dividers of the settling run) |
 | `benches/` | ngspice decks, one or more a block; `lock_tt.sp` (the whole loop), `loop.py` (settling run and ten cycles, every corner), `vco_range.py` |
 | `tools/` | `pllmeas.py`, the waveform measurements (edges, frequency, PFD error, counts) that the benches use |
 | `tests/` | unit tests of the measurement code; `cases/` (inputs written here), `fixtures/`, `faults/` |
 | `signoff/` | `horizonclock.toml` (kind models), `horizonclock.limits.toml` (the locked limits, an equal copy), `parts/` (each block's cells, benches and budget rows), `pending` |
-| `docs/` | `review.md` (design-review findings and what covers them), `failures.md` (design failures, cause and fix) |
+| `docs/` | `review.md` (design-review findings and what covers them), `failures.md` (design failures, cause and fix), `plots.py` and the PNG plots it writes from a signoff run (`pip install matplotlib` first) |
