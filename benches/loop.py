@@ -8,9 +8,11 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
      behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, from C1 and VCTRL preset at the
      fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS.
-  C. ten reference cycles on transistors alone (pll_core), started in lock from B's final C1 and VCTRL, once with
-     the oscillator made to lag by SIGN_PS (the reference edge moved early) and once to lead (moved late): the count of VCO
-     cycles between successive DIV edges, and the sign of the pump's net charge (C1's voltage change).
+  C. ten reference cycles on transistors alone (pll_core), started in lock from B's final C1 and VCTRL. A short
+     probe run finds the first DIV edge after the release (it depends on the oscillator's phase then); the two runs
+     that follow move the reference so that DIV lags by SIGN_PS, and then leads by SIGN_PS, inside the lock window:
+     the count of VCO cycles between successive DIV edges, and the sign of the pump's net charge (C1's voltage
+     change), which must oppose each imposed error.
 Prints: settle_error_ps start_error_ps (B), count sign_ok (C), and band, fit and latency figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """

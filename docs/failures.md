@@ -22,6 +22,19 @@ showed them; all are schematic runs (no layout exists yet).
   about 800). Fix: each pin that the logic's flip-flops present is an inv_1, which has the sizes of a kit
   flip-flop's clock inverter (0.74/1.12 µm).
 
+- **The imposed lead came out as a lag.** In the first ten-cycle runs at fast the run meant to start 100 ps early
+  started 9 ps late, and sign_ok passed on a run that showed nothing. Cause: the dividers' first DIV edge after the
+  release depends on the oscillator's phase at that moment (a VCO period or two), so the latency measured in the
+  oscillator runs placed it 7–109 ps wrong. Fix: a probe run, cut after the first DIV edge, finds it; the runs that
+  follow move the reference from it (the run is deterministic), to ±40 ps inside the lock window; sign_ok also
+  requires each start error to have its intended sign. lock_tt's delay was set the same way at tt.
+- **lock_tt did not finish in 25 minutes.** About 800 devices at 4 ps steps over 330 ns ran at 25–30 ms a step on
+  a loaded machine. Fix: the release two reference cycles earlier, a start error of 120 ps instead of 190, KLU
+  (17 % faster here), the logic's loads as inv_1 pins; the run is 308 ns and took 30 minutes of wall time in CI with
+  every other bench running beside it, so its limit is 60 minutes and the 25-minute plan stays open.
+- **A static offset of +56 ps in a settling run at tt.** The netlist had been written while the pump's schematic was
+  being changed. Fix: the loop runs were repeated with the finished cells (tt settles to 29 ps).
+
 ## Oscillator (vco, coil)
 
 - **First sizing ran at 10 GHz.** The tank's capacitance was only 0.25 pF. Fix: a fixed 0.61 pF MIM across the
