@@ -4,6 +4,8 @@
 *   the admittance less C2's: R = Re(1 / (Y - j w C2)) with Y = 1 / Z. The zero is 1 / (2 pi R C1).
 * Prints r_kohm, c1_pf, c2_pf, zero_khz; the planned values are 18 kOhm, 30 pF, 0.8 pF and about 295 kHz.
 IIN 0 vctrl dc 0 ac 1u
+* the operating point's DC path (the filter has none); 1 TOhm is five decades above |Z| at 1 kHz
+RDC vctrl 0 1e12
 xlpf vctrl 0 lpf
 .control
 ac dec 10 1k 10g
