@@ -27,7 +27,7 @@ latched UP pulse.
 
 ## Results
 
-Figures from the CI run on a clean clone of this release (`bash .ci/run`, 2026-12-22, `signoff run
+Figures from the CI run on a clean clone of this release (`bash .ci/run` with an empty HOME, 2026-12-22, `signoff run
 signoff/horizonclock.toml`, verdict SIGNOFF OPEN: every failing row is on the pending list). All are
 **schematic** figures (xschem cells with estimated wire loads; nothing is drawn or extracted yet); none comes
 from a model, since the model is not built. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
@@ -64,34 +64,8 @@ its figures.
 Plots (made by `docs/plots.py` from the same run): `docs/lock_tt.png` (PFD error and VCTRL of the whole
 transistor loop at tt) and `docs/vco_bands.png` (the 32 bands at each corner).
 
-Times in that run, on 8 cores with every bench in parallel: CI as a whole 2113 s; `signoff run` 2107 s (aim:
-30 minutes, **missed** by 5 minutes). Wall time a corner, under that load: lock_tt 30.2 min (plan 25), loop
-22.9–24.6 min (plan 12), vco_range 8.0–8.3 min (plan 6), refbuf 4.7–5.6, vco 4.4–5.2, div16 4.1–4.4, cmpwin,
-div2, vco_fine, pfd about 1, pfd_cp 0.3–0.7 a sample (20 samples at tt), the rest under 0.5.
-
-## Set-up and use
-
-Two commands do all the set-up and work, from a clone, on a machine with the tools below:
-
-    bash .ci/run     # installs what is missing, builds the netlists, runs the unit tests and signoff run whole
-    make run         # the main job: the whole transistor loop at typical (bench lock_tt), printing its figures
-
-`make test` runs the unit tests of the measurement code and then `signoff run` on each configuration in
-`signoff/`. `make netlist` writes the cells' SPICE netlists into `build/cells/` with xschem.
-
-Tools the project needs: xschem, ngspice (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy and pytest, GNU make, and **`signoff`**, the project's sign-off command. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that fails is on the
-pending list, and is not a sign-off.
-
-## Layout of the repository
-
-| folder | what |
-|---|---|
-| `cells/` | the eleven xschem leaf cells (refbuf, pfd, lockdet, cp, lpf, vco with its coarse and fine unit cells, outbuf, div2, div16, cmpwin, bias), each size with its reason beside the device. They were first drafted with throwaway scripts that are not kept; the `.sch` files are the sources and are edited in xschem |
-| `spice/` | `coil.spice` (the coil's pi model), `pll_core.spice` (the levels above the leaves), `vcodiv_behav.spice` (behavioural oscillator and dividers of the settling run) |
-| `benches/` | ngspice decks, one or more a block; `lock_tt.sp` (the whole loop), `loop.py` (settling run and ten cycles, every corner), `vco_range.py` |
-| `tools/` | `pllmeas.py`, the waveform measurements (edges, frequency, PFD error, counts) that the benches use |
-| `tests/` | unit tests of the measurement code; `cases/` (inputs written here), `fixtures/`, `faults/` |
-| `signoff/` | `horizonclock.toml` (kind models), `horizonclock.limits.toml` (the locked limits, an equal copy), `parts/` (each block's cells, benches and budget rows), `pending` |
-| `docs/` | `review.md` (design-review findings and what covers them), `failures.md` (design failures, cause and fix), `plots.py` and the PNG plots it writes from a signoff run (`pip install matplotlib` first) |
+Times in that run, on 8 cores with every bench in parallel: CI as a whole 1694 s; `signoff run` 1689 s (aim:
+30 minutes, met). Wall time a corner, under that load: lock_tt 24.5 min (plan 25), loop 19.2–20.6 min (plan 12,
+**over**), vco_range 7.1–7.3 min (plan 6, **over**), refbuf 3.4–5.0, vco 4.0–4.8, div16 2.8–3.1, lockdet 2.2–2.6,
+cmpwin, div2, vco_fine, pfd and pfd_cp_window about 1, pfd_cp 0.3–0.4 a sample (20 samples at tt), the rest under
+0.5. An earlier CI run of the same circuits, before the lpf and window rows, took 2113 s.

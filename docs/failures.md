@@ -30,10 +30,14 @@ showed them; all are schematic runs (no layout exists yet).
   requires each start error to have its intended sign. lock_tt's delay was set the same way at tt.
 - **lock_tt did not finish in 25 minutes.** About 800 devices at 4 ps steps over 330 ns ran at 25–30 ms a step on
   a loaded machine. Fix: the release two reference cycles earlier, a start error of 120 ps instead of 190, KLU
-  (17 % faster here), the logic's loads as inv_1 pins; the run is 308 ns and took 30 minutes of wall time in CI with
-  every other bench running beside it, so its limit is 60 minutes and the 25-minute plan stays open.
+  (17 % faster here), the logic's loads as inv_1 pins. The run is 308 ns; with every other bench beside it in CI it
+  took 30.2 and then 24.5 minutes of wall time, so its limit is 60 minutes.
 - **A static offset of +56 ps in a settling run at tt.** The netlist had been written while the pump's schematic was
   being changed. Fix: the loop runs were repeated with the finished cells (tt settles to 29 ps).
+
+- **CI failed on the filter's rows.** signoff refused the rows of bench lpf because the deck never uses {vdd}: the
+  filter has no supply. Fix: each row says so in its reason; the bench also gives the floating filter a 1 TΩ DC path
+  so its operating point needs no transient fallback.
 
 ## Oscillator (vco, coil)
 
