@@ -29,6 +29,7 @@ from tools import pllmeas  # noqa: E402
 
 FNOM = 5.0e9          # target oscillator frequency
 TREF = 6.4e-9         # reference period, 156.25 MHz
+TDEL = 1e-9           # the reference's first rising edge
 START_PS = 120.0      # start error of the settling run (DIV lagging), >= 100 ps as the row asks, as in lock_tt
 SIGN_PS = 40.0        # imposed lead and lag of the ten-cycle runs, inside the +-50 ps of lock
 MID_CODE = 15         # first guess of the 5.000 GHz band
@@ -110,7 +111,7 @@ def control(name, vectors, step):
 def refbuf_deck(vdd):
     tstop = 6 * TREF
     text = head("loop A: reference buffer delay")
-    text += f""".param tref={TREF} tdel=1n tsw=1 tshift=0
+    text += f""".param tref={TREF} tdel={TDEL} tsw=1 tshift=0
 VDD vdd 0 {{vdd}}
 BREF refsrc 0 v = 0.5*{{vdd}}*(1 + ((time > {{tdel - tref/4}}) ? tanh(30*sin(6.283185307179586*(time - {{tdel}})/{{tref}})) : 0))
 RREF refsrc refin 50
@@ -130,10 +131,10 @@ def refbuf_delay(path):
     wave = pllmeas.read_wrdata(path)
     vdd = float(np.median(wave["v(vdd)"]))
     edges = pllmeas.crossings(wave["time"], wave["v(refck)"], vdd / 2, "rise")
-    edges = edges[edges > 1e-9 + 2 * TREF - 0.5 * TREF]
+    edges = edges[edges > TDEL + 1.5 * TREF]
     if len(edges) < 2:
         raise BenchError("the reference buffer gave fewer than two REFCK edges after start-up")
-    grid = 1e-9 + np.round((edges - 1e-9) / TREF) * TREF
+    grid = TDEL + np.round((edges - TDEL) / TREF) * TREF
     return float(np.median(edges - grid))
 
 
@@ -203,19 +204,23 @@ def fit_oscillator(folder, vdd, pool):
 
 
 # ---- B: settling run -------------------------------------------------------------------------------------
-def timing(ref_delay, latency, start_ps):
-    """Reference and release times: DIVRST falls 100 ps after REFCK's edge 3; at tsw (in the low half before the
-    next edge) the reference edges move by tshift so that the first DIV edge lags REFCK by start_ps."""
-    tdel = 1e-9
-    trel = tdel + 3 * TREF + ref_delay + 100e-12
-    # first DIV rise: trel + TREF + latency; REFCK edge 4 after the shift: tdel + 4 TREF + tshift + ref_delay
-    tshift = (trel + TREF + latency) - (tdel + 4 * TREF + ref_delay) - start_ps * 1e-12
+def move_time(tshift):
+    """When the reference's edges move by tshift (after edge 3, before edge 4): at 3.75 + s/2 periods for a move of
+    s periods, so the reference is in its low half both before and after the move. A move of half a period or more
+    would add or drop an edge and is refused."""
     share = tshift / TREF
     if not -0.5 < share < 0.5:
         raise BenchError(f"the reference would move by {tshift:.3e} s, half a period or more")
-    # the reference's phase (in periods) is low both before and after the move at tsw
-    tsw = tdel + (3.75 + share / 2) * TREF
-    return tdel, trel, tsw, tshift
+    return TDEL + (3.75 + share / 2) * TREF
+
+
+def timing(ref_delay, latency, start_ps):
+    """Reference and release times: DIVRST falls 100 ps after REFCK's edge 3; at tsw (in the low half before the
+    next edge) the reference edges move by tshift so that the first DIV edge lags REFCK by start_ps."""
+    trel = TDEL + 3 * TREF + ref_delay + 100e-12
+    # first DIV rise: trel + TREF + latency; REFCK edge 4 after the shift: TDEL + 4 TREF + tshift + ref_delay
+    tshift = (trel + TREF + latency) - (TDEL + 4 * TREF + ref_delay) - start_ps * 1e-12
+    return TDEL, trel, move_time(tshift), tshift
 
 
 def stimuli_params(cb, tdel, trel, tsw, tshift):
@@ -248,7 +253,7 @@ def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, start_ps, tshift=None, ts
     """A whole-loop run from trel's release; tshift, when given, replaces the planned move of the reference."""
     tdel, trel, tsw, planned = timing(ref_delay, latency, start_ps)
     if tshift is not None:
-        tsw = tdel + (3.75 + tshift / TREF / 2) * TREF
+        tsw = move_time(tshift)
     else:
         tshift = planned
     if tstop is None:
@@ -268,7 +273,7 @@ xl9 yl9 cntck vddl 0 sg13g2_inv_1
     return text + control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}"), trel
 
 
-def probe_shift(path, trel, start_ps, tdel=1e-9):
+def probe_shift(path, trel, start_ps, tdel=None):
     """The reference move that puts REFCK's first edge after the release start_ps ahead of the first DIV edge.
 
     The probe run is the ten-cycle run cut just after its first DIV edge, with the reference unmoved: the first
@@ -276,6 +281,7 @@ def probe_shift(path, trel, start_ps, tdel=1e-9):
     it can know, while REFCK's edges before the move give the reference buffer's delay in place. The run is
     deterministic, so the ten-cycle runs that follow have the same first DIV edge.
     """
+    tdel = TDEL if tdel is None else tdel
     wave = pllmeas.read_wrdata(path)
     t = wave["time"]
     vdd = float(np.median(wave["v(vdd)"]))
@@ -317,7 +323,7 @@ def main():
         ref_future = pool.submit(run_deck, folder, "refdelay", refbuf_deck(vdd))
         cb, fit, v0, latency, points = fit_oscillator(folder, vdd, pool)
         ref_delay = refbuf_delay(ref_future.result())
-        settle_stop = 1e-9 + 3 * TREF + 52 * TREF
+        settle_stop = TDEL + 3 * TREF + 52 * TREF
         settle = settle_deck(cb, fit, v0, latency, ref_delay, settle_stop)
         wave = pllmeas.read_wrdata(run_deck(folder, "settle", settle))
         t = wave["time"]
