@@ -25,7 +25,7 @@ xb6 pre pre_s vdd 0 sg13g2_buf_1
 xb7 icp1 i1_s vdd 0 sg13g2_buf_1
 xb8 icp0 i0_s vdd 0 sg13g2_buf_1
 VCT vctrl 0 0.6
-xdut vddcp 0 up upb dn dnb ibcp vmid icp1 icp0 cpen pre vctrl cp
+xdut vddcp 0 up upb dn dnb ibcp vmid 0 icp1 icp0 cpen pre vctrl cp
 * replica of the filter's R (three units of the lpf cell's resistor) to read R at this corner
 XRF1 rf1 rf2 0 rppd w=1u l=23u m=1 b=0
 XRF2 rf2 rf3 0 rppd w=1u l=23u m=1 b=0

@@ -8,7 +8,7 @@
 .include ../spice/pll_core.spice
 
 * presets at tt: band CB = 15 (01111) holds 5.000 GHz at VCTRL = 0.615 V (bench loop's oscillator fit at tt);
-* FB at mid-code 0000111; ICP = 01 (500 uA)
+* FB at mid-code 0000111; ICP = 010 (375 uA)
 .param vpre = 0.615
 .param tref = 6.4n
 * The reference's first edge is at tdel; DIVRST falls at trel, 100 ps after REFCK's third edge (the reference
@@ -26,10 +26,10 @@
 .param tsw = {tdel + (2.75 + tshift/(2*tref))*tref}
 .param tstop = {trel + 46*tref}
 
-.param cb4=0 cb3=1 cb2=1 cb1=1 cb0=1 fb6=0 fb5=0 fb4=0 fb3=0 fb2=1 fb1=1 fb0=1 icp1=0 icp0=1
+.param cb4=0 cb3=1 cb2=1 cb1=1 cb0=1 fb6=0 fb5=0 fb4=0 fb3=0 fb2=1 fb1=1 fb0=1 icp2=0 icp1=1 icp0=0
 .include common/loop_stimuli.spice
 
-xpll vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp1 licp0
+xpll vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp2 licp1 licp0
 + lvcoen lcpen lpre ldivrst lcmpck
 + ckp ckn refck clksys div cntck inwin above below up dn vctrl pll_core
 

@@ -34,7 +34,7 @@ START_PS = 120.0      # start error of the settling run (DIV lagging), >= 100 ps
 SIGN_PS = 40.0        # imposed lead and lag of the ten-cycle runs, inside the +-50 ps of lock
 MID_CODE = 15         # first guess of the 5.000 GHz band
 FB_MID = (0, 0, 0, 0, 1, 1, 1)   # FB6..FB0 at mid-code
-ICP = (0, 1)          # ICP1..ICP0: 500 uA
+ICP = (0, 1, 0)       # ICP2..ICP0: code 2, 375 uA (the default)
 LPF_C1_NODE = "nc"   # the lpf cell's node between R and C1
 OSC_TREL = 8e-9       # DIVRST release in the oscillator runs, once the tank has its full swing
 
@@ -79,7 +79,7 @@ def code_params(cb):
     bits = [(cb >> k) & 1 for k in (4, 3, 2, 1, 0)]
     names = [f"cb{k}={b}" for k, b in zip((4, 3, 2, 1, 0), bits)]
     names += [f"fb{k}={b}" for k, b in zip((6, 5, 4, 3, 2, 1, 0), FB_MID)]
-    names += [f"icp1={ICP[0]}", f"icp0={ICP[1]}"]
+    names += [f"icp{k}={b}" for k, b in zip((2, 1, 0), ICP)]
     return " ".join(names)
 
 
@@ -234,7 +234,7 @@ def settle_deck(cb, fit, v0, latency, ref_delay, tstop):
     text += f".include {os.path.join(ROOT, 'spice', 'vcodiv_behav.spice')}\n"
     text += stimuli_params(cb, tdel, trel, tsw, tshift)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
-    text += f"""xfront vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp1 licp0
+    text += f"""xfront vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp2 licp1 licp0
 + lvcoen lcpen lpre ldivrst lcmpck
 + cb4 cb3 cb2 cb1 cb0 fb6 fb5 fb4 fb3 fb2 fb1 fb0 vcoen divrst ibvco ibbuf
 + div refck clksys inwin above below up dn vctrl pll_front
@@ -261,7 +261,7 @@ def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, start_ps, tshift=None, ts
     text = head(f"loop C: ten reference cycles on transistors, start error {start_ps:+.0f} ps")
     text += stimuli_params(cb, tdel, trel, tsw, tshift)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
-    text += f"""xpll vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp1 licp0
+    text += f"""xpll vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp2 licp1 licp0
 + lvcoen lcpen lpre ldivrst lcmpck
 + ckp ckn refck clksys div cntck inwin above below up dn vctrl pll_core
 xlp ckp 0 cparasitic C=50f

@@ -22,7 +22,7 @@ XMB2 ibcp ibd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XRM1 vdd vmid 0 rppd w=0.5u l=50u m=1 b=0
 XRM2 vmid 0 0 rppd w=0.5u l=50u m=1 b=0
 * ICP = 01 (500 uA), CPEN = 1, PRE = 0
-xcp vdd 0 up upb dn dnb ibcp vmid 0 vdd vdd 0 vctrl cp
+xcp vdd 0 up upb dn dnb ibcp vmid 0 0 vdd vdd 0 vctrl cp
 * ammeter between the pump and the filter (bench edge): reads the charge
 VAM vctrl vf 0
 xlpf vf 0 lpf

@@ -13,6 +13,7 @@ C {ipin.sym} -600 -140 0 0 {name=p5 lab=DN}
 C {ipin.sym} -600 -100 0 0 {name=p6 lab=DNB}
 C {iopin.sym} -600 -60 0 0 {name=p7 lab=IBCP}
 C {ipin.sym} -600 -20 0 0 {name=p8 lab=VMID}
+C {ipin.sym} -600 0 0 0 {name=p14 lab=ICP2}
 C {ipin.sym} -600 20 0 0 {name=p9 lab=ICP1}
 C {ipin.sym} -600 60 0 0 {name=p10 lab=ICP0}
 C {ipin.sym} -600 100 0 0 {name=p11 lab=CPEN}

@@ -8,7 +8,7 @@
 *            (spice/vcodiv_behav.spice) in the place of pll_osc.
 
 .subckt pll_front VDD VSS REFIN ENA PORB
-+ LCB4 LCB3 LCB2 LCB1 LCB0 LFB6 LFB5 LFB4 LFB3 LFB2 LFB1 LFB0 LICP1 LICP0
++ LCB4 LCB3 LCB2 LCB1 LCB0 LFB6 LFB5 LFB4 LFB3 LFB2 LFB1 LFB0 LICP2 LICP1 LICP0
 + LVCOEN LCPEN LPRE LDIVRST LCMPCK
 + CB4 CB3 CB2 CB1 CB0 FB6 FB5 FB4 FB3 FB2 FB1 FB0 VCOEN DIVRST IBVCO IBBUF
 + DIV REFCK CLKSYS INWIN ABOVE BELOW UP DN VCTRL
@@ -25,6 +25,7 @@ xbfb3 FB3 LFB3 VDD VSS sg13g2_buf_1
 xbfb2 FB2 LFB2 VDD VSS sg13g2_buf_1
 xbfb1 FB1 LFB1 VDD VSS sg13g2_buf_1
 xbfb0 FB0 LFB0 VDD VSS sg13g2_buf_1
+xbicp2 ICP2 LICP2 VDD VSS sg13g2_buf_1
 xbicp1 ICP1 LICP1 VDD VSS sg13g2_buf_1
 xbicp0 ICP0 LICP0 VDD VSS sg13g2_buf_1
 xbvcoen VCOEN LVCOEN VDD VSS sg13g2_buf_1
@@ -40,7 +41,7 @@ xrefbuf VDD VSS REFIN REFCK CLKSYS ENA PORB refbuf
 * phase detector (held in reset with the dividers), lock detector, pump and filter
 xpfd VDD VSS REFCK DIV UP UPB DN DNB DIVRST pfd
 xlockdet VDD VSS UP DN REFCK INWIN lockdet
-xcp VDD VSS UP UPB DN DNB IBCP VMID ICP1 ICP0 CPEN PRE VCTRL cp
+xcp VDD VSS UP UPB DN DNB IBCP VMID ICP2 ICP1 ICP0 CPEN PRE VCTRL cp
 xlpf VCTRL VSS lpf
 * drift sensing on the control voltage
 xcmpwin VDD VSS VCTRL CMPCK VLO VHI ABOVE BELOW cmpwin
@@ -58,11 +59,11 @@ xdiv16 VDD VSS D2 DIV CNTCK DIVRST div16
 .ends pll_osc
 
 .subckt pll_core VDD VSS REFIN ENA PORB
-+ LCB4 LCB3 LCB2 LCB1 LCB0 LFB6 LFB5 LFB4 LFB3 LFB2 LFB1 LFB0 LICP1 LICP0
++ LCB4 LCB3 LCB2 LCB1 LCB0 LFB6 LFB5 LFB4 LFB3 LFB2 LFB1 LFB0 LICP2 LICP1 LICP0
 + LVCOEN LCPEN LPRE LDIVRST LCMPCK
 + CKP CKN REFCK CLKSYS DIV CNTCK INWIN ABOVE BELOW UP DN VCTRL
 xfront VDD VSS REFIN ENA PORB
-+ LCB4 LCB3 LCB2 LCB1 LCB0 LFB6 LFB5 LFB4 LFB3 LFB2 LFB1 LFB0 LICP1 LICP0
++ LCB4 LCB3 LCB2 LCB1 LCB0 LFB6 LFB5 LFB4 LFB3 LFB2 LFB1 LFB0 LICP2 LICP1 LICP0
 + LVCOEN LCPEN LPRE LDIVRST LCMPCK
 + CB4 CB3 CB2 CB1 CB0 FB6 FB5 FB4 FB3 FB2 FB1 FB0 VCOEN DIVRST IBVCO IBBUF
 + DIV REFCK CLKSYS INWIN ABOVE BELOW UP DN VCTRL pll_front

@@ -7,7 +7,7 @@
 *   tsw     when the reference edges move: in a low half of the reference both before and after the move, so
 *           no edge is added or lost (at phase 0.75 + tshift/(2 tref) periods after an edge)
 *   tshift  how far the reference edges move at tsw (the delayed reference edge that sets the start error)
-*   cb4..cb0, fb6..fb0, icp1, icp0   code bits (0 or 1)
+*   cb4..cb0, fb6..fb0, icp2..icp0   code bits (0 or 1)
 VDD vdd 0 {vdd}
 * reference: a square wave of about 75 ps edges (tanh of a sine) from a 50 ohm source; its rising edges lie at
 * tdel + k tref, and at tdel + tshift + k tref after tsw. Until a quarter period before tdel it rests at its own
@@ -28,6 +28,7 @@ VFB3 lfb3 0 {fb3*vdd}
 VFB2 lfb2 0 {fb2*vdd}
 VFB1 lfb1 0 {fb1*vdd}
 VFB0 lfb0 0 {fb0*vdd}
+VICP2 licp2 0 {icp2*vdd}
 VICP1 licp1 0 {icp1*vdd}
 VICP0 licp0 0 {icp0*vdd}
 VVCOEN lvcoen 0 {vdd}

@@ -1,0 +1,106 @@
+# horizonclock: interfaces between the blocks, the logic and the model
+
+The contracts that the circuits, the logic (`rtl/`), the real-number model (`model/`), its characterisation
+(`model/characterise.py`) and the benches share. A change here changes every side at once.
+
+## 1. Conventions of the analog blocks
+
+- Frequency rises with VCTRL (Kvco > 0). CB = 0 is the highest band; each step of CB adds coarse capacitance
+  and lowers the frequency. FB<6:0> is a thermometer code: each cell that is on adds capacitance and lowers the
+  frequency by one fine step (≈ 7 MHz). Mid-code is three cells on, FB = 0000111.
+- ABOVE = 1 when VCTRL > VHI (0.65·vdd), BELOW = 1 when VCTRL < VLO (0.35·vdd); both are sampled on CMPCK's
+  rising edge and held until the next one. VMID = 0.5·vdd is the precharge level.
+- ABOVE means the loop is asking for more frequency than the fine bank gives: the logic removes one fine cell
+  (FB count − 1). BELOW: one more cell.
+- UP = 1 while the reference leads (DIV late: the oscillator is slow), so UP charges VCTRL up. PFD error is
+  t(DIV edge) − t(REF edge): positive when DIV lags.
+- INWIN = 1 when the last two reference cycles' errors were both inside the lock detector's window.
+
+## 2. The pump's current code
+
+`cp` ports: `VDD VSS UP UPB DN DNB IBCP VMID ICP2 ICP1 ICP0 CPEN PRE VCTRL`.
+Icp = 250 µA + 62.5 µA × code, code = ICP<2:0> (0 … 7: 250 … 687.5 µA). The default code is 2 (375 µA).
+The nominal Icp·R at the default code is 375 µA × 18 kΩ = 6.75 V.
+
+## 3. The logic: `rtl/pll_ctrl.sv`
+
+```
+module pll_ctrl (
+  input  logic       clk,       // CLKSYS, 78.125 MHz, running from power-up (ENA, PORB)
+  input  logic       porb,      // chip power-on reset, active low: asynchronous assert, synchronous release
+  input  logic       ena,       // chip enable (synchronised inside)
+  input  logic       cnt_clk,   // CNTCK = VCO/16, up to 375 MHz (band-search counter, reference monitor)
+  input  logic       above,     // cmpwin, asynchronous to clk
+  input  logic       below,
+  input  logic       inwin,     // lockdet, asynchronous to clk
+  input  logic [3:0] addr,      // register bus, synchronous to clk
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata,
+  output logic [4:0] cb,
+  output logic [6:0] fb,
+  output logic [2:0] icp,
+  output logic       vcoen,     // oscillator enable
+  output logic       cpen,      // pump enable (0: tri-state, C1 holds VCTRL)
+  output logic       pre,       // precharge VCTRL to VMID (search only)
+  output logic       divrst,    // dividers and PFD held in reset while 1; released on a clk edge
+  output logic       cmpck,     // one pulse every 16 clk cycles
+  output logic       lock,
+  output logic       calfail
+);
+```
+
+Band search: count CNTCK edges over a window of W clk cycles; at 5.000 GHz the count is 4·W. A count above
+the target means the oscillator is fast: step CB up. The logic bench and the model use the same module.
+
+## 4. The model's top: `model/pll_model.sv`
+
+`pll_model` holds the real-number blocks and one `pll_ctrl`. It reads its parameters from the file named by
+the plusarg `+params=FILE` at time 0 and stops with an error when the file is missing, a key is missing or
+unknown, or a value does not parse. Ports (the test hooks are inputs, so a bench drives them):
+
+```
+module pll_model (
+  input  logic       ena, porb,   // chip pins
+  input  logic       ref_run,     // 1: the reference runs; 0: it stops (loss of reference)
+  input  real        ref_shift_s, // the reference's edges move by this much (a phase step)
+  input  real        vco_df_hz,   // added to the oscillator's frequency (drift; a target no band brackets)
+  input  logic       cnt_drop,    // 1: CNTCK edges are lost (a dropped count)
+  input  logic [3:0] addr, input logic [7:0] wdata, input logic we, output logic [7:0] rdata,
+  output logic       lock, calfail,
+  output real        vctrl_v, fvco_hz, pfd_err_s   // pfd_err_s: the last PFD error, DIV minus REF
+);
+```
+
+## 5. The model's parameter file
+
+Plain text, one `key value` pair a line, SI units, `#` starts a comment. `model/characterise.py` writes one a
+corner from the block benches' runs in the same bench; `tests/cases/model_typical.params` is a typical set
+written by hand for the logic bench and labelled as such. Every key is required.
+
+| key | meaning |
+|---|---|
+| tref_s | reference period |
+| vdd_v | supply |
+| refbuf_delay_s | REFIN edge to REFCK edge |
+| pfd_reset_s | width of the PFD's reset pulse (UP and DN both high) |
+| pfd_skew_s | DN path delay less UP path delay |
+| cp_iup_a, cp_idn_a | UP and DN currents at the default code, VCTRL = VMID |
+| cp_slope_per_v | relative change of the pump's charge per ps of error per volt of VCTRL away from VMID |
+| cp_leak_a | current into VCTRL with CPEN = 0 (positive charges VCTRL up) |
+| lpf_r_ohm, lpf_c1_f, lpf_c2_f | the filter |
+| vco_l_h | the tank's inductance (differential) |
+| vco_c0_f | the tank's capacitance at CB = 0, FB = 0, VCTRL = VMID |
+| vco_ccb_lsb_f | capacitance of one step of CB<2:0> (binary) |
+| vco_ccb_msb_f | capacitance of one CB<4:3> unit cell (eight steps nominally) |
+| vco_cfb_f | capacitance of one fine cell |
+| vco_cv1_f_per_v, vco_cv2_f_per_v2 | C(VCTRL) − C(VMID) = cv1·(V − VMID) + cv2·(V − VMID)² |
+| vco_start_s | VCOEN to a settled amplitude |
+| div_first_cycles | VCO cycles from the DIVRST release to the first DIV edge (32 less the preload) |
+| div_latency_s | delay of the first DIV edge beyond those cycles |
+| cmp_vlo_v, cmp_vhi_v | the window comparators' thresholds, offsets included |
+| lockdet_win_lead_s, lockdet_win_lag_s | the lock detector's window for each sign |
+| bias_start_s | ENA to settled bias |
+
+The tank frequency is f = 1 / (2π·sqrt(vco_l_h · C)), C = vco_c0_f + vco_ccb_lsb_f·CB<2:0> +
+vco_ccb_msb_f·CB<4:3> + vco_cfb_f·(cells on) + cv1·(V − VMID) + cv2·(V − VMID)², plus vco_df_hz.
