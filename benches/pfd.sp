@@ -17,7 +17,7 @@ XMB2 ibcp ibd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XRM1 vdd vmid 0 rppd w=0.5u l=50u m=1 b=0
 XRM2 vmid 0 0 rppd w=0.5u l=50u m=1 b=0
 VCT vctrl 0 0.6
-xcp vdd 0 up upb dn dnb ibcp vmid 0 vdd vdd 0 vctrl cp
+xcp vdd 0 up upb dn dnb ibcp vmid 0 0 vdd vdd 0 vctrl cp
 .options method=trap
 .tran 1p 65n 0 5p
 .control
