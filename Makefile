@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools venv netlist run unit test clean
+.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical
 
 all: netlist
 
@@ -56,6 +56,42 @@ test: netlist venv unit
 	  signoff run $$c | tee $$log; \
 	  last=$$(tail -n 1 $$log); case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: verdict: $$last" >&2; exit 1;; esac; \
 	done
+
+# ---- logic (rtl/): lint in the three readers, the unit bench around a toy plant, the signoff benches by hand
+RTL := rtl/pll_regs.sv rtl/pll_ctrl.sv
+LOGIC_OUT := build/logic
+
+logic-lint:
+	@mkdir -p $(LOGIC_OUT)
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	iverilog -g2012 -o $(LOGIC_OUT)/lint.vvp $(RTL)
+	yosys -p "read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; stat" >$(LOGIC_OUT)/synth.log && grep -E "^ +[0-9]+ +cells" $(LOGIC_OUT)/synth.log
+
+logic-unit:
+	@mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -o $(LOGIC_OUT)/unit.vvp tb/ctrl_unit_tb.sv $(RTL)
+	vvp -n $(LOGIC_OUT)/unit.vvp
+
+logic-bench:
+	@mkdir -p $(LOGIC_OUT)
+	SIGNOFF_DIR=$(abspath $(LOGIC_OUT)) bash tb/run_logic.sh
+
+logic-reset:
+	@mkdir -p $(LOGIC_OUT)
+	SIGNOFF_DIR=$(abspath $(LOGIC_OUT)) bash tb/run_logic_reset.sh
+
+# targets at all 32 bands and halfway between them, a cold start each (about 0.6 ms of model time)
+logic-sweep:
+	@mkdir -p $(LOGIC_OUT)
+	SIGNOFF_DIR=$(abspath $(LOGIC_OUT)) bash tb/run_logic.sh --build-only
+	$(LOGIC_OUT)/logic_build/obj/logic_tb +params=tests/cases/model_typical.params +case=sweep | tee $(LOGIC_OUT)/sweep.log
+
+# ---- model (model/): the real-number model's scenarios on the hand-written typical set (not a corner)
+MODEL_OUT := build/model
+
+model-typical: venv
+	$(PYTHON) model/runmodel.py $(MODEL_OUT) tests/cases/model_typical.params unit step cold relock \
+	  relock:relock_case=vlo relock:relock_case=vhi relock:div_offset_s=-200e-12 relock:div_offset_s=200e-12
 
 clean:
 	rm -rf build

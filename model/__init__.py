@@ -1,0 +1,1 @@
+"""horizonclock's real-number model: its characterisation (characterise), linear loop (loopcalc) and runner (runmodel)."""

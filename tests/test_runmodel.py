@@ -1,0 +1,188 @@
+"""Tests of model/runmodel.py: parsing of the model's figures and per-pair file, the lock and settling measures,
+and one build and run of the model itself (unit checks of the blocks and a short step, a few seconds)."""
+import os
+import re
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import runmodel  # noqa: E402
+from runmodel import ModelError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+TREF = 6.4e-9
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def text(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+# ---- figures ---------------------------------------------------------------------------------------------------
+def test_figures_parsed():
+    figures = runmodel.parse_figures(text("model_figures_ok.txt"))
+    assert figures["cold_lock_us"] == pytest.approx(5.97881)
+    assert figures["band_code"] == 15
+    assert figures["calfail"] == 0
+    assert len(figures) == 6
+
+
+@pytest.mark.parametrize("name", ["model_figures_garbled.txt", "model_figures_unfinished.txt",
+                                  "model_figures_error.txt"])
+def test_figures_bad_output_fails(name):
+    with pytest.raises(ModelError):
+        runmodel.parse_figures(text(name))
+
+
+def test_figures_duplicate_and_non_finite_fail():
+    with pytest.raises(ModelError):
+        runmodel.parse_figures("a = 1\na = 2\ndone\n")
+    with pytest.raises(ModelError):
+        runmodel.parse_figures("a = nan\ndone\n")
+    with pytest.raises(ModelError):
+        runmodel.parse_figures("done\n")
+
+
+# ---- per-pair file ---------------------------------------------------------------------------------------------
+def test_edges_read():
+    edges = runmodel.read_edges(case("model_edges_ok.txt"))
+    assert len(edges["t"]) == 40
+    assert edges["err"][0] == pytest.approx(120e-12)
+    assert edges["err"][5] == pytest.approx(-60e-12)
+    assert np.all(edges["closed"] == 1)
+
+
+@pytest.mark.parametrize("name", ["model_edges_garbled.txt", "model_edges_short_row.txt", "no_such_file.txt",
+                                  "model_figures_ok.txt"])
+def test_edges_bad_file_fails(name):
+    with pytest.raises(ModelError):
+        runmodel.read_edges(case(name))
+
+
+def test_edges_times_must_increase(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text(runmodel.EDGES_HEADER + "\n1e-6 1e-12 1\n1e-6 2e-12 1\n")
+    with pytest.raises(ModelError):
+        runmodel.read_edges(str(path))
+
+
+# ---- lock time ---------------------------------------------------------------------------------------------------
+def test_lock_time_known_answer():
+    # pair 5 (-60 ps) breaks the run; pairs 6..39 are in the window; the 32nd of them is pair 37 (error -9 ps, so
+    # its reference edge is the later one)
+    edges = runmodel.read_edges(case("model_edges_ok.txt"))
+    reached = runmodel.lock_time(edges["t"], edges["err"], edges["closed"], TREF)
+    assert reached == pytest.approx(1e-6 + 37 * TREF, abs=1e-15)
+
+
+def test_lock_time_later_edge_and_window_edges():
+    t = 1e-6 + TREF * np.arange(40)
+    err = np.full(40, 50e-12)          # on the window's edge: inside
+    err[0:3] = [-51e-12, 51e-12, -51e-12]   # just outside, both signs
+    err[34] = 20e-12                   # the 32nd in-window pair lags by 20 ps: its DIV edge is the later one
+    reached = runmodel.lock_time(t, err, np.ones(40), TREF)
+    assert reached == pytest.approx(t[34] + 20e-12, abs=1e-16)
+    err[34] = -20e-12                  # leading: the reference edge is the later one
+    assert runmodel.lock_time(t, err, np.ones(40), TREF) == pytest.approx(t[34], abs=1e-16)
+
+
+def test_lock_time_needs_pump_and_no_gap():
+    t = 1e-6 + TREF * np.arange(40)
+    err = np.zeros(40)
+    closed = np.ones(40)
+    closed[10] = 0                     # the pump off for one pair restarts the count
+    assert runmodel.lock_time(t, err, closed, TREF) is None   # only 29 pairs after it
+    t_gap = t.copy()
+    t_gap[5:] += 2 * TREF              # a missing reference cycle restarts the count
+    assert runmodel.lock_time(t_gap, err, np.ones(40), TREF) == pytest.approx(t_gap[36], abs=1e-16)
+    err[39] = 70e-12                   # a lock lost at the end: the last run is short
+    assert runmodel.lock_time(t, err, np.ones(40), TREF) is None
+    with pytest.raises(ModelError):
+        runmodel.lock_time([], [], [], TREF)
+
+
+# ---- settling figures ----------------------------------------------------------------------------------------------
+def test_settle_figures_known_answer():
+    # start 120 ps; the last 32 pairs ramp from +6.2 to -6.2 ps (slope -0.4 ps a cycle, mean 0) with one -30 ps
+    # pair in the middle: worst -30 ps, start, worst and mean all differ
+    tail = 6.2e-12 - 0.4e-12 * np.arange(32)
+    tail[15] = -30e-12
+    err = np.concatenate([[120e-12, 60e-12, 20e-12], tail])
+    fig = runmodel.settle_figures(err)
+    assert fig["start"] == pytest.approx(120e-12)
+    assert fig["worst"] == pytest.approx(30e-12)
+    assert fig["mean"] == pytest.approx(float(np.mean(tail)))
+    assert fig["mean"] != pytest.approx(0.0, abs=1e-13)
+    reversed_fig = runmodel.settle_figures(np.concatenate([[120e-12], tail[::-1]]))
+    assert reversed_fig["worst"] == pytest.approx(30e-12)
+    clean = runmodel.settle_figures(np.concatenate([[1e-10], 6.2e-12 - 0.4e-12 * np.arange(32)]))
+    assert clean["slope"] == pytest.approx(-0.4e-12)
+    with pytest.raises(ModelError):
+        runmodel.settle_figures(np.zeros(32))
+
+
+def test_plusargs():
+    args = runmodel.plusargs("step", "/p/x.params", "/e.txt", {"start_ps": 120.0, "cycles": 90, "trace": True,
+                                                                "skip": False})
+    assert args[:3] == ["+params=/p/x.params", "+scenario=step", "+edges=/e.txt"]
+    assert "+nologic" in args and "+start_ps=120" in args and "+cycles=90" in args and "+trace" in args
+    assert not any("skip" in a for a in args)
+    with pytest.raises(ModelError):
+        runmodel.plusargs("warm", "p", "e", {})
+    with pytest.raises(ModelError):
+        runmodel.plusargs("cold", "p", "e", {"bad name": 1})
+
+
+# ---- the model itself: built once (about 15 s), then its unit checks and a short step --------------------------------
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH: the model cannot be built")
+    return runmodel.build(str(tmp_path_factory.mktemp("model")))
+
+
+def test_model_unit_checks(binary):
+    result = runmodel.run(binary, case("model_typical.params"), "unit")
+    figures = result["figures"]
+    assert figures["unit_pass"] == 1
+    assert figures["unit_up_width_ps"] == pytest.approx(200.0, abs=0.01)
+    assert abs(figures["unit_up_charge_rel_error"]) < 1e-6
+    assert abs(figures["unit_dn_charge_rel_error"]) < 1e-5
+    assert abs(figures["unit_vco_ramp_error_fs"]) < 10.0
+    assert figures["unit_rail_entries"] == 1
+    assert abs(figures["unit_rail_v1_error_uv"]) < 20.0
+
+
+def test_model_step(binary):
+    result = runmodel.run(binary, case("model_typical.params"), "step", start_ps=120.0, cycles=60)
+    figures = result["figures"]
+    assert figures["start_error_ps"] == pytest.approx(120.0, abs=0.5)
+    assert figures["band_code"] == 15
+    err = result["edges"]["err"]
+    assert err[0] > 0 and np.min(err) < 0          # DIV lagging is pulled in, with an undershoot
+    assert np.max(np.abs(err[-32:])) < 50e-12
+
+
+def test_model_missing_params_fails(binary, tmp_path):
+    bad = tmp_path / "bad.params"
+    bad.write_text("".join(line for line in text("model_typical.params").splitlines(keepends=True)
+                           if not line.startswith("cp_leak_a")))
+    with pytest.raises(ModelError):
+        runmodel.run(binary, str(bad), "step")
+    garbled, count = re.subn(r"(?m)^(cp_leak_a\s+)(\S+)", r"\g<1>1e-1O", text("model_typical.params"))
+    assert count == 1
+    bad.write_text(garbled)
+    with pytest.raises(ModelError):
+        runmodel.run(binary, str(bad), "step")
+    unknown = text("model_typical.params") + "cp_extra_a 1e-6\n"
+    bad.write_text(unknown)
+    with pytest.raises(ModelError):
+        runmodel.run(binary, str(bad), "step")

@@ -96,10 +96,11 @@ written by hand for the logic bench and labelled as such. Every key is required.
 | vco_cfb_f | capacitance of one fine cell |
 | vco_cv1_f_per_v, vco_cv2_f_per_v2 | C(VCTRL) − C(VMID) = cv1·(V − VMID) + cv2·(V − VMID)² |
 | vco_start_s | VCOEN to a settled amplitude |
+| vco_fb_slew_s | a fine cell's 10–90 % slew after its FB bit changes (the model moves the cell's capacitance linearly over it) |
 | div_first_cycles | VCO cycles from the DIVRST release to the first DIV edge (32 less the preload) |
 | div_latency_s | delay of the first DIV edge beyond those cycles |
 | cmp_vlo_v, cmp_vhi_v | the window comparators' thresholds, offsets included |
-| lockdet_win_lead_s, lockdet_win_lag_s | the lock detector's window for each sign |
+| lockdet_win_lead_s, lockdet_win_lag_s | the lock detector's window with DIV leading (error < 0) and with DIV lagging (error > 0) |
 | bias_start_s | ENA to settled bias |
 
 The tank frequency is f = 1 / (2π·sqrt(vco_l_h · C)), C = vco_c0_f + vco_ccb_lsb_f·CB<2:0> +
