@@ -7,7 +7,7 @@ written to $SIGNOFF_DIR/model.params. Nothing is cached: every figure comes from
 What is run (all transistor cells; kit buffers stand for the logic's outputs, bench sources only at the edges):
   refbuf  the reference buffer alone, a 156.25 MHz square wave from 50 ohm: REFIN edge to REFCK edge.
   lockdet PFD, lock detector, pump (bias cell, code 010) and filter, REF and DIV through kit buffers, DIV's offset
-          swept outwards by 4 ps a cycle (judged from 18 to 66 ps), once lagging and once leading: each side's
+          swept outwards by 4 ps a cycle (to 75 ps or more), once lagging and once leading: each side's
           window is mid-way between the last offset that INWIN accepts and the first that it refuses. The PFD's
           figures come from the same runs: the reset pulse is the later output's pulse (both high), the mean of
           DN's with DIV lagging and UP's with DIV leading; the skew is DN's path delay (from DIV) less UP's (from
@@ -17,6 +17,8 @@ What is run (all transistor cells; kit buffers stand for the logic's outputs, be
           low (the value of largest magnitude of VLO, VMID and VHI, with its sign). The slope is a DC figure.
   lpf     the filter alone, an AC run: C1 + C2 at 1 kHz, C2 at 10 GHz, R at 1 MHz.
   bias    the bias cell into diode loads, ENA rising: the time until IBVCO stays within 2 % of its final value.
+  fine    one fine cell alone, oscillator off, its FB from a kit buffer stepped up and down: the 10-90 % time of
+          its varactors' control node, the faster of the two edges.
   cmpwin  two window comparators with the bias cell's VLO and VHI, VCTRL ramped across each threshold at 1 mV a
           decision (CMPCK at 78 MHz): the VCTRL-referred threshold is VHI (VLO) plus the comparator's own input
           difference (after its RC section) mid-way between the decision that flips and the one before.
@@ -58,7 +60,7 @@ ICP_BITS = (0, 1, 0)   # ICP2..ICP0: the default code 2, 375 uA (interfaces, sec
 FB_CELLS = 7           # fine cells, thermometer
 FB_MID = 3             # fine cells on at mid-code (FB = 0000111)
 FIT_BANDS = (0, 7, 24, 31)     # bands fitted at VMID: CB<2:0> 0 and 7 against CB<4:3> 0 and 3
-KICK_BIG = "6m"        # the band runs' kick: the tank starts near its final swing, so it settles in about 3 ns
+KICK_BIG = "6m"        # the band runs' kick: the tank starts near its final swing (settled in 3 ns at tt)
 KICK_SMALL = "2m"      # the start-up run's kick, as the vco bench's (a stand-in for the noise of a real start)
 STEP = "4p"            # 50 steps a cycle at 5 GHz
 WORKERS = 2            # ngspice processes at a time
@@ -69,7 +71,7 @@ KEYS = ("tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s", "pfd_skew_s", "cp_iu
         "cp_slope_per_v", "cp_leak_a", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "vco_l_h", "vco_c0_f",
         "vco_ccb_lsb_f", "vco_ccb_msb_f", "vco_cfb_f", "vco_cv1_f_per_v", "vco_cv2_f_per_v2", "vco_start_s",
         "div_first_cycles", "div_latency_s", "cmp_vlo_v", "cmp_vhi_v", "lockdet_win_lead_s",
-        "lockdet_win_lag_s", "bias_start_s")
+        "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s")
 
 
 class CharError(Exception):
@@ -291,6 +293,22 @@ def bias_start(t, i, t_enable, tol=0.02):
     return float(t[outside[-1]] - t_enable)
 
 
+def slew_10_90(t, v, vdd, edge, t0=0.0):
+    """10-90 % time of the first edge after t0 ('fall': from 90 % to 10 % of vdd; 'rise': 10 % to 90 %)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    keep = t >= t0
+    first, second = (0.9, 0.1) if edge == "fall" else (0.1, 0.9)
+    a = pllmeas.crossings(t[keep], v[keep], first * vdd, edge)
+    if len(a) == 0:
+        raise CharError(f"no {edge}ing edge through {first * 100:.0f} % after {t0:.3e} s")
+    b = pllmeas.crossings(t[keep], v[keep], second * vdd, edge)
+    b = b[b > a[0]]
+    if len(b) == 0:
+        raise CharError(f"the {edge}ing edge never reached {second * 100:.0f} %")
+    return float(b[0] - a[0])
+
+
 def write_params(path, params, notes):
     """The parameter file: every key once, SI units, comments first."""
     missing = [k for k in KEYS if k not in params]
@@ -410,7 +428,7 @@ def refbuf_delay(wave):
 BIAS = """VENA ena 0 {vdd}
 xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
 """
-PUMP_AND_BIAS = BIAS + """* the bias cell's other outputs into the diode loads that the oscillator and the output buffer present
+PUMP_AND_BIAS = BIAS + """* the bias cell's other outputs into the diode loads of the oscillator and the output buffer
 xmb ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.26u
 xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 """
@@ -467,16 +485,20 @@ def pfd_cycle(wave, cycle):
     return offset, pulse["up"][0] - t_ref, pulse["dn"][0] - t_div, pulse[later][1]
 
 
-def pfd_figures(lag_wave, lead_wave, cycle):
+def pfd_figures(lag_wave, lead_wave, cycles):
     """Reset pulse (the mean of DN's pulse with DIV lagging and UP's with DIV leading) and skew (DN's path delay
-    less UP's, the mean of both runs), from one cycle of each of the lock detector's sweeps."""
-    lag = pfd_cycle(lag_wave, cycle)
-    lead = pfd_cycle(lead_wave, cycle)
-    if not (lag[0] > 0 > lead[0]):
-        raise CharError(f"pfd: the lag run's offset {lag[0]:.3e} s or the lead run's {lead[0]:.3e} s has the wrong sign")
-    reset = 0.5 * (lag[3] + lead[3])
-    skew = 0.5 * ((lag[2] - lag[1]) + (lead[2] - lead[1]))
-    return float(reset), float(skew)
+    less UP's, the mean of both runs), each the mean over the given cycles of the lock detector's two sweeps (a
+    20 ps time step leaves a few ps of scatter on each edge)."""
+    resets, skews = [], []
+    for cycle in cycles:
+        lag = pfd_cycle(lag_wave, cycle)
+        lead = pfd_cycle(lead_wave, cycle)
+        if not (lag[0] > 0 > lead[0]):
+            raise CharError(f"pfd: in cycle {cycle} the lag run's offset {lag[0]:.3e} s or the lead run's "
+                            f"{lead[0]:.3e} s has the wrong sign")
+        resets.append(0.5 * (lag[3] + lead[3]))
+        skews.append(0.5 * ((lag[2] - lag[1]) + (lead[2] - lead[1])))
+    return float(np.mean(resets)), float(np.mean(skews))
 
 
 def cp_deck(vdd):
@@ -541,6 +563,22 @@ echo "lpf_c2 = $&c2r"
 .end
 """
     return text
+
+
+FINE_STEP_AT = (0.5e-6, 20.5e-6)   # the fine cell's FB rises, then falls
+FINE_RUN = 40.5e-6
+
+
+def fine_slew_deck():
+    text = head("characterise: a fine cell's control slew")
+    text += f"""VDD vdd 0 {{vdd}}
+* FB from the logic's kit buffer; the varactors' gates at the tank's DC level (the coil's centre tap, VDD), the
+* oscillator off (its swing does not set the control's slew)
+VFB lfb 0 pulse(0 {{vdd}} {FINE_STEP_AT[0]} 1n 1n {FINE_STEP_AT[1] - FINE_STEP_AT[0]} 1)
+xbf fb lfb vdd 0 sg13g2_buf_1
+xft vdd 0 vdd vdd fb vco_fine
+"""
+    return text + tran("fine_slew", FINE_RUN, ["v(xft.s)", "v(vdd)"], "20n"), FINE_RUN
 
 
 def bias_deck():
@@ -610,8 +648,14 @@ def cmp_threshold(wave, out, own, ref):
     return level + offset
 
 
-LD_CYCLES = 17
-LD_SWEEP = (10e-12, 4e-12)   # DIV's offset: 4 ps a cycle outwards from 6 ps; judged from 18 ps to 66 ps
+# DIV's offset at the sources, 4 ps a cycle: lagging from 2 ps up to 86 ps, leading from 10 ps down to -74 ps. At
+# the PFD's inputs the two buffers' delays (their loads differ) move it by -7 (lag) and -11 ps (lead) at tt, by
+# -11 and -21 ps at slow: the lead sweep starts inside the window, the lag sweep reaches 75 ps or more.
+LD_CYCLES = 22
+LD_SWEEPS = {"lag": (6e-12, 4e-12), "lead": (6e-12, -4e-12)}
+PFD_CYCLES = (3, 4, 5)   # the sweeps' cycles that give the PFD's figures: the smallest offsets judged (at the
+                         # sources lag 14-22 ps, lead -2 to -10 ps), nearest lock: the later output's pulse
+                         # shortens by about 0.4 ps per ps of offset
 LD_SKIP = 3   # the sweep's first cycles fill the detector's two-cycle memory from an unknown state
 
 
@@ -624,7 +668,7 @@ def sweep_offsets(ref, div, lag, cycles):
     planned = lag[0] - lag[1] + lag[1] * np.arange(cycles)
     measured = np.asarray(div[:cycles]) - np.asarray(ref[:cycles])
     corr = float(np.median(measured[LD_SKIP:] - planned[LD_SKIP:]))
-    if np.max(np.abs(measured[LD_SKIP:] - planned[LD_SKIP:] - corr)) > 0.75 * abs(lag[1]):
+    if np.max(np.abs(measured[LD_SKIP:] - planned[LD_SKIP:] - corr)) > abs(lag[1]):
         raise CharError("lockdet: the offsets at the PFD do not follow the planned sweep")
     return planned + corr
 
@@ -700,10 +744,11 @@ BAND_RUN = 8.5e-9      # a band run, measured over its last BAND_WINDOW
 BAND_WINDOW = 2.5e-9
 LEVEL = 2.5e-9         # a level of the VCTRL sweep; its last 1.5 ns are measured
 SWEEP_FIRST = 8.5e-9   # the sweep's first level (VMID), measured over its last 1.5 ns
-START_RUN = 36e-9      # the start-up run (the lock band, no fine cell on); its last 2 ns give the final amplitude
+START_RUN = 32e-9      # the start-up run (the lock band, no fine cell on; started in about 21 ns at each corner);
+                       # its last 2 ns give the final amplitude
 T_ENABLE = 0.5e-9      # VCOEN's rise in the start-up run
 DIV_RELEASE = 9.0e-9   # the divider runs' release, once the tank swings fully
-DIV_AFTER = 9.0e-9     # the divider run goes on so long after the release: 45 cycles at 5 GHz
+DIV_AFTER = 7.5e-9     # the divider run goes on so long after the release: a reference period and 1.1 ns
 
 
 def sweep_levels(vdd):
@@ -760,20 +805,21 @@ class Characterisation:
                                                                    KICK_BIG, BAND_RUN))}
 
         jobs["cmpwin"] = self.submit("cmpwin", *cmpwin_deck(vdd))
-        for side, sign in (("lag", 1), ("lead", -1)):
-            text, tstop = pfd_deck(vdd, lag=(sign * LD_SWEEP[0], sign * LD_SWEEP[1]), cycles=LD_CYCLES)
+        for side in ("lag", "lead"):
+            text, tstop = pfd_deck(vdd, lag=LD_SWEEPS[side], cycles=LD_CYCLES)
             jobs[f"ld_{side}"] = self.submit(f"lockdet_{side}", text + tran(
                 f"lockdet_{side}", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(inwin)", "v(vdd)"], "20p"), tstop)
         jobs["refbuf"] = self.submit("refbuf", *refbuf_deck())
         jobs["cp"] = self.submit("cp", cp_deck(vdd))
         jobs["lpf"] = self.submit("lpf", lpf_deck())
         jobs["bias"] = self.submit("bias", *bias_deck())
+        jobs["fine_slew"] = self.submit("fine_slew", *fine_slew_deck())
 
         params = {"tref_s": TREF, "vdd_v": vdd, "vco_l_h": ind}
         notes = []
         params["refbuf_delay_s"] = refbuf_delay(jobs["refbuf"].result())
         params["pfd_reset_s"], params["pfd_skew_s"] = pfd_figures(jobs["ld_lag"].result(), jobs["ld_lead"].result(),
-                                                                 LD_SKIP)
+                                                                 PFD_CYCLES)
         ops = echoed(jobs["cp"].result(), ["vlo", "vmid", "vhi"] + [f"i_{s}_{l}" for s in ("up", "dn", "off")
                                                                      for l in ("lo", "mid", "hi")], "cp")
         cur = {(s, l): ops[f"i_{s}_{l}"] for s in ("up", "dn", "off") for l in ("lo", "mid", "hi")}
@@ -788,14 +834,21 @@ class Characterisation:
         if len(t_ena) < 1:
             raise CharError("bias: ENA never rose")
         params["bias_start_s"] = bias_start(wave["time"], wave["i(vavco)"], float(t_ena[0]))
+        wave = jobs["fine_slew"].result()
+        slews = [slew_10_90(wave["time"], wave["v(xft.s)"], float(np.median(wave["v(vdd)"])), edge, t0)
+                 for edge, t0 in (("fall", FINE_STEP_AT[0]), ("rise", FINE_STEP_AT[1]))]
+        params["vco_fb_slew_s"] = min(slews)
+        notes.append(f"vco_fb_slew_s: the faster of the fine cell's control edges (fall {slews[0] * 1e6:.2f} us "
+                     f"as FB rises, rise {slews[1] * 1e6:.2f} us as it falls)")
         wave = jobs["cmpwin"].result()
         params["cmp_vhi_v"] = cmp_threshold(wave, "ah", "xh.vca", "xh.vha")
         params["cmp_vlo_v"] = cmp_threshold(wave, "bl", "xl.vcb", "xl.vlb")
         for side, key in (("lag", "lockdet_win_lag_s"), ("lead", "lockdet_win_lead_s")):
-            sign = 1 if side == "lag" else -1
-            offsets, inside = lockdet_figures(jobs[f"ld_{side}"].result(), (sign * LD_SWEEP[0], sign * LD_SWEEP[1]),
-                                              LD_CYCLES)
-            params[key] = window_edge(offsets, inside)
+            offsets, inside = lockdet_figures(jobs[f"ld_{side}"].result(), LD_SWEEPS[side], LD_CYCLES)
+            # only the offsets of the side's sign: the lead sweep starts near zero
+            side_sign = np.sign(LD_SWEEPS[side][1])
+            keep = side_sign * offsets > 0
+            params[key] = window_edge(offsets[keep], inside[keep])
 
         # the oscillator
         wave = start.result()

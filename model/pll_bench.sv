@@ -5,8 +5,10 @@
 //   +scenario=cold        ENA rises at time 0; the logic searches and locks. Prints cold_lock_us.
 //   +scenario=relock      cold start to lock, settle, optionally move VCTRL near a window edge (+relock_case=vlo
 //                         or vhi, by a slow ramp of vco_df_hz), then HOLD for +hold_us (10) through the register
-//                         bus with the pump's leakage, optionally offset the dividers' latency by +div_offset_s
-//                         (DIV early < 0, late > 0), release HOLD. Prints relock_us.
+//                         bus with the pump's leakage, release HOLD; with +div_offset_s the first DIV edge after
+//                         the release comes that much early (< 0) or late (> 0) against its reference edge (the
+//                         reference moves by -div_offset_s once the dividers are released with the pump on).
+//                         Prints relock_us.
 //   +scenario=step        no logic (+nologic): codes preset at the band of 5.000 GHz (FB mid-code, ICP +icp=2),
 //                         C1 and VCTRL preset at the tank equation's 5.000 GHz point, DIVRST released 100 ps
 //                         after a REFCK edge and the reference moved so that the first DIV edge lags its
@@ -120,7 +122,7 @@ module pll_bench;
   endtask
 
   task automatic fig(string name, real value);
-    $display("%s = %.6g", name, value);
+    $display("%s = %.10g", name, value);
   endtask
 
   // Wait, bounded by reference cycles, until the logic has held LOCK for HOLD_CYCLES reference cycles, and
@@ -189,7 +191,7 @@ module pll_bench;
 
   task automatic scenario_relock();
     string rcase = "plain";
-    real hold_us = 10.0, div_offset_s = 0.0, margin_v = 0.03, v_target = -1.0, v_lock, df, lat0, t_rel;
+    real hold_us = 10.0, div_offset_s = 0.0, margin_v = 0.03, v_target = -1.0, v_lock, df, t_rel;
     int  max_cycles = 3125, relock_max = 1000, settle_cycles = 300, ramp_steps = 200;
     bit  ok;
     void'($value$plusargs("relock_case=%s", rcase));
@@ -222,9 +224,6 @@ module pll_bench;
     reg_write(4'h0, 8'h13);
     for (int n = 0; n < 16 && !dut.divrst; n++) cycles(1);
     if (!dut.divrst) fail("the logic did not hold the dividers in reset after the HOLD write");
-    // the dividers' first edge after the release comes div_offset_s early (< 0) or late (> 0)
-    lat0 = div_latency_s;
-    div_latency_s = lat0 + div_offset_s;
     cycles(int'($ceil(hold_us * 1e-6 / tref_s)));
     if (dut.cpen || dut.vcoen) fail("the logic did not enter HOLD (CPEN or VCOEN still high)");
     fig("vc1_after_hold_v", vc1_now());
@@ -232,6 +231,13 @@ module pll_bench;
     reg_write(4'h0, 8'h11);
     t_rel = t_write;
     arm(t_rel);
+    // the dividers' first edge after the release comes div_offset_s early (< 0) or late (> 0) against its
+    // reference edge: once the logic has released DIVRST with the pump on (LOCKWAIT; RELOCK's own pulse of the
+    // dividers comes before) and before that edge, a reference period later, the reference moves by
+    // -div_offset_s, which the PFD sees as the same offset of DIV
+    for (int n = 0; n < 64 && !(dut.cpen && !dut.divrst); n++) @(posedge dut.refck or posedge dut.cpen);
+    if (!(dut.cpen && !dut.divrst)) fail("the logic did not release the dividers with the pump on after HOLD");
+    ref_shift_s = ref_shift_s - div_offset_s;
     wait_lock(relock_max, ok);
     if (!ok) fail($sformatf("no relock held within %0d reference cycles", relock_max));
     fig("relock_us", (lock_t - t_rel) * 1e6);
@@ -242,7 +248,6 @@ module pll_bench;
     fig("post_lock_worst_ps", worst_after * 1e12);
     fig("div_offset_ps", div_offset_s * 1e12);
     common_figures();
-    div_latency_s = lat0;
   endtask
 
   task automatic scenario_step();

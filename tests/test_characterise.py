@@ -1,0 +1,305 @@
+"""Tests of model/characterise.py's measurements against signals and data with known answers (no ngspice)."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import characterise as ch
+from model.characterise import CharError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+L = 1e-9
+
+
+def osc(freq, t_end, amp=0.8, step=2e-12, grow=None, t_on=0.0):
+    """A differential oscillation; grow: (time constant) of an exponential approach to amp from 5 mV at t_on."""
+    t = np.arange(0.0, t_end, step)
+    env = np.full_like(t, amp)
+    if grow is not None:
+        env = np.where(t < t_on, 0.005, amp - (amp - 0.005) * np.exp(-(t - t_on) / grow))
+    return t, env * np.sin(2 * math.pi * freq * t + 0.3)
+
+
+def test_spice_numbers():
+    assert ch.spice_number("0.5n") == pytest.approx(5e-10)
+    assert ch.spice_number("2meg") == pytest.approx(2e6)
+    assert ch.spice_number("3m") == pytest.approx(3e-3)
+    assert ch.spice_number("1e-9") == pytest.approx(1e-9)
+    for bad in ("", "n5", "abc", "1..2"):
+        with pytest.raises(CharError):
+            ch.spice_number(bad)
+
+
+def test_coil_inductance_of_the_project_coil_and_a_case():
+    with open(os.path.join(ROOT, "spice", "coil.spice")) as handle:
+        assert ch.coil_inductance(handle.read()) == pytest.approx(1e-9)
+    with open(os.path.join(CASES, "characterise_coil_2n.spice")) as handle:
+        assert ch.coil_inductance(handle.read()) == pytest.approx(2e-9)
+    with pytest.raises(CharError):
+        ch.coil_inductance("* a coil with one inductor\nLP P N 1n\n")
+
+
+def test_tank_equation_known_answer():
+    # 1 nH and 1 pF resonate at 1 / (2 pi sqrt(1e-21)) = 5.0329 GHz
+    assert float(ch.tank_freq(1e-12, L)) == pytest.approx(5.0329212e9, rel=1e-6)
+    assert float(ch.tank_cap(5.0329212e9, L)) == pytest.approx(1e-12, rel=1e-6)
+    with pytest.raises(CharError):
+        ch.tank_cap(-1.0, L)
+
+
+def band_points(c0, lsb, msb, bands):
+    return [(cb, float(ch.tank_freq(c0 + lsb * (cb & 7) + msb * (cb >> 3), L))) for cb in bands]
+
+
+def test_band_fit_recovers_the_capacitances():
+    pts = band_points(0.88e-12, 9e-15, 72e-15, (0, 7, 24, 31))
+    c, lsb, msb, resid = ch.fit_bands(pts, L)
+    assert c == pytest.approx(0.88e-12, rel=1e-9)
+    assert lsb == pytest.approx(9e-15, rel=1e-6)
+    assert msb == pytest.approx(72e-15, rel=1e-6)
+    assert resid < 1.0
+    # the same points in another order give the same fit
+    assert ch.fit_bands(pts[::-1], L)[:3] == pytest.approx((c, lsb, msb))
+
+
+def test_band_fit_refuses_too_few_or_degenerate_bands():
+    with pytest.raises(CharError):
+        ch.fit_bands(band_points(0.88e-12, 9e-15, 72e-15, (0, 7, 24)), L)
+    with pytest.raises(CharError):   # CB<4:3> never moves
+        ch.fit_bands(band_points(0.88e-12, 9e-15, 72e-15, (0, 1, 3, 7)), L)
+    with pytest.raises(CharError):   # frequency rising with CB: no capacitance in a step
+        ch.fit_bands(band_points(0.88e-12, -9e-15, 72e-15, (0, 7, 24, 31)), L)
+
+
+def test_cv_fit_known_answer_and_sign():
+    volts = [0.6, 0.42, 0.51, 0.69, 0.78]
+    caps = [1.0e-12 - 28e-15 * (v - 0.6) + 3e-15 * (v - 0.6) ** 2 for v in volts]
+    c_mid, cv1, cv2, resid = ch.fit_cv(volts, ch.tank_freq(caps, L), 0.6, L)
+    assert c_mid == pytest.approx(1e-12, rel=1e-9)
+    assert cv1 == pytest.approx(-28e-15, rel=1e-6)
+    assert cv2 == pytest.approx(3e-15, rel=1e-4)
+    assert resid < 1.0
+    # frequency falling with VCTRL is refused
+    with pytest.raises(CharError):
+        ch.fit_cv(volts, ch.tank_freq([2e-12 - c for c in caps], L), 0.6, L)
+    with pytest.raises(CharError):
+        ch.fit_cv([0.6, 0.6, 0.7], [5e9, 5e9, 5.01e9], 0.6, L)
+
+
+def test_settled_frequency_known_answer():
+    t, v = osc(5.0e9, 6e-9)
+    f, amp = ch.settled_frequency(t, v, 3e-9, 6e-9)
+    assert f == pytest.approx(5.0e9, rel=1e-5)
+    assert amp == pytest.approx(0.8, rel=1e-3)
+    t, v = osc(4.6e9, 6e-9)
+    assert ch.settled_frequency(t, v, 3e-9, 6e-9)[0] == pytest.approx(4.6e9, rel=1e-5)
+
+
+def test_settled_frequency_refuses_a_growing_or_dead_oscillation():
+    t, v = osc(5.0e9, 6e-9, grow=2e-9)
+    with pytest.raises(CharError):
+        ch.settled_frequency(t, v, 3e-9, 6e-9)
+    t, v = osc(5.0e9, 6e-9, amp=0.01)
+    with pytest.raises(CharError):
+        ch.settled_frequency(t, v, 3e-9, 6e-9)
+
+
+def test_start_time_known_answer():
+    # envelope 0.8 - 0.795 exp(-(t - 1 ns) / 3 ns) is within 5 % of 0.8 after 1 ns + 3 ns * ln(0.795 / 0.04)
+    t, v = osc(5.0e9, 30e-9, grow=3e-9, t_on=1e-9)
+    expected = 3e-9 * math.log(0.795 / 0.04)
+    assert ch.start_time(t, v, 1e-9, 25e-9) == pytest.approx(expected, abs=0.15e-9)
+    # twice as slow a start reads twice as long
+    t, v = osc(5.0e9, 50e-9, grow=6e-9, t_on=1e-9)
+    assert ch.start_time(t, v, 1e-9, 45e-9) == pytest.approx(2 * expected, abs=0.15e-9)
+
+
+def test_start_time_refuses_an_unsettled_end():
+    t, v = osc(5.0e9, 12e-9, grow=6e-9, t_on=1e-9)
+    with pytest.raises(CharError):
+        ch.start_time(t, v, 1e-9, 10e-9)
+
+
+def test_div_count_known_answer():
+    ck = np.arange(60) * 0.2e-9 + 0.05e-9          # rises at 0.05, 0.25, 0.45 ... ns
+    div = np.array([0.03e-9, 7.73e-9, 14.13e-9])     # a DIV rise before the release is ignored
+    # release at 0.1 ns: the rises 0.25 ... 7.65 ns are 38, the last 80 ps before DIV
+    cycles, latency = ch.div_count(ck, 0.1e-9, div)
+    assert cycles == 38
+    assert latency == pytest.approx(80e-12)
+    with pytest.raises(CharError):
+        ch.div_count(ck, 0.1e-9, np.array([0.07e-9]))
+    with pytest.raises(CharError):
+        ch.div_count(ck, 0.1e-9, np.array([0.2e-9]))
+
+
+def test_window_edge_both_signs():
+    offs = np.arange(28, 76, 4) * 1e-12
+    inside = offs < 45e-12
+    assert ch.window_edge(offs, inside) == pytest.approx(46e-12)
+    assert ch.window_edge(-offs, inside) == pytest.approx(46e-12)
+    # a lone refusal inside the window sets the edge where it happens (the first refusal)
+    inside2 = inside.copy()
+    inside2[1] = False
+    assert ch.window_edge(offs, inside2) == pytest.approx(30e-12)
+    with pytest.raises(CharError):
+        ch.window_edge(offs, np.ones(len(offs), bool))
+    with pytest.raises(CharError):
+        ch.window_edge(offs, np.zeros(len(offs), bool))
+    with pytest.raises(CharError):
+        ch.window_edge(offs[::-1], inside[::-1])
+
+
+def pump_ops(leaks):
+    ops = {("up", "lo"): 380e-6, ("up", "mid"): 376e-6, ("up", "hi"): 370e-6,
+           ("dn", "lo"): -368e-6, ("dn", "mid"): -374e-6, ("dn", "hi"): -378e-6}
+    ops.update({("off", lv): x for lv, x in zip(("lo", "mid", "hi"), leaks)})
+    return ops
+
+
+def test_pump_figures_known_answer_and_worst_leak_both_orders():
+    iup, idn, slope, leak = ch.pump_figures(pump_ops((1e-10, 2e-11, -3e-10)), 0.42, 0.6, 0.78)
+    assert (iup, idn) == pytest.approx((376e-6, 374e-6))
+    # mean current 374 uA at VLO and 374 uA at VHI: no slope
+    assert slope == pytest.approx(0.0, abs=1e-9)
+    assert leak == pytest.approx(-3e-10)
+    assert ch.pump_figures(pump_ops((-3e-10, 2e-11, 1e-10)), 0.42, 0.6, 0.78)[3] == pytest.approx(-3e-10)
+    assert ch.pump_figures(pump_ops((3e-10, 2e-11, -1e-10)), 0.42, 0.6, 0.78)[3] == pytest.approx(3e-10)
+    ops = pump_ops((0, 0, 0))
+    ops[("up", "hi")], ops[("dn", "hi")] = 400e-6, -400e-6     # +26 uA over 0.36 V at 375 uA
+    assert ch.pump_figures(ops, 0.42, 0.6, 0.78)[2] == pytest.approx((400e-6 - 374e-6) / 0.36 / 375e-6)
+
+
+def test_pump_figures_refuse_a_wrong_sign_or_a_missing_point():
+    ops = pump_ops((0, 0, 0))
+    ops[("up", "mid")] = -376e-6
+    with pytest.raises(CharError):
+        ch.pump_figures(ops, 0.42, 0.6, 0.78)
+    ops = pump_ops((0, 0, 0))
+    del ops[("off", "hi")]
+    with pytest.raises(CharError):
+        ch.pump_figures(ops, 0.42, 0.6, 0.78)
+
+
+def test_bias_start_known_answer():
+    t = np.arange(0, 1.5e-6, 1e-9)
+    i = np.where(t < 20e-9, 0.0, 100e-6 * (1 - np.exp(-(t - 20e-9) / 100e-9)))
+    # within 2 % after 100 ns * ln(50)
+    assert ch.bias_start(t, i, 20e-9) == pytest.approx(100e-9 * math.log(50), abs=2e-9)
+    with pytest.raises(CharError):
+        ch.bias_start(t, np.where(t < 20e-9, 0.0, 100e-6 * (1 - np.exp(-(t - 20e-9) / 600e-9))), 20e-9)
+
+
+def pfd_wave(offset, reset=200e-12, d_up=60e-12, d_dn=50e-12, cycles=5, step=1e-12):
+    """REF at 2 ns + k Tref, DIV offset later; UP and DN rise after their paths' delays and both fall reset after
+    the later rise."""
+    t = np.arange(0, 2e-9 + cycles * ch.TREF, step)
+    wave = {"time": t, "v(vdd)": np.full_like(t, 1.2)}
+    ref = 2e-9 + np.arange(cycles) * ch.TREF
+    div = ref + offset
+    up_r, dn_r = ref + d_up, div + d_dn
+    fall = np.maximum(up_r, dn_r) + reset
+
+    def pulses(starts, ends):
+        v = np.zeros_like(t)
+        for a, b in zip(starts, ends):
+            v[(t >= a) & (t < b)] = 1.2
+        return v
+    wave["v(ref)"] = pulses(ref, ref + ch.TREF / 2)
+    wave["v(div)"] = pulses(div, div + ch.TREF / 2)
+    wave["v(up)"] = pulses(up_r, fall)
+    wave["v(dn)"] = pulses(dn_r, fall)
+    return wave
+
+
+def test_pfd_figures_known_answer():
+    reset, skew = ch.pfd_figures(pfd_wave(30e-12), pfd_wave(-30e-12), (2, 3))
+    assert reset == pytest.approx(200e-12, abs=2e-12)
+    assert skew == pytest.approx(-10e-12, abs=2e-12)       # DN's path 10 ps shorter
+    reset, skew = ch.pfd_figures(pfd_wave(30e-12, d_up=50e-12, d_dn=60e-12), pfd_wave(-30e-12, d_up=50e-12,
+                                                                                        d_dn=60e-12), (3,))
+    assert skew == pytest.approx(10e-12, abs=2e-12)
+    # the runs swapped (lead given as lag) are refused
+    with pytest.raises(CharError):
+        ch.pfd_figures(pfd_wave(-30e-12), pfd_wave(30e-12), (3,))
+
+
+def test_echoed_values():
+    text = "noise\nlpf_r = 17934.1\nlpf_c1 = 2.9e-11\n"
+    assert ch.echoed(text, ["lpf_r", "lpf_c1"], "lpf") == {"lpf_r": 17934.1, "lpf_c1": 2.9e-11}
+    with pytest.raises(CharError):
+        ch.echoed(text, ["lpf_c2"], "lpf")
+    with pytest.raises(CharError):
+        ch.echoed("lpf_r = nan\n", ["lpf_r"], "lpf")
+    with pytest.raises(CharError):
+        ch.echoed("lpf_r = 1\nlpf_r = 2\n", ["lpf_r"], "lpf")
+
+
+def test_write_params_needs_every_key(tmp_path):
+    params = {key: 1.0 for key in ch.KEYS}
+    ch.write_params(tmp_path / "a.params", params, ["a note"])
+    lines = (tmp_path / "a.params").read_text().splitlines()
+    assert lines[0] == "# a note"
+    assert [line.split()[0] for line in lines[1:]] == list(ch.KEYS)
+    del params["vco_cfb_f"]
+    with pytest.raises(CharError):
+        ch.write_params(tmp_path / "b.params", params, [])
+    params["vco_cfb_f"] = float("nan")
+    with pytest.raises(CharError):
+        ch.write_params(tmp_path / "b.params", params, [])
+
+
+def test_sweep_offsets_take_the_buffers_difference():
+    lag = (10e-12, 4e-12)
+    planned = 6e-12 + 4e-12 * np.arange(17)
+    ref = 2e-9 + ch.TREF * np.arange(17)
+    noise = np.tile([1.5e-12, -1e-12, 0.5e-12, -1.5e-12], 5)[:17]
+    div = ref + planned - 7e-12 + noise
+    assert ch.sweep_offsets(ref, div, lag, 17) == pytest.approx(planned - 7e-12, abs=0.6e-12)
+    # leading: the same sweep with both signs turned
+    div = ref - planned - 7e-12 + noise
+    assert ch.sweep_offsets(ref, div, (-10e-12, -4e-12), 17) == pytest.approx(-planned - 7e-12, abs=0.6e-12)
+    # a DIV edge that jumps off the plan is refused
+    div = ref + planned
+    div[8] += 10e-12
+    with pytest.raises(CharError):
+        ch.sweep_offsets(ref, div, lag, 17)
+    with pytest.raises(CharError):
+        ch.sweep_offsets(ref[:10], div[:10], lag, 17)
+
+
+def test_lockdet_sweep_reads_the_window():
+    """A synthetic detector: INWIN falls for good one reference edge after the first cycle beyond 45 ps."""
+    cycles, step = 17, 1e-12
+    lag = (10e-12, 4e-12)
+    t = np.arange(0, 2e-9 + cycles * ch.TREF, step)
+    ref = 2e-9 + ch.TREF * np.arange(cycles)
+    offsets = 6e-12 + 4e-12 * np.arange(cycles)
+    div = ref + offsets
+    inwin = np.full_like(t, 1.2)
+    first_out = int(np.nonzero(offsets > 45e-12)[0][0])
+    inwin[t >= ref[first_out] + ch.TREF / 2] = 0.0   # sampled at the REF fall after that cycle
+
+    def square(edges):
+        v = np.zeros_like(t)
+        for a in edges:
+            v[(t >= a) & (t < a + ch.TREF / 2)] = 1.2
+        return v
+    wave = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(ref)": square(ref), "v(div)": square(div),
+            "v(inwin)": inwin}
+    offs, inside = ch.lockdet_figures(wave, lag, cycles)
+    assert ch.window_edge(offs, inside) == pytest.approx(44e-12, abs=0.6e-12)   # mid-way between 42 and 46 ps
+
+
+def test_slew_10_90_known_answer_both_edges():
+    t = np.arange(0, 40e-6, 20e-9)
+    tau = 2.8e-6
+    v = np.where(t < 0.5e-6, 1.2, 1.2 * np.exp(-(t - 0.5e-6) / tau))
+    v = np.where(t < 20.5e-6, v, 1.2 * (1 - np.exp(-(t - 20.5e-6) / (2 * tau))))
+    # an RC edge's 10-90 % time is tau ln 9
+    assert ch.slew_10_90(t, v, 1.2, "fall", 0.5e-6) == pytest.approx(tau * math.log(9), rel=0.01)
+    assert ch.slew_10_90(t, v, 1.2, "rise", 20.5e-6) == pytest.approx(2 * tau * math.log(9), rel=0.01)
+    with pytest.raises(CharError):
+        ch.slew_10_90(t, np.full_like(t, 1.2), 1.2, "fall", 0.5e-6)
