@@ -4,6 +4,10 @@ div16 bench: div2 then div16 from a buffered VCO-rate clock at 4.2, 5.0 and 6.0 
 * DIV drives a PFD flip-flop's clock pin (kit dfrbp_1), CNTCK a logic flip-flop's clock pin (kit dfrbp_1).
 * div16 has its own supply branch (ammeter) so its power excludes div2 and the loads.
 * DIVRST (through a kit buffer) is high until 1.0 ns, in the middle of a clock low phase, then released.
+* div16 starts preloaded (count 4) and div2 gives its first D2 rise at the second clock rise: the first DIV rise comes
+* 25 VCO cycles (a full count of 32 less 7) plus the latency after the release; div_latency_ps is the time beyond
+* those 25 cycles. The release against a reference edge,
+* made by the kit cells, is bench div16_first.
 VDD vdd 0 {vdd}
 VRST rstin 0 pwl(0 {vdd} 1.0n {vdd} 1.03n 0)
 xbr rst rstin vdd 0 sg13g2_buf_4
@@ -93,7 +97,7 @@ foreach f 42 50 60
   let inper = (tt1 ge tdv2) * (tt1 lt tdv3)
   let nd2 = mean(rd2 * inper) * (npt - 1)
   let relcyc = (tdv1 - trel) * fck
-  let latps = (tdv1 - trel - 32/fck) * 1e12
+  let latps = (tdv1 - trel - 25/fck) * 1e12
   let percyc = (tdv3 - tdv2) * fck
   let trise = (tr90 - tr10) * 1e12
   let tfall = (tf10 - tf90) * 1e12
@@ -104,11 +108,9 @@ foreach f 42 50 60
   * --- D2 edge (div16's CK) that retimes the first DIV rise, and its delay to DIV
   let tck = -1e3
   meas tran tck when v(d2_$f)=$&half rise=last to=$&a > /dev/null
-  * --- retiming margins: data edge to sampling clock edge, both sides, worst over the events
+  * --- retiming margins of the DIV retimer (on qab): data edge to sampling clock edge, both sides, worst over the events
   let su1 = 1
   let ho1 = 1
-  let su2 = 1
-  let ho2 = 1
   foreach ev rise=1 fall=1 rise=2 fall=2
     let td = -1e3
     meas tran td when v(xl{$f}.qd)=$&half $ev > /dev/null
@@ -133,34 +135,8 @@ foreach f 42 50 60
     end
     unlet td tn tp
   end
-  foreach ev fall=1 rise=1 fall=2 rise=2
-    let td = -1e3
-    meas tran td when v(xl{$f}.r1b)=$&half $ev > /dev/null
-    if td lt -999
-      echo "error: retimer 2 data edge $ev missing at $f"
-      quit 1
-    end
-    let tds = td
-    let tn = -1e3
-    meas tran tn when v(d2_$f)=$&half rise=1 from=$&tds > /dev/null
-    let tp = -1e3
-    meas tran tp when v(d2_$f)=$&half rise=last to=$&tds > /dev/null
-    if tn lt -999 or tp lt -999
-      echo "error: retimer 2 clock edge missing at $f"
-      quit 1
-    end
-    if tn - td lt su2
-      let su2 = tn - td
-    end
-    if td - tp lt ho2
-      let ho2 = td - tp
-    end
-    unlet td tn tp
-  end
   let su1 = su1 * 1e12
   let ho1 = ho1 * 1e12
-  let su2 = su2 * 1e12
-  let ho2 = ho2 * 1e12
   if tck lt -999
     echo "error: no D2 edge before DIV at $f"
     quit 1
@@ -178,8 +154,6 @@ foreach f 42 50 60
   echo "vco_per_cntck_$f = $&cntratio"
   echo "retime1_setup_ps_$f = $&su1"
   echo "retime1_hold_ps_$f = $&ho1"
-  echo "retime2_setup_ps_$f = $&su2"
-  echo "retime2_hold_ps_$f = $&ho2"
   echo "power_mw_$f = $&pmw"
   unlet tdv1 tdv2 tdv3 divrst tr10 tr90 tf90 tf10 tc1 tc2 iavg tck
 end

@@ -1,12 +1,15 @@
 * pfd bench: reset pulse (UP and DN widths at zero offset), UP/DN path skew from the PFD inputs, RST clears
 * a latched UP and the first pair after release gives a normal short pulse
-* REF and DIV come from 156.25 MHz sources through kit buffers (real edges and source impedance).
+* REF and DIV come from 156.25 MHz sources through kit buffers (real edges and source impedance). REF also feeds
+* the lock detector (one inv_1 input); DIV gets the same inv_1 as a load, so both inputs have the same edge and the
+* skew rows measure the PFD's own UP and DN paths.
 VDD vdd 0 {vdd}
 VRS rst_s 0 pwl(0 0 35n 0 35.05n {vdd} 49n {vdd} 49.05n 0)
 VRF ref_s 0 pulse(0 {vdd} 1n 30p 30p 3.17n 6.4n)
 VDV div_s 0 pwl(0.000n 0 1.000n 0 1.030n {vdd} 4.170n {vdd} 4.200n 0 7.400n 0 7.430n {vdd} 10.570n {vdd} 10.600n 0 13.800n 0 13.830n {vdd} 16.970n {vdd} 17.000n 0 20.500n 0 20.530n {vdd} 23.670n {vdd} 23.700n 0 52.200n 0 52.230n {vdd} 55.370n {vdd} 55.400n 0 58.600n 0 58.630n {vdd} 61.770n {vdd} 61.800n 0)
 xbr ref ref_s vdd 0 sg13g2_buf_2
 xbd div div_s vdd 0 sg13g2_buf_2
+xdl ydl div vdd 0 sg13g2_inv_1
 xbs rst rst_s vdd 0 sg13g2_buf_1
 xdut vdd 0 ref div up upb dn dnb rst pfd
 * loads: the pump (VCTRL held by a bench source) and the lock detector, as in the loop
@@ -17,7 +20,8 @@ XMB2 ibcp ibd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XRM1 vdd vmid 0 rppd w=0.5u l=50u m=1 b=0
 XRM2 vmid 0 0 rppd w=0.5u l=50u m=1 b=0
 VCT vctrl 0 0.6
-xcp vdd 0 up upb dn dnb ibcp vmid 0 0 vdd vdd 0 vctrl cp
+* pump at the default code ICP<2:0> = 010, CPEN = 1, PRE = 0
+xcp vdd 0 up upb dn dnb ibcp vmid 0 vdd 0 vdd 0 vctrl cp
 .options method=trap
 .tran 1p 65n 0 5p
 .control

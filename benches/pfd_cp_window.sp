@@ -12,7 +12,11 @@ VRF ref_s 0 pulse(0 {vdd} 2n 30p 30p 3.17n 6.4n)
 VDV div_s 0 pwl(0.000n 0 2.000n 0 2.030n {vdd} 5.170n {vdd} 5.200n 0 8.400n 0 8.430n {vdd} 11.570n {vdd} 11.600n 0 14.800n 0 14.830n {vdd} 17.970n {vdd} 18.000n 0 21.200n 0 21.230n {vdd} 24.370n {vdd} 24.400n 0 27.600n 0 27.630n {vdd} 30.770n {vdd} 30.800n 0 34.100n 0 34.130n {vdd} 37.270n {vdd} 37.300n 0 40.300n 0 40.330n {vdd} 43.470n {vdd} 43.500n 0 46.900n 0 46.930n {vdd} 50.070n {vdd} 50.100n 0 53.100n 0 53.130n {vdd} 56.270n {vdd} 56.300n 0 59.600n 0 59.630n {vdd} 62.770n {vdd} 62.800n 0)
 xbr ref ref_s vdd 0 sg13g2_buf_2
 xbd div div_s vdd 0 sg13g2_buf_2
-VRS rst 0 0
+* DIV gets the same inv_1 load as REF has in the lock detector, so both reach the PFD with the same edge
+xdl ydl div vdd 0 sg13g2_inv_1
+* RST (DIVRST) holds the PFD reset for the first nanosecond, so both flip-flops start cleared whatever the
+* operating point (with mismatch the flip-flops' DC state is not defined), released 1 ns before the first edge
+VRS rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xpfd vdd 0 ref div up upb dn dnb rst pfd
 xld vdd 0 up dn ref inwin lockdet
 * IBCP: 20 uA from a PMOS mirror fed by a bench current source; VMID: rppd ladder (stand-ins for the bias cell)
@@ -21,8 +25,8 @@ XMB1 ibd ibd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XMB2 ibcp ibd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XRM1 vdd vmid 0 rppd w=0.5u l=50u m=1 b=0
 XRM2 vmid 0 0 rppd w=0.5u l=50u m=1 b=0
-* ICP = 01 (500 uA), CPEN = 1, PRE = 0
-xcp vdd 0 up upb dn dnb ibcp vmid 0 0 vdd vdd 0 vctrl cp
+* ICP<2:0> = 010 (375 uA, the default), CPEN = 1, PRE = 0
+xcp vdd 0 up upb dn dnb ibcp vmid 0 vdd 0 vdd 0 vctrl cp
 * ammeter between the pump and the filter (bench edge): reads the charge
 VAM vctrl vf 0
 xlpf vf 0 lpf

@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {div16: ripple of four TSPC divide-by-2 stages on D2 (VCO/2), CNTCK = VCO/16, DIV = VCO/32 retimed twice; DIVRST=1 resets every stage and holds DIV low; the first DIV rise comes a full count (16 D2 cycles) after release} -400 -400 0 0 0.4 0.4 {}
+T {div16: ripple of four TSPC divide-by-2 stages on D2 (VCO/2), CNTCK = VCO/16, DIV = VCO/32 retimed on qab (VCO/4); DIVRST=1 resets every stage and holds DIV low. Preload: the count starts at 4 (qc=1, the others 0) and div2 gives its first D2 rise at the second VCO rise, so the first DIV rise comes 25 VCO cycles (a full count of 32 less 7) plus the latency after the release; the 7 cycles stand for the release path from the reference edge (two kit flip-flops and a buffer, about 0.46 ns at tt) and the latency, so the first DIV edge lands near one reference period after the reference edge (bench div16_first)} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -330 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=CK}
 C {opin.sym} -400 -270 0 0 {name=p4 lab=DIV}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=CNTCK}
 C {ipin.sym} -400 -210 0 0 {name=p6 lab=DIVRST}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPrb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPrb l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=rstb}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=DIVRST}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {reset complement for the kit flip-flop and the B-node resets} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNrb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset complement for the kit flip-flop and the B-node resets; 4u/2u so that rstb rises within a VCO cycle of the release at ss 125 C (with 1u/0.5u stage A missed the first D2 rise at 5.0 GHz for one release phase)} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNrb l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=rstb}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=DIVRST}
@@ -224,18 +224,18 @@ C {lab_pin.sym} 1220 1830 0 1 {name=l158 lab=VSS}
 C {lab_pin.sym} 1180 1800 0 0 {name=l159 lab=DIVRST}
 C {lab_pin.sym} 1220 1800 0 1 {name=l160 lab=VSS}
 T {reset A low: beats the series pair above it} 1260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=Mcr2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 1 {name=l161 lab=VDD}
-C {lab_pin.sym} 1620 1830 0 1 {name=l162 lab=c_b}
-C {lab_pin.sym} 1580 1800 0 0 {name=l163 lab=rstb}
-C {lab_pin.sym} 1620 1800 0 1 {name=l164 lab=VDD}
-T {reset B high (precharged state); small, no fight} 1660 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mcr3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1770 0 1 {name=l165 lab=qc}
-C {lab_pin.sym} 2020 1830 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 1980 1800 0 0 {name=l167 lab=DIVRST}
-C {lab_pin.sym} 2020 1800 0 1 {name=l168 lab=VSS}
-T {reset OUT low; no fight once B is high} 2060 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=Mcr2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l161 lab=c_b}
+C {lab_pin.sym} 1620 1830 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 1580 1800 0 0 {name=l163 lab=DIVRST}
+C {lab_pin.sym} 1620 1800 0 1 {name=l164 lab=VSS}
+T {preload bit: reset B low (stage C's clock qbb is high in reset, so B low is the state just after a toggle to 1); small, no fight} 1660 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=Mcr3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 2020 1830 0 1 {name=l166 lab=qc}
+C {lab_pin.sym} 1980 1800 0 0 {name=l167 lab=rstb}
+C {lab_pin.sym} 2020 1800 0 1 {name=l168 lab=VDD}
+T {preload bit: reset OUT high, so the count starts at 4 (qc=1); no fight once B is low} 2060 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPcb l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l169 lab=VDD}
 C {lab_pin.sym} 20 2130 0 1 {name=l170 lab=qcb}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 820 2070 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 820 2130 0 1 {name=l178 lab=d_x1}
 C {lab_pin.sym} 780 2100 0 0 {name=l179 lab=qd}
 C {lab_pin.sym} 820 2100 0 1 {name=l180 lab=VDD}
-T {stage D: VCO/32; qd rises at count 8 and falls at count 16 after release} 860 2040 0 0 0.2 0.2 {}
+T {stage D: VCO/32; from the preload of 4, qd rises 4 D2 rises and falls 12 D2 rises after the release} 860 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Md2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 1 {name=l181 lab=d_x1}
 C {lab_pin.sym} 1220 2130 0 1 {name=l182 lab=d_a}
@@ -317,13 +317,13 @@ C {lab_pin.sym} 710 2700 0 0 {name=l226 lab=VDD}
 C {lab_pin.sym} 710 2720 0 0 {name=l227 lab=rstb}
 C {lab_pin.sym} 890 2680 0 1 {name=l228 lab=en}
 C {lab_pin.sym} 890 2700 0 1 {name=l229 lab=rstr}
-T {arms the retimers at count 8 (qd's first rise): DIV stays low through the first half count, so its first rise is at the full count 16. Static kit flip-flop: it holds for many reference periods} 740 2620 0 0 0.2 0.2 {}
+T {arms the retimer at qd's first rise (4 D2 rises after the release): DIV stays low until then, so its first rise follows qd's first fall (12 D2 rises), never the release itself. Static kit flip-flop: it holds for many reference periods} 740 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=Mr1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 1 {name=l230 lab=VDD}
 C {lab_pin.sym} 1220 2730 0 1 {name=l231 lab=r_x1}
 C {lab_pin.sym} 1180 2700 0 0 {name=l232 lab=qd}
 C {lab_pin.sym} 1220 2700 0 1 {name=l233 lab=VDD}
-T {retimer 1 on qab's rise (every 2nd CK rise, VCO/4): qd changes 0.2 to 0.6 ns after a qab rise, inside the 0.67 to 0.95 ns between two qab rises} 1260 2640 0 0 0.2 0.2 {}
+T {DIV retimer on qab's rise (every 2nd CK rise, VCO/4): qd changes 0.2 to 0.6 ns after a qab rise, inside the 0.67 to 0.95 ns between two qab rises; DIV is its output r1 through two inverters. A second retimer on D2 is not used: at ss 125 C its data came 0.30 ns after a D2 rise, 0.09 ns before the next at 5.1 GHz, and DIV had a runt pulse each period} 1260 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2700 0 0 {name=Mr2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2670 0 1 {name=l234 lab=r_x1}
 C {lab_pin.sym} 1620 2730 0 1 {name=l235 lab=r_a}
@@ -382,91 +382,16 @@ C {lab_pin.sym} 820 3330 0 1 {name=l275 lab=VSS}
 C {lab_pin.sym} 780 3300 0 0 {name=l276 lab=rstr}
 C {lab_pin.sym} 820 3300 0 1 {name=l277 lab=VSS}
 T {reset OUT low; no fight once B is high} 860 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3300 0 0 {name=MPr1b l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3270 0 1 {name=l278 lab=VDD}
-C {lab_pin.sym} 1220 3330 0 1 {name=l279 lab=r1b}
-C {lab_pin.sym} 1180 3300 0 0 {name=l280 lab=r1}
-C {lab_pin.sym} 1220 3300 0 1 {name=l281 lab=VDD}
-T {data for retimer 2, and a static load for the dynamic node r1} 1260 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=MNr1b l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3270 0 1 {name=l282 lab=r1b}
-C {lab_pin.sym} 1620 3330 0 1 {name=l283 lab=VSS}
-C {lab_pin.sym} 1580 3300 0 0 {name=l284 lab=r1}
-C {lab_pin.sym} 1620 3300 0 1 {name=l285 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3300 0 0 {name=Ms1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 3270 0 1 {name=l286 lab=VDD}
-C {lab_pin.sym} 2020 3330 0 1 {name=l287 lab=s_x1}
-C {lab_pin.sym} 1980 3300 0 0 {name=l288 lab=r1b}
-C {lab_pin.sym} 2020 3300 0 1 {name=l289 lab=VDD}
-T {retimer 2 on CK: r1b changes about 0.1 to 0.25 ns after a CK rise, inside the 0.33 to 0.48 ns CK period} 2060 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=Ms2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3570 0 1 {name=l290 lab=s_x1}
-C {lab_pin.sym} 20 3630 0 1 {name=l291 lab=s_a}
-C {lab_pin.sym} -20 3600 0 0 {name=l292 lab=CK}
-C {lab_pin.sym} 20 3600 0 1 {name=l293 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=Ms3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3570 0 1 {name=l294 lab=s_a}
-C {lab_pin.sym} 420 3630 0 1 {name=l295 lab=VSS}
-C {lab_pin.sym} 380 3600 0 0 {name=l296 lab=r1b}
-C {lab_pin.sym} 420 3600 0 1 {name=l297 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3600 0 0 {name=Ms4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 3570 0 1 {name=l298 lab=VDD}
-C {lab_pin.sym} 820 3630 0 1 {name=l299 lab=s_b}
-C {lab_pin.sym} 780 3600 0 0 {name=l300 lab=CK}
-C {lab_pin.sym} 820 3600 0 1 {name=l301 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=Ms5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3570 0 1 {name=l302 lab=s_b}
-C {lab_pin.sym} 1220 3630 0 1 {name=l303 lab=s_y2}
-C {lab_pin.sym} 1180 3600 0 0 {name=l304 lab=s_a}
-C {lab_pin.sym} 1220 3600 0 1 {name=l305 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3600 0 0 {name=Ms6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3570 0 1 {name=l306 lab=s_y2}
-C {lab_pin.sym} 1620 3630 0 1 {name=l307 lab=VSS}
-C {lab_pin.sym} 1580 3600 0 0 {name=l308 lab=CK}
-C {lab_pin.sym} 1620 3600 0 1 {name=l309 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3600 0 0 {name=Ms7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 3570 0 1 {name=l310 lab=VDD}
-C {lab_pin.sym} 2020 3630 0 1 {name=l311 lab=r2}
-C {lab_pin.sym} 1980 3600 0 0 {name=l312 lab=s_b}
-C {lab_pin.sym} 2020 3600 0 1 {name=l313 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Ms8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 1 {name=l314 lab=r2}
-C {lab_pin.sym} 20 3930 0 1 {name=l315 lab=s_z3}
-C {lab_pin.sym} -20 3900 0 0 {name=l316 lab=CK}
-C {lab_pin.sym} 20 3900 0 1 {name=l317 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=Ms9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3870 0 1 {name=l318 lab=s_z3}
-C {lab_pin.sym} 420 3930 0 1 {name=l319 lab=VSS}
-C {lab_pin.sym} 380 3900 0 0 {name=l320 lab=s_b}
-C {lab_pin.sym} 420 3900 0 1 {name=l321 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3900 0 0 {name=Msr1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3870 0 1 {name=l322 lab=s_a}
-C {lab_pin.sym} 820 3930 0 1 {name=l323 lab=VSS}
-C {lab_pin.sym} 780 3900 0 0 {name=l324 lab=rstr}
-C {lab_pin.sym} 820 3900 0 1 {name=l325 lab=VSS}
-T {reset A low: beats the series pair above it} 860 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=Msr2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3870 0 1 {name=l326 lab=VDD}
-C {lab_pin.sym} 1220 3930 0 1 {name=l327 lab=s_b}
-C {lab_pin.sym} 1180 3900 0 0 {name=l328 lab=en}
-C {lab_pin.sym} 1220 3900 0 1 {name=l329 lab=VDD}
-T {reset B high (precharged state); small, no fight} 1260 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Msr3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3870 0 1 {name=l330 lab=r2}
-C {lab_pin.sym} 1620 3930 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 1580 3900 0 0 {name=l332 lab=rstr}
-C {lab_pin.sym} 1620 3900 0 1 {name=l333 lab=VSS}
-T {reset OUT low; no fight once B is high} 1660 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPo1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3870 0 1 {name=l334 lab=VDD}
 C {lab_pin.sym} 2020 3930 0 1 {name=l335 lab=r2b}
-C {lab_pin.sym} 1980 3900 0 0 {name=l336 lab=r2}
+C {lab_pin.sym} 1980 3900 0 0 {name=l336 lab=r1}
 C {lab_pin.sym} 2020 3900 0 1 {name=l337 lab=VDD}
-T {DIV buffer, first stage} 2060 3840 0 0 0.2 0.2 {}
+T {DIV buffer, first stage, on the retimer's output r1} 2060 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNo1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4170 0 1 {name=l338 lab=r2b}
 C {lab_pin.sym} 20 4230 0 1 {name=l339 lab=VSS}
-C {lab_pin.sym} -20 4200 0 0 {name=l340 lab=r2}
+C {lab_pin.sym} -20 4200 0 0 {name=l340 lab=r1}
 C {lab_pin.sym} 20 4200 0 1 {name=l341 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4200 0 0 {name=MPo2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 4170 0 1 {name=l342 lab=VDD}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {div2: TSPC divide-by-2 of the VCO clock (4.2 to 6.0 GHz); DIVRST=1 holds Q low, D2 low} -400 -400 0 0 0.4 0.4 {}
+T {div2: TSPC divide-by-2 of the VCO clock (4.2 to 6.0 GHz); DIVRST=1 holds Q high, D2 high; the first D2 rise comes at the second CK rise after the release} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -330 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=CK}
@@ -58,18 +58,18 @@ C {lab_pin.sym} 820 330 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 780 300 0 0 {name=l35 lab=DIVRST}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VSS}
 T {reset A low: beats the series pair above it} 860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=Mtr2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1220 330 0 1 {name=l38 lab=t_b}
-C {lab_pin.sym} 1180 300 0 0 {name=l39 lab=rstb}
-C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VDD}
-T {reset B high (precharged state); small, no fight} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=Mtr3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l41 lab=q}
-C {lab_pin.sym} 1620 330 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 1580 300 0 0 {name=l43 lab=DIVRST}
-C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSS}
-T {reset OUT low; no fight once B is high} 1660 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mtr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=t_b}
+C {lab_pin.sym} 1220 330 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 1180 300 0 0 {name=l39 lab=DIVRST}
+C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VSS}
+T {reset B low, so OUT's pull-down stays off while CK runs: 1u beats the 1u PMOS precharge in each CK-low half} 1260 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=Mtr3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1620 330 0 1 {name=l42 lab=q}
+C {lab_pin.sym} 1580 300 0 0 {name=l43 lab=rstb}
+C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VDD}
+T {reset OUT high (D2 high in reset): after the release D2 first falls at the first CK rise and first rises at the second, a VCO cycle later, so div16 is out of reset before the first D2 rise (with OUT low in reset div16 missed it at some release phases); no fight once B is low} 1660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPrb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 2020 330 0 1 {name=l46 lab=rstb}
