@@ -4,95 +4,153 @@ K {}
 V {}
 S {}
 E {}
-T {lockdet: INWIN=1 when the PFD's UP xor DN pulse (the phase error) stayed below an RC window in the last two reference cycles} 0 -400 0 0 0.4 0.4 {}
+T {lockdet: INWIN=1 when the PFD error (UP xor DN) stayed inside an RC window in the last two reference cycles. For each sign the leading edge, delayed by an RC, races the lagging edge, undelayed, through the same cells to a NAND latch (an arbiter), so the gate delays cancel} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=UP}
 C {ipin.sym} -600 -180 0 0 {name=p4 lab=DN}
 C {ipin.sym} -600 -140 0 0 {name=p5 lab=REF}
 C {opin.sym} -600 -100 0 0 {name=p6 lab=INWIN}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=xnu VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 0 0 0 {name=xdu VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=UP}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=UPN}
-T {local complements} -60 70 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 0 0 0 {name=xnd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 40 0 0 0 {name=l2 lab=UPI}
+T {UP's driver: an inv_8, so its own resistance adds little to the RC; its delay is common to both copies} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 400 0 0 0 {name=xdd VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 360 0 0 0 {name=l3 lab=DN}
-C {lab_pin.sym} 440 0 0 0 {name=l4 lab=DNN}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 800 0 0 0 {name=xeu VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 -20 0 0 {name=l5 lab=UP}
-C {lab_pin.sym} 740 20 0 0 {name=l6 lab=DNN}
-C {lab_pin.sym} 860 0 0 0 {name=l7 lab=EUB}
-T {low while UP leads DN (one fast stage; same inverter delay on both signs)} 740 70 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1200 0 0 0 {name=xed VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1140 -20 0 0 {name=l8 lab=DN}
-C {lab_pin.sym} 1140 20 0 0 {name=l9 lab=UPN}
-C {lab_pin.sym} 1260 0 0 0 {name=l10 lab=EDB}
-T {low while DN leads UP} 1140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RWU w=1u l=5.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -30 0 0 {name=l11 lab=EUB}
-C {lab_pin.sym} 1600 30 0 0 {name=l12 lab=YU}
-T {window delay R (rppd, about 1.5 kOhm) with CWU (about 3 fF, the smallest MIM): adds about 10 ps to the inverter and latch delays that make most of the window} 1540 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CWU model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l13 lab=YU}
-C {lab_pin.sym} 2000 30 0 0 {name=l14 lab=VSS}
-T {window delay C (MIM)} 1940 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RWD w=1u l=5.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 -30 0 0 {name=l15 lab=EDB}
-C {lab_pin.sym} 2400 30 0 0 {name=l16 lab=YD}
-T {same window for DN leading} 2340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CWD model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -30 0 0 {name=l17 lab=YD}
-C {lab_pin.sym} 2800 30 0 0 {name=l18 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 300 0 0 {name=xtu VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -40 300 0 0 {name=l19 lab=YU}
-C {lab_pin.sym} 40 300 0 0 {name=l20 lab=SU}
-T {threshold at about vdd/2: SU high when the UP-lead error outlasted the window} -60 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 300 0 0 {name=xtd VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 300 0 0 {name=l21 lab=YD}
-C {lab_pin.sym} 440 300 0 0 {name=l22 lab=SD}
-T {same for a DN-lead error} 340 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 800 300 0 0 {name=xs1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 260 0 0 {name=l23 lab=SU}
-C {lab_pin.sym} 740 300 0 0 {name=l24 lab=SD}
-C {lab_pin.sym} 740 340 0 0 {name=l25 lab=L}
-C {lab_pin.sym} 860 300 0 0 {name=l26 lab=LB}
-T {NOR latch, set by either error (fast enough for a short pulse); LB=1: no error this cycle} 740 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 300 0 0 {name=xs2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1140 280 0 0 {name=l27 lab=LB}
-C {lab_pin.sym} 1140 320 0 0 {name=l28 lab=CLR}
-C {lab_pin.sym} 1260 300 0 0 {name=l29 lab=L}
-T {cleared while REF is low; an error that starts then still sets it on release} 1140 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 300 0 0 {name=xr VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 300 0 0 {name=l30 lab=REF}
-C {lab_pin.sym} 1640 300 0 0 {name=l31 lab=REFB}
-T {results move on the falling reference edge, away from the error pulses} 1540 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 300 0 0 {name=xc1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 300 0 0 {name=l32 lab=REFB}
-C {lab_pin.sym} 2040 300 0 0 {name=l33 lab=C1}
-T {clear follows the sampling edge by two stages (hold margin)} 1940 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 300 0 0 {name=xc2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 300 0 0 {name=l34 lab=C1}
-C {lab_pin.sym} 2440 300 0 0 {name=l35 lab=CLR}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 300 0 0 {name=xf2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2710 280 0 0 {name=l36 lab=REFB}
-C {lab_pin.sym} 2710 300 0 0 {name=l37 lab=LB}
-C {lab_pin.sym} 2710 320 0 0 {name=l38 lab=VDD}
-C {lab_pin.sym} 2890 280 0 0 {name=l39 lab=Q2}
-C {lab_pin.sym} 2890 300 0 0 {name=l40 lab=Q2N}
-T {this cycle's result} 2740 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 600 0 0 {name=xf3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -90 580 0 0 {name=l41 lab=REFB}
-C {lab_pin.sym} -90 600 0 0 {name=l42 lab=Q2}
-C {lab_pin.sym} -90 620 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 90 580 0 0 {name=l44 lab=Q3}
-C {lab_pin.sym} 90 600 0 0 {name=l45 lab=Q3N}
-T {the previous cycle's result} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 600 0 0 {name=xa VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 340 580 0 0 {name=l46 lab=Q2}
-C {lab_pin.sym} 340 620 0 0 {name=l47 lab=Q3}
-C {lab_pin.sym} 460 600 0 0 {name=l48 lab=INWIN}
-T {two cycles ANDed: each result is held for two reference cycles, so the logic at half the reference rate sees every one} 340 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CWI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l49 lab=INWIN}
-C {lab_pin.sym} 800 630 0 0 {name=l50 lab=VSS}
-T {wire load to the logic's synchroniser} 740 670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 0 0 0 {name=l4 lab=DNI}
+T {DN's driver, the same cell and loads} 340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RU w=1u l=4.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=UPI}
+C {lab_pin.sym} 800 30 0 0 {name=l6 lab=YU}
+T {window R: rppd 1 x 4.15 um (1.15 kOhm with its heads); with CU and the receiver's gate it centres the window in 35-50 ps (the mean of the two signs' windows, which cancels the PFD's UP/DN skew)} 740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CU model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=YU}
+C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=VSS}
+T {window C: MIM 3.7 x 3.7 um (21 fF, at least 20 fF); the receiver's gate (an inv_8, some 20 fF, no MIM) is part of the node's C and narrows its spread over the MIM corners} 1140 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD w=1u l=4.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=DNI}
+C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=YD}
+T {the same R for DN} 1540 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CD model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l11 lab=YD}
+C {lab_pin.sym} 2000 30 0 0 {name=l12 lab=VSS}
+T {the same C for DN} 1940 70 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 0 0 0 {name=xau VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2360 0 0 0 {name=l13 lab=YU}
+C {lab_pin.sym} 2440 0 0 0 {name=l14 lab=AU}
+T {delayed copy of UP: rises when YU falls through half swing} 2340 70 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 300 0 0 {name=xbu VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 300 0 0 {name=l15 lab=UPI}
+C {lab_pin.sym} 40 300 0 0 {name=l16 lab=BU}
+T {undelayed copy of UP: the same cell, at the driver's output (no R, no C)} -60 370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 400 300 0 0 {name=xad VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 360 300 0 0 {name=l17 lab=YD}
+C {lab_pin.sym} 440 300 0 0 {name=l18 lab=AD}
+T {delayed copy of DN} 340 370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 800 300 0 0 {name=xbd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 760 300 0 0 {name=l19 lab=DNI}
+C {lab_pin.sym} 840 300 0 0 {name=l20 lab=BD}
+T {undelayed copy of DN} 740 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CBU model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l21 lab=BU}
+C {lab_pin.sym} 1200 330 0 0 {name=l22 lab=VSS}
+T {MIM 1.8 x 1.8 um (about 5 fF) on each undelayed copy: takes an estimated 4 ps off the window at tt (7 slow, 3 fast; scaled by area from a trial run with 2.2 x 2.2 um: 6.5/10.6/4.0 ps), tracking the gates, against the RC whose spread over the passive corners (0.80 to 1.23) is wider than 35-50 ps allows} 1140 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CBD model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l23 lab=BD}
+C {lab_pin.sym} 1600 330 0 0 {name=l24 lab=VSS}
+T {the same on BD} 1540 370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2000 300 0 0 {name=xu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1940 280 0 0 {name=l25 lab=AU}
+C {lab_pin.sym} 1940 320 0 0 {name=l26 lab=XU2}
+C {lab_pin.sym} 2060 300 0 0 {name=l27 lab=XU1}
+T {arbiter U (REF leading): XU1 falls first if delayed UP rises before undelayed DN (error beyond the window)} 1940 370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2400 300 0 0 {name=xu2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2340 280 0 0 {name=l28 lab=BD}
+C {lab_pin.sym} 2340 320 0 0 {name=l29 lab=XU1}
+C {lab_pin.sym} 2460 300 0 0 {name=l30 lab=XU2}
+T {XU2 falls first if undelayed DN rises first: DN came within the window (OK); the two NANDs are one symmetric latch} 2340 370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 600 0 0 {name=xd1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 580 0 0 {name=l31 lab=AD}
+C {lab_pin.sym} -60 620 0 0 {name=l32 lab=XD2}
+C {lab_pin.sym} 60 600 0 0 {name=l33 lab=XD1}
+T {arbiter D (DIV leading): XD1 falls first if delayed DN rises before undelayed UP} -60 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 400 600 0 0 {name=xd2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 340 580 0 0 {name=l34 lab=BU}
+C {lab_pin.sym} 340 620 0 0 {name=l35 lab=XD1}
+C {lab_pin.sym} 460 600 0 0 {name=l36 lab=XD2}
+T {XD2 falls first if undelayed UP rises first (OK)} 340 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 600 0 0 {name=xou VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 760 600 0 0 {name=l37 lab=XU2}
+C {lab_pin.sym} 840 600 0 0 {name=l38 lab=OKU}
+T {OK of arbiter U; only OK is recorded: at the reset the undelayed copies fall first, which can only pull the error side low} 740 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 600 0 0 {name=xeu VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1160 600 0 0 {name=l39 lab=XU1}
+C {lab_pin.sym} 1240 600 0 0 {name=l40 lab=EU}
+T {matching load on the error side (output unused)} 1140 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 600 0 0 {name=xod VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1560 600 0 0 {name=l41 lab=XD2}
+C {lab_pin.sym} 1640 600 0 0 {name=l42 lab=OKD}
+T {OK of arbiter D} 1540 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 600 0 0 {name=xed VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1960 600 0 0 {name=l43 lab=XD1}
+C {lab_pin.sym} 2040 600 0 0 {name=l44 lab=ED}
+T {matching load on the error side (output unused)} 1940 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2400 600 0 0 {name=xlu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2340 580 0 0 {name=l45 lab=OKU}
+C {lab_pin.sym} 2340 620 0 0 {name=l46 lab=LU}
+C {lab_pin.sym} 2460 600 0 0 {name=l47 lab=LUB}
+T {latch U: LUB low once arbiter U gave OK in this cycle} 2340 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 900 0 0 {name=xlu2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 880 0 0 {name=l48 lab=LUB}
+C {lab_pin.sym} -60 920 0 0 {name=l49 lab=CLR}
+C {lab_pin.sym} 60 900 0 0 {name=l50 lab=LU}
+T {latch U cleared while REF is low; an OK that starts then still sets it on release} -60 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 900 0 0 {name=xld1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 340 880 0 0 {name=l51 lab=OKD}
+C {lab_pin.sym} 340 920 0 0 {name=l52 lab=LD}
+C {lab_pin.sym} 460 900 0 0 {name=l53 lab=LDB}
+T {latch D: LDB low once arbiter D gave OK} 340 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 900 0 0 {name=xld2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 740 880 0 0 {name=l54 lab=LDB}
+C {lab_pin.sym} 740 920 0 0 {name=l55 lab=CLR}
+C {lab_pin.sym} 860 900 0 0 {name=l56 lab=LD}
+T {latch D cleared while REF is low} 740 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 900 0 0 {name=xok VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1140 880 0 0 {name=l57 lab=LUB}
+C {lab_pin.sym} 1140 920 0 0 {name=l58 lab=LDB}
+C {lab_pin.sym} 1260 900 0 0 {name=l59 lab=OK}
+T {this cycle inside the window: both arbiters gave OK (no pulse, as in reset, is not OK)} 1140 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 900 0 0 {name=xr VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1560 900 0 0 {name=l60 lab=REF}
+C {lab_pin.sym} 1640 900 0 0 {name=l61 lab=REFB}
+T {results move on the falling reference edge, away from the error pulses} 1540 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 900 0 0 {name=xc1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1960 900 0 0 {name=l62 lab=REFB}
+C {lab_pin.sym} 2040 900 0 0 {name=l63 lab=C1}
+T {clear follows the sampling edge by two stages (hold margin)} 1940 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 900 0 0 {name=xc2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2360 900 0 0 {name=l64 lab=C1}
+C {lab_pin.sym} 2440 900 0 0 {name=l65 lab=CLR}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=xf2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -90 1180 0 0 {name=l66 lab=REFB}
+C {lab_pin.sym} -90 1200 0 0 {name=l67 lab=OK}
+C {lab_pin.sym} -90 1220 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 90 1180 0 0 {name=l69 lab=Q2}
+C {lab_pin.sym} 90 1200 0 0 {name=l70 lab=Q2N}
+T {this cycle's result} -60 1270 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1200 0 0 {name=xf3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 310 1180 0 0 {name=l71 lab=REFB}
+C {lab_pin.sym} 310 1200 0 0 {name=l72 lab=Q2}
+C {lab_pin.sym} 310 1220 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 490 1180 0 0 {name=l74 lab=Q3}
+C {lab_pin.sym} 490 1200 0 0 {name=l75 lab=Q3N}
+T {the previous cycle's result} 340 1270 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 1200 0 0 {name=xa VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 740 1180 0 0 {name=l76 lab=Q2}
+C {lab_pin.sym} 740 1220 0 0 {name=l77 lab=Q3}
+C {lab_pin.sym} 860 1200 0 0 {name=l78 lab=INWIN}
+T {two cycles ANDed: each result is held for two reference cycles, so the logic at half the reference rate sees every one} 740 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CWI model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l79 lab=INWIN}
+C {lab_pin.sym} 1200 1230 0 0 {name=l80 lab=VSS}
+T {wire load to the logic's synchroniser} 1140 1270 0 0 0.2 0.2 {}

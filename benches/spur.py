@@ -1,0 +1,292 @@
+"""Bench spur (command, once a corner): the reference spur from the control voltage's ripple in lock.
+
+What it runs, at the corner that signoff sets (transistor cells: bias, pfd, lockdet, cp, lpf, vco; the coil model):
+  A. the oscillator's gain. The vco cell with its coil, biased by the bias cell, its outputs loaded by the output
+     buffer's input budget (30 fF a side), the fine bank at mid-code, VCTRL held by the bench. First at VMID at
+     bands 15 and 16 (a first guess; their difference is the coarse step here), which gives the band of
+     5.000 GHz; then at that band at VCTRL = V1 and V2, KVCO_DV either side of the 5.000 GHz point, which is first
+     taken as the bias cell's VMID and, when the interpolated point lies outside V1..V2, again around it; when it lies
+     outside the lock window, the same at the next band (at most GAIN_PAIRS pairs). Every frequency is
+     read only once the tank's amplitude has settled (tools/pllmeas.settled_amplitude), from then to the run's end.
+     Kvco = (f2 - f1) / (V2 - V1); the control voltage of 5.000 GHz is interpolated between them and must lie in
+     the lock window (the bias cell's VLO..VHI). A static offset beyond +-50 ps (not lock) fails.
+  B. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
+     at 156.25 MHz through two kit inverters each, DIV lagging REF by a fixed offset, VCTRL and C1 preset to the 5.000 GHz
+     control voltage of A, VCTRL also loaded by the oscillator's control input (the vco cell, disabled). Two runs at
+     offsets of -OFFSET_PS and +OFFSET_PS give the drift of C1's voltage for each; the static offset that the loop
+     settles to is where that drift is zero, found by secant steps (a run at each, at most REFINE) until a run's
+     drift, read as an offset through the last slope, is under RESIDUAL_PS: that run is the settled state.
+  Ripple: the one-bin DFT of VCTRL at 156.25 MHz over the last DFT_CYCLES whole reference cycles of that run
+  (tools/spurmeas.tone), Vm its magnitude; the same over the DFT_CYCLES before must agree within SETTLED_PCT.
+  ref_spur_dbc = 20 log10(Kvco Vm / (2 fref)) (narrowband FM; tools/spurmeas.sideband_dbc).
+The gain is the schematic oscillator's until the VCO is drawn and extracted.
+Prints ref_spur_dbc and the figures it comes from. Exits non-zero, printing no figure, when a run or a measurement
+fails.
+"""
+import concurrent.futures
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from tools import pllmeas, spurmeas  # noqa: E402
+
+FREF = 156.25e6        # reference frequency
+TREF = 1 / FREF
+FNOM = 5.0e9           # the oscillator's frequency in lock
+GUESS_CB = 15          # first guess of the band of 5.000 GHz (mid-range)
+FB_MID = "0000111"     # fine bank FB6..FB0 at mid-code
+ICP = "010"            # pump code ICP2..ICP0: 2, 375 uA, the default
+KVCO_DV = 0.06         # the gain's two runs lie this far either side of the 5.000 GHz point (V)
+OSC_STOP = 16e-9       # oscillator runs: the tank grows from a 20 mV start and settles well before this
+OFFSET_PS = 10.0       # the two runs that find the static offset
+LOCK_CYCLES = 20       # reference cycles of each lock run after the first edge (the pump's start-up kick decays
+                       # over about 8 at fast)
+DFT_CYCLES = 6         # whole reference cycles of each ripple DFT
+SETTLED_PCT = 5.0      # the last two DFT windows must agree this well (settled ripple)
+RESIDUAL_PS = 2.0      # the run at the static offset: its drift, as an offset, must be under this
+REFINE = 3             # secant runs at most towards the static offset
+GAIN_PAIRS = 4         # pairs of oscillator runs at most for the gain (band steps included)
+TDEL = 2e-9            # the reference's first rising edge
+LPF_C1_NODE = "nc"     # the lpf cell's node between R and C1
+
+# ngspice log lines that void a run even where it exits 0
+FATAL = ("Timestep too small", "timestep too small", "simulation(s) aborted", "Transient solution failed",
+         "Error: no such vector", "could not find a valid modelname", "Unable to find definition")
+
+
+class BenchError(Exception):
+    """A run or a measurement of this bench failed."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench from signoff")
+    return value
+
+
+def run_deck(folder, name, text, tstop):
+    """Write and run one deck with ngspice (one thread); return its waveforms, checked to reach tstop."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1200)
+    text_log = open(log, errors="replace").read() if os.path.exists(log) else ""
+    fatal = [mark for mark in FATAL if mark in text_log]
+    if result.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}{', ' + fatal[0] if fatal else ''}); see {log}")
+    wave = pllmeas.read_wrdata(os.path.join(folder, f"{name}.txt"))
+    if wave["time"][-1] < tstop * (1 - 1e-6):
+        raise BenchError(f"{name} ended at {wave['time'][-1]:.4e} s, before {tstop:.4e} s")
+    return wave
+
+
+def head(title):
+    return f"* spur: {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+
+
+def control(name, vectors, tstop, step):
+    return (f".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            f"tran 1p {tstop} 0 {step}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
+
+
+def code_levels(cb):
+    """CB4..CB0 and FB6..FB0 as supply or ground, as the logic's buffers give them."""
+    if not 0 <= cb <= 31:
+        raise BenchError(f"band code {cb} outside 0..31")
+    bits = [(cb >> k) & 1 for k in (4, 3, 2, 1, 0)] + [int(b) for b in FB_MID]
+    return " ".join("vdd" if b else "0" for b in bits)
+
+
+# ---- A: the oscillator's gain ----------------------------------------------------------------------------------
+def osc_deck(name, cb, vctrl):
+    text = head(f"oscillator at band {cb}, VCTRL {vctrl:.4f} V")
+    text += f"""VDD vdd 0 {{vdd}}
+VENA ena 0 {{vdd}}
+xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
+* the control voltage is this characterisation's input, held by the bench
+VCTRL vctrl 0 {vctrl}
+xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco vdd vco
+xcoil outp outn vdd 0 coil
+* next stage: the output buffer's input, its budget of 30 fF a side
+xlp outp 0 cparasitic C=30f
+xln outn 0 cparasitic C=30f
+* the mirror outputs that the oscillator does not use, into the diodes that their own blocks present
+xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
+xmc ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.26u
+.ic v(outp)={{vdd+0.01}} v(outn)={{vdd-0.01}}
+"""
+    return text + control(name, ["v(outp)", "v(outn)", "v(vmid)", "v(vlo)", "v(vhi)"], OSC_STOP, "4p")
+
+
+def osc_run(folder, name, cb, vctrl):
+    """(frequency, settled amplitude, VMID, VLO, VHI) of one oscillator run."""
+    wave = run_deck(folder, name, osc_deck(name, cb, vctrl), OSC_STOP)
+    t = wave["time"]
+    t_settled, amp = pllmeas.settled_amplitude(t, wave["v(outp)"], wave["v(outn)"])
+    freq = pllmeas.frequency(t, wave["v(outp)"] - wave["v(outn)"], 0.0, t0=t_settled)
+    levels = [float(np.median(wave[k][t > t_settled])) for k in ("v(vmid)", "v(vlo)", "v(vhi)")]
+    return (freq, amp, *levels)
+
+
+def oscillator(folder, vdd, pool):
+    """The band of 5.000 GHz and the gain there: (cb, kvco, v0, runs), runs being (vctrl, f, amplitude) rows."""
+    vmid_guess = 0.5 * vdd
+    first = {cb: pool.submit(osc_run, folder, f"osc_cb{cb}_mid", cb, vmid_guess) for cb in (GUESS_CB, GUESS_CB + 1)}
+    f_a, amp_a, vmid, vlo, vhi = first[GUESS_CB].result()
+    f_b, amp_b, *_ = first[GUESS_CB + 1].result()
+    step = f_a - f_b
+    if step <= 0:
+        raise BenchError(f"band {GUESS_CB + 1} is not below band {GUESS_CB}: {f_a:.5e} Hz, {f_b:.5e} Hz")
+    cb = int(min(31, max(0, GUESS_CB + round((f_a - FNOM) / step))))
+    runs = [(vmid_guess, f_a, amp_a), (vmid_guess, f_b, amp_b)]
+    centre, seen = vmid, set()
+    for attempt in range(GAIN_PAIRS):
+        volts = (centre - KVCO_DV, centre + KVCO_DV)
+        futures = [pool.submit(osc_run, folder, f"osc_cb{cb}_{attempt}{k}", cb, v) for k, v in enumerate(volts)]
+        (f1, a1, *_), (f2, a2, *_) = (f.result() for f in futures)
+        runs += [(volts[0], f1, a1), (volts[1], f2, a2)]
+        kvco = spurmeas.gain(f1, volts[0], f2, volts[1])
+        v0 = volts[0] + (FNOM - f1) / kvco
+        seen.add(cb)
+        if not vlo <= v0 <= vhi:
+            # 5 GHz lies outside this band's lock window: the next band (a larger code is slower), as the logic's
+            # settling step does
+            cb = cb + 1 if v0 < vlo else cb - 1
+            if cb in seen or not 0 <= cb <= 31:
+                raise BenchError(f"no band reaches 5 GHz inside the lock window {vlo:.3f}..{vhi:.3f} V "
+                                 f"(last: {v0:.3f} V)")
+            centre = vmid
+        elif volts[0] - 0.02 <= v0 <= volts[1] + 0.02:
+            break
+        else:
+            centre = v0
+    else:
+        raise BenchError(f"the gain's runs did not bracket the 5 GHz point in {GAIN_PAIRS} pairs (last {v0:.3f} V)")
+    return cb, kvco, v0, (vlo, vmid, vhi), runs
+
+
+# ---- B: pump and filter in lock --------------------------------------------------------------------------------
+def lock_stop():
+    return TDEL + (LOCK_CYCLES + 0.5) * TREF
+
+
+def lock_deck(name, v0, offset_ps):
+    text = head(f"PFD, pump and filter in lock, DIV lagging REF by {offset_ps:+.3f} ps, VCTRL and C1 at {v0:.4f} V")
+    text += f""".param tref={TREF} tdel={TDEL} toff={offset_ps * 1e-12}
+VDD vdd 0 {{vdd}}
+VENA ena 0 {{vdd}}
+xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
+* REF and DIV: 156.25 MHz square waves (tanh edges) through two kit inverters each, DIV later by toff
+BRF ref_s 0 v = 0.5*{{vdd}}*(1 + tanh(30*sin(6.283185307179586*(time - {{tdel}})/{{tref}})))
+BDV div_s 0 v = 0.5*{{vdd}}*(1 + tanh(30*sin(6.283185307179586*(time - {{tdel}} - {{toff}})/{{tref}})))
+xbr1 refb ref_s vdd 0 sg13g2_inv_1
+xbr2 ref refb vdd 0 sg13g2_inv_4
+xbd1 divb div_s vdd 0 sg13g2_inv_1
+xbd2 div divb vdd 0 sg13g2_inv_4
+VRS rst 0 0
+xpfd vdd 0 ref div up upb dn dnb rst pfd
+xld vdd 0 up dn ref inwin lockdet
+xcp vdd 0 up upb dn dnb ibcp vmid {' '.join('vdd' if b == '1' else '0' for b in ICP)} vdd 0 vctrl cp
+xlpf vctrl 0 lpf
+* VCTRL's other load: the oscillator's control input (the vco cell, disabled: its tank rests at the supply)
+xvco vdd 0 outp outn vctrl {code_levels(15)} ibvco 0 vco
+xcoil outp outn vdd 0 coil
+xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
+xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
+.ic v(vctrl)={v0} v(xlpf.{LPF_C1_NODE})={v0}
+"""
+    vectors = ["v(ref)", "v(div)", "v(vctrl)", f"v(xlpf.{LPF_C1_NODE})", "v(vdd)"]
+    return text + control(name, vectors, lock_stop(), "10p")
+
+
+def lock_run(folder, name, v0, offset_ps):
+    """(measured offset, drift of C1's voltage in V/s over the last half, waveform, REF edges) of one lock run."""
+    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps), lock_stop())
+    t = wave["time"]
+    half = float(np.median(wave["v(vdd)"])) / 2
+    ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
+    div = pllmeas.crossings(t, wave["v(div)"], half, "rise")
+    times, errors = pllmeas.pfd_errors(ref, div)
+    if len(times) < LOCK_CYCLES:
+        raise BenchError(f"{name}: {len(times)} reference edges paired with DIV where the run has {LOCK_CYCLES}")
+    edges = ref[ref >= times[0]]
+    c1 = spurmeas.cycle_means(wave["time"], wave[f"v(xlpf.{LPF_C1_NODE})"], edges)
+    tail = len(c1) // 2
+    drift = pllmeas.lsq_slope(edges[-tail - 1:-1], c1[-tail:])
+    return float(np.median(errors)), drift, wave, edges
+
+
+def ripple(wave, edges):
+    """(Vm over the last DFT_CYCLES cycles, Vm over the DFT_CYCLES before) of VCTRL at FREF, from REF edges."""
+    if len(edges) < 2 * DFT_CYCLES + 1:
+        raise BenchError(f"{len(edges)} reference edges: too few for two ripple windows")
+    t, v = wave["time"], wave["v(vctrl)"]
+    last = abs(spurmeas.tone(t, v, FREF, edges[-1 - DFT_CYCLES], DFT_CYCLES))
+    before = abs(spurmeas.tone(t, v, FREF, edges[-1 - 2 * DFT_CYCLES], DFT_CYCLES))
+    return last, before
+
+
+def main():
+    folder = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        cb, kvco, v0, (vlo, vmid, vhi), runs = oscillator(folder, vdd, pool)
+        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o) for k, o in (("a", -OFFSET_PS), ("b", OFFSET_PS))]
+        (o_a, d_a, _, _), (o_b, d_b, _, _) = (f.result() for f in pair)
+        if not d_b > d_a:
+            raise BenchError(f"C1's drift does not rise with DIV's lag ({d_a:.4g} V/s at {o_a * 1e12:+.2f} ps, "
+                             f"{d_b:.4g} V/s at {o_b * 1e12:+.2f} ps): the pump's sign is wrong")
+        # the bench's sources and the PFD's inputs differ by the buffers' skew (REF carries more load)
+        skew = 0.5 * ((o_a + OFFSET_PS * 1e-12) + (o_b - OFFSET_PS * 1e-12))
+        # secant steps towards zero drift (the pump's charge is not quite linear in the offset): at most REFINE runs
+        points = sorted([(o_a, d_a), (o_b, d_b)], key=lambda p: abs(p[1]))
+        for step in range(REFINE):
+            static = spurmeas.crossing(points[0][0], points[0][1], points[1][0], points[1][1])
+            if abs(static) > 50e-12:
+                raise BenchError(f"the static offset {static * 1e12:+.1f} ps lies beyond the lock definition "
+                                 f"(+-50 ps): the pump's net charge is not zero near lock")
+            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12)
+            slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+            residual = d_c / slope
+            if abs(residual) <= RESIDUAL_PS * 1e-12:
+                break
+            points = [(o_c, d_c), points[0]]
+        else:
+            raise BenchError(f"after {REFINE} runs the drift at the static offset is still {residual * 1e12:+.2f} ps "
+                             f"of offset")
+    vm, vm_before = ripple(wave, edges)
+    if abs(vm - vm_before) > SETTLED_PCT / 100 * vm:
+        raise BenchError(f"the ripple has not settled: {vm_before * 1e3:.4f} mV then {vm * 1e3:.4f} mV")
+    spur = spurmeas.sideband_dbc(kvco, vm, FREF)
+    lines = [
+        pllmeas.figure("ref_spur_dbc", spur),
+        pllmeas.figure("vctrl_ripple_mv", vm * 1e3),
+        pllmeas.figure("kvco_mhz_per_v", kvco / 1e6),
+        pllmeas.figure("band_code", cb),
+        pllmeas.figure("vctrl_5ghz_v", v0),
+        pllmeas.figure("static_offset_ps", o_c * 1e12),
+        pllmeas.figure("residual_offset_ps", residual * 1e12),
+        pllmeas.figure("window_vlo_v", vlo),
+        pllmeas.figure("window_vhi_v", vhi),
+    ]
+    for k, (v, f, amp) in enumerate(runs):
+        lines.append(pllmeas.figure(f"osc{k}_vctrl_v", v))
+        lines.append(pllmeas.figure(f"osc{k}_ghz", f / 1e9))
+        lines.append(pllmeas.figure(f"osc{k}_amp_v", amp))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, pllmeas.MeasureError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"spur: no figures: {error}", file=sys.stderr)
+        sys.exit(1)
