@@ -2,17 +2,21 @@
 * ps of PFD error against the pump's DC current; the moves of the pump's source nodes PA and NA at the edges.
 * REF and DIV: 156.25 MHz sources through kit buffers. REF also feeds the lock detector (one inv_1 input); DIV
 * gets the same inv_1 as a load, so both reach the PFD with the same edge. DIV is in step with REF for cycles
-* 0-4, then its edge is offset by +100, -100, +100, -100 ps in cycles 5-8 (positive: DIV lags REF). The net
-* charge into the filter (ammeter at the bench's edge) over cycles 2-4 gives q0 a cycle at zero offset; cycles 5
-* and 7 against 6 and 8 give the charge slope dQ/dt (the pump current in pulse mode, at the preset VCTRL: the
-* alternating offsets keep the filter's mean voltage at the preset). static error = -q0/slope: the offset at
-* which the net charge per cycle is zero, positive when DIV must lag REF. The lock detector loads the PFD.
+* 0-4, then its edge is offset by +100, -100, +100, -100 ps in cycles 5-8 and by +30, -30 ps in cycles 9-10
+* (positive: DIV lags REF). The net charge into the filter (ammeter at the bench's edge) over cycles 2-4 gives q0
+* a cycle at zero offset; cycles 5 and 7 against 6 and 8 give the charge slope dQ/dt at +-100 ps (the pump
+* current in pulse mode, at the preset VCTRL: the alternating offsets keep the filter's mean voltage at the
+* preset). The charge is not linear in the offset (at tt about 1.4x steeper within
+* +-10 ps than over +-100 ps), so the static error is found within +-30 ps, not extrapolated with the +-100 ps
+* slope: the offset at which the net charge per cycle is zero, on the line through q0 and the charge of the
+* +30 ps cycle (q0 < 0) or of the -30 ps cycle (q0 > 0), positive when DIV must lag REF. The lock detector
+* loads the PFD.
 * DC current Icp for the charge slope: a second copy of the pump in the same deck (the same cell at the same
 * corner), its UP and DN held by bench sources, VCTRL held at VMID by a source that reads the current: two
 * operating points before the run, UP on and then DN on.
 VDD vdd 0 {vdd}
 VRF ref_s 0 pulse(0 {vdd} 2n 30p 30p 3.17n 6.4n)
-VDV div_s 0 pwl(0.000n 0 2.000n 0 2.030n {vdd} 5.170n {vdd} 5.200n 0 8.400n 0 8.430n {vdd} 11.570n {vdd} 11.600n 0 14.800n 0 14.830n {vdd} 17.970n {vdd} 18.000n 0 21.200n 0 21.230n {vdd} 24.370n {vdd} 24.400n 0 27.600n 0 27.630n {vdd} 30.770n {vdd} 30.800n 0 34.100n 0 34.130n {vdd} 37.270n {vdd} 37.300n 0 40.300n 0 40.330n {vdd} 43.470n {vdd} 43.500n 0 46.900n 0 46.930n {vdd} 50.070n {vdd} 50.100n 0 53.100n 0 53.130n {vdd} 56.270n {vdd} 56.300n 0 59.600n 0 59.630n {vdd} 62.770n {vdd} 62.800n 0)
+VDV div_s 0 pwl(0.000n 0 2.000n 0 2.030n {vdd} 5.170n {vdd} 5.200n 0 8.400n 0 8.430n {vdd} 11.570n {vdd} 11.600n 0 14.800n 0 14.830n {vdd} 17.970n {vdd} 18.000n 0 21.200n 0 21.230n {vdd} 24.370n {vdd} 24.400n 0 27.600n 0 27.630n {vdd} 30.770n {vdd} 30.800n 0 34.100n 0 34.130n {vdd} 37.270n {vdd} 37.300n 0 40.300n 0 40.330n {vdd} 43.470n {vdd} 43.500n 0 46.900n 0 46.930n {vdd} 50.070n {vdd} 50.100n 0 53.100n 0 53.130n {vdd} 56.270n {vdd} 56.300n 0 59.630n 0 59.660n {vdd} 62.770n {vdd} 62.800n 0 65.970n 0 66.000n {vdd} 69.170n {vdd} 69.200n 0 72.400n 0 72.430n {vdd} 75.570n {vdd} 75.600n 0)
 xbr ref ref_s vdd 0 sg13g2_buf_2
 xbd div div_s vdd 0 sg13g2_buf_2
 xdl ydl div vdd 0 sg13g2_inv_1
@@ -56,22 +60,22 @@ let t = -i(VC2)
 set id = "$&t"
 alter VD2 dc = 0
 alter VDB2 dc = $&v(vdd)
-tran 1p 58.6n 0 20p
-  let te = vector(10)
+tran 1p 71.4n 0 20p
+  let te = vector(12)
   let k = 0
-  while k < 10
+  while k < 12
     let te[k] = 2e-9 + k*6.4e-9 - 1.5e-9
     let k = k + 1
   end
   let qi = integ(i(VAM))
   let nt = length(time)
   let tend = time[nt-1]
-  if tend < te[9] - 1e-12
+  if tend < te[11] - 1e-12
     set failed
   else
     let qe = te*0
     let j = 0
-    while j < 10
+    while j < 12
       let tj = te[j]
       let ix = nt - mean(time ge tj)*nt
       let qe[j] = qi[ix]
@@ -81,7 +85,17 @@ tran 1p 58.6n 0 20p
     let qp = (qe[6] - qe[5] + qe[8] - qe[7])/2
     let qm = (qe[7] - qe[6] + qe[9] - qe[8])/2
     let slope = (qp - qm)/200e-12
-    let se = -1e12*q0/slope
+* charge of the +30 ps (cycle 9) and -30 ps (cycle 10) cycles; the secant on the side where the zero lies
+    let q30p = qe[10] - qe[9]
+    let q30m = qe[11] - qe[10]
+    if q0 > 0
+      let sloc = (q0 - q30m)/30e-12
+    else
+      let sloc = (q30p - q0)/30e-12
+    end
+    let se = -1e12*q0/sloc
+    let slp = 1e6*(q30p - q0)/30e-12
+    let slm = 1e6*(q0 - q30m)/30e-12
     let sl = 1e6*slope
 * PA and NA: their idle level just before each zero-offset reference edge (cycles 2-4, 14.8, 21.2, 27.6 ns)
 * against their extremes while the switches turn (the first 1.5 ns after the edge)
@@ -106,7 +120,7 @@ tran 1p 58.6n 0 20p
   end
 if $?failed = 0
   let q0f = q0*1e15
-  echo "info: charge a cycle at zero offset $&q0f fC, charge slope $&sl uA"
+  echo "info: charge a cycle at zero offset $&q0f fC, charge slope $&sl uA over +-100 ps, $&slp uA over 0..+30 ps, $&slm uA over -30..0 ps"
   echo "static_error_ps = $&se"
   echo "slope_ua = $&sl"
   let a = 1000*pm
