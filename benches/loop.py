@@ -1,23 +1,39 @@
 """Bench loop (command, every block; once a corner): the settling run and ten reference cycles on transistors.
 
 What it runs, at the corner that signoff sets (all from transistor cells unless said):
-  A. the reference buffer's delay (refbuf alone) and the oscillator at the corner: pll_osc (vco, coil, outbuf,
+  A. the reference buffer alone, from the bench's reference source until it has settled (its input is AC-coupled
+     and self-biased: from a wrong charge on its coupling capacitor REFCK's delay moves by about 50 ps over 40
+     cycles at tt): its settled delay, and the source's level at the operating point that gives the capacitor its
+     running charge, which every loop deck below uses so that the reference's phase does not creep through the
+     runs; and the oscillator at the corner: pll_osc (vco, coil, outbuf,
      div2, div16) with the bias cell, at two bands around mid-range to find the band of 5.000 GHz, then at that
      band at VCTRL = 0.35, 0.5 and 0.65 vdd. A quadratic f(VCTRL) is fitted, and the dividers' latency (DIVRST
      release to the first DIV rise, less 32 VCO periods) is measured in the same runs.
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
      behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, from C1 and VCTRL preset at the
-     fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS.
-  C. ten reference cycles on transistors alone (pll_core), started in lock from B's final C1 and VCTRL. A short
+     fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES
+     reference cycles: long enough to settle (architecture, section 6). The filter cell alone, AC, gives R and C1
+     for the drift: |least-squares slope of the error over the last 32 cycles| x R x C1.
+  C. ten reference cycles on transistors alone (pll_core), started in lock from A's fit (C1 = VCTRL at its
+     5.000 GHz point; B's end still carries the settling's slow tail, and C does not wait for B). A short
      probe run finds the first DIV edge after the release (it depends on the oscillator's phase then); the two runs
      that follow move the reference so that DIV lags by SIGN_PS, and then leads by SIGN_PS, inside the lock window:
      the count of VCO cycles between successive DIV edges, and the sign of the pump's net charge (C1's voltage
      change), which must oppose each imposed error.
-Prints: settle_error_ps start_error_ps (B), count sign_ok (C), and band, fit and latency figures.
+  D. the real-number model at the same corner: model/characterise.py measures the blocks (its own transistor runs,
+     made here), the model is built (model/runmodel.py) and its step scenario runs from the settling run's start
+     error for as many cycles. agreement_pct is the largest difference between the model's and the settling run's
+     PFD errors at the same reference edges, as a percentage of the settling run's start error.
+  Two lanes of one ngspice run each: B then C's lead run; C's probe, its lag run, then D's characterisation.
+  Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its row has no
+  value and fails, and the reason goes to standard error; the transistor figures still stand.
+Prints: settle_error_ps settle_drift_ps start_error_ps (B), count sign_ok (C), agreement_pct (D), and band, fit,
+filter, latency and model figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 
@@ -37,6 +53,12 @@ FB_MID = (0, 0, 0, 0, 1, 1, 1)   # FB6..FB0 at mid-code
 ICP = (0, 1, 0)       # ICP2..ICP0: code 2, 375 uA (the default)
 LPF_C1_NODE = "nc"   # the lpf cell's node between R and C1
 OSC_TREL = 8e-9       # DIVRST release in the oscillator runs, once the tank has its full swing
+REF_CYCLES = 60       # the reference buffer's run: about eight of its input's RC time constants (tt)
+REF_NODE = "a"        # the reference buffer's input node behind its coupling capacitor
+SETTLE_CYCLES = 60    # reference edges of the settling run from the first after the release; the last 32 judged.
+                      # The architecture (section 6) expects about 58 to leave less than 5 ps of drift at 375 uA;
+                      # at tt this loop left 10.4 ps at 60 and 7.3 ps at 110 (the step's undershoot decays with
+                      # about 0.9 us), which would need about 165: more than the bench's time allows
 
 
 # ngspice log lines that void a run even where it exits 0
@@ -55,17 +77,33 @@ def env(name):
     return value
 
 
-def run_deck(folder, name, text):
+TRAN_STOP = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.MULTILINE)
+STUCK_AT = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+
+
+def stuck_at_the_end(deck_text, log_text):
+    """True when the only failure in the log is a time step that shrank to nothing at the run's very end (ngspice
+    then reports "Timestep too small" at tstop and aborts after the last point, with every point written)."""
+    stop = TRAN_STOP.search(deck_text)
+    stuck = STUCK_AT.findall(log_text)
+    if not stop or len(stuck) != 1:
+        return False
+    others = [mark for mark in FATAL if mark in log_text and mark not in
+              ("Timestep too small", "timestep too small", "simulation(s) aborted")]
+    return not others and float(stuck[0]) >= float(stop.group(1)) * (1 - 1e-9)
+
+
+def run_deck(folder, name, text, timeout=1800):
     """Write and run one deck with ngspice (one thread); return the path of its wrdata file."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1800)
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=timeout)
     text_log = open(log, errors="replace").read() if os.path.exists(log) else ""
     fatal = [mark for mark in FATAL if mark in text_log]
-    if result.returncode != 0 or fatal:
+    if (result.returncode != 0 or fatal) and not stuck_at_the_end(text, text_log):
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}{', ' + fatal[0] if fatal else ''}); see {log}")
     data = os.path.join(folder, f"{name}.txt")
     if not os.path.isfile(data):
@@ -107,10 +145,41 @@ def control(name, vectors, step):
             f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
 
 
+# ---- the filter's R and C1 (for the drift figure) -------------------------------------------------------------
+def lpf_deck():
+    """The loop filter alone, AC: a 1 uA current into VCTRL; Z = v(vctrl) / 1 uA written as real and imaginary."""
+    text = head("the loop filter's R and C1 from its impedance")
+    text += """IIN 0 vctrl dc 0 ac 1u
+* the operating point's DC path (the filter has none); 1 TOhm is five decades above |Z| at 1 kHz
+RDC vctrl 0 1e12
+xlpf vctrl 0 lpf
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac dec 10 1k 10g
+let zr = real(v(vctrl)) / 1e-6
+let zi = imag(v(vctrl)) / 1e-6
+wrdata lpf_z.txt zr zi
+.endc
+.end
+"""
+    return text
+
+
+def lpf_from(path):
+    """(R, C1, C2) from the filter's AC run."""
+    wave = pllmeas.read_wrdata(path)
+    if "frequency" not in wave:
+        raise BenchError(f"{os.path.basename(path)}: no frequency scale")
+    return pllmeas.lpf_values(wave["frequency"], wave["zr"] + 1j * wave["zi"])
+
+
 # ---- A: reference buffer delay and oscillator fit ------------------------------------------------------
-def refbuf_deck(vdd):
-    tstop = 6 * TREF
-    text = head("loop A: reference buffer delay")
+def refbuf_deck(vdd, cycles=None):
+    """The reference buffer alone with its loads, from the bench's reference source, for REF_CYCLES periods."""
+    tstop = (REF_CYCLES if cycles is None else cycles) * TREF
+    text = head("loop A: reference buffer, settling from the bench's start")
     text += f""".param tref={TREF} tdel={TDEL} tsw=1 tshift=0
 VDD vdd 0 {{vdd}}
 BREF refsrc 0 v = 0.5*{{vdd}}*(1 + ((time > {{tdel - tref/4}}) ? tanh(30*sin(6.283185307179586*(time - {{tdel}})/{{tref}})) : 0))
@@ -124,18 +193,37 @@ xl1 yl1 refck vdd 0 sg13g2_inv_1
 xl2 yl2 refck vdd 0 sg13g2_inv_1
 xl3 yl3 clksys vdd 0 sg13g2_inv_1
 """
-    return text + control("refdelay", ["v(refck)", "v(vdd)"], "10p").replace("%TSTOP%", f"{tstop}")
+    return text + control("refdelay", ["v(refck)", "v(refin)", f"v(xref.{REF_NODE})", "v(vdd)"], "10p").replace(
+        "%TSTOP%", f"{tstop}")
 
 
-def refbuf_delay(path):
+def refbuf_settled(path, last=8, tol=0.5e-12):
+    """(REFCK's delay from the source's edges once settled, the source's level at the loop decks' operating point).
+
+    The receiver is AC-coupled and self-biased: started from a wrong charge on its coupling capacitor, its input
+    node takes several of its RC time constants to reach its running level, and REFCK's delay moves with it (by
+    about 50 ps at tt from the plain start). The delay is the mean over the last `last` edges, which must agree
+    within tol. The loop decks hold the source at vrest at their operating point, so that the capacitor starts with
+    the charge it has at the same phase (time 0, a multiple of the period, in the low half) once settled:
+    vrest = the input node's operating level (at time 0 here, where the capacitor blocks the source) + the
+    capacitor's voltage REFIN - node at multiples of the period over the settled cycles."""
     wave = pllmeas.read_wrdata(path)
+    t = wave["time"]
     vdd = float(np.median(wave["v(vdd)"]))
-    edges = pllmeas.crossings(wave["time"], wave["v(refck)"], vdd / 2, "rise")
-    edges = edges[edges > TDEL + 1.5 * TREF]
-    if len(edges) < 2:
-        raise BenchError("the reference buffer gave fewer than two REFCK edges after start-up")
-    grid = TDEL + np.round((edges - TDEL) / TREF) * TREF
-    return float(np.median(edges - grid))
+    edges = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
+    edges = edges[edges > TDEL]
+    if len(edges) < last + 2:
+        raise BenchError(f"the reference buffer gave {len(edges)} REFCK edges; {last + 2} are needed")
+    delays = edges - (TDEL + np.floor((edges - TDEL) / TREF) * TREF)
+    tail = delays[-last:]
+    if np.max(tail) - np.min(tail) > tol:
+        raise BenchError(f"REFCK's delay has not settled: {tail.min() * 1e12:.2f}..{tail.max() * 1e12:.2f} ps over "
+                         f"the last {last} edges")
+    node = wave[f"v(xref.{REF_NODE})"]
+    k = np.floor(edges[-last] / TREF) + np.arange(last)
+    k = k[k * TREF <= t[-1]]
+    cap = pllmeas.sample_at(t, wave["v(refin)"] - node, k * TREF)
+    return float(np.mean(tail)), float(node[0] + np.mean(cap))
 
 
 def osc_deck(name, cb, vctrl, trel=OSC_TREL):
@@ -204,14 +292,14 @@ def fit_oscillator(folder, vdd, pool):
 
 
 # ---- B: settling run -------------------------------------------------------------------------------------
-def move_time(tshift):
-    """When the reference's edges move by tshift (after edge 3, before edge 4): at 3.75 + s/2 periods for a move of
-    s periods, so the reference is in its low half both before and after the move. A move of half a period or more
-    would add or drop an edge and is refused."""
+def move_time(tshift, edge=4):
+    """When the reference's edges move by tshift (after edge - 1, before edge; edges counted from 0 at TDEL): at
+    edge - 0.25 + s/2 periods for a move of s periods, so the reference is in its low half both before and after
+    the move. A move of half a period or more would add or drop an edge and is refused."""
     share = tshift / TREF
     if not -0.5 < share < 0.5:
         raise BenchError(f"the reference would move by {tshift:.3e} s, half a period or more")
-    return TDEL + (3.75 + share / 2) * TREF
+    return TDEL + (edge - 0.25 + share / 2) * TREF
 
 
 def timing(ref_delay, latency, start_ps):
@@ -223,16 +311,17 @@ def timing(ref_delay, latency, start_ps):
     return TDEL, trel, move_time(tshift), tshift
 
 
-def stimuli_params(cb, tdel, trel, tsw, tshift):
-    return f".param tref={TREF} tdel={tdel} trel={trel} tsw={tsw} tshift={tshift}\n.param {code_params(cb)}\n"
+def stimuli_params(cb, tdel, trel, tsw, tshift, vrest, cpen=1):
+    return (f".param tref={TREF} tdel={tdel} trel={trel} tsw={tsw} tshift={tshift} vrest={vrest} cpen={cpen}\n"
+            f".param {code_params(cb)}\n")
 
 
-def settle_deck(cb, fit, v0, latency, ref_delay, tstop):
+def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop):
     f0, k1, k2, vfit = fit
     tdel, trel, tsw, tshift = timing(ref_delay, latency, START_PS)
     text = head("loop B: settling run, pll_front on transistors, behavioural oscillator and dividers")
     text += f".include {os.path.join(ROOT, 'spice', 'vcodiv_behav.spice')}\n"
-    text += stimuli_params(cb, tdel, trel, tsw, tshift)
+    text += stimuli_params(cb, tdel, trel, tsw, tshift, vrest)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
     text += f"""xfront vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp2 licp1 licp0
 + lvcoen lcpen lpre ldivrst lcmpck
@@ -248,8 +337,42 @@ xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
     return text + control("settle", vectors, "10p").replace("%TSTOP%", f"{tstop}")
 
 
+def check_preset(value, preset, tol=2e-3):
+    """A run's first C1 value must be its preset: where the operating point fails its usual methods, ngspice falls
+    back to a transient start that drops the initial conditions, and still exits 0. None skips the check."""
+    if value is None or preset is None:
+        return
+    if abs(value - preset) > tol:
+        raise BenchError(f"C1 started at {value:.4f} V where it was preset to {preset:.4f} V: the operating point "
+                         "lost the initial conditions")
+
+
+def settle_stop():
+    """The settling run's end: SETTLE_CYCLES reference edges from edge 4 (the first after the release), and half a
+    period for the last DIV edge."""
+    return TDEL + (4 + SETTLE_CYCLES - 0.5) * TREF
+
+
+def settle_figures(path, trel, v0=None):
+    """lock_figures of the settling run (all SETTLE_CYCLES edges paired, the last 32 judged), with the end voltages."""
+    wave = pllmeas.read_wrdata(path)
+    t = wave["time"]
+    if t[-1] < settle_stop() * (1 - 1e-6):
+        raise BenchError(f"the settling run ended at {t[-1]:.4e} s, before {settle_stop():.4e} s")
+    check_preset(wave[f"v(xfront.xlpf.{LPF_C1_NODE.lower()})"][0], v0)
+    vdd = float(np.median(wave["v(vdd)"]))
+    ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
+    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    fig = pllmeas.lock_figures(ref[ref > trel], div[div > trel], last=32)
+    if fig["paired"] != SETTLE_CYCLES:
+        raise BenchError(f"{fig['paired']} paired reference edges in the settling run where it has {SETTLE_CYCLES}")
+    fig["vctrl_end"] = float(wave["v(vctrl)"][-1])
+    fig["c1_end"] = float(wave[f"v(xfront.xlpf.{LPF_C1_NODE.lower()})"][-1])
+    return fig
+
+
 # ---- C: ten reference cycles on transistors -----------------------------------------------------------------
-def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, start_ps, tshift=None, tstop=None):
+def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, vrest, start_ps, tshift=None, tstop=None):
     """A whole-loop run from trel's release; tshift, when given, replaces the planned move of the reference."""
     tdel, trel, tsw, planned = timing(ref_delay, latency, start_ps)
     if tshift is not None:
@@ -259,7 +382,7 @@ def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, start_ps, tshift=None, ts
     if tstop is None:
         tstop = trel + 11 * TREF + latency + 0.5e-9
     text = head(f"loop C: ten reference cycles on transistors, start error {start_ps:+.0f} ps")
-    text += stimuli_params(cb, tdel, trel, tsw, tshift)
+    text += stimuli_params(cb, tdel, trel, tsw, tshift, vrest)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
     text += f"""xpll vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp2 licp1 licp0
 + lvcoen lcpen lpre ldivrst lcmpck
@@ -298,7 +421,7 @@ def probe_shift(path, trel, start_ps, tdel=None):
     return float(div[0] - start_ps * 1e-12 - delay - (tdel + k * TREF))
 
 
-def ten_figures(path, trel):
+def ten_figures(path, trel, vc1=None):
     """(VCO cycles between successive DIV edges, C1's voltage change over those ten cycles, first error)."""
     wave = pllmeas.read_wrdata(path)
     t = wave["time"]
@@ -312,8 +435,49 @@ def ten_figures(path, trel):
     ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
     _, errors = pllmeas.pfd_errors(ref[ref > trel], div)
     c1 = wave[f"v(xpll.xfront.xlpf.{LPF_C1_NODE.lower()})"]
+    check_preset(c1[0], vc1)
     dv = float(np.interp(div[10], t, c1) - np.interp(div[0], t, c1))
     return counts, dv, float(errors[0])
+
+
+def settle_lane(folder, cb, fit, v0, latency, ref_delay, vrest, probe_future, trel_c):
+    """B, then the ten-cycle lead run: the settling run, then the lead run moved from the probe's first DIV edge."""
+    settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop())
+    settle_fig = settle_figures(run_deck(folder, "settle", settle), trel=timing(ref_delay, latency, START_PS)[1],
+                                v0=v0)
+    return settle_fig, ten_run(folder, "lead", -SIGN_PS, cb, v0, latency, ref_delay, vrest, probe_future.result(),
+                               trel_c)
+
+
+def ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_path, trel_c):
+    """One ten-cycle run from C1 = VCTRL = v0, the reference moved from the probe so DIV lags by start_ps."""
+    shift = probe_shift(probe_path, trel_c, start_ps)
+    deck, trel_c = ten_deck(f"ten_{label}", cb, v0, v0, latency, ref_delay, vrest, start_ps, tshift=shift)
+    return ten_figures(run_deck(folder, f"ten_{label}", deck), trel_c, v0)
+
+
+def model_lane(folder, vdd):
+    """D's first part: the model's parameters at this corner (model/characterise.py, one ngspice run at a time
+    here) and the model's build. Returns (binary, parameter file)."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import characterise
+    import runmodel
+    characterise.WORKERS = 1
+    char_folder = os.path.join(folder, "model")
+    os.makedirs(char_folder, exist_ok=True)
+    characterise.characterise(char_folder, vdd, log=lambda text: print(f"loop: characterise: {text}",
+                                                                        file=sys.stderr))
+    binary = runmodel.build(os.path.join(folder, "model_build"))
+    return binary, os.path.join(char_folder, "model.params")
+
+
+def model_step(binary, params, start_ps, cycles):
+    """D's second part: the model's step scenario from the settling run's start error; its PFD errors with the pump
+    on, one a reference edge from the first after the release."""
+    import runmodel
+    result = runmodel.run(binary, params, "step", start_ps=start_ps, cycles=cycles, icp=4 * ICP[0] + 2 * ICP[1] + ICP[2])
+    edges = result["edges"]
+    return edges["err"][edges["closed"] == 1]
 
 
 def main():
@@ -321,27 +485,49 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         ref_future = pool.submit(run_deck, folder, "refdelay", refbuf_deck(vdd))
+        lpf_future = pool.submit(run_deck, folder, "lpf_z", lpf_deck())
         cb, fit, v0, latency, points = fit_oscillator(folder, vdd, pool)
-        ref_delay = refbuf_delay(ref_future.result())
-        settle_stop = TDEL + 3 * TREF + 52 * TREF
-        settle = settle_deck(cb, fit, v0, latency, ref_delay, settle_stop)
-        wave = pllmeas.read_wrdata(run_deck(folder, "settle", settle))
-        t = wave["time"]
-        ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
-        div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
-        trel = timing(ref_delay, latency, START_PS)[1]
-        settle_fig = pllmeas.lock_figures(ref[ref > trel], div[div > trel], last=32)
-        vctrl_end = float(wave["v(vctrl)"][-1])
-        vc1_end = float(wave[f"v(xfront.xlpf.{LPF_C1_NODE.lower()})"][-1])
-        probe, trel_c = ten_deck("ten_probe", cb, vctrl_end, vc1_end, latency, ref_delay, 0.0,
+        ref_delay, vrest = refbuf_settled(ref_future.result())
+        r_ohm, c1_f, _ = lpf_from(lpf_future.result())
+        # two lanes of one ngspice run each. C starts in lock from A's fit (C1 = VCTRL = V0, not B's end, which
+        # still carries the settling's slow tail), so it needs only its probe. Lane 1: B, then the lead run;
+        # lane 2: C's probe, the lag run, then D's characterisation and the model's build.
+        probe, trel_c = ten_deck("ten_probe", cb, v0, v0, latency, ref_delay, vrest, 0.0,
                                  tstop=timing(ref_delay, latency, 0.0)[1] + TREF + latency + 0.6e-9)
-        probe_path = run_deck(folder, "ten_probe", probe)
-        runs = {}
-        for label, start in (("lag", SIGN_PS), ("lead", -SIGN_PS)):
-            shift = probe_shift(probe_path, trel_c, start)
-            deck, trel_c = ten_deck(f"ten_{label}", cb, vctrl_end, vc1_end, latency, ref_delay, start, tshift=shift)
-            runs[label] = (pool.submit(run_deck, folder, f"ten_{label}", deck), trel_c)
-        results = {label: ten_figures(future.result(), trel_c) for label, (future, trel_c) in runs.items()}
+        probe_future = concurrent.futures.Future()
+        lane = pool.submit(settle_lane, folder, cb, fit, v0, latency, ref_delay, vrest, probe_future, trel_c)
+
+        def second_lane():
+            try:
+                probe_path = run_deck(folder, "ten_probe", probe)
+            except BaseException as error:
+                probe_future.set_exception(error)
+                raise
+            probe_future.set_result(probe_path)
+            lag = ten_run(folder, "lag", SIGN_PS, cb, v0, latency, ref_delay, vrest, probe_path, trel_c)
+            try:
+                return lag, model_lane(folder, vdd), None
+            except Exception as error:       # CharError, ModelError: D fails alone (below)
+                if type(error).__name__ not in ("CharError", "ModelError", "MeasureError"):
+                    raise
+                return lag, None, error
+
+        second = pool.submit(second_lane)
+        settle_fig, lead = lane.result()
+        lag, built, model_failure = second.result()
+        results = {"lag": lag, "lead": lead}
+        # the model's failure leaves agreement_pct unprinted (its row then has no value and fails) and the
+        # transistor figures standing; a failed transistor run fails the whole bench
+        model_errors = None
+        try:
+            if built is not None:
+                model_errors = model_step(*built, settle_fig["errors"][0] * 1e12, SETTLE_CYCLES)
+                agreement = pllmeas.agreement_pct(settle_fig["errors"], model_errors)
+        except Exception as error:       # CharError, ModelError and the model's measures
+            if type(error).__name__ not in ("CharError", "ModelError", "MeasureError"):
+                raise
+            model_errors, model_failure = None, error
+    settle_drift = pllmeas.drift(settle_fig["times"], settle_fig["errors"], r_ohm, c1_f, last=32)
     counts = np.concatenate([results[label][0] for label in results])
     count = int(counts[np.argmax(np.abs(counts - 32))])
     # DIV lagging (positive error): the oscillator is slow, so the pump must charge C1 up; leading: down. Each
@@ -349,10 +535,11 @@ def main():
     sign_ok = int(results["lag"][2] > 0 and results["lag"][1] > 0 and results["lead"][2] < 0 and results["lead"][1] < 0)
     lines = [
         pllmeas.figure("settle_error_ps", settle_fig["worst_error"] * 1e12),
+        pllmeas.figure("settle_drift_ps", settle_drift * 1e12),
         pllmeas.figure("start_error_ps", settle_fig["start_error"] * 1e12),
-        pllmeas.figure("settle_mean_error_ps", settle_fig["mean_error"] * 1e12),
         pllmeas.figure("count", count),
         pllmeas.figure("sign_ok", sign_ok),
+        pllmeas.figure("settle_mean_error_ps", settle_fig["mean_error"] * 1e12),
         pllmeas.figure("dv_c1_lag_mv", results["lag"][1] * 1e3),
         pllmeas.figure("dv_c1_lead_mv", results["lead"][1] * 1e3),
         pllmeas.figure("ten_start_lag_ps", results["lag"][2] * 1e12),
@@ -360,10 +547,22 @@ def main():
         pllmeas.figure("band_code", cb),
         pllmeas.figure("kvco_mhz_per_v", fit[1] / 1e6),
         pllmeas.figure("vctrl_5ghz_v", v0),
-        pllmeas.figure("vctrl_settled_v", vctrl_end),
+        pllmeas.figure("vctrl_settled_v", settle_fig["vctrl_end"]),
+        pllmeas.figure("c1_settled_v", settle_fig["c1_end"]),
         pllmeas.figure("divider_latency_ps", latency * 1e12),
         pllmeas.figure("refbuf_delay_ps", ref_delay * 1e12),
+        pllmeas.figure("lpf_r_kohm", r_ohm / 1e3),
+        pllmeas.figure("lpf_c1_pf", c1_f * 1e12),
     ]
+    if model_errors is not None:
+        lines += [
+            pllmeas.figure("agreement_pct", agreement),
+            pllmeas.figure("model_start_error_ps", model_errors[0] * 1e12),
+            pllmeas.figure("model_settle_error_ps",
+                           np.max(np.abs(model_errors[SETTLE_CYCLES - 32:SETTLE_CYCLES])) * 1e12),
+        ]
+    else:
+        print(f"loop: no agreement_pct: the model failed: {model_failure}", file=sys.stderr)
     print("\n".join(lines))
     return 0
 
@@ -371,6 +570,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, pllmeas.MeasureError, KeyError, subprocess.TimeoutExpired) as error:
+    except (BenchError, pllmeas.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop: no figures: {error}", file=sys.stderr)
         sys.exit(1)
+

@@ -26,7 +26,7 @@ BAND = re.compile(r"band CB\s*(\d+):\s*([\d.]+)\s*\.\.\s*([\d.]+) GHz")
 
 
 def lock_plot(run, label):
-    path = os.path.join(run, "spec", "lock_tt", "tt", "lock_tt.txt")
+    path = os.path.join(run, "spec", "lock_tt", "tt", "lock.txt")
     wave = pllmeas.read_wrdata(path)
     t = wave["time"]
     half = float(np.median(wave["v(vdd)"])) / 2

@@ -1,9 +1,7 @@
-"""Tests of the loop benches' own measurements (benches/loop.py, benches/lock_post.py) on waveforms with known
-answers, written as ngspice wrdata files."""
+"""Tests of bench loop's own measurements (benches/loop.py) on waveforms with known answers, written as ngspice
+wrdata files."""
 import importlib.util
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -97,29 +95,6 @@ def test_ten_figures_count_and_sign(tmp_path):
     assert dv < 0
 
 
-def test_lock_post_prints_figures_and_fails_without_file(tmp_path):
-    tref = 6.4e-9
-    t = np.arange(0, 45 * tref, 4e-12)
-    ref = clock(t, 1 / tref, 1e-9)
-    div = clock(t, 1 / tref, 1e-9 + 30e-12)                   # DIV lags by 30 ps throughout
-    ckp = clock(t, 32 / tref, 1e-9 + 30e-12)
-    write(tmp_path / "lock_tt.txt", {"time": t, "v(refck)": ref, "v(div)": div, "v(ckp)": ckp,
-                                      "v(vctrl)": np.full_like(t, 0.6), "v(vdd)": np.full_like(t, VDD),
-                                      "i(vdd)": np.full_like(t, -10e-3)})
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lock_post.py")], env=env,
-                         capture_output=True, text=True)
-    assert out.returncode == 0, out.stderr
-    figures = dict(line.split(" = ") for line in out.stdout.strip().splitlines())
-    assert float(figures["worst_error_ps"]) == pytest.approx(30, abs=0.5)
-    assert float(figures["start_error_ps"]) == pytest.approx(30, abs=0.5)
-    assert float(figures["power_mw"]) == pytest.approx(12.0, rel=1e-3)
-    assert float(figures["count_min"]) == 32 and float(figures["count_max"]) == 32
-    missing = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lock_post.py")],
-                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "none")), capture_output=True, text=True)
-    assert missing.returncode != 0 and missing.stdout == ""
-
-
 def test_probe_shift_places_refck_ahead_of_div(tmp_path):
     tdel, ref_delay = 1e-9, 0.23e-9
     trel = tdel + 3 * loop.TREF + ref_delay + 100e-12
@@ -136,3 +111,107 @@ def test_probe_shift_places_refck_ahead_of_div(tmp_path):
         assert div1 - refck4 == pytest.approx(start_ps * 1e-12, abs=0.5e-12)
     with pytest.raises(loop.BenchError):
         loop.probe_shift(str(path), trel, 8000.0, tdel)
+
+
+def test_move_time_before_another_edge():
+    # a move before edge 3 happens in the low half between edges 2 and 3, whatever its sign
+    for shift in (0.2e-9, -0.2e-9, 1.3e-9):
+        tsw = loop.move_time(shift, edge=3)
+        assert loop.TDEL + 2.5 * loop.TREF < tsw < loop.TDEL + 3 * loop.TREF
+        after = ((tsw - loop.TDEL - shift) / loop.TREF) % 1.0
+        assert 0.5 < after < 1.0
+
+
+def settle_run(tmp_path, errors_ps, trel, stop):
+    """A settling run's REFCK and DIV, DIV lagging REFCK edge k (k = 4, 5, ...) by errors_ps[k - 4]."""
+    t = np.arange(0, stop + 4e-12, 4e-12)
+    ref = clock(t, 1 / loop.TREF, loop.TDEL + 0.2e-9 - 10e-12)
+    div = np.zeros_like(t)
+    for k, err in enumerate(errors_ps):
+        edge = loop.TDEL + 0.2e-9 + (4 + k) * loop.TREF + err * 1e-12 - 10e-12
+        phase = t - edge
+        div = np.maximum(div, np.clip(np.minimum(phase / 20e-12, (loop.TREF / 2 - phase) / 20e-12), 0, 1) * VDD)
+    path = tmp_path / "settle.txt"
+    write(path, {"time": t, "v(refck)": ref, "v(div)": div, "v(vctrl)": np.full_like(t, 0.61),
+                 f"v(xfront.xlpf.{loop.LPF_C1_NODE})": np.full_like(t, 0.6), "v(vdd)": np.full_like(t, VDD)})
+    return str(path)
+
+
+def test_settle_figures_and_drift_known_answer(tmp_path):
+    trel = loop.TDEL + 3 * loop.TREF + 0.3e-9
+    n = loop.SETTLE_CYCLES
+    errors = np.concatenate([[120.0], np.linspace(-35, 5, n - 33), 6.0 - 0.05 * np.arange(32)])
+    fig = loop.settle_figures(settle_run(tmp_path, errors, trel, loop.settle_stop()), trel)
+    assert fig["paired"] == loop.SETTLE_CYCLES
+    assert fig["start_error"] * 1e12 == pytest.approx(120, abs=0.5)
+    assert fig["worst_error"] * 1e12 == pytest.approx(6.0, abs=0.5)
+    assert fig["mean_error"] * 1e12 == pytest.approx(6.0 - 0.05 * 15.5, abs=0.5)
+    drift = loop.pllmeas.drift(fig["times"], fig["errors"], 18e3, 30e-12)
+    assert drift * 1e12 == pytest.approx(0.05 / 6.4e-9 * 18e3 * 30e-12, rel=0.05)     # 4.22 ps
+    assert fig["c1_end"] == pytest.approx(0.6)
+
+
+def test_settle_figures_short_run_fails(tmp_path):
+    trel = loop.TDEL + 3 * loop.TREF + 0.3e-9
+    path = settle_run(tmp_path, np.full(40, 10.0), trel, loop.TDEL + 45 * loop.TREF)
+    with pytest.raises(loop.BenchError):
+        loop.settle_figures(path, trel)
+
+
+def test_lpf_from_known_filter(tmp_path):
+    freq = 10 ** np.arange(3, 10.01, 0.1)
+    w = 2 * np.pi * freq
+    z = 1 / (1 / (18e3 + 1 / (1j * w * 30e-12)) + 1j * w * 0.8e-12)
+    write(tmp_path / "lpf_z.txt", {"frequency": freq, "zr": z.real, "zi": z.imag})
+    r, c1, c2 = loop.lpf_from(str(tmp_path / "lpf_z.txt"))
+    assert (r, c1, c2) == (pytest.approx(18e3, rel=1e-3), pytest.approx(30e-12, rel=1e-3),
+                           pytest.approx(0.8e-12, rel=2e-3))
+    write(tmp_path / "no_scale.txt", {"time": freq, "zr": z.real, "zi": z.imag})
+    with pytest.raises(loop.BenchError):
+        loop.lpf_from(str(tmp_path / "no_scale.txt"))
+
+
+def refbuf_run(tmp_path, delays, node_op=0.62, cap=-0.011):
+    """The reference buffer's run: REFCK rising delays[k] after the source's edge k (crossing half the supply
+    10 ps after the ramp starts); the input node at node_op at time 0, and REFIN - node equal to cap at each
+    multiple of the period."""
+    t = np.arange(0, (len(delays) + 0.5) * loop.TREF + loop.TDEL, 5e-12)
+    ref = np.zeros_like(t)
+    for k, d in enumerate(delays):
+        edge = loop.TDEL + k * loop.TREF + d - 10e-12
+        phase = t - edge
+        ref = np.maximum(ref, np.clip(np.minimum(phase / 20e-12, (loop.TREF / 2 - phase) / 20e-12), 0, 1) * VDD)
+    refin = 0.6 * (1 - np.cos(2 * np.pi * t / loop.TREF))          # 0 V at t = k TREF
+    node = refin - cap + 0.02 * np.sin(2 * np.pi * t / loop.TREF)   # the capacitor's ripple is 0 at k TREF
+    node[0] = node_op
+    path = tmp_path / "refdelay.txt"
+    write(path, {"time": t, "v(refck)": ref, "v(refin)": refin, f"v(xref.{loop.REF_NODE})": node,
+                 "v(vdd)": np.full_like(t, VDD)})
+    return str(path)
+
+
+def test_refbuf_settled_known_answer(tmp_path):
+    # the delay creeps from 213 ps towards 268 ps with a time constant of 8 cycles; settled within 0.5 ps by the end
+    k = np.arange(60)
+    delays = 268e-12 - 55e-12 * np.exp(-k / 8.0)
+    delay, vrest = loop.refbuf_settled(refbuf_run(tmp_path, delays))
+    assert delay == pytest.approx(268e-12, abs=0.3e-12)
+    assert vrest == pytest.approx(0.62 - 0.011, abs=1e-4)       # the node's operating level + the capacitor's
+
+
+def test_refbuf_not_settled_fails(tmp_path):
+    k = np.arange(20)
+    delays = 268e-12 - 55e-12 * np.exp(-k / 8.0)       # still moving by 7 ps over the last 8 edges
+    with pytest.raises(loop.BenchError):
+        loop.refbuf_settled(refbuf_run(tmp_path, delays))
+
+
+def test_settle_figures_refuse_a_lost_preset(tmp_path):
+    # the synthetic run's C1 starts at 0.6 V: a preset of 0.615 V was lost
+    trel = loop.TDEL + 3 * loop.TREF + 0.3e-9
+    n = loop.SETTLE_CYCLES
+    errors = np.concatenate([[120.0], np.linspace(-35, 5, n - 33), 6.0 - 0.05 * np.arange(32)])
+    path = settle_run(tmp_path, errors, trel, loop.settle_stop())
+    assert loop.settle_figures(path, trel, v0=0.6005)["paired"] == loop.SETTLE_CYCLES
+    with pytest.raises(loop.BenchError):
+        loop.settle_figures(path, trel, v0=0.615)

@@ -149,3 +149,233 @@ def test_lock_figures_too_short_run_fails():
     ref = np.arange(20) * 6.4e-9
     with pytest.raises(MeasureError):
         pllmeas.lock_figures(ref, ref + 1e-12, last=32)
+
+
+# ---- worst, start and mean picks (the largest error negative and mid-window, in both orders) -----------------
+def _lock_case(tail):
+    """A run whose first error is +120 ps, then eight cycles of +60 ps, then the given 32-cycle tail."""
+    ref = np.arange(41) * 6.4e-9 + 1e-9
+    err = np.concatenate([[120e-12], np.full(8, 60e-12), tail])
+    return ref, ref + err
+
+
+def test_lock_figures_worst_negative_mid_window_both_orders():
+    tail = np.full(32, 4e-12)
+    tail[13] = -21e-12          # the largest magnitude, negative, mid-window
+    tail[20] = 17e-12           # a smaller positive one after it
+    for t in (tail, tail[::-1]):
+        figures = pllmeas.lock_figures(*_lock_case(t), last=32)
+        assert figures["worst_error"] == pytest.approx(21e-12)
+        assert figures["start_error"] == pytest.approx(120e-12)
+    # the positive one larger: the pick follows it, in both orders
+    tail[20] = 25e-12
+    for t in (tail, tail[::-1]):
+        assert pllmeas.lock_figures(*_lock_case(t), last=32)["worst_error"] == pytest.approx(25e-12)
+
+
+def test_lock_figures_start_tail_and_mean_all_differ():
+    tail = np.concatenate([np.full(16, -10e-12), np.full(16, 2e-12)])
+    tail[7] = -30e-12
+    figures = pllmeas.lock_figures(*_lock_case(tail), last=32)
+    assert figures["start_error"] == pytest.approx(120e-12)     # not the tail's, not the 60 ps cycles'
+    assert figures["worst_error"] == pytest.approx(30e-12)      # a magnitude, from the tail only
+    assert figures["mean_error"] == pytest.approx((15 * -10 - 30 + 16 * 2) / 32 * 1e-12)   # signed: -4.6875 ps
+    assert figures["paired"] == 41
+
+
+def test_lock_figures_before_cuts_the_window():
+    ref = np.arange(50) * 6.4e-9
+    err = np.full(50, 3e-12)
+    err[-5:] = 40e-12           # after the cut: not judged
+    err[0] = 110e-12
+    figures = pllmeas.lock_figures(ref, ref + err, last=32, before=ref[45] - 1e-9)
+    assert figures["paired"] == 45
+    assert figures["worst_error"] == pytest.approx(3e-12)
+    assert len(figures["times"]) == 45 and figures["times"][-1] == ref[44]
+
+
+# ---- drift ---------------------------------------------------------------------------------------------------
+def test_lsq_slope_known_answer_and_bad_input():
+    x = np.arange(10.0)
+    assert pllmeas.lsq_slope(x, 3 * x - 2) == pytest.approx(3.0)
+    # a symmetric bump has no slope; one outlier at the end tilts it by a known amount
+    y = np.zeros(10)
+    y[-1] = 9.0
+    assert pllmeas.lsq_slope(x, y) == pytest.approx(9 * (9 - 4.5) / np.sum((x - 4.5) ** 2))
+    with pytest.raises(MeasureError):
+        pllmeas.lsq_slope([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        pllmeas.lsq_slope([1.0, 2.0], [0.0, 1.0])
+
+
+def test_drift_known_answer():
+    tref, r, c1 = 6.4e-9, 18e3, 30e-12
+    times = np.arange(60) * tref
+    # the last 32 errors fall by 0.1 ps a cycle: slope -0.1 ps / 6.4 ns; R C1 = 540 ns: 8.4375 ps still to go
+    errors = np.concatenate([np.linspace(200e-12, 10e-12, 28), 8e-12 - 0.1e-12 * np.arange(32)])
+    assert pllmeas.drift(times, errors, r, c1) == pytest.approx(0.1e-12 / tref * r * c1, rel=1e-9)
+    assert pllmeas.drift(times, errors, r, c1) * 1e12 == pytest.approx(8.4375, rel=1e-9)
+    # a rising tail gives the same magnitude; a flat tail none, however steep the start
+    assert pllmeas.drift(times, -errors, r, c1) == pytest.approx(0.1e-12 / tref * r * c1, rel=1e-9)
+    flat = np.concatenate([np.linspace(300e-12, 0, 28), np.full(32, -5e-12)])
+    assert pllmeas.drift(times, flat, r, c1) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_drift_of_an_exponential_tail():
+    # error A exp(-t / tau) with tau = R C1: slope x R C1 is about the error at the window's middle
+    tref, r, c1 = 6.4e-9, 18e3, 30e-12
+    tau = r * c1
+    times = np.arange(60) * tref
+    errors = 50e-12 * np.exp(-times / tau)
+    expected = abs(np.polyfit(times[-32:], errors[-32:], 1)[0]) * tau
+    assert pllmeas.drift(times, errors, r, c1) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(50e-12 * np.exp(-times[-32:].mean() / tau), rel=0.01)
+
+
+def test_drift_bad_input_fails():
+    times = np.arange(40) * 6.4e-9
+    with pytest.raises(MeasureError):
+        pllmeas.drift(times[:20], np.zeros(20), 18e3, 30e-12)
+    with pytest.raises(MeasureError):
+        pllmeas.drift(times, np.zeros(40), 18e3, 0.0)
+
+
+# ---- INWIN read on CLKSYS ------------------------------------------------------------------------------------
+def _inwin_case(results, tref=6.4e-9, delay=0.1e-9):
+    """Reference edges, CLKSYS edges and an INWIN waveform as the lock detector makes it: cycle k's result is
+    latched half a period after its REF edge, and INWIN is high while the last two latched results are both in."""
+    n = len(results)
+    ref = 1e-9 + np.arange(n) * tref
+    t = np.arange(0, ref[-1] + 3 * tref, 5e-12)
+    inwin = np.zeros_like(t)
+    for k in range(1, n):
+        start = ref[k] + tref / 2            # cycle k latched: INWIN shows cycles k - 1 and k
+        if results[k] and results[k - 1]:
+            inwin[(t >= start) & (t < start + tref)] = 1.2
+    clk = ref[::2] + delay                   # CLKSYS rises with every other REF edge
+    return ref, clk, t, inwin
+
+
+def test_inwin_all_in_window():
+    ref, clk, t, inwin = _inwin_case([1] * 40)
+    assert pllmeas.inwin_cycles(ref[4:36], clk, t, inwin, 0.6, 6.4e-9) == 32
+
+
+def test_inwin_one_miss_costs_its_sample_pair():
+    # CLKSYS rises with REF edges 0, 2, 4...: the sample at edge 2j covers cycles 2j - 2 and 2j - 1
+    for miss, window, expected in ((17, (4, 36), 30),    # mid-window: cycles 16 and 17 lose their credit
+                                   (18, (4, 36), 30),    # cycles 18 and 19
+                                   (35, (4, 36), 30),    # the last judged cycle, read after the window's end
+                                   (36, (4, 36), 32),    # just after the window
+                                   (3, (4, 36), 32),     # just before it
+                                   (4, (5, 37), 31)):    # a pair that straddles the window's start
+        results = [1] * 40
+        results[miss] = 0
+        ref, clk, t, inwin = _inwin_case(results)
+        count = pllmeas.inwin_cycles(ref[window[0]:window[1]], clk, t, inwin, 0.6, 6.4e-9)
+        assert count == expected, (miss, window)
+
+
+def test_inwin_miss_outside_the_window_is_not_counted():
+    results = [1] * 40
+    results[1] = 0
+    ref, clk, t, inwin = _inwin_case(results)
+    assert pllmeas.inwin_cycles(ref[4:36], clk, t, inwin, 0.6, 6.4e-9) == 32
+
+
+def test_inwin_needs_a_sample_after_the_last_cycle():
+    ref, clk, t, inwin = _inwin_case([1] * 40)
+    with pytest.raises(MeasureError):
+        pllmeas.inwin_cycles(ref[4:36], clk[clk < ref[35]], t, inwin, 0.6, 6.4e-9)
+    with pytest.raises(MeasureError):
+        pllmeas.inwin_cycles(ref[4:36], [], t, inwin, 0.6, 6.4e-9)
+
+
+# ---- amplitude, power, filter ----------------------------------------------------------------------------------
+def _oscillation(freq, t_end, tau, final=0.8):
+    t = np.arange(0, t_end, 2e-12)
+    amp = final * (1 - 0.9 * np.exp(-t / tau))
+    v = amp * np.sin(2 * np.pi * freq * t)
+    return t, 1.2 + v / 2, 1.2 - v / 2
+
+
+def test_settled_amplitude_known_answer():
+    tau = 1e-9
+    t, vp, vn = _oscillation(5e9, 12e-9, tau)
+    t_settled, final = pllmeas.settled_amplitude(t, vp, vn, tol=0.02)
+    # within 2 % once 0.9 exp(-t / tau) < 0.02: t > tau ln(45) = 3.81 ns, to a cycle
+    assert t_settled == pytest.approx(tau * np.log(45), abs=0.25e-9)
+    assert final == pytest.approx(0.8, rel=0.01)
+
+
+def test_settled_amplitude_still_growing_fails():
+    t, vp, vn = _oscillation(5e9, 6e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        pllmeas.settled_amplitude(t, vp, vn)
+
+
+def test_supply_power_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.full_like(t, 1.2)
+    i = np.where(t < 5e-9, -10e-3, -20e-3)      # the source delivers 10 mA, then 20 mA
+    assert pllmeas.supply_power(t, v, i, 5e-9, 10e-9) == pytest.approx(24e-3, rel=1e-3)
+    assert pllmeas.supply_power(t, v, i, 0, 10e-9) == pytest.approx(18e-3, rel=2e-3)
+    with pytest.raises(MeasureError):
+        pllmeas.supply_power(t, v, i, 5e-9, 11e-9)
+
+
+def _filter_z(freq, r, c1, c2):
+    w = 2 * np.pi * freq
+    series = r + 1 / (1j * w * c1)
+    return 1 / (1 / series + 1j * w * c2)
+
+
+def test_lpf_values_known_answer():
+    freq = 10 ** np.arange(3, 10.01, 0.1)
+    r, c1, c2 = pllmeas.lpf_values(freq, _filter_z(freq, 18e3, 30e-12, 0.8e-12))
+    assert r == pytest.approx(18e3, rel=1e-3)
+    assert c1 == pytest.approx(30e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.8e-12, rel=2e-3)
+    # other values are not mistaken for these (C1 and C2 not swapped, R not halved)
+    r, c1, c2 = pllmeas.lpf_values(freq, _filter_z(freq, 9e3, 20e-12, 1.5e-12))
+    assert (r, c1, c2) == (pytest.approx(9e3, rel=1e-3), pytest.approx(20e-12, rel=1e-3), pytest.approx(1.5e-12, rel=2e-3))
+
+
+def test_lpf_values_bad_input_fails():
+    freq = 10 ** np.arange(3, 10.01, 0.1)
+    with pytest.raises(MeasureError):
+        pllmeas.lpf_values(freq[:20], _filter_z(freq[:20], 18e3, 30e-12, 0.8e-12))     # stops below 1 GHz
+    with pytest.raises(MeasureError):
+        pllmeas.lpf_values(freq, -_filter_z(freq, 18e3, 30e-12, 0.8e-12))             # negative values
+
+
+# ---- model agreement -------------------------------------------------------------------------------------------
+def test_agreement_known_answer_both_orders():
+    run = np.array([120e-12, 80e-12, 30e-12, -10e-12, -5e-12, 0.0])
+    model = run.copy()
+    model[3] = -16e-12          # 6 ps off, mid-run, where the error is negative
+    model[1] = 84e-12           # 4 ps off
+    assert pllmeas.agreement_pct(run, model) == pytest.approx(5.0)       # 6 ps of a 120 ps start
+    # with the roles swapped the largest difference and the start (120 ps in both) are the same
+    assert pllmeas.agreement_pct(model, run) == pytest.approx(5.0)
+    model[1] = 90e-12           # now 10 ps off, earlier in the run
+    assert pllmeas.agreement_pct(run, model) == pytest.approx(10 / 120 * 100)
+    # a longer model run is compared at the run's edges only
+    assert pllmeas.agreement_pct(run, np.concatenate([model, [1e-9]])) == pytest.approx(10 / 120 * 100)
+
+
+def test_agreement_needs_the_model_to_cover_the_run():
+    run = np.array([120e-12, 80e-12, 30e-12])
+    with pytest.raises(MeasureError):
+        pllmeas.agreement_pct(run, run[:2])
+    with pytest.raises(MeasureError):
+        pllmeas.agreement_pct(np.zeros(3), np.zeros(3))
+
+
+def test_time_average_weights_by_time():
+    # dense samples at 1 V over the first 1 ns, sparse at 0 V over the next 9 ns: the average is 0.1 V, not 0.9
+    t = np.concatenate([np.linspace(0, 1e-9, 91), np.linspace(1.0001e-9, 10e-9, 10)])
+    v = np.where(t <= 1e-9, 1.0, 0.0)
+    assert pllmeas.time_average(t, v, 0, 10e-9) == pytest.approx(0.1, abs=0.01)
+    with pytest.raises(MeasureError):
+        pllmeas.time_average(t, v, 0, 11e-9)

@@ -147,14 +147,20 @@ def figure(name, value):
     return f"{name} = {float(value):.6g}"
 
 
-def lock_figures(ref_edges, div_edges, last=32):
+def lock_figures(ref_edges, div_edges, last=32, before=None):
     """Figures of a settling run from the REF and DIV edges at the PFD's inputs.
 
+    Only paired reference edges before `before` count (all when it is None); the last `last` of them are the
+    judged window.
     start_error: magnitude of the PFD error at the first paired reference edge.
-    worst_error: largest magnitude over the last `last` paired reference edges.
-    mean_error: the mean (signed) error over those edges.
+    worst_error: largest magnitude over the judged window.
+    mean_error: the mean (signed) error over the judged window.
+    times, errors: every paired reference edge counted, and its error.
     """
-    _, errors = pfd_errors(ref_edges, div_edges)
+    times, errors = pfd_errors(ref_edges, div_edges)
+    if before is not None:
+        keep = times < before
+        times, errors = times[keep], errors[keep]
     if len(errors) < last + 1:
         raise MeasureError(f"{len(errors)} paired reference edges; the run needs more than {last}")
     tail = errors[-last:]
@@ -163,4 +169,165 @@ def lock_figures(ref_edges, div_edges, last=32):
         "worst_error": float(np.max(np.abs(tail))),
         "mean_error": float(np.mean(tail)),
         "paired": len(errors),
+        "times": times,
+        "errors": errors,
     }
+
+
+def lsq_slope(x, y):
+    """Least-squares slope of y against x (at least three points, x not all equal)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise MeasureError("a slope needs at least three (x, y) points of one length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a point of the slope is not finite")
+    dx = x - x.mean()
+    spread = float(np.sum(dx * dx))
+    if spread <= 0:
+        raise MeasureError("the x values of a slope are all equal")
+    return float(np.sum(dx * (y - y.mean())) / spread)
+
+
+def drift(ref_times, errors, r_ohm, c1_f, last=32):
+    """PFD error still to decay at the end of a run: |least-squares slope of the error against time over the last
+    `last` reference edges| x R x C1 (seconds). The slow closed-loop pole's time constant is close to R C1, so an
+    error that still falls at that slope has about slope x R C1 left to go."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last or len(ref_times) != len(errors):
+        raise MeasureError(f"{len(errors)} errors for a drift over the last {last}")
+    if not (r_ohm > 0 and c1_f > 0):
+        raise MeasureError(f"R = {r_ohm} and C1 = {c1_f} must both be positive")
+    return abs(lsq_slope(ref_times[-last:], errors[-last:])) * r_ohm * c1_f
+
+
+def sample_at(t, v, times):
+    """Values of the waveform v(t) at the given times, by linear interpolation; a time outside the run fails."""
+    t, v = _check_wave(t, v)
+    times = np.asarray(times, dtype=float)
+    if len(times) and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    return np.interp(times, t, v)
+
+
+def inwin_cycles(cycle_edges, clk_edges, t, inwin, level, tref):
+    """Reference cycles, of those whose REF edges are given, that the lock detector reports in its window, read as
+    the logic reads it.
+
+    The logic samples INWIN on each rising CLKSYS edge (one every two reference cycles); a high sample says that the
+    two reference cycles latched last were both inside the window. A cycle's result is latched half a reference
+    period after its REF edge, so the sample at CLKSYS edge c covers the two latest REF edges at or before
+    c - tref/2: each cycle is covered by the first CLKSYS edge at or after its REF edge + tref/2, which must come
+    within two periods. A cycle counts when its covering sample is high; a low sample counts neither of its two.
+    """
+    cycles = np.asarray(cycle_edges, dtype=float)
+    clk = np.asarray(clk_edges, dtype=float)
+    if len(cycles) == 0 or len(clk) == 0:
+        raise MeasureError("no reference cycles or no CLKSYS edges to read INWIN with")
+    if np.any(np.diff(clk) <= 0):
+        raise MeasureError("CLKSYS edge times are not increasing")
+    index = np.searchsorted(clk, cycles + tref / 2, side="left")
+    if np.any(index >= len(clk)):
+        raise MeasureError("a reference cycle has no CLKSYS edge after it to read INWIN")
+    cover = clk[index]
+    if np.any(cover >= cycles + 2.5 * tref):
+        raise MeasureError("a reference cycle's INWIN sample is missing (no CLKSYS edge within two periods)")
+    high = sample_at(t, inwin, cover) > level
+    return int(np.count_nonzero(high))
+
+
+def settled_amplitude(t, vp, vn, tol=0.02, cycles=8):
+    """When an oscillator's amplitude has settled, from its differential output vp - vn.
+
+    The amplitude of each cycle (between rising zero crossings of vp - vn) is half its peak-to-peak. The final
+    amplitude is the mean of the last `cycles` cycles, which must agree within tol/2 of it (else the amplitude is
+    still moving at the end: fails). Returns (time from which every cycle is within tol of the final amplitude,
+    final amplitude). Fails when fewer than 2 x `cycles` cycles are settled.
+    """
+    t, vp = _check_wave(t, vp)
+    _, vn = _check_wave(t, vn)
+    d = vp - vn
+    edges = crossings(t, d, 0.0, "rise")
+    if len(edges) < 2 * cycles + 1:
+        raise MeasureError(f"{len(edges)} oscillator cycles: too few to judge the amplitude")
+    amps = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        inside = (t >= a) & (t <= b)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError("an oscillator cycle has fewer than four samples")
+        amps.append(0.5 * (d[inside].max() - d[inside].min()))
+    amps = np.array(amps)
+    final = float(np.mean(amps[-cycles:]))
+    if final <= 0 or np.max(np.abs(amps[-cycles:] - final)) > 0.5 * tol * final:
+        raise MeasureError(f"the amplitude is still moving at the end of the run (last cycles {amps[-cycles:].min():.4f}"
+                           f"..{amps[-cycles:].max():.4f} V)")
+    outside = np.nonzero(np.abs(amps - final) > tol * final)[0]
+    first = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if len(amps) - first < 2 * cycles:
+        raise MeasureError(f"only {len(amps) - first} cycles with a settled amplitude; {2 * cycles} are needed")
+    return float(edges[first]), final
+
+
+def supply_power(t, v, i, t0, t1):
+    """Mean power delivered by a supply source over [t0, t1]: -mean(v i), ngspice's source current being positive
+    into its + terminal."""
+    t, v = _check_wave(t, v)
+    _, i = _check_wave(t, i)
+    return -time_average(t, v * i, t0, t1)
+
+
+def lpf_values(freq, z):
+    """R, C1 and C2 of the loop filter (R in series with C1, C2 across both) from its impedance Z(f).
+
+    C2 from the highest frequency (R isolates C1 there): C2 = -1 / (w Im Z). At the point nearest 1 MHz, C2's
+    admittance is removed and what is left is R + 1/(j w C1): R its real part, C1 = -1 / (w Im). Returns
+    (r_ohm, c1_f, c2_f); fails on a value that is not positive.
+    """
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if freq.ndim != 1 or freq.shape != z.shape or len(freq) < 3:
+        raise MeasureError("an impedance needs at least three points of one length")
+    if np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(z)):
+        raise MeasureError("frequencies are not increasing, or an impedance is not finite")
+    if not (freq[0] <= 1e6 <= freq[-1] and freq[-1] >= 1e9):
+        raise MeasureError("the sweep must span 1 MHz and reach 1 GHz")
+    w_hi = 2 * np.pi * freq[-1]
+    c2 = -1.0 / (w_hi * z[-1].imag)
+    k = int(np.argmin(np.abs(np.log(freq / 1e6))))
+    w = 2 * np.pi * freq[k]
+    series = 1.0 / (1.0 / z[k] - 1j * w * c2)
+    r = series.real
+    c1 = -1.0 / (w * series.imag)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError(f"the filter's values are not all positive: R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    return float(r), float(c1), float(c2)
+
+
+def agreement_pct(run_errors, model_errors):
+    """Largest difference between a model's and a run's PFD errors at the same reference edges (index 0: the first
+    after the release in both), as a percentage of the run's start error. The model must give at least as many
+    edges as the run."""
+    run = np.asarray(run_errors, dtype=float)
+    model = np.asarray(model_errors, dtype=float)
+    if len(run) < 2 or len(model) < len(run):
+        raise MeasureError(f"{len(model)} model edges for {len(run)} edges of the run")
+    if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model[:len(run)]))):
+        raise MeasureError("an error of the run or the model is not finite")
+    start = abs(float(run[0]))
+    if start <= 0:
+        raise MeasureError("the run's start error is zero")
+    return float(np.max(np.abs(model[:len(run)] - run)) / start * 100)
+
+
+def time_average(t, v, t0, t1):
+    """Time average of v over [t0, t1] by the trapezoid rule (a simulator's steps are not uniform, so the plain mean
+    of the samples is not the average)."""
+    t, v = _check_wave(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the averaging window")
+    ts = t[inside]
+    return float(np.trapezoid(v[inside], ts) / (ts[-1] - ts[0]))

@@ -8,11 +8,16 @@
 *           no edge is added or lost (at phase 0.75 + tshift/(2 tref) periods after an edge)
 *   tshift  how far the reference edges move at tsw (the delayed reference edge that sets the start error)
 *   cb4..cb0, fb6..fb0, icp2..icp0   code bits (0 or 1)
+*   cpen    the pump's enable (1: on; 0: tri-stated, C1 holds VCTRL: the probes of lock_tt)
+*   vrest   the reference source's level at the operating point (time 0): it sets the charge on the reference
+*           buffer's coupling capacitor, which the including bench takes from a run of the reference buffer alone
+*           until settled, so that the buffer starts as it runs and REFCK's delay does not creep (by about 50 ps over
+*           40 cycles at tt from a wrong charge)
 VDD vdd 0 {vdd}
 * reference: a square wave of about 75 ps edges (tanh of a sine) from a 50 ohm source; its rising edges lie at
-* tdel + k tref, and at tdel + tshift + k tref after tsw. Until a quarter period before tdel it rests at its own
-* mean, vdd/2, so that the receiver's AC coupling starts settled and does not drift the reference's phase.
-BREF refsrc 0 v = 0.5*{vdd}*(1 + ((time > {tdel - tref/4}) ? tanh(30*sin(6.283185307179586*(time - {tdel} - ((time > {tsw}) ? {tshift} : 0))/{tref})) : 0))
+* tdel + k tref, and at tdel + tshift + k tref after tsw. At the operating point it stands at vrest (above), and
+* from time 0 until a quarter period before tdel (when tdel is that late) at its own mean, vdd/2.
+BREF refsrc 0 v = (time > 0) ? 0.5*{vdd}*(1 + ((time > {tdel - tref/4}) ? tanh(30*sin(6.283185307179586*(time - {tdel} - ((time > {tsw}) ? {tshift} : 0))/{tref})) : 0)) : {vrest}
 RREF refsrc refin 50
 VENA ena 0 {vdd}
 VPORB porb 0 pulse(0 {vdd} 2n 50p 50p 1 2)
@@ -32,7 +37,7 @@ VICP2 licp2 0 {icp2*vdd}
 VICP1 licp1 0 {icp1*vdd}
 VICP0 licp0 0 {icp0*vdd}
 VVCOEN lvcoen 0 {vdd}
-VCPEN lcpen 0 {vdd}
+VCPEN lcpen 0 {cpen*vdd}
 VPRE lpre 0 0
 VDIVRST ldivrst 0 pulse({vdd} 0 {trel} 50p 50p 1 2)
 VCMPCK lcmpck 0 pulse(0 {vdd} 100n 50p 50p 6.4n 204.8n)

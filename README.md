@@ -5,9 +5,37 @@ It takes a 156.25 MHz reference, divides by 32, runs from 1.2 V ± 5 % over −4
 an NMOS cross-coupled LC VCO with feedback-injection current shaping (a second pair, M3/M4, feeds current from
 the rising output into the falling one). The coil is a pi model outside the drawn block.
 
-This release is the first transistor loop: every analog block is a first-cut transistor circuit (an xschem leaf
-cell) with its own bench, and the whole loop locks on transistors at typical in CI. The logic, the real-number
-model, the noise budget, the layout and the bring-up code are not built yet: `signoff/pending` lists them.
+This release makes the first transistor loop a designed loop: the phase path repaired (a PFD with an explicit
+reset delay, a pump with complementary make-before-break drivers and an ICP<2:0> trim, an RC lock detector, a
+preloaded divider), lock runs that carry on until settled with presets from a probe in place, the logic in
+SystemVerilog with its self-checking bench, a real-number model fitted to the block benches at each corner, and a
+spur bench. The oscillator's repairs, its noise and layout, the logic's flow and the bring-up code are later
+releases: `signoff/pending` lists them and every figure not met.
+
+## Set-up
+
+What the project needs on the machine: the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice,
+Verilator, Icarus Verilog, Yosys with `read_slang`, GNU make, a C compiler, Python 3 with `venv`, and `signoff`,
+the sign-off command that judges every row. `bash .ci/run` installs what Debian can give and checks the rest. The
+two commands below make everything else themselves (the netlists from the xschem cells, and a virtual environment
+`build/venv` with NumPy ≥ 2 and pytest from PyPI):
+
+```
+make run     # the main job: the whole loop on transistors at typical (bench lock_tt), printing its figures
+make test    # the tests: unit tests of the measurement code, then `signoff run` on each configuration
+```
+
+Only a `signoff run` whose last line is **SIGNOFF PASS** is signed off. This release ends SIGNOFF OPEN: every row
+that fails stands in `signoff/pending` with its figure and reason. Other make targets: `make logic-bench`,
+`make logic-reset`, `make logic-lint` (the logic in Verilator, Icarus and Yosys), `make logic-sweep` (cold starts
+at every band, recorded, not in CI), `make model-typical` (the model's scenarios on the hand-written typical
+parameter set).
+
+Where things are: `cells/` (xschem leaf cells), `spice/` (coil, the levels above the leaves, the behavioural
+oscillator of the settling run), `benches/` (decks and command benches), `rtl/` (the logic), `model/` (the
+real-number model, its characterisation and the linear loop), `tb/` (the logic's benches), `tools/` (measurement
+code), `signoff/` (configuration, locked limits, pending), `tests/` (unit tests, `cases/`, `faults/`), `docs/`
+(interfaces, design failures, the design-review table, plots).
 
 ## Block diagram
 
@@ -19,7 +47,7 @@ model, the noise budget, the layout and the bring-up code are not built yet: `si
                              DIV ◄─[div16]◄─D2─[div2]◄──────────────────────────────┘
                          156.25 MHz   └─CNTCK (VCO/16)
    [cmpwin]◄─VCTRL, CMPCK ─► ABOVE/BELOW         [bias] ─► IBCP IBVCO IBBUF, VLO/VMID/VHI   (ENA, PORB: chip pins)
-   [logic: not built yet] ◄─ ABOVE BELOW INWIN CNTCK ─► CB FB ICP VCOEN CPEN PRE DIVRST CMPCK LOCK
+   [logic: pll_ctrl @ CLKSYS] ◄─ ABOVE BELOW INWIN CNTCK ─► CB FB ICP VCOEN CPEN PRE DIVRST CMPCK LOCK, register bus
 ```
 
 The PFD is held in reset with the dividers by DIVRST, so a relock starts from a reference-aligned divider with no

@@ -70,6 +70,27 @@ showed them; all are schematic runs (no layout exists yet).
   1.5 a stage, and cross-coupled inverters on full-swing nodes that hold the two sides complementary.
 - **CKDIV at 57 % duty made div2 divide by 3.** Fix: CKDIV taps a cross-coupled node through stronger inverters.
 
+- **A runt DIV pulse at slow near 5.1 GHz.** The second retiming flip-flop (TSPC on D2) got its data 0.30 ns after
+  a D2 rise, 0.09 ns before the next; its output sat at mid-level and DIV rose twice, 167 ps apart, every period
+  (scratch run at slow). The row on that flip-flop's setup margin still passed at 6.0 GHz (54 ps), so it could not
+  see this. Fix: DIV comes from the retimer on the VCO/4 node, which has 250–450 ps of margin; the second retimer
+  and its rows are gone.
+- **The first DIV edge came one D2 cycle late at some release phases** (5.0 GHz at slow; at tt after a reset
+  change): div16 had not left reset when D2 first rose. Fix: div2 holds D2 high in reset, so its first rise comes a
+  VCO cycle after the release; div16's reset inverter is four times larger.
+- **The preloaded first DIV edge cannot stay within ±200 ps of its reference edge at every corner** (bench
+  div16_first, 4.9–5.1 GHz and three release phases: −202…+148 ps at tt, +120…+479 at slow, −490…−150 at fast).
+  Cause: the release through CLKSYS's and the logic's flip-flops differs by 319 ps between fast and slow, the
+  ripple's latency by about 300 ps, 4.9–5.1 GHz moves the edge by ±130 ps and the release phase by a VCO period,
+  while the preload moves in whole VCO cycles. Not fixed (pending: div16_first_div_error); the model's relock
+  cases run with the measured first edge and with DIV 200 ps early and late.
+- **The divider path stops short of 6.0 GHz at slow** (second attempt; row outbuf_ckdiv_div2_6g0). Scratch runs:
+  at ss, 125 °C an lv inverter driving its own copy has unity gain at 5.4 GHz, div2's TSPC stage needs clock edges
+  under about 15 ps at 6 GHz (it fails with 24 ps), and more than about 5 fF on the CML outputs moves CKP's duty at
+  slow from 49 % to 36–44 %. A CML divide-by-2 fed from CKDIV divided at 6 GHz at slow but failed at 4.2 GHz
+  (slow) and 4.2–5 GHz (fast), so it was not kept. The CML stage, the CKDIV branch and the divider's input must
+  be designed again together (pending).
+
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
 - **A 100 µm single finger carried a tenth of its current.** Fix: devices wider than 5 µm are split into fingers.
@@ -85,6 +106,70 @@ showed them; all are schematic runs (no layout exists yet).
 - **Mismatch of the static error (σ 22.9 ps).** Fix: mirror units at L = 1 µm with twice the width (4× area);
   σ 10.1 ps. Still just outside ±30 ps at 3σ: pending.
 
+Second cut (explicit reset delay, make-before-break drivers, ICP<2:0>):
+- **The reset pulse came out at 505 ps.** The first RC was driven through a weak NAND, so the driver and R
+  divided. Fix: a detector stack strong against R, the RC straight into the reset gates (the RC sets about 60 ps
+  of the 177 ps pulse at tt).
+- **False skew from the benches.** REF was loaded by the lock detector and DIV was not: about 5 ps of skew and
+  +9 ps of static error. Fix: an equal inv_1 load on DIV in pfd, pfd_cp and pfd_cp_window.
+- **Two nets of one name.** A driver net named AD shorted to the V-to-I amplifier's AD, and the V-to-I read 0 µA.
+  Fix: the driver's nets renamed.
+- **Make-before-break by weak breaking devices.** The idle switch's gate reached only 0.6 V inside a 200 ps
+  pulse, so the charge slope was +7…+60 % off. Fix: a cross-coupled NOR pair on each side, so a switch turns off
+  only once its partner is on.
+- **Weak cross-coupled inverters** that aligned the true and complement drivers fought the transmission-gate
+  branch and gave 100 ps edges. Fix: removed.
+- **Too many driver stages** (gating, complement, latch, about 50 ps each): at slow the pulse ended before the
+  idle switch turned off, and the slope was +50…+200 % off. Fix: the latch fed straight from UP/UPB and DN/DNB.
+- **DN one stage off from UP**, about 30 ps, +14…+21 ps of static error. Fix: an always-on transmission gate on
+  the DN side in place of UP's first inverter; the static error became −5…−11 ps and the NA step fell from 50 to
+  22 mV.
+- **Sources and sinks near triode** (PMOS sources at 0.05 V, NMOS sinks at 0.13 V): UP −1.6 %, DN +2 % at VMID.
+  Fix: the cascode-bias diodes resized (0.8 % at VMID).
+- **A weak VBUF buffer under mismatch** sat 25 mV off in some samples, so PA/NA jumped at each edge (samples at
+  +40…+70 ps). Fix: 60 µA tails and larger input pairs.
+- **An undefined PFD start state** in 5 of 20 mismatch samples: the PFD started latched at the DC point (DN on for
+  2 ns, VCTRL pulled to 0.17 V), −180…−210 ps. Fix: the benches hold RST for the first nanosecond, as DIVRST holds
+  the PFD in the loop.
+
+Lock detector, second cut (RC window raced against an undelayed copy):
+- **The RC alone cannot hold 35–50 ps over the corners.** The kit's rppd (234/260/286 Ω/sq, +170 ppm/K) and MIM
+  (±10 %) spread RC by 0.80–1.23, a ratio of 1.54 against the window's 1.43. Fix: the receiver's gate forms part of
+  the node's capacitance, and a 5 fF MIM on each undelayed copy subtracts a gate-tracking 3–7 ps.
+- **The arbiter flipped at the reset.** The undelayed copy falls about 45 ps before the delayed one, so an arbiter
+  whose undelayed side had won could swing to the error side. Fix: only OK events are recorded.
+- **The two signs' windows differ by 10–19 ps** (tt 49.1/34.3 ps, slow 56.5/37.3, fast 43.7/33.7; their mean is
+  centred at 38.7–46.9 ps). Cause: the difference is twice the UP/DN path skew of the PFD and pump as the
+  detector sees them (8.5 ps at tt, 10–14 at slow in the detector's bench, where the pfd bench prints 2–3.5 ps).
+  Not fixed (pending: lockdet_window_up, lockdet_window_dn).
+- **Benches:** two pulse sources 1 ps apart in period stopped ngspice with "Timestep too small" (fix: tanh
+  B-source edges with a PWL offset); the ±120 ps sweep at 1 ps a cycle took 7.5 minutes (fix: 6 ps steps far from
+  the edges, 1.5 ps near them); a command bench's netlist holds only the kit cells its listed cells use, so
+  sg13g2_buf_2 was missing from the spur bench (fix: kit inverters drive REF and DIV); the spur bench's ripple had
+  not settled at fast after 16 cycles (fix: 20-cycle runs); at fast the first band picked put 5 GHz 3 mV below VLO
+  (fix: the next band, as the logic's settling step does).
+
+Static phase error with mismatch (row static_phase_error_mismatch; 20 fixed-seed samples at tt, schematic; the
+row's recorded attempts):
+1. First cut (first transistor loop): mirror units at L = 1 µm with twice the width; σ 22.9 → 10.1 ps,
+   mean ± 3σ −34.6…+25.7 ps.
+2. Second cut (explicit 177 ps reset delay, transistor flip-flops, make-before-break drivers, 12.5 µA units):
+   −46.6…+21.2 ps (mean −12.7, σ 11.3) with the first way of measuring (attempt 3 shows it overstated).
+3. (a) The reset's RC squared by a shared buffer, flip-flop devices twice as wide: −40.2…+20.9 ps, and the reset
+   pulse 278 ps at slow (over 250): reverted. (b) as (a) with an inv_8 buffer and UP 24 µm / DN 12 µm switches:
+   −47.9…+24.5 ps, the charge slope worse (−21…−36 %): reverted. (c) The bench's fault found and mended: it took
+   the static error as −q0 over the slope of the ±100 ps cycles, but the net charge per cycle is about 1.4× steeper
+   within ±10 ps (475 µA·ps/ps against 330 at tt), so every figure was 1.4× too large; the error is now the zero of
+   the line through q0 and the ±30 ps cycle on its side. Second-cut cells: mean −9.9 ps, σ 9.0 ps,
+   −36.8…+16.9 ps. Still missed (pending).
+   What sets σ (diagnostic copies of sample decks with mismatch switched off by device, not part of the project):
+   the PFD and the bench's REF/DIV buffers σ 9.2 ps (old measure) with the mean pulled 6.5 ps negative; pump and
+   lock detector σ 5.9 ps. Inside the PFD the reset path's devices (a 5 % width change moves the error by 1.3–3.0
+   ps each): the RC's slow ramp races the flip-flop's internal node, whose slow edges drive its output inverter.
+   Inside the pump, the current sources and mirrors (+4.6…+7.9 ps a sample) and the switches (−2.6…−9.5 ps) weigh
+   far more than their current mismatch over the pulse predicts. The kit's mismatch model also gives each instance
+   a fixed 2 nm L and 4 nm W spread that m and ng do not reduce.
+
 ## Reference buffer, comparators, bias (refbuf, cmpwin, bias)
 
 - **Comparator hysteresis.** ABOVE held 1 at VHI − 8 mV: the SR latch loaded the two comparator outputs unequally.
@@ -93,3 +178,51 @@ showed them; all are schematic runs (no layout exists yet).
 - **Kickback near its limit** (0.45 mV at fast). Fix: a 500 kΩ + 2 pF section before each comparator input.
 - **60 ps REFCK edges.** The class-A receiver's output edge was 280 ps. Fix: a four-stage taper (28 ps at tt).
 - **A wrong net in the bias cell** (the K = 4 device's drain), found by reading the netlist. Fixed.
+
+## Logic (rtl/pll_ctrl.sv)
+
+- **Reset without a clock.** CLKSYS is held while PORB is low, so synchronous resets never acted and the outputs
+  kept their values through a reset mid-search. Fix: every clk-domain flip-flop is reset asynchronously (assert),
+  released in step with the clock; the reset test stops the clock while PORB is low.
+- **The search counter stayed unknown after power-up** (Icarus): the cnt_clk-domain registers saw no edge while
+  PORB started low and CNTCK was not running, so the first search waited for ever and ended in CALFAIL at
+  4.55 µs. Fix: those registers also clear synchronously while the reference monitor is off.
+- **A stale count could carry over.** A counter whose clock stopped mid-window added its old count to the next
+  window. Fix: a window starts only once the counter has acknowledged the last one, with a time-out counted as a
+  fault.
+- **The reference monitor was too slow.** At 32 CNTCK cycles (≈ 100 ns) the PFD's DN moved VCTRL by 119 mV after
+  the reference stopped. Fix: 9 cycles (24–34 ns), which leaves 42 mV.
+- **An unbounded wait in the logic bench** hung a run for 10 minutes under the planted fault. Fix: every wait is
+  bounded (2 µs for CMPCK).
+
+## Model (model/)
+
+- **Events fired late.** Verilator evaluates `$realtime * 1e-12` to 0.1 ps only; counts overshot by about 34 fs
+  and the time solver stopped. Fix: `$realtime` is read into a variable first.
+- **Run time grew as the square of the run.** `disable fork` slows with every process ever forked (4000 cycles
+  took 2.9 s against 0.3 s for 1000; the logic bench 8.5 min). Fix: timers tagged with a generation number;
+  4000 cycles take 0.40 s.
+- **The time solver failed 244 µs into the logic bench**: its tolerance was finer than a double's time resolution
+  that late. Fix: it stops on a step below 1e-17 s and the solver's own timer sets the count exactly.
+- **Stale values.** Variables declared with a starting value inside processes are set only once in Verilator, so
+  a PFD record and a comparator sample used time-0 values. Fix: declared, then assigned.
+- **C1 over-charged at the rails.** The first version clamped VCTRL and C1 separately. Fix: rail segments that
+  start at the exact crossing time; C1 then charges through R from the rail.
+- **The fine cells stepped.** Each recentring step was a 7.5 MHz frequency step: 70–76 ps of PFD error while LOCK
+  was high and a loss of lock (4 of 70 logic-bench checks failed). Fix: the parameter vco_fb_slew_s (the cell's
+  measured 10–90 % slew, 6.7 µs at tt) moves each cell's capacitance over that time; the cells start at the
+  logic's reset code (mid-code), which PORB drives before ENA.
+- **The relock cases' DIV offsets never reached the PFD.** They were made by changing the dividers' latency: a
+  negative latency scheduled DIV edges in the past (UP and DN both high for 0.29 ns, stopping the PFD's
+  assertion), and RELOCK's second release of the dividers undid the offset. Fix: the reference moves by the offset
+  once the logic has released the dividers with the pump on.
+- **A figure disagreed with its own edges.** relock_us and release_us were printed to six digits, and the runner's
+  check against the edge file (1e-5 µs) failed. Fix: figures printed to ten digits.
+- **Characterisation:** the pump's current into VCTRL is +i(VCT) in ngspice (it was negated); "singular matrix"
+  during gmin stepping is a warning, not a failed run; the stop time was written to 6 digits and a good run ended
+  just short of it (now 12); splitting the first DIV edge into cycles and latency from two bands gave 36 cycles at
+  tt and 22 cycles plus 3.5 ns at slow (the retimed ripple's latency moves with frequency), so it is measured at
+  the 5 GHz band; slow's lowest bands take about 8 ns to settle, so band runs last 8.5 ns with a 2 % amplitude
+  check; the REF and DIV buffers shift the lock detector's sweep by −7 to −21 ps, so offsets are taken as the
+  planned sweep plus the median shift; the PFD's outputs start high, so pulses are paired by time; the comparators'
+  1 µs input RC lags a ramp, so the threshold is read at the comparator's own inputs.

@@ -20,3 +20,25 @@ the finding, or says "not built yet" and the part that will build it (those part
 | C3 | the logic could step several fine cells before the first had slewed | rule for LOCKED (ignore ABOVE/BELOW until the slowest slew and the loop have settled) and a drift case with slewed cells | not built yet (pending: logic_fine_wait) |
 | C4 | a fine step within budget could trip the lock detector | the fine cells slew over 5.4–8.2 µs (bench vco_fine), ten times the filter's slow pole (R·C1 ≈ 0.54 µs), so a 7.5 MHz step (96 mV of VCTRL at 78 MHz/V, 68 ps of error if it were abrupt: ΔV·Tref/(Icp·R)) leaves about 68 × 0.54 / (0.54 + 5.4) ≈ 6 ps on a linear estimate, not simulated; the budget of static error, step and ripple below the narrowest window is to be shown by the model | slew shown; model not built yet (pending: model_fine_step) |
 | C5 | the divider's retiming flip-flop could sample DIV as it changed | div16 retimes DIV first with the 1.25 GHz stage's output, then with the divide-by-2 clock; bench div16 prints the setup margin at 6.0 GHz and the hold margin at 4.2 GHz of both transfers at every corner (rows div16_retime*, at least 30 ps; the least is 54 ps, the second transfer's setup at slow) | fixed |
+
+The review of the first transistor loop ("horizonclock: design review of the architecture", section "Review of
+the first transistor loop", findings T1–T16) is covered as follows.
+
+| # | finding (in short) | covered by | status |
+|---|---|---|---|
+| T1 | the pump's switch drivers broke before they made | cells/cp.sch: complementary drivers, the same cells on UP and DN, make-before-break; benches cp and pfd_cp print the PA and NA excursions at a switch edge and the charge per ps of PFD error at every corner; the spur bench | @T1@ |
+| T2 | the PFD's reset pulse was the kit flip-flop's own reset path | cells/pfd.sch: an explicit matched delay in the reset; pfd bench rows pfd_reset_up/dn (120–250 ps), static_phase_error and static_phase_error_mismatch; the fault "PFD reset without its delay" | @T2@ |
+| T3 | the lock detector's window came from gate delays | cells/lockdet.sch: an RC delay compared with an undelayed copy through matched gates, latched; lockdet bench sweep ±120 ps, both signs at every corner; row lock_tt_inwin | @T3@ |
+| T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner | @T4@ |
+| T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of a settled run | @T5@ |
+| T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | VCO repairs (tail bias held, start-up margin, vco_range measuring settled bands only) | not built yet: the oscillator's release (pending: vco_repairs) |
+| T7 | varactor gate oxide above the budget | VCO repairs (AC-coupled varactor gates) | not built yet: the oscillator's release (pending: vco_device_voltage) |
+| T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | @T8@ |
+| T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
+| T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | @T10@ |
+| T11 | set-up facts and install incomplete | README set-up section (make run, make test; signoff needed, only SIGNOFF PASS signed off); .ci/run and the Makefile make a virtual environment with NumPy ≥ 2 and check Verilator, Icarus and Yosys | .ci/run on a clean clone with an empty HOME |
+| T12 | a drift test of two 16-cycle means passed at a turning point | drift_ps: the least-squares slope over the last 32 cycles times R·C1 (tools/pllmeas.py, with known-answer tests); the presets come from the probe in place | @T12@ |
+| T13 | lock_tt with a behavioural settling run for its presets could not finish in 30 minutes | no behavioural run in lock_tt: the pump-off probe gives the presets; lock_tt ≤ 40 min, CI ≤ 45 min | README times; ci_time in pending while the 30-minute aim is missed |
+| T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | @T14@ |
+| T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | @T15@ |
+| T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | README times |
