@@ -7,18 +7,18 @@ the finding, or says "not built yet" and the part that will build it (those part
 
 | # | finding (in short) | covered by | status |
 |---|---|---|---|
-| R1 | one enable stopped the logic's own clock | refbuf and bias run from ENA and PORB (cells/refbuf.sch, cells/bias.sch; pll_core wires them from the chip pins, never from the logic). The logic-bench cases (power-up, HOLD entry and exit, reference stopped while LOCKED) and the model's cold start from ENA | circuit part built; logic and model cases not built yet (pending: logic, model) |
-| R2 | lock times ignored the filter's slow pole | bench lpf prints R, C1, C2 and the zero at every corner (17.9 kΩ, 29.5 pF, 0.80 pF, 301 kHz at tt); DIVRST aligning the divider: bench div16 prints the VCO cycles from DIVRST's release to the first DIV rise (rows div16_first_div_*: a full count of 32 plus the latency, never at the release), and lock_tt and bench loop release DIVRST just after a reference edge. Rows cold_lock, relock and the relock cases after VCTRL held at VLO and VHI | filter and divider alignment shown; model rows not built yet |
-| R3 | the loop-gain spread did not close | bench cp prints Icp·R against 9.0 V at every corner (row cp_icpr, ±6 %); bench pfd_cp_window prints the pump's charge slope at VLO, VMID and VHI; bench vco prints Kvco over the lock window and its spread (row vco_kvco_spread, ±12 %). Model bench bandwidth/peaking at VLO, VMID, VHI and both fine-bank ends | block benches built (Kvco itself 73–82 MHz/V, above plan: pending vco_kvco); model not built yet |
+| R1 | one enable stopped the logic's own clock | refbuf and bias run from ENA and PORB (cells/refbuf.sch, cells/bias.sch; pll_core wires them from the chip pins, never from the logic). The logic-bench cases (power-up, HOLD entry and exit, reference stopped while LOCKED) and the model's cold start from ENA | built: logic-bench cases power-up, HOLD and RELOCK, reference lost while LOCKED pass; the model's cold start from ENA in bench model |
+| R2 | lock times ignored the filter's slow pole | bench lpf prints R, C1, C2 and the zero at every corner (17.9 kΩ, 29.5 pF, 0.80 pF, 301 kHz at tt); DIVRST aligning the divider: bench div16 prints the VCO cycles from DIVRST's release to the first DIV rise (rows div16_first_div_*: a full count of 32 plus the latency, never at the release), and lock_tt and bench loop release DIVRST just after a reference edge. Rows cold_lock, relock and the relock cases after VCTRL held at VLO and VHI | model rows cold_lock and relock in bench model at every corner; relock cases at VLO and VHI with DIV 200 ps early and late after a 10 µs hold with the measured leakage |
+| R3 | the loop-gain spread did not close | bench cp prints Icp·R against 9.0 V at every corner (row cp_icpr, ±6 %); bench pfd_cp_window prints the pump's charge slope at VLO, VMID and VHI; bench vco prints Kvco over the lock window and its spread (row vco_kvco_spread, ±12 %). Model bench bandwidth/peaking at VLO, VMID, VHI and both fine-bank ends | block benches and bench model built (Kvco itself 73–82 MHz/V, above plan: pending vco_kvco) |
 | R4 | the 5-bit coarse bank could not give both overlap and coverage | bench vco_range at every corner: rows vco_fmin, vco_fmax, vco_overlap, printing the smallest overlap with its code | run in CI |
-| R5 | a fine step broke lock; drift could exhaust the bank | bench vco_fine prints the fine cells' slew time (row vco_fine_slew, ≥ 5 µs) and the fine step (row vco_fine_step, 5–9 MHz); the drift sweep in the model and the recentring cases in the logic bench | slew and step shown; model and logic not built yet |
-| R6 | the search's resolution and exits | logic bench cases CB = 0 and 31, no bracketing band (CALFAIL), reset mid-search | not built yet (logic) |
+| R5 | a fine step broke lock; drift could exhaust the bank | bench vco_fine prints the fine cells' slew time (row vco_fine_slew, ≥ 5 µs) and the fine step (row vco_fine_step, 5–9 MHz); the drift sweep in the model and the recentring cases in the logic bench | slew and step shown; the logic bench's drift case (typical parameter set, fine cells slewing over the measured time) keeps lock with recentring steps both ways; the temperature sweep of a locked loop in the model is not built yet |
+| R6 | the search's resolution and exits | logic bench cases CB = 0 and 31, no bracketing band (CALFAIL), reset mid-search | built: logic-bench cases pass |
 | R7 | simulation time broke the 30-minute aim | lock_tt and the settling run start from preset C1 and VCTRL with the start error made by the reference's delayed edge; CI's wall time and each bench's time are in the README | run in CI |
 | R8 | the lock window could sit inside the static phase error | bench lockdet prints the window for each sign of the error at every corner; rows static_phase_error (every corner) and static_phase_error_mismatch (20 samples) | run in CI; the window misses 35–50 ps and the mismatch row misses ±30 ps (both pending) |
-| C1 | SETTLE could hop between two usable bands until CALFAIL | rule for SETTLE (keep the band when ABOVE and BELOW alternate after a coarse step) and the logic-bench case | not built yet (pending: logic_settle_hop) |
-| C2 | with no PFD reset, relock could start almost a cycle out | the PFD has a reset input RST, driven by DIVRST: held through HOLD with the dividers and released on a reference edge; bench pfd shows RST clearing a latched UP and the first pair after release giving a normal pulse. The relock bench with DIV early and late waits for the model | PFD fixed; relock runs not built yet (pending: model_relock_both_sides) |
-| C3 | the logic could step several fine cells before the first had slewed | rule for LOCKED (ignore ABOVE/BELOW until the slowest slew and the loop have settled) and a drift case with slewed cells | not built yet (pending: logic_fine_wait) |
-| C4 | a fine step within budget could trip the lock detector | the fine cells slew over 5.4–8.2 µs (bench vco_fine), ten times the filter's slow pole (R·C1 ≈ 0.54 µs), so a 7.5 MHz step (96 mV of VCTRL at 78 MHz/V, 68 ps of error if it were abrupt: ΔV·Tref/(Icp·R)) leaves about 68 × 0.54 / (0.54 + 5.4) ≈ 6 ps on a linear estimate, not simulated; the budget of static error, step and ripple below the narrowest window is to be shown by the model | slew shown; model not built yet (pending: model_fine_step) |
+| C1 | SETTLE could hop between two usable bands until CALFAIL | rule for SETTLE (keep the band when ABOVE and BELOW alternate after a coarse step) and the logic-bench case | built: the hop case of the logic bench (a narrow-window parameter set) keeps the band with the HOP flag |
+| C2 | with no PFD reset, relock could start almost a cycle out | the PFD has a reset input RST, driven by DIVRST: held through HOLD with the dividers and released on a reference edge; bench pfd shows RST clearing a latched UP and the first pair after release giving a normal pulse. The relock bench with DIV early and late waits for the model | PFD fixed; bench model's relock cases run DIV 200 ps early and late |
+| C3 | the logic could step several fine cells before the first had slewed | rule for LOCKED (ignore ABOVE/BELOW until the slowest slew and the loop have settled) and a drift case with slewed cells | built: LOCKED waits TWAIT (10.65 µs) after each fine step; the logic bench's drift case with slewed cells passes |
+| C4 | a fine step within budget could trip the lock detector | the fine cells slew over 5.4–8.2 µs (bench vco_fine), ten times the filter's slow pole (R·C1 ≈ 0.54 µs), so a 7.5 MHz step (96 mV of VCTRL at 78 MHz/V, 68 ps of error if it were abrupt: ΔV·Tref/(Icp·R)) leaves about 68 × 0.54 / (0.54 + 5.4) ≈ 6 ps on a linear estimate, not simulated; the budget of static error, step and ripple below the narrowest window is to be shown by the model | the logic bench's drift case on the typical parameter set keeps LOCK only while the PFD error is within ±50 ps through recentring steps; not shown at each corner |
 | C5 | the divider's retiming flip-flop could sample DIV as it changed | div16 retimes DIV first with the 1.25 GHz stage's output, then with the divide-by-2 clock; bench div16 prints the setup margin at 6.0 GHz and the hold margin at 4.2 GHz of both transfers at every corner (rows div16_retime*, at least 30 ps; the least is 54 ps, the second transfer's setup at slow) | fixed |
 
 The review of the first transistor loop ("horizonclock: design review of the architecture", section "Review of
@@ -26,19 +26,19 @@ the first transistor loop", findings T1–T16) is covered as follows.
 
 | # | finding (in short) | covered by | status |
 |---|---|---|---|
-| T1 | the pump's switch drivers broke before they made | cells/cp.sch: complementary drivers, the same cells on UP and DN, make-before-break; benches cp and pfd_cp print the PA and NA excursions at a switch edge and the charge per ps of PFD error at every corner; the spur bench | @T1@ |
-| T2 | the PFD's reset pulse was the kit flip-flop's own reset path | cells/pfd.sch: an explicit matched delay in the reset; pfd bench rows pfd_reset_up/dn (120–250 ps), static_phase_error and static_phase_error_mismatch; the fault "PFD reset without its delay" | @T2@ |
-| T3 | the lock detector's window came from gate delays | cells/lockdet.sch: an RC delay compared with an undelayed copy through matched gates, latched; lockdet bench sweep ±120 ps, both signs at every corner; row lock_tt_inwin | @T3@ |
-| T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner | @T4@ |
-| T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of a settled run | @T5@ |
+| T1 | the pump's switch drivers broke before they made | cells/cp.sch: complementary drivers, the same cells on UP and DN, make-before-break; benches cp and pfd_cp print the PA and NA excursions at a switch edge and the charge per ps of PFD error at every corner; the spur bench | built; PA/NA steps met in pfd_cp (≤ 42 mV) and at tt and fast in cp, 51.4 mV at slow in cp (pending); charge slope missed (pending: cp_charge_slope, pump_charge_slope); spur −80/−77/−84 dBc |
+| T2 | the PFD's reset pulse was the kit flip-flop's own reset path | cells/pfd.sch: an explicit matched delay in the reset; pfd bench rows pfd_reset_up/dn (120–250 ps), static_phase_error and static_phase_error_mismatch; the fault "PFD reset without its delay" | reset pulse 177/226/139 ps (tt/slow/fast), skew within ±2 ps: met; fault caught (pfd_reset_up falls to 83 ps); static error met, its mismatch row missed after three attempts (pending) |
+| T3 | the lock detector's window came from gate delays | cells/lockdet.sch: an RC delay compared with an undelayed copy through matched gates, latched; lockdet bench sweep ±120 ps, both signs at every corner; row lock_tt_inwin | built; the two signs' mean is centred (41.7/46.9/38.7 ps) but they differ by twice the PFD-and-pump skew: up 56.5 ps at slow, dn 34.3/33.7 ps at tt/fast (pending); lock_tt_inwin in CI |
+| T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner | bench model at every corner (figures in the README) |
+| T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of a settled run | built; lock_tt and loop run 60 reference cycles and are not settled by the drift measure (pending: lock_tt_drift, lock_settle_drift) |
 | T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | VCO repairs (tail bias held, start-up margin, vco_range measuring settled bands only) | not built yet: the oscillator's release (pending: vco_repairs) |
 | T7 | varactor gate oxide above the budget | VCO repairs (AC-coupled varactor gates) | not built yet: the oscillator's release (pending: vco_device_voltage) |
-| T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | @T8@ |
+| T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | dropped-count case passes in the logic bench; the 6.0 GHz divider path still misses at slow (pending: outbuf_ckdiv_div2_6g0) |
 | T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
-| T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | @T10@ |
+| T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | tests/test_pllmeas.py, tests/test_loop_bench.py, tests/test_lock_tt.py, tests/test_vco_range.py, tests/test_lockmeas.py, tests/test_spur.py, tests/test_characterise.py, tests/test_loopcalc.py, tests/test_runmodel.py; run in CI |
 | T11 | set-up facts and install incomplete | README set-up section (make run, make test; signoff needed, only SIGNOFF PASS signed off); .ci/run and the Makefile make a virtual environment with NumPy ≥ 2 and check Verilator, Icarus and Yosys | .ci/run on a clean clone with an empty HOME |
-| T12 | a drift test of two 16-cycle means passed at a turning point | drift_ps: the least-squares slope over the last 32 cycles times R·C1 (tools/pllmeas.py, with known-answer tests); the presets come from the probe in place | @T12@ |
+| T12 | a drift test of two 16-cycle means passed at a turning point | drift_ps: the least-squares slope over the last 32 cycles times R·C1 (tools/pllmeas.py, with known-answer tests); the presets come from the probe in place | built; the drift rows are missed at 60 cycles (pending) |
 | T13 | lock_tt with a behavioural settling run for its presets could not finish in 30 minutes | no behavioural run in lock_tt: the pump-off probe gives the presets; lock_tt ≤ 40 min, CI ≤ 45 min | README times; ci_time in pending while the 30-minute aim is missed |
-| T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | @T14@ |
-| T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | @T15@ |
+| T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | preload built (first DIV 25 cycles after the release); the ±200 ps row misses at every corner (pending: div16_first_div_error); the model's relock cases with DIV 200 ps early and late meet the relock row |
+| T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | ICP<2:0> built, Icp·R within ±6 % at every corner; charge per ps missed (pending); bandwidth at every corner in bench model |
 | T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | README times |
