@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical
+.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings lock-long plots
 
 all: netlist
 
@@ -92,6 +92,27 @@ MODEL_OUT := build/model
 model-typical: venv
 	$(PYTHON) model/runmodel.py $(MODEL_OUT) tests/cases/model_typical.params unit step cold relock \
 	  relock:relock_case=vlo relock:relock_case=vhi relock:div_offset_s=-200e-12 relock:div_offset_s=200e-12
+
+# The crossing corners, once outside CI: each block's shortest bench at ss_cold, ff_hot, ss_bcs and ff_wcs
+# (benches/extra/extra.toml); each bench's rows are printed and recorded in the README.
+CROSSING_BENCHES := bias refbuf cmpwin pfd cp lockdet lpf vco_fine vco div2 div16 outbuf
+crossings: netlist venv
+	fail=0; for b in $(CROSSING_BENCHES); do signoff sim benches/extra/extra.toml $$b -j 2 \
+	  --corner ss_cold,ff_hot,ss_bcs,ff_wcs --out build/crossings/$$b > build/crossings-$$b.txt 2>&1 || fail=1; \
+	  grep -E '^row' build/crossings-$$b.txt; done; \
+	if [ $$fail -ne 0 ]; then echo "crossings: a bench missed a row or gave no figure (build/crossings-*.txt)"; exit 1; fi
+
+# The whole transistor loop at tt run long enough to settle (170 reference cycles, about 80 minutes; not in CI,
+# where bench lock_tt runs 60 cycles in its 40 minutes); its figures are recorded in the README.
+lock-long: netlist venv
+	LOCK_TT_CYCLES=170 signoff sim benches/extra/extra.toml lock_tt --corner tt --out build/lock-long \
+	  > build/lock-long.txt 2>&1; status=$$?; cat build/lock-long.txt; exit $$status
+
+# The plots in docs/ from a signoff run's folder: make plots RUN=build/signoff/horizonclock LABEL="what made it".
+# Matplotlib goes into the virtual environment only for this target.
+plots: venv
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python docs/plots.py "$(RUN)" "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -61,7 +61,10 @@ START_PS = 120.0        # start error (DIV lagging): the row asks for at least 1
 REL_AFTER = 0.45e-9     # DIVRST falls this long after the reference source's edge 1, after REFCK's (as the
                         # logic's flip-flop on CLKSYS releases it)
 FIRST_EDGE = 2          # the first reference edge after the release, paired with the first DIV edge
-CYCLES = 60             # reference edges from FIRST_EDGE in the lock run; the last 32 of them are judged
+CYCLES = 60             # reference edges from FIRST_EDGE in the lock run; the last 32 of them are judged. What the
+                        # bench's 40 minutes allow; LOCK_TT_CYCLES in the environment sets another count for the long
+                        # run outside CI (`make lock-long`), and the bench prints the count it ran as `cycles`
+CYCLES = int(os.environ.get("LOCK_TT_CYCLES", CYCLES))
 LAST = 32
 FIRST_CB = 15           # the band tried first for 5.000 GHz; the probes move it when 5 GHz is outside the window
 MAX_ROUNDS = 3
@@ -254,8 +257,10 @@ def main():
         cb, v0, kvco, div_first, delay, probes = run_probes(folder, vdd, pool, vrest)
         r_ohm, c1_f, _ = loop.lpf_from(lpf_future.result())
     tshift = lock_shift(div_first, delay)
-    # the run takes most of the bench's time; the time-out stays inside the bench's limit of 50 minutes
-    result = lock_figures(loop.run_deck(folder, "lock", lock_deck(cb, v0, vrest, tshift), timeout=2820),
+    # the run takes most of the bench's time; at 60 cycles the time-out stays inside the bench's limit, and it grows
+    # with the count for the long run
+    result = lock_figures(loop.run_deck(folder, "lock", lock_deck(cb, v0, vrest, tshift),
+                                        timeout=int(2820 * max(1.0, CYCLES / 60)), preset=(f"v({C1_NODE})", v0)),
                           r_ohm, c1_f, v0)
     fig = result["fig"]
     lines = [
@@ -265,6 +270,7 @@ def main():
         pllmeas.figure("inwin_cycles", result["inwin"]),
         pllmeas.figure("power_mw", result["power"] * 1e3),
         pllmeas.figure("mean_error_ps", fig["mean_error"] * 1e12),
+        pllmeas.figure("cycles", CYCLES),
         pllmeas.figure("count_min", result["counts"].min()),
         pllmeas.figure("count_max", result["counts"].max()),
         pllmeas.figure("band_code", cb),

@@ -685,6 +685,49 @@ def lockdet_figures(wave, lag, cycles):
     return offsets[LD_SKIP:cycles - 1], samples[LD_SKIP:]
 
 
+CHARGE_SPAN = 40e-12   # PFD errors of the charge line: the lock window, where the loop runs once locked
+
+
+def sweep_charges(wave, lag, cycles, c1, c2):
+    """(offset at the PFD's inputs, charge the pump gave the filter) for cycles LD_SKIP.. of a lock-detector sweep:
+    the charge of cycle k is C1's and C2's charge change between the instants 0.3 ns before the earlier of its REF
+    and DIV edges and of the next cycle's (all the pump's charge lands on the two capacitors)."""
+    t = wave["time"]
+    half = float(np.median(wave["v(vdd)"])) / 2
+    ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
+    div = pllmeas.crossings(t, wave["v(div)"], half, "rise")
+    offsets = sweep_offsets(ref, div, lag, cycles)
+    marks = np.minimum(ref[:cycles], div[:cycles]) - 0.3e-9
+    q = c1 * np.interp(marks, t, wave["v(xlpf.nc)"]) + c2 * np.interp(marks, t, wave["v(vctrl)"])
+    return offsets[LD_SKIP:cycles - 1], np.diff(q)[LD_SKIP:]
+
+
+def charge_line(offsets, charges, span=CHARGE_SPAN):
+    """(charge per second of PFD error, the error of zero net charge): the least-squares line of charge against
+    offset over |offset| <= span, which must hold points of both signs."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    keep = np.abs(offsets) <= span
+    if np.sum(keep & (offsets > 0)) < 3 or np.sum(keep & (offsets < 0)) < 3:
+        raise CharError("pump charge: fewer than three offsets of each sign within the span")
+    gain, q0 = np.polyfit(offsets[keep], charges[keep], 1)
+    if gain <= 0:
+        raise CharError(f"pump charge: the charge falls as DIV lags more ({gain:.3e} A)")
+    return float(gain), float(-q0 / gain)
+
+
+def pump_split(gain, zero, reset):
+    """UP and DN currents of the model's pump that give charge per ps `gain` and zero net charge at PFD error
+    `zero`: its pair carries Iup (e + t_reset) - Idn t_reset for e > 0, so Q(0) = (Iup - Idn) t_reset, and
+    Iup, Idn = gain (1 +- d / 2) with d = -zero / t_reset put Q(0) = -gain zero."""
+    if reset <= 0:
+        raise CharError(f"pump split: the reset pulse is {reset:.3e} s")
+    d = -zero / reset
+    if abs(d) >= 1:
+        raise CharError(f"pump split: the zero {zero:.3e} s is not small against the reset pulse {reset:.3e} s")
+    return gain * (1 + d / 2), gain * (1 - d / 2)
+
+
 def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None):
     """Oscillator, coil and output buffer with the bias cell. dividers: pll_osc with DIVRST released at
     t_release; else div2 held in reset as CKDIV's load. t_enable: VCOEN rises then (else high from the start).
@@ -808,7 +851,8 @@ class Characterisation:
         for side in ("lag", "lead"):
             text, tstop = pfd_deck(vdd, lag=LD_SWEEPS[side], cycles=LD_CYCLES)
             jobs[f"ld_{side}"] = self.submit(f"lockdet_{side}", text + tran(
-                f"lockdet_{side}", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(inwin)", "v(vdd)"], "20p"), tstop)
+                f"lockdet_{side}", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(inwin)", "v(vctrl)", "v(xlpf.nc)",
+                                          "v(vdd)"], "20p"), tstop)
         jobs["refbuf"] = self.submit("refbuf", *refbuf_deck())
         jobs["cp"] = self.submit("cp", cp_deck(vdd))
         jobs["lpf"] = self.submit("lpf", lpf_deck())
@@ -823,12 +867,25 @@ class Characterisation:
         ops = echoed(jobs["cp"].result(), ["vlo", "vmid", "vhi"] + [f"i_{s}_{l}" for s in ("up", "dn", "off")
                                                                      for l in ("lo", "mid", "hi")], "cp")
         cur = {(s, l): ops[f"i_{s}_{l}"] for s in ("up", "dn", "off") for l in ("lo", "mid", "hi")}
-        (params["cp_iup_a"], params["cp_idn_a"], params["cp_slope_per_v"],
-         params["cp_leak_a"]) = pump_figures(cur, ops["vlo"], ops["vmid"], ops["vhi"])
+        iup_dc, idn_dc, params["cp_slope_per_v"], params["cp_leak_a"] = pump_figures(cur, ops["vlo"], ops["vmid"],
+                                                                                    ops["vhi"])
         lpf = echoed(jobs["lpf"].result(), ["lpf_r", "lpf_c1", "lpf_c2"], "lpf")
         if min(lpf.values()) <= 0:
             raise CharError(f"lpf: a value came out negative: {lpf}")
         params["lpf_r_ohm"], params["lpf_c1_f"], params["lpf_c2_f"] = lpf["lpf_r"], lpf["lpf_c1"], lpf["lpf_c2"]
+        # the pump's charge per ps of PFD error near lock and the error of zero net charge, from the PFD, pump and
+        # filter of the two lock-detector sweeps; split into UP and DN currents that give both in the model's pump
+        charge_offsets, charges = [], []
+        for side in ("lag", "lead"):
+            o, q = sweep_charges(jobs[f"ld_{side}"].result(), LD_SWEEPS[side], LD_CYCLES, lpf["lpf_c1"],
+                                 lpf["lpf_c2"])
+            charge_offsets.append(o)
+            charges.append(q)
+        gain, zero = charge_line(np.concatenate(charge_offsets), np.concatenate(charges))
+        params["cp_iup_a"], params["cp_idn_a"] = pump_split(gain, zero, params["pfd_reset_s"])
+        notes.append(f"cp_iup_a, cp_idn_a: the pump's charge per ps of PFD error within +-{CHARGE_SPAN * 1e12:.0f} ps "
+                     f"({gain * 1e6:.1f} uA) and its zero ({zero * 1e12:+.1f} ps) from the lock-detector sweeps, "
+                     f"split over the reset pulse; DC currents at VMID {iup_dc * 1e6:.1f} / {idn_dc * 1e6:.1f} uA")
         wave = jobs["bias"].result()
         t_ena = pllmeas.crossings(wave["time"], wave["v(ena)"], float(np.median(wave["v(vdd)"])) / 2, "rise")
         if len(t_ena) < 1:

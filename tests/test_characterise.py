@@ -303,3 +303,33 @@ def test_slew_10_90_known_answer_both_edges():
     assert ch.slew_10_90(t, v, 1.2, "rise", 20.5e-6) == pytest.approx(2 * tau * math.log(9), rel=0.01)
     with pytest.raises(CharError):
         ch.slew_10_90(t, np.full_like(t, 1.2), 1.2, "fall", 0.5e-6)
+
+
+def test_charge_line_known_answer():
+    offsets = np.arange(-60e-12, 61e-12, 4e-12)
+    charges = 450e-6 * (offsets + 10e-12)          # 450 uA a ps of error, zero net charge at -10 ps
+    charges[np.abs(offsets) > 40e-12] += 1e-12     # far points are not in the line
+    gain, zero = ch.charge_line(offsets, charges)
+    assert gain == pytest.approx(450e-6, rel=1e-6)
+    assert zero == pytest.approx(-10e-12, abs=1e-16)
+
+
+def test_charge_line_order_and_sign():
+    offsets = np.array([30e-12, -30e-12, 10e-12, -10e-12, 20e-12, -20e-12])
+    gain, zero = ch.charge_line(offsets, 400e-6 * (offsets - 5e-12))
+    assert gain == pytest.approx(400e-6) and zero == pytest.approx(5e-12)
+    with pytest.raises(ch.CharError):                 # a pump that takes charge away as DIV lags
+        ch.charge_line(offsets, -400e-6 * offsets)
+    with pytest.raises(ch.CharError):                 # one sign only
+        ch.charge_line(np.array([5e-12, 10e-12, 15e-12, 20e-12]), np.ones(4))
+
+
+def test_pump_split_gives_gain_and_zero_in_the_models_pair():
+    gain, zero, reset = 450e-6, -10e-12, 200e-12
+    iup, idn = ch.pump_split(gain, zero, reset)
+    assert iup > idn                                  # zero below 0: UP's charge wins at zero error
+    q0 = (iup - idn) * reset
+    assert q0 == pytest.approx(-gain * zero)
+    assert 0.5 * (iup + idn) == pytest.approx(gain)
+    with pytest.raises(ch.CharError):
+        ch.pump_split(gain, -300e-12, reset)

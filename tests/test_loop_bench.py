@@ -215,3 +215,39 @@ def test_settle_figures_refuse_a_lost_preset(tmp_path):
     assert loop.settle_figures(path, trel, v0=0.6005)["paired"] == loop.SETTLE_CYCLES
     with pytest.raises(loop.BenchError):
         loop.settle_figures(path, trel, v0=0.615)
+
+
+def test_op_fallbacks_change_only_the_options_line():
+    deck = "* d\nR1 a 0 1k\n" + loop.control("x", ["v(a)"], "4p").replace("%TSTOP%", "1n")
+    tries = [change(deck) for _, change in loop.OP_FALLBACKS]
+    assert tries[0] == deck
+    for text in tries[1:]:
+        assert "klu" not in text
+        diff = [(a, b) for a, b in zip(deck.splitlines(), text.splitlines()) if a != b]
+        assert len(diff) == 1 and diff[0][0].startswith(".options")
+    assert len(set(tries)) == len(tries)
+
+
+def test_op_failure_is_recognised():
+    assert loop.OP_FAILED.search("Error: Transient op failed, timestep too small")
+    assert loop.OP_FAILED.search("Warning: gmin stepping failed")
+    assert not loop.OP_FAILED.search("Timestep too small; time = 1e-9")
+
+
+def test_first_value_reads_the_named_column(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(a) v(b)\n 0 0.25 0.5\n 1e-9 0.3 0.6\n")
+    assert loop.first_value(str(path), "v(b)") == 0.5
+    assert loop.first_value(str(path), "v(a)") == 0.25
+    with pytest.raises(loop.BenchError):
+        loop.first_value(str(path), "v(c)")
+    path.write_text(" time v(a)\n")
+    with pytest.raises(loop.BenchError):
+        loop.first_value(str(path), "v(a)")
+
+
+def test_op_fallbacks_of_a_deck_without_klu_still_reach_the_gmin_steps():
+    deck = "* d\nR1 a 0 1k\n" + loop.control("x", ["v(a)"], "4p", klu=False).replace("%TSTOP%", "1n")
+    tries = [change(deck) for _, change in loop.OP_FALLBACKS]
+    assert tries[1] == deck
+    assert "gminsteps=40" in tries[2]

@@ -35,6 +35,20 @@ showed them; all are schematic runs (no layout exists yet).
 - **A static offset of +56 ps in a settling run at tt.** The netlist had been written while the pump's schematic was
   being changed. Fix: the loop runs were repeated with the finished cells (tt settles to 29 ps).
 
+- **The ten-cycle runs failed their operating point in CI at tt and slow.** ngspice stopped at "Transient op
+  failed, timestep too small" at the fine cell's slow node (xpll.xosc.xvco.xf6.s) with the KLU solver, so bench
+  loop printed no figure at two corners; the same decks found their operating point with the default sparse
+  solver. Fix: `run_deck` (benches/loop.py) runs a deck whose operating point fails again with the sparse solver,
+  then with 40 gmin and source steps, changing only the options line (tested), and the bench's log names the
+  fallback used.
+- **The settling run had not settled after 60 reference cycles** (settle_drift_ps 10.4 ps at tt, the CI run of
+  commit 9b41f6d and a development run). Cause: the 120 ps step's charge lifts C1 by about 14 mV (at tt the
+  pump's charge per ps near zero error is about 444 uA·ps/ps and its net charge is zero at -10 ps of error, from
+  the settling run's C1 and VCTRL at each edge); the undershoot past that static error, about 11 ps, decays with
+  about R·C1 = 0.53 us, and the drift measure reads that undershoot's amplitude. The architecture's linear
+  estimate of 58 cycles was optimistic by about a factor of 3. Fix: 170 cycles (benches/loop.py, SETTLE_CYCLES):
+  2.25 ps at tt (development run); the run takes about 10 minutes more a corner.
+
 - **CI failed on the filter's rows.** signoff refused the rows of bench lpf because the deck never uses {vdd}: the
   filter has no supply. Fix: each row says so in its reason; the bench also gives the floating filter a 1 TΩ DC path
   so its operating point needs no transient fallback.
@@ -226,3 +240,15 @@ row's recorded attempts):
   check; the REF and DIV buffers shift the lock detector's sweep by −7 to −21 ps, so offsets are taken as the
   planned sweep plus the median shift; the PFD's outputs start high, so pulses are paired by time; the comparators'
   1 µs input RC lags a ramp, so the threshold is read at the comparator's own inputs.
+- **The model's loop was slower than the transistors' at slow** (agreement_pct 27.0 % against 20 %, bench loop at
+  slow, a development run of this release; the transistor error crossed zero at reference edge 14, the model's at
+  26). Cause: the model's pump ran at the pump's DC currents at VMID (319 / 325 µA at slow), while the pump's
+  charge per ps of PFD error near lock, from the settling run's C1 and VCTRL at each edge, was about 480 µA: the
+  pump's switching within short pulses (the row pump_charge_slope) adds charge that a DC current does not show.
+  Fix: model/characterise.py takes the pump's UP and DN currents from the charge the PFD, pump and filter deliver
+  in its lock-detector sweeps (the least-squares line within ±40 ps: 429 / 447 / 449 µA at tt / slow / fast
+  against DC currents of 375 / 322 / 443 µA), split over the reset pulse so that the line's zero is kept; slow's
+  agreement became 15.4 %. The model's bandwidth rose with it (bench model, development runs: 3.8–4.5 / 4.5–5.4 /
+  3.7–3.9 MHz at tt / slow / fast), 1 % inside the 5.5 MHz row at slow. The settling run's static error (−10 to −12
+  ps at the REFCK and DIV nodes) is not in the sweeps' zero (+2.6 to +3.4 ps with buffered REF and DIV): it comes
+  from the reference buffer's and the divider's edges in the loop, which the model does not carry.

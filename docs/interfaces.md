@@ -85,7 +85,7 @@ written by hand for the logic bench and labelled as such. Every key is required.
 | refbuf_delay_s | REFIN edge to REFCK edge |
 | pfd_reset_s | width of the PFD's reset pulse (UP and DN both high) |
 | pfd_skew_s | DN path delay less UP path delay |
-| cp_iup_a, cp_idn_a | UP and DN currents at the default code, VCTRL = VMID |
+| cp_iup_a, cp_idn_a | UP and DN currents at the default code that give the pump's measured charge per ps of PFD error within ±40 ps of lock and its error of zero net charge (model/characterise.py, from the PFD, pump and filter of the lock-detector sweeps); the pump's DC currents at VMID are only in the file's notes |
 | cp_slope_per_v | relative change of the pump's charge per ps of error per volt of VCTRL away from VMID |
 | cp_leak_a | current into VCTRL with CPEN = 0 (positive charges VCTRL up) |
 | lpf_r_ohm, lpf_c1_f, lpf_c2_f | the filter |

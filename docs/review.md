@@ -29,16 +29,16 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T1 | the pump's switch drivers broke before they made | cells/cp.sch: complementary drivers, the same cells on UP and DN, make-before-break; benches cp and pfd_cp print the PA and NA excursions at a switch edge and the charge per ps of PFD error at every corner; the spur bench | built; PA/NA steps met in pfd_cp (≤ 42 mV) and at tt and fast in cp, 51.4 mV at slow in cp (pending); charge slope missed (pending: cp_charge_slope, pump_charge_slope); spur −80/−77/−84 dBc |
 | T2 | the PFD's reset pulse was the kit flip-flop's own reset path | cells/pfd.sch: an explicit matched delay in the reset; pfd bench rows pfd_reset_up/dn (120–250 ps), static_phase_error and static_phase_error_mismatch; the fault "PFD reset without its delay" | reset pulse 177/226/139 ps (tt/slow/fast), skew within ±2 ps: met; fault caught (pfd_reset_up falls to 83 ps); static error met, its mismatch row missed after three attempts (pending) |
 | T3 | the lock detector's window came from gate delays | cells/lockdet.sch: an RC delay compared with an undelayed copy through matched gates, latched; lockdet bench sweep ±120 ps, both signs at every corner; row lock_tt_inwin | built; the two signs' mean is centred (41.7/46.9/38.7 ps) but they differ by twice the PFD-and-pump skew: up 56.5 ps at slow, dn 34.3/33.7 ps at tt/fast (pending); lock_tt_inwin in CI |
-| T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner | bench model at every corner (figures in the README) |
-| T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of a settled run | built; lock_tt and loop run 60 reference cycles and are not settled by the drift measure (pending: lock_tt_drift, lock_settle_drift) |
+| T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner, with the pump's charge per ps of PFD error near lock (measured by the model's characterisation from the PFD, pump and filter), not its DC current | bench model at every corner in CI (figures in the README); the small-signal pump gain is 14–39 % above the DC current, which puts slow's widest bandwidth 1 % inside 5.5 MHz |
+| T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of the run | the settling run (bench loop) runs 170 reference cycles and meets lock_settle_drift at every corner; lock_tt runs the 60 cycles its 40 minutes allow and misses lock_tt_drift (pending, three attempts: 60 cycles; the filter and ICP code in the model; the long run of 170 cycles outside CI, `make lock-long`) |
 | T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | VCO repairs (tail bias held, start-up margin, vco_range measuring settled bands only) | not built yet: the oscillator's release (pending: vco_repairs) |
 | T7 | varactor gate oxide above the budget | VCO repairs (AC-coupled varactor gates) | not built yet: the oscillator's release (pending: vco_device_voltage) |
 | T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | dropped-count case passes in the logic bench; the 6.0 GHz divider path still misses at slow (pending: outbuf_ckdiv_div2_6g0) |
 | T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
 | T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | tests/test_pllmeas.py, tests/test_loop_bench.py, tests/test_lock_tt.py, tests/test_vco_range.py, tests/test_lockmeas.py, tests/test_spur.py, tests/test_characterise.py, tests/test_loopcalc.py, tests/test_runmodel.py; run in CI |
 | T11 | set-up facts and install incomplete | README set-up section (make run, make test; signoff needed, only SIGNOFF PASS signed off); .ci/run and the Makefile make a virtual environment with NumPy ≥ 2 and check Verilator, Icarus and Yosys | .ci/run on a clean clone with an empty HOME |
-| T12 | a drift test of two 16-cycle means passed at a turning point | drift_ps: the least-squares slope over the last 32 cycles times R·C1 (tools/pllmeas.py, with known-answer tests); the presets come from the probe in place | built; the drift rows are missed at 60 cycles (pending) |
-| T13 | lock_tt with a behavioural settling run for its presets could not finish in 30 minutes | no behavioural run in lock_tt: the pump-off probe gives the presets; lock_tt ≤ 40 min, CI ≤ 45 min | README times; ci_time in pending while the 30-minute aim is missed |
+| T12 | a drift test of two 16-cycle means passed at a turning point | drift_ps: the least-squares slope over the last 32 cycles times R·C1 (tools/pllmeas.py, with known-answer tests); the presets come from the probe in place, and every preset run checks that ngspice kept its presets (a transient start drops them) | built; run in CI (bench loop at every corner, lock_tt at tt) |
+| T13 | lock_tt with a behavioural settling run for its presets could not finish in 30 minutes | no behavioural run in lock_tt: the pump-off probe gives the presets; lock_tt ≤ 40 min, CI ≤ 45 min | README times from CI's run; ci_time in pending where the budget or the aim is missed |
 | T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | preload built (first DIV 25 cycles after the release); the ±200 ps row misses at every corner (pending: div16_first_div_error); the model's relock cases with DIV 200 ps early and late meet the relock row |
 | T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | ICP<2:0> built, Icp·R within ±6 % at every corner; charge per ps missed (pending); bandwidth at every corner in bench model |
 | T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | README times |
