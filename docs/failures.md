@@ -49,6 +49,22 @@ showed them; all are schematic runs (no layout exists yet).
   estimate of 58 cycles was optimistic by about a factor of 3. Fix: 170 cycles (benches/loop.py, SETTLE_CYCLES):
   2.25 ps at tt (development run); the run takes about 10 minutes more a corner.
 
+- **lock_tt's drift** (row lock_tt_drift, 17.5 ps against 5 ps at tt, 60 reference cycles). The whole-transistor
+  run, like the settling run, carries the 120 ps step's undershoot, which decays with about R·C1. Attempts:
+  1. 60 cycles from presets found by probes in place (the architecture's estimate of 58 cycles): 17.5 ps in CI's
+     run of commit 9b41f6d and again in a development run of this release.
+  2. The loop's parameters in the model at tt (model/runmodel.py, step scenario, 120 ps): C1 of 30, 45, 60, 90
+     and 120 pF with ICP codes 2 and 3. At 60 cycles the drift is 1.0–17.0 ps and falls under 5 ps only where the
+     judged window straddles the undershoot's turning point; at 100 cycles 2.5–7.7 ps, at 160 cycles 2.1–3.8 ps for
+     every choice. A larger C1 shrinks the undershoot but its R·C1 multiplies the slope that remains, so no filter
+     within the bandwidth and peaking rows settles the row by cycle 60.
+  3. The same bench run for 170 cycles outside CI (`make lock-long`, 89 minutes on this machine): drift 2.5 ps,
+     worst error 15.9 ps over the last 32 cycles, INWIN in 32 of 32, mean error −15.4 ps (the static error). The
+     whole transistor loop settles; the run that shows it is about 2.3 times the bench's 40-minute budget, since
+     every step sits at the 4 ps cap (103,511 steps for 60 cycles at about 16 ms a step), and a coarser cap
+     warps the tank's frequency in the trapezoidal rule by about (ωh)²/12 (0.13 % at 4 ps, 0.53 % at 8 ps).
+  The row stays in `signoff/pending` with these figures.
+
 - **CI failed on the filter's rows.** signoff refused the rows of bench lpf because the deck never uses {vdd}: the
   filter has no supply. Fix: each row says so in its reason; the bench also gives the floating filter a 1 TΩ DC path
   so its operating point needs no transient fallback.
