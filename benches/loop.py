@@ -40,6 +40,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 sys.path.insert(0, ROOT)
 from tools import pllmeas  # noqa: E402
 
@@ -505,7 +506,9 @@ def ten_figures(path, trel, vc1=None):
 def settle_lane(folder, cb, fit, v0, latency, ref_delay, vrest, probe_future, trel_c):
     """B, then the ten-cycle lead run: the settling run, then the lead run moved from the probe's first DIV edge."""
     settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop())
-    settle_fig = settle_figures(run_deck(folder, "settle", settle, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0)), trel=timing(ref_delay, latency, START_PS)[1],
+    # the settling run of SETTLE_CYCLES takes about 14 minutes on a free core and 25 beside CI's other benches
+    settle_path = run_deck(folder, "settle", settle, timeout=3600, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0))
+    settle_fig = settle_figures(settle_path, trel=timing(ref_delay, latency, START_PS)[1],
                                 v0=v0)
     return settle_fig, ten_run(folder, "lead", -SIGN_PS, cb, v0, latency, ref_delay, vrest, probe_future.result(),
                                trel_c)
@@ -544,6 +547,9 @@ def model_step(binary, params, start_ps, cycles):
 
 
 def main():
+    # below lock_tt's priority: lock_tt is CI's longest bench, and these benches' two runs at a time would
+    # otherwise take cores from it (the work and its results are the same)
+    os.nice(LOWER_PRIORITY)
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -23,6 +23,7 @@ from model import characterise, loopcalc  # noqa: E402
 from tools import pllmeas  # noqa: E402
 
 F_TARGET = 5.0e9
+LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 RELOCK_DIV_OFFSET_S = 200e-12    # the dividers' first DIV edge within +-200 ps of the reference (architecture, 2)
 RELOCK_CASES = [(side, sign * RELOCK_DIV_OFFSET_S) for side in ("vlo", "vhi") for sign in (-1, 1)]
 
@@ -76,6 +77,9 @@ def model_lines(binary, params_path, folder):
 
 
 def main():
+    # below lock_tt's priority: lock_tt is CI's longest bench, and these benches' two runs at a time would
+    # otherwise take cores from it (the work and its results are the same)
+    os.nice(LOWER_PRIORITY)
     folder = characterise.env("SIGNOFF_DIR")
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as builder:
         build = None

@@ -31,6 +31,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 sys.path.insert(0, ROOT)
 from tools import pllmeas, spurmeas  # noqa: E402
 
@@ -234,6 +235,9 @@ def ripple(wave, edges):
 
 
 def main():
+    # below lock_tt's priority: lock_tt is CI's longest bench, and these benches' two runs at a time would
+    # otherwise take cores from it (the work and its results are the same)
+    os.nice(LOWER_PRIORITY)
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

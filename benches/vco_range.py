@@ -21,6 +21,7 @@ FB_MID = 0b0000111
 T_STOP = 10e-9          # the oscillator has settled to ~1 MHz by ~6 ns after VCOEN
 T_WINDOW = 4e-9         # measured over the last 4 ns: ~20 cycles at 5 GHz
 MAX_PARALLEL = 2
+LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 
 
 def deck(code, vdd, dat_low, dat_high):
@@ -112,6 +113,9 @@ def band_figures(fmin, fmax):
 
 
 def main():
+    # below lock_tt's priority: lock_tt is CI's longest bench, and these benches' two runs at a time would
+    # otherwise take cores from it (the work and its results are the same)
+    os.nice(LOWER_PRIORITY)
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}

@@ -41,4 +41,4 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T13 | lock_tt with a behavioural settling run for its presets could not finish in 30 minutes | no behavioural run in lock_tt: the pump-off probe gives the presets; lock_tt ≤ 40 min, CI ≤ 45 min | README times from CI's run; ci_time in pending where the budget or the aim is missed |
 | T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | preload built (first DIV 25 cycles after the release); the ±200 ps row misses at every corner (pending: div16_first_div_error); the model's relock cases with DIV 200 ps early and late meet the relock row |
 | T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | ICP<2:0> built, Icp·R within ±6 % at every corner; charge per ps missed (pending); bandwidth at every corner in bench model |
-| T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | README times |
+| T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | CI on a clean clone (commit c3026ea): 65.6 minutes and 364 CPU-minutes against 45 and 300 (pending: ci_time, with each bench's time in the README); bench loop, model, spur and vco_range now run below lock_tt's priority |
