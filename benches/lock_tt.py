@@ -8,15 +8,16 @@ What it runs, at the corner that signoff sets:
      level at the operating point that gives the capacitor its running charge, which the decks below use, so
      that the reference's phase does not creep through the lock run.
   2. Probes: the whole transistor deck (pll_core, the deck of step 3) with the pump tri-stated (CPEN low), C1 and
-     VCTRL preset to 0.4 and 0.6 vdd, both at once, each cut just after the first DIV edge after the release.
+     VCTRL preset to 0.4, 0.5 and 0.6 vdd, all three at once, each cut just after the first DIV edge after the release.
      Each gives the oscillator's frequency in place once its amplitude has settled, VCTRL's time average over that
      window (it sits a few mV above C1: the tank's coupling into the node; in lock the pump's mean current
      cancels that offset and VCTRL's average equals C1, so this average is the preset), the first DIV edge after
      DIVRST's release, and REFCK's delay from the reference source. Where the line through the two points puts
-     5.000 GHz outside VLO..VHI the band moves by one (CB = 0 is the highest) and the pair repeats, at most
-     MAX_ROUNDS times. A third probe at the line's V0 gives the parabola through the three points, and V0 is its
-     root (the curvature of f(VCTRL) leaves the line about 0.4 MHz off at tt, which in C1's preset would be a
-     slow-pole tail of several ps). A fourth probe at V0 gives the first DIV edge: it depends on the oscillator's
+     5.000 GHz outside VLO..VHI the band moves by one (CB = 0 is the highest) and the three repeat, at most
+     MAX_ROUNDS times. V0 is the root of the parabola through the three points nearest the line's (the curvature of
+     f(VCTRL) leaves the line about 0.4 MHz off at tt, which in C1's preset would be a slow-pole tail of several
+     ps); the middle probe, run beside the outer two, spares a round of its own. A fourth probe at V0 gives the
+     first DIV edge: it depends on the oscillator's
      phase at the release to within a VCO period or two, and a few ps of phase can move it by that much (seen
      at tt: 5 mV of preset moved it by 400 ps), so only the deck with the lock run's own presets can give it.
   3. The lock run: the same deck with the pump on, from C1 = VCTRL = V0. DIVRST is released just after REFCK's
@@ -68,9 +69,9 @@ CYCLES = int(os.environ.get("LOCK_TT_CYCLES", CYCLES))
 LAST = 32
 FIRST_CB = 15           # the band tried first for 5.000 GHz; the probes move it when 5 GHz is outside the window
 MAX_ROUNDS = 3
-PROBE_VOLTS = (0.4, 0.6)   # probe presets, shares of vdd
+PROBE_VOLTS = (0.4, 0.5, 0.6)   # probe presets, shares of vdd: the outer two give the line, all three the parabola
 PROBE_TAIL = 1.0e-9     # the probe runs this long past one period after the release (the DIV edge's latency)
-REFINE_MAX = 0.02       # the parabola's V0 may lie this far from the third probe's VCTRL
+REFINE_MAX = 0.02       # the parabola's V0 may lie this far from the point it is sought near (the line's V0)
 C1_NODE = "xpll.xfront.xlpf.nc"
 
 
@@ -147,9 +148,9 @@ def preset(a, b):
     return a["vctrl"] + (FNOM - a["freq"]) / kvco, kvco
 
 
-def refine(a, b, c):
-    """V0 from the parabola through three probes' (VCTRL, f) points: its root nearest c's VCTRL, which must lie
-    within REFINE_MAX of it and where f rises with VCTRL."""
+def refine(a, b, c, near=None):
+    """V0 from the parabola through three probes' (VCTRL, f) points: its root nearest `near` (c's VCTRL when not
+    given), which must lie within REFINE_MAX of it and where f rises with VCTRL."""
     x = np.array([a["vctrl"], b["vctrl"], c["vctrl"]])
     y = np.array([a["freq"], b["freq"], c["freq"]]) - FNOM
     if len(set(np.round(x, 6))) < 3:
@@ -159,23 +160,25 @@ def refine(a, b, c):
     roots = [r.real for r in np.atleast_1d(roots) if abs(r.imag) < 1e-12 and 2 * k2 * r.real + k1 > 0]
     if not roots:
         raise BenchError("the probes' parabola does not reach 5 GHz with f rising")
-    step = min(roots, key=abs)
-    if abs(step) > REFINE_MAX:
-        raise BenchError(f"the three probes put 5 GHz {step * 1e3:.1f} mV from the third, beyond {REFINE_MAX * 1e3:.0f} mV")
+    offset = 0.0 if near is None else near - c["vctrl"]
+    step = min(roots, key=lambda r: abs(r - offset))
+    if abs(step - offset) > REFINE_MAX:
+        raise BenchError(f"the three probes put 5 GHz {(step - offset) * 1e3:.1f} mV from where it was sought, beyond "
+                         f"{REFINE_MAX * 1e3:.0f} mV")
     return c["vctrl"] + step
 
 
 def run_probes(folder, vdd, pool, vrest):
-    """Probe rounds until 5 GHz lies inside VLO..VHI, a third probe at the line's V0, V0 from the parabola through
-    all three, and a fourth probe at V0 for the first DIV edge; returns (cb, v0, kvco, first DIV edge at v0, REFCK
-    delay, probe figures)."""
+    """Probe rounds of three until the line through the outer two puts 5 GHz inside VLO..VHI, V0 from the parabola
+    through all three, and a fourth probe at V0 for the first DIV edge and REFCK's delay in the lock run's own deck;
+    returns (cb, v0, kvco, first DIV edge at v0, REFCK delay, probe figures)."""
     cb = FIRST_CB
     vlo, vhi = 0.35 * vdd, 0.65 * vdd
     for _ in range(MAX_ROUNDS):
-        names = [f"probe_cb{cb}_{k}" for k in range(2)]
+        names = [f"probe_cb{cb}_{k}" for k in range(len(PROBE_VOLTS))]
         futures = [pool.submit(loop.run_deck, folder, name, probe_deck(name, cb, share * vdd, vrest))
                    for name, share in zip(names, PROBE_VOLTS)]
-        a, b = (probe_figures(f.result(), share * vdd) for f, share in zip(futures, PROBE_VOLTS))
+        a, m, b = (probe_figures(f.result(), share * vdd) for f, share in zip(futures, PROBE_VOLTS))
         v_line, kvco = preset(a, b)
         if vlo <= v_line <= vhi:
             break
@@ -185,14 +188,12 @@ def run_probes(folder, vdd, pool, vrest):
             raise BenchError("no band brackets 5 GHz inside the window")
     else:
         raise BenchError(f"5 GHz not inside VLO..VHI after {MAX_ROUNDS} probe rounds (last V0 {v_line:.3f} V)")
-    name = f"probe_cb{cb}_line"
-    c = probe_figures(loop.run_deck(folder, name, probe_deck(name, cb, v_line, vrest)), v_line)
-    v0 = refine(a, b, c)
+    v0 = refine(a, b, m, near=v_line)
     # the first DIV edge comes from a probe at V0 itself: it depends on the oscillator's phase at the release to
     # within a VCO period or two, and a few ps of phase can move it by that much
     name = f"probe_cb{cb}_v0"
     d = probe_figures(loop.run_deck(folder, name, probe_deck(name, cb, v0, vrest)), v0)
-    probes = [a, b, c, d]
+    probes = [a, m, b, d]
     delay = float(np.median([p["delay"] for p in probes]))
     return cb, v0, kvco, d["div"], delay, probes
 
@@ -251,7 +252,8 @@ def lock_figures(path, r_ohm, c1_f, v0=None):
 def main():
     folder = loop.env("SIGNOFF_DIR")
     vdd = float(loop.env("SIGNOFF_VDD"))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # three probes at once (the probe rounds are on this bench's critical path, and lock_tt on CI's)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         lpf_future = pool.submit(loop.run_deck, folder, "lpf_z", loop.lpf_deck())
         ref_delay_alone, vrest = loop.refbuf_settled(loop.run_deck(folder, "refdelay", loop.refbuf_deck(vdd)))
         cb, v0, kvco, div_first, delay, probes = run_probes(folder, vdd, pool, vrest)

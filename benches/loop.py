@@ -8,7 +8,8 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
      runs; and the oscillator at the corner: pll_osc (vco, coil, outbuf,
      div2, div16) with the bias cell, at two bands around mid-range to find the band of 5.000 GHz, then at that
      band at VCTRL = 0.35, 0.5 and 0.65 vdd. A quadratic f(VCTRL) is fitted, and the dividers' latency (DIVRST
-     release to the first DIV rise, less 32 VCO periods) is measured in the same runs.
+     release to the first DIV rise, less 32 VCO periods) is measured in the same runs; each run's tank must have
+     settled its amplitude before the release.
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
      behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, from C1 and VCTRL preset at the
      fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES
@@ -24,7 +25,9 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
      made here), the model is built (model/runmodel.py) and its step scenario runs from the settling run's start
      error for as many cycles. agreement_pct is the largest difference between the model's and the settling run's
      PFD errors at the same reference edges, as a percentage of the settling run's start error.
-  Two lanes of one ngspice run each: B then C's lead run; C's probe, its lag run, then D's characterisation.
+  Three lanes of one ngspice run each (A's second round runs its three points at once): B; C's probe, then its
+  lag run, then D's characterisation; C's lead run once the probe has ended. B and C are on the bench's critical
+  path, and the bench runs below lock_tt's priority, so that a third lane takes CPU only where the machine has it.
   Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its row has no
   value and fails, and the reason goes to standard error; the transistor figures still stand.
 Prints: settle_error_ps settle_drift_ps start_error_ps (B), count sign_ok (C), agreement_pct (D), and band, fit,
@@ -53,7 +56,11 @@ MID_CODE = 15         # first guess of the 5.000 GHz band
 FB_MID = (0, 0, 0, 0, 1, 1, 1)   # FB6..FB0 at mid-code
 ICP = (0, 1, 0)       # ICP2..ICP0: code 2, 375 uA (the default)
 LPF_C1_NODE = "nc"   # the lpf cell's node between R and C1
-OSC_TREL = 8e-9       # DIVRST release in the oscillator runs, once the tank has its full swing
+OSC_TREL = 8e-9       # DIVRST release in the oscillator runs, once the tank has its full swing (osc_figures checks
+                      # it), and the start of the frequency's window: at slow the frequency still rose by about
+                      # 16 MHz after the amplitude had settled (4.3 ns at band 15), so a window from 4 ns read band 6
+                      # 16 MHz low (a development run of these runs)
+OSC_TAIL = 2 * TREF + 1e-9   # the oscillator runs end this long after the release: the frequency's window
 REF_CYCLES = 60       # the reference buffer's run: about eight of its input's RC time constants (tt)
 REF_NODE = "a"        # the reference buffer's input node behind its coupling capacitor
 SETTLE_CYCLES = 170   # reference edges of the settling run from the first after the release; the last 32 judged.
@@ -289,7 +296,7 @@ def refbuf_settled(path, last=8, tol=0.5e-12):
 
 
 def osc_deck(name, cb, vctrl, trel=OSC_TREL):
-    tstop = trel + 2 * TREF + 1e-9
+    tstop = trel + OSC_TAIL
     text = head(f"loop A: oscillator and dividers at band {cb}, VCTRL {vctrl:.3f} V")
     text += f""".param {code_params(cb)}
 VDD vdd 0 {{vdd}}
@@ -309,14 +316,20 @@ xl1 yl1 div vdd 0 sg13g2_inv_1
 xl2 yl2 cntck vdd 0 sg13g2_inv_1
 .ic v(xosc.outp)={{vdd+0.01}} v(xosc.outn)={{vdd-0.01}}
 """
-    return text + control(name, ["v(ckp)", "v(div)", "v(vdd)"], "4p").replace("%TSTOP%", f"{tstop}")
+    return text + control(name, ["v(ckp)", "v(div)", "v(xosc.outp)", "v(xosc.outn)", "v(vdd)"], "4p").replace(
+        "%TSTOP%", f"{tstop}")
 
 
 def osc_figures(path, trel=OSC_TREL):
-    """(frequency, divider latency) from one oscillator run."""
+    """(frequency, divider latency) from one oscillator run: the frequency from the release on, which must come
+    after the tank's amplitude has settled (pllmeas.settled_amplitude), since the latency counts 32 periods from it."""
     wave = pllmeas.read_wrdata(path)
     vdd = float(np.median(wave["v(vdd)"]))
     t = wave["time"]
+    t_settled, _ = pllmeas.settled_amplitude(t, wave["v(xosc.outp)"], wave["v(xosc.outn)"])
+    if t_settled > trel:
+        raise BenchError(f"{os.path.basename(path)}: the tank's amplitude settled at {t_settled * 1e9:.2f} ns, after "
+                         f"the dividers' release at {trel * 1e9:.2f} ns")
     freq = pllmeas.frequency(t, wave["v(ckp)"], vdd / 2, t0=trel)
     div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
     div = div[div > trel]
@@ -364,13 +377,14 @@ def move_time(tshift, edge=4):
     return TDEL + (edge - 0.25 + share / 2) * TREF
 
 
-def timing(ref_delay, latency, start_ps):
-    """Reference and release times: DIVRST falls 100 ps after REFCK's edge 3; at tsw (in the low half before the
-    next edge) the reference edges move by tshift so that the first DIV edge lags REFCK by start_ps."""
-    trel = TDEL + 3 * TREF + ref_delay + 100e-12
-    # first DIV rise: trel + TREF + latency; REFCK edge 4 after the shift: TDEL + 4 TREF + tshift + ref_delay
-    tshift = (trel + TREF + latency) - (TDEL + 4 * TREF + ref_delay) - start_ps * 1e-12
-    return TDEL, trel, move_time(tshift), tshift
+def timing(ref_delay, latency, start_ps, release_edge=3):
+    """Reference and release times: DIVRST falls 100 ps after REFCK's edge release_edge; at tsw (in the low half
+    before the next edge) the reference edges move by tshift so that the first DIV edge lags REFCK by start_ps."""
+    trel = TDEL + release_edge * TREF + ref_delay + 100e-12
+    # first DIV rise: trel + TREF + latency; REFCK's next edge after the shift: TDEL + (release_edge + 1) TREF +
+    # tshift + ref_delay
+    tshift = (trel + TREF + latency) - (TDEL + (release_edge + 1) * TREF + ref_delay) - start_ps * 1e-12
+    return TDEL, trel, move_time(tshift, release_edge + 1), tshift
 
 
 def stimuli_params(cb, tdel, trel, tsw, tshift, vrest, cpen=1):
@@ -435,11 +449,16 @@ def settle_figures(path, trel, v0=None):
 
 
 # ---- C: ten reference cycles on transistors -----------------------------------------------------------------
+TEN_RELEASE_EDGE = 1  # the ten-cycle runs release DIVRST after REFCK's edge 1, as lock_tt does: the whole transistor
+                      # loop costs about 5 s of CPU a ns, and two more periods before the release in each of the
+                      # three runs measured nothing (the tank starts from its kick and the dividers are held)
+
+
 def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, vrest, start_ps, tshift=None, tstop=None):
     """A whole-loop run from trel's release; tshift, when given, replaces the planned move of the reference."""
-    tdel, trel, tsw, planned = timing(ref_delay, latency, start_ps)
+    tdel, trel, tsw, planned = timing(ref_delay, latency, start_ps, TEN_RELEASE_EDGE)
     if tshift is not None:
-        tsw = move_time(tshift)
+        tsw = move_time(tshift, TEN_RELEASE_EDGE + 1)
     else:
         tshift = planned
     if tstop is None:
@@ -459,7 +478,7 @@ xl9 yl9 cntck vddl 0 sg13g2_inv_1
     return text + control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}"), trel
 
 
-def probe_shift(path, trel, start_ps, tdel=None):
+def probe_shift(path, trel, start_ps, tdel=None, edge=TEN_RELEASE_EDGE + 1):
     """The reference move that puts REFCK's first edge after the release start_ps ahead of the first DIV edge.
 
     The probe run is the ten-cycle run cut just after its first DIV edge, with the reference unmoved: the first
@@ -479,8 +498,8 @@ def probe_shift(path, trel, start_ps, tdel=None):
         raise BenchError(f"{os.path.basename(path)}: no DIV edge after the release, or no REFCK edge before it")
     delay = float(np.median(ref - (tdel + np.round((ref - tdel) / TREF) * TREF)))
     k = int(np.round((div[0] - start_ps * 1e-12 - tdel - delay) / TREF))
-    if k != 4:
-        raise BenchError(f"the first DIV edge pairs with reference edge {k}, where the bench moves edge 4")
+    if k != edge:
+        raise BenchError(f"the first DIV edge pairs with reference edge {k}, where the bench moves edge {edge}")
     return float(div[0] - start_ps * 1e-12 - delay - (tdel + k * TREF))
 
 
@@ -503,15 +522,12 @@ def ten_figures(path, trel, vc1=None):
     return counts, dv, float(errors[0])
 
 
-def settle_lane(folder, cb, fit, v0, latency, ref_delay, vrest, probe_future, trel_c):
-    """B, then the ten-cycle lead run: the settling run, then the lead run moved from the probe's first DIV edge."""
+def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest):
+    """B: the settling run and its figures."""
     settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop())
     # the settling run of SETTLE_CYCLES takes about 14 minutes on a free core and 25 beside CI's other benches
     settle_path = run_deck(folder, "settle", settle, timeout=3600, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0))
-    settle_fig = settle_figures(settle_path, trel=timing(ref_delay, latency, START_PS)[1],
-                                v0=v0)
-    return settle_fig, ten_run(folder, "lead", -SIGN_PS, cb, v0, latency, ref_delay, vrest, probe_future.result(),
-                               trel_c)
+    return settle_figures(settle_path, trel=timing(ref_delay, latency, START_PS)[1], v0=v0)
 
 
 def ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_path, trel_c):
@@ -547,33 +563,30 @@ def model_step(binary, params, start_ps, cycles):
 
 
 def main():
-    # below lock_tt's priority: lock_tt is CI's longest bench, and these benches' two runs at a time would
-    # otherwise take cores from it (the work and its results are the same)
+    # below lock_tt's priority: lock_tt is CI's longest bench, and this bench's runs side by side would otherwise
+    # take cores from it (the work and its results are the same)
     os.nice(LOWER_PRIORITY)
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         ref_future = pool.submit(run_deck, folder, "refdelay", refbuf_deck(vdd))
         lpf_future = pool.submit(run_deck, folder, "lpf_z", lpf_deck())
         cb, fit, v0, latency, points = fit_oscillator(folder, vdd, pool)
         ref_delay, vrest = refbuf_settled(ref_future.result())
         r_ohm, c1_f, _ = lpf_from(lpf_future.result())
-        # two lanes of one ngspice run each. C starts in lock from A's fit (C1 = VCTRL = V0, not B's end, which
-        # still carries the settling's slow tail), so it needs only its probe. Lane 1: B, then the lead run;
-        # lane 2: C's probe, the lag run, then D's characterisation and the model's build.
+        # C starts in lock from A's fit (C1 = VCTRL = V0, not B's end, which still carries the settling's slow
+        # tail), so it needs only its probe; the lag and lead runs wait for it, D's characterisation for the lag run
         probe, trel_c = ten_deck("ten_probe", cb, v0, v0, latency, ref_delay, vrest, 0.0,
-                                 tstop=timing(ref_delay, latency, 0.0)[1] + TREF + latency + 0.6e-9)
-        probe_future = concurrent.futures.Future()
-        lane = pool.submit(settle_lane, folder, cb, fit, v0, latency, ref_delay, vrest, probe_future, trel_c)
+                                 tstop=timing(ref_delay, latency, 0.0, TEN_RELEASE_EDGE)[1] + TREF + latency + 0.6e-9)
+        probe_future = pool.submit(run_deck, folder, "ten_probe", probe,
+                                   preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0))
+        settle_future = pool.submit(settle_run, folder, cb, fit, v0, latency, ref_delay, vrest)
 
-        def second_lane():
-            try:
-                probe_path = run_deck(folder, "ten_probe", probe, preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0))
-            except BaseException as error:
-                probe_future.set_exception(error)
-                raise
-            probe_future.set_result(probe_path)
-            lag = ten_run(folder, "lag", SIGN_PS, cb, v0, latency, ref_delay, vrest, probe_path, trel_c)
+        def ten(label, start_ps):
+            return ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_future.result(), trel_c)
+
+        def lag_then_model():
+            lag = ten("lag", SIGN_PS)
             try:
                 return lag, model_lane(folder, vdd), None
             except Exception as error:       # CharError, ModelError: D fails alone (below)
@@ -581,8 +594,10 @@ def main():
                     raise
                 return lag, None, error
 
-        second = pool.submit(second_lane)
-        settle_fig, lead = lane.result()
+        second = pool.submit(lag_then_model)
+        lead_future = pool.submit(ten, "lead", -SIGN_PS)
+        settle_fig = settle_future.result()
+        lead = lead_future.result()
         lag, built, model_failure = second.result()
         results = {"lag": lag, "lead": lead}
         # the model's failure leaves agreement_pct unprinted (its row then has no value and fails) and the

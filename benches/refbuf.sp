@@ -3,6 +3,16 @@ refbuf bench: 0.4 Vpp and 1.2 Vpp sines and a 1.2 V square from 50 ohm; REFCK ed
 * has ENA low and shows that REFCK stays low. Each REFIN is a pad: the source's 50 ohm, then the pad and
 * ESD capacitance (200 fF estimate, cap_cpara). REFCK is loaded by the PFD's and the lock detector's REF
 * flip-flops (two kit dfrbp_1 clock pins); CLKSYS by four flip-flop clocks of the logic and 20 fF of clock wire.
+* Run length: the operating point holds each source at its value at time 0, and the coupling capacitor then
+* settles to the signal's mean through the 52 kOhm feedback resistor. The squares (c, d) sit at their mean,
+* vdd/2, until their first edge at 1 ns, so their coupling capacitor starts settled (from 0 V, as a pulse starts,
+* it had not settled by 130 ns: the duty still moved 0.03 % a cycle and the CLKSYS period 0.4 ps a period
+* there). The sines start at their mean and settle by rectification alone, with a time constant of about 18 ns
+* (at tt): their duty moves up to 0.2 % a cycle before 25 ns and under 0.02 % a cycle from 58 ns on; the CLKSYS
+* period's deviation halves every period, 0.03 % at 35 ns, 0.006-0.007 % at 60 ns and 0.0015-0.003 % at 90 ns;
+* their power moves under 0.05 % from 40 ns on. So every figure is read from 60 ns on (the settling the receiver
+* was drawn for): one REF cycle for the edges and duty, one CLKSYS period (two REF cycles) for the power and the
+* CLKSYS frequency, 20 ns in all.
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -21,10 +31,11 @@ XCPA pa 0 cparasitic C=200f
 VSB sb 0 sin(0.6 0.6 156.25meg)
 RSB sb pb 50
 XCPB pb 0 cparasitic C=200f
-VSC sc 0 pulse(0 {vdd} 1n 100p 100p 3.1n 6.4n)
+* the square: vdd/2 until its first edge, then 0 to vdd with 100 ps edges, 3.1 ns high, period 6.4 ns
+VSC sc 0 pwl(0 {vdd/2} 1n {vdd/2} 1.1n {vdd} 4.2n {vdd} 4.3n 0 7.4n 0 7.5n {vdd}) r=1.1n
 RSC sc pc 50
 XCPC pc 0 cparasitic C=200f
-VSD sd 0 pulse(0 {vdd} 1n 100p 100p 3.1n 6.4n)
+VSD sd 0 pwl(0 {vdd/2} 1n {vdd/2} 1.1n {vdd} 4.2n {vdd} 4.3n 0 7.4n 0 7.5n {vdd}) r=1.1n
 RSD sd pd 50
 XCPD pd 0 cparasitic C=200f
 XA vdda 0 pa refa clka ena porb refbuf
@@ -57,58 +68,64 @@ XKC4 kc4 knc4 clkc 0 vdd vdd 0 sg13g2_dfrbp_1
 XWC clkc 0 cparasitic C=20f
 .options method=trap
 * 50 steps a CLKSYS cycle would be 256 ps; 10 ps keeps the 10-90 % edges resolved
-.tran 1p 130n 0 10p
+.tran 1p 80n 0 10p
 .control
 run
 let vd = v(vdd)[0]
 let half = vd/2
 let lo = 0.1*vd
 let hi = 0.9*vd
-* everything is measured from 90 ns on (the coupling capacitor has settled by 60 ns); power over 6 REF cycles
-meas tran r1_a when v(refa)=$&half rise=1 td=90n
-meas tran r2_a when v(refa)=$&half rise=2 td=90n
+* everything is measured from 60 ns on; CLKSYS period: from its first crossing to its third (either edge), so it
+* lies within 20 ns; power over one CLKSYS period (the same to 0.02 % as over three)
+meas tran r1_a when v(refa)=$&half rise=1 td=60n
+meas tran r2_a when v(refa)=$&half rise=2 td=60n
 meas tran f1_a when v(refa)=$&half fall=1 td=$&r1_a
 meas tran rl_a when v(refa)=$&lo rise=1 td=$&f1_a
 meas tran rh_a when v(refa)=$&hi rise=1 td=$&rl_a
 meas tran fh_a when v(refa)=$&hi fall=1 td=$&r1_a
 meas tran fl_a when v(refa)=$&lo fall=1 td=$&fh_a
-meas tran c1_a when v(clka)=$&half rise=1 td=90n
-meas tran c2_a when v(clka)=$&half rise=2 td=90n
-meas tran id_a avg i(vdda) from=90n to=128.4n
-meas tran r1_b when v(refb)=$&half rise=1 td=90n
-meas tran r2_b when v(refb)=$&half rise=2 td=90n
+meas tran c1_a when v(clka)=$&half cross=1 td=60n
+meas tran c2_a when v(clka)=$&half cross=3 td=60n
+meas tran id_a avg i(vdda) from=60n to=72.8n
+meas tran r1_b when v(refb)=$&half rise=1 td=60n
+meas tran r2_b when v(refb)=$&half rise=2 td=60n
 meas tran f1_b when v(refb)=$&half fall=1 td=$&r1_b
 meas tran rl_b when v(refb)=$&lo rise=1 td=$&f1_b
 meas tran rh_b when v(refb)=$&hi rise=1 td=$&rl_b
 meas tran fh_b when v(refb)=$&hi fall=1 td=$&r1_b
 meas tran fl_b when v(refb)=$&lo fall=1 td=$&fh_b
-meas tran c1_b when v(clkb)=$&half rise=1 td=90n
-meas tran c2_b when v(clkb)=$&half rise=2 td=90n
-meas tran id_b avg i(vddb) from=90n to=128.4n
-meas tran r1_c when v(refc)=$&half rise=1 td=90n
-meas tran r2_c when v(refc)=$&half rise=2 td=90n
+meas tran c1_b when v(clkb)=$&half cross=1 td=60n
+meas tran c2_b when v(clkb)=$&half cross=3 td=60n
+meas tran id_b avg i(vddb) from=60n to=72.8n
+meas tran r1_c when v(refc)=$&half rise=1 td=60n
+meas tran r2_c when v(refc)=$&half rise=2 td=60n
 meas tran f1_c when v(refc)=$&half fall=1 td=$&r1_c
 meas tran rl_c when v(refc)=$&lo rise=1 td=$&f1_c
 meas tran rh_c when v(refc)=$&hi rise=1 td=$&rl_c
 meas tran fh_c when v(refc)=$&hi fall=1 td=$&r1_c
 meas tran fl_c when v(refc)=$&lo fall=1 td=$&fh_c
-meas tran c1_c when v(clkc)=$&half rise=1 td=90n
-meas tran c2_c when v(clkc)=$&half rise=2 td=90n
-meas tran id_c avg i(vddc) from=90n to=128.4n
-if length(rl_a) = 0 or length(rh_a) = 0 or length(fh_a) = 0 or length(fl_a) = 0 or length(r1_a) = 0 or length(r2_a) = 0 or length(f1_a) = 0 or length(c1_a) = 0 or length(c2_a) = 0 or length(id_a) = 0
+meas tran c1_c when v(clkc)=$&half cross=1 td=60n
+meas tran c2_c when v(clkc)=$&half cross=3 td=60n
+meas tran id_c avg i(vddc) from=60n to=72.8n
+* a failed meas leaves no vector, and a test on a missing vector is false: so each test names success
+if length(rl_a) > 0 and length(rh_a) > 0 and length(fh_a) > 0 and length(fl_a) > 0 and length(r1_a) > 0 and length(r2_a) > 0 and length(f1_a) > 0 and length(c1_a) > 0 and length(c2_a) > 0 and length(id_a) > 0
+else
   echo "refbuf bench: a measurement failed in case a (0.4 Vpp sine)"
   quit 1
 end
-if length(rl_b) = 0 or length(rh_b) = 0 or length(fh_b) = 0 or length(fl_b) = 0 or length(r1_b) = 0 or length(r2_b) = 0 or length(f1_b) = 0 or length(c1_b) = 0 or length(c2_b) = 0 or length(id_b) = 0
+if length(rl_b) > 0 and length(rh_b) > 0 and length(fh_b) > 0 and length(fl_b) > 0 and length(r1_b) > 0 and length(r2_b) > 0 and length(f1_b) > 0 and length(c1_b) > 0 and length(c2_b) > 0 and length(id_b) > 0
+else
   echo "refbuf bench: a measurement failed in case b (1.2 Vpp sine)"
   quit 1
 end
-if length(rl_c) = 0 or length(rh_c) = 0 or length(fh_c) = 0 or length(fl_c) = 0 or length(r1_c) = 0 or length(r2_c) = 0 or length(f1_c) = 0 or length(c1_c) = 0 or length(c2_c) = 0 or length(id_c) = 0
+if length(rl_c) > 0 and length(rh_c) > 0 and length(fh_c) > 0 and length(fl_c) > 0 and length(r1_c) > 0 and length(r2_c) > 0 and length(f1_c) > 0 and length(c1_c) > 0 and length(c2_c) > 0 and length(id_c) > 0
+else
   echo "refbuf bench: a measurement failed in case c (1.2 V square)"
   quit 1
 end
-meas tran refd_max max v(refd) from=90n to=130n
-if length(refd_max) = 0
+meas tran refd_max max v(refd) from=60n to=80n
+if length(refd_max) > 0
+else
   echo "refbuf bench: a measurement failed in case d (ENA low)"
   quit 1
 end

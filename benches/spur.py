@@ -10,12 +10,18 @@ What it runs, at the corner that signoff sets (transistor cells: bias, pfd, lock
      read only once the tank's amplitude has settled (tools/pllmeas.settled_amplitude), from then to the run's end.
      Kvco = (f2 - f1) / (V2 - V1); the control voltage of 5.000 GHz is interpolated between them and must lie in
      the lock window (the bias cell's VLO..VHI). A static offset beyond +-50 ps (not lock) fails.
-  B. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
+  B. the oscillator's control input as the loop filter sees it: the vco cell, disabled (its tank resting at the
+     supply through the coil), biased by the bias cell, VCTRL held at the 5.000 GHz control voltage of A; one run
+     gives the DC current it draws there and its admittance at FREF and its harmonics up to 16 FREF, which must be a
+     capacitance (tools/spurmeas.input_capacitance).
+  C. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
      at 156.25 MHz through two kit inverters each, DIV lagging REF by a fixed offset, VCTRL and C1 preset to the 5.000 GHz
-     control voltage of A, VCTRL also loaded by the oscillator's control input (the vco cell, disabled). Two runs at
-     offsets of -OFFSET_PS and +OFFSET_PS give the drift of C1's voltage for each; the static offset that the loop
-     settles to is where that drift is zero, found by secant steps (a run at each, at most REFINE) until a run's
-     drift, read as an offset through the last slope, is under RESIDUAL_PS: that run is the settled state.
+     control voltage of A, VCTRL also loaded by the oscillator's control input as B measured it; the PFD held in
+     reset by its RST input until RESET_END, so that each run starts as the loop does between edges. Two runs of
+     PAIR_CYCLES at offsets of -OFFSET_PS and +OFFSET_PS give the drift of C1's voltage for each; the static offset
+     that the loop settles to is where that drift is zero, found by secant steps (a run of LOCK_CYCLES at each, at
+     most REFINE) until a run's drift, read as an offset through the last slope, is under RESIDUAL_PS: that run is
+     the settled state.
   Ripple: the one-bin DFT of VCTRL at 156.25 MHz over the last DFT_CYCLES whole reference cycles of that run
   (tools/spurmeas.tone), Vm its magnitude; the same over the DFT_CYCLES before must agree within SETTLED_PCT.
   ref_spur_dbc = 20 log10(Kvco Vm / (2 fref)) (narrowband FM; tools/spurmeas.sideband_dbc).
@@ -42,16 +48,32 @@ GUESS_CB = 15          # first guess of the band of 5.000 GHz (mid-range)
 FB_MID = "0000111"     # fine bank FB6..FB0 at mid-code
 ICP = "010"            # pump code ICP2..ICP0: 2, 375 uA, the default
 KVCO_DV = 0.06         # the gain's two runs lie this far either side of the 5.000 GHz point (V)
-OSC_STOP = 16e-9       # oscillator runs: the tank grows from a 20 mV start and settles well before this
+OSC_STOP = 9e-9        # oscillator runs: the tank grows from a 20 mV start and its amplitude is within 2 % of its
+                       # final value by about 2.1 ns at tt and 4.3 ns at slow; settled_amplitude needs 16 settled
+                       # cycles (3.4 ns at slow's 4.8 GHz), so this leaves about 22 at slow
 OFFSET_PS = 10.0       # the two runs that find the static offset
-LOCK_CYCLES = 20       # reference cycles of each lock run after the first edge (the pump's start-up kick decays
-                       # over about 8 at fast)
+PAIR_CYCLES = 4        # reference cycles of the two runs at +-OFFSET_PS: their drift (C1's slope over the last 3
+                       # cycles) only places the first secant run and scales its residual. Started from reset, the
+                       # filter's R C2 settling (about 3 cycles) is still in that slope, 37 % low at tt, but alike at
+                       # both offsets: the zero drift they give lies 0.1 ps from the one of runs of 20 cycles, and the
+                       # low slope reads the residual larger, never smaller
+LOCK_CYCLES = 12       # reference cycles of each secant run: started from reset near the static offset, VCTRL's
+                       # ripple per cycle is within 5 % of its settled value from the first cycle and within 0.3 %
+                       # from the sixth (tt, slow, fast), so the two DFT windows (cycles 0-6 and 6-12) agree within
+                       # about 1.3 % and the last gives the settled ripple; C1's ramp is straight from the start
 DFT_CYCLES = 6         # whole reference cycles of each ripple DFT
 SETTLED_PCT = 5.0      # the last two DFT windows must agree this well (settled ripple)
 RESIDUAL_PS = 2.0      # the run at the static offset: its drift, as an offset, must be under this
 REFINE = 3             # secant runs at most towards the static offset
 GAIN_PAIRS = 4         # pairs of oscillator runs at most for the gain (band steps included)
 TDEL = 2e-9            # the reference's first rising edge
+RESET_END = 0.3e-9     # the PFD's RST input holds it in reset until here: each run starts with UP and DN off, as
+                       # between edges in lock (the DC solution can hold both on: a start-up kick whose ripple took
+                       # about 8 cycles to decay). Released 1.7 ns before the first edge, twice the 0.8 ns that the
+                       # PFD's flip-flops take to precharge after a reset at slow (125 C); released later, the first
+                       # pulse comes late and long there, and its charge swamps a short run's drift
+VCO_HARMONICS = 16     # the control input's admittance at FREF .. 16 FREF (2.5 GHz): the band in which the pump's
+                       # pulses (about 150 ps) deliver their charge
 LPF_C1_NODE = "nc"     # the lpf cell's node between R and C1
 
 # ngspice log lines that void a run even where it exits 0
@@ -70,8 +92,8 @@ def env(name):
     return value
 
 
-def run_deck(folder, name, text, tstop):
-    """Write and run one deck with ngspice (one thread); return its waveforms, checked to reach tstop."""
+def run_ngspice(folder, name, text):
+    """Write and run one deck with ngspice (one thread), checking its exit and its log."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
@@ -82,6 +104,11 @@ def run_deck(folder, name, text, tstop):
     fatal = [mark for mark in FATAL if mark in text_log]
     if result.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}{', ' + fatal[0] if fatal else ''}); see {log}")
+
+
+def run_deck(folder, name, text, tstop):
+    """Run one transient deck; return its waveforms, checked to reach tstop."""
+    run_ngspice(folder, name, text)
     wave = pllmeas.read_wrdata(os.path.join(folder, f"{name}.txt"))
     if wave["time"][-1] < tstop * (1 - 1e-6):
         raise BenchError(f"{name} ended at {wave['time'][-1]:.4e} s, before {tstop:.4e} s")
@@ -173,12 +200,62 @@ def oscillator(folder, vdd, pool):
     return cb, kvco, v0, (vlo, vmid, vhi), runs
 
 
-# ---- B: pump and filter in lock --------------------------------------------------------------------------------
-def lock_stop():
-    return TDEL + (LOCK_CYCLES + 0.5) * TREF
+# ---- B: the oscillator's control input, as VCTRL's load -------------------------------------------------------
+def vco_input_deck(name, v0):
+    text = head(f"the disabled oscillator's control input at VCTRL {v0:.4f} V")
+    text += f"""VDD vdd 0 {{vdd}}
+VENA ena 0 {{vdd}}
+xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
+VCTRL vctrl 0 dc {v0} ac 1
+* the vco cell as it is in lock's runs below: disabled, its tank resting at the supply through the coil
+xvco vdd 0 outp outn vctrl {code_levels(15)} ibvco 0 vco
+xcoil outp outn vdd 0 coil
+xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
+xmc ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.26u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+dc VCTRL {v0 - 1e-3} {v0 + 1e-3} 1e-3
+wrdata {name}_dc.txt i(vctrl)
+ac lin {VCO_HARMONICS} {FREF} {VCO_HARMONICS * FREF}
+let yre = real(-i(vctrl))
+let yim = imag(-i(vctrl))
+wrdata {name}_ac.txt yre yim
+.endc
+.end
+"""
+    return text
 
 
-def lock_deck(name, v0, offset_ps):
+def vco_input(folder, v0):
+    """(DC current that the disabled vco cell draws from VCTRL at v0, its control input's capacitance there).
+
+    The lock runs load VCTRL with these in place of the cell: its banks and core, all idle, were about 40 % of each
+    lock run's time, and at tt the measured capacitance gave the ripple within 0.4 % and the drift within 0.05 ps of
+    offset of the cell's own; the current (tens of pA) moves C1 by about 1 V/s, far under the residual."""
+    name = "vco_input"
+    run_ngspice(folder, name, vco_input_deck(name, v0))
+    dc = pllmeas.read_wrdata(os.path.join(folder, f"{name}_dc.txt"))
+    ac = pllmeas.read_wrdata(os.path.join(folder, f"{name}_ac.txt"))
+    if len(ac["frequency"]) != VCO_HARMONICS:
+        raise BenchError(f"{name}: {len(ac['frequency'])} frequencies where the run has {VCO_HARMONICS}")
+    sweep = dc["v-sweep"]
+    if not sweep[0] < v0 < sweep[-1]:
+        raise BenchError(f"{name}: the DC sweep {sweep[0]:.4f}..{sweep[-1]:.4f} V does not hold {v0:.4f} V")
+    # the source's current flows in at its + node: the cell draws its negative from VCTRL
+    current = -float(np.interp(v0, sweep, dc["i(vctrl)"]))
+    cap = spurmeas.input_capacitance(ac["frequency"], ac["yre"] + 1j * ac["yim"])
+    return current, cap
+
+
+# ---- C: pump and filter in lock --------------------------------------------------------------------------------
+def lock_stop(cycles):
+    return TDEL + (cycles + 0.5) * TREF
+
+
+def lock_deck(name, v0, offset_ps, cycles, load):
+    i_vco, c_vco = load
     text = head(f"PFD, pump and filter in lock, DIV lagging REF by {offset_ps:+.3f} ps, VCTRL and C1 at {v0:.4f} V")
     text += f""".param tref={TREF} tdel={TDEL} toff={offset_ps * 1e-12}
 VDD vdd 0 {{vdd}}
@@ -191,35 +268,40 @@ xbr1 refb ref_s vdd 0 sg13g2_inv_1
 xbr2 ref refb vdd 0 sg13g2_inv_4
 xbd1 divb div_s vdd 0 sg13g2_inv_1
 xbd2 div divb vdd 0 sg13g2_inv_4
-VRS rst 0 0
+* the PFD's reset, held until RESET_END: the run starts with UP and DN off, as between edges in lock
+VRS rst 0 PWL(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 50e-12} 0)
 xpfd vdd 0 ref div up upb dn dnb rst pfd
 xld vdd 0 up dn ref inwin lockdet
 xcp vdd 0 up upb dn dnb ibcp vmid {' '.join('vdd' if b == '1' else '0' for b in ICP)} vdd 0 vctrl cp
 xlpf vctrl 0 lpf
-* VCTRL's other load: the oscillator's control input (the vco cell, disabled: its tank rests at the supply)
-xvco vdd 0 outp outn vctrl {code_levels(15)} ibvco 0 vco
-xcoil outp outn vdd 0 coil
+* VCTRL's other load: the oscillator's control input, disabled, as measured at VCTRL = {v0:.4f} V in this bench:
+* the DC current it draws and its capacitance, which holds within 10 % from FREF to {VCO_HARMONICS} FREF
+IVCO vctrl 0 {i_vco}
+CVCO vctrl 0 {c_vco}
+* the mirror outputs that this bench does not use, into the diodes that their own blocks present
+xvb ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.26u
 xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
 .ic v(vctrl)={v0} v(xlpf.{LPF_C1_NODE})={v0}
 """
     vectors = ["v(ref)", "v(div)", "v(vctrl)", f"v(xlpf.{LPF_C1_NODE})", "v(vdd)"]
-    return text + control(name, vectors, lock_stop(), "10p")
+    return text + control(name, vectors, lock_stop(cycles), "10p")
 
 
-def lock_run(folder, name, v0, offset_ps):
-    """(measured offset, drift of C1's voltage in V/s over the last half, waveform, REF edges) of one lock run."""
-    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps), lock_stop())
+def lock_run(folder, name, v0, offset_ps, cycles, load):
+    """(measured offset, drift of C1's voltage in V/s over the last half (at least 3 cycles), waveform, REF edges) of
+    one lock run of `cycles` reference cycles."""
+    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps, cycles, load), lock_stop(cycles))
     t = wave["time"]
     half = float(np.median(wave["v(vdd)"])) / 2
     ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
     div = pllmeas.crossings(t, wave["v(div)"], half, "rise")
     times, errors = pllmeas.pfd_errors(ref, div)
-    if len(times) < LOCK_CYCLES:
-        raise BenchError(f"{name}: {len(times)} reference edges paired with DIV where the run has {LOCK_CYCLES}")
+    if len(times) < cycles:
+        raise BenchError(f"{name}: {len(times)} reference edges paired with DIV where the run has {cycles}")
     edges = ref[ref >= times[0]]
     c1 = spurmeas.cycle_means(wave["time"], wave[f"v(xlpf.{LPF_C1_NODE})"], edges)
-    tail = len(c1) // 2
+    tail = max(3, len(c1) // 2)   # a slope needs three cycle means
     drift = pllmeas.lsq_slope(edges[-tail - 1:-1], c1[-tail:])
     return float(np.median(errors)), drift, wave, edges
 
@@ -242,7 +324,9 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         cb, kvco, v0, (vlo, vmid, vhi), runs = oscillator(folder, vdd, pool)
-        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o) for k, o in (("a", -OFFSET_PS), ("b", OFFSET_PS))]
+        load = vco_input(folder, v0)
+        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o, PAIR_CYCLES, load)
+                for k, o in (("a", -OFFSET_PS), ("b", OFFSET_PS))]
         (o_a, d_a, _, _), (o_b, d_b, _, _) = (f.result() for f in pair)
         if not d_b > d_a:
             raise BenchError(f"C1's drift does not rise with DIV's lag ({d_a:.4g} V/s at {o_a * 1e12:+.2f} ps, "
@@ -256,7 +340,7 @@ def main():
             if abs(static) > 50e-12:
                 raise BenchError(f"the static offset {static * 1e12:+.1f} ps lies beyond the lock definition "
                                  f"(+-50 ps): the pump's net charge is not zero near lock")
-            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12)
+            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12, LOCK_CYCLES, load)
             slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
             residual = d_c / slope
             if abs(residual) <= RESIDUAL_PS * 1e-12:
@@ -279,6 +363,8 @@ def main():
         pllmeas.figure("residual_offset_ps", residual * 1e12),
         pllmeas.figure("window_vlo_v", vlo),
         pllmeas.figure("window_vhi_v", vhi),
+        pllmeas.figure("vco_input_ff", load[1] * 1e15),
+        pllmeas.figure("vco_input_pa", load[0] * 1e12),
     ]
     for k, (v, f, amp) in enumerate(runs):
         lines.append(pllmeas.figure(f"osc{k}_vctrl_v", v))

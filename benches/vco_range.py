@@ -2,32 +2,74 @@
 """vco_range: the coarse bank's bands at one corner (command bench, cell vco).
 
 For every coarse code CB = 0..31 (fine bank at mid-code 0000111) one deck runs the VCO with its coil and an
-output-buffer stand-in at VCTRL = 0.3 V and then at VCTRL = vdd - 0.3 V, and writes v(outp), v(outn) of each run.
-The frequency of each run is measured with tools/pllmeas over the last ~20 cycles (4 ns) of v(outp) - v(outn).
+output-buffer stand-in at VCTRL = 0.3 V and then at VCTRL = vdd - 0.3 V, each point from its own operating point,
+and writes v(outp), v(outn) and the coil's currents of each run. VCOEN is high from the start: what is measured is
+the running oscillator, not its enable (the vco bench measures the start-up from VCOEN's edge).
+The tank starts with a current in its coil: ISTART carries it in the operating point and lets go over the run's
+first 10 ps. The bands run two at a time, in rounds from the top (CB 0, 1; then 2, 3; ...; 30, 31):
+  1. CB 0 and 1, the bands with the most gain to spare, start from START_A, a small start that stands in for
+     noise, and run FIRST_RUN;
+  2. every later band starts with the coil current of its settled swing in its coil (the preset), extrapolated
+     linearly in code from the two bands measured just above it at the same VCTRL, together with the share by which
+     the operating point's coil current exceeds ISTART (the pair's own current adds to it), so that it is settled
+     from its first cycles, and runs RUN_CYCLES periods of its frequency, extrapolated the same way. (At the slow
+     corner the low bands have little gain to spare: a small start there takes ~12 ns to settle, a preset a cycle.)
+Every frequency is read only once the amplitude has settled (tools/pllmeas.settled_amplitude: every cycle within
+2 % of the final amplitude, 16 cycles at least), from then to the run's end; a band whose amplitude grows, decays or
+has not settled fails and prints no figure (and the bands below it, which need its preset, are not run).
 Prints fmin_ghz, fmax_ghz, overlap_min_pct (locked rows) and overlap_min_code, coarse_step_max_mhz,
-span_min_mhz, step_span_ratio. Exits non-zero when a run or a measurement fails.
-The tank starts from a 100 ps, 5 mA kick into OUTP at VCOEN's edge (a bench stimulus that stands in for noise).
+span_min_mhz, step_span_ratio. Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
 import os
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools import pllmeas  # noqa: E402
 
 CODES = range(32)
+FIRST = (0, 1)          # the first round: the two highest bands
 FB_MID = 0b0000111
-T_STOP = 10e-9          # the oscillator has settled to ~1 MHz by ~6 ns after VCOEN
-T_WINDOW = 4e-9         # measured over the last 4 ns: ~20 cycles at 5 GHz
+STEP = 4e-12            # max step 4 ps: 1/50 of a 5 GHz cycle (under the trapezoidal rule a coarser step warps the
+                        # tank's frequency)
+START_A = 5e-3          # the first round's start current, about a fifth of the settled swing's: it grows to the
+                        # swing in 2 ns at tt, 3.5 ns at slow
+FIRST_RUN = 8e-9        # the first round's run at each VCTRL: the growth, then 16 settled cycles (3.1 ns at
+                        # 5.1 GHz) and 4 spare
+RUN_CYCLES = 19         # a preset band's run at each VCTRL, in periods: the first rising edge comes half a period
+                        # in, 16 settled cycles follow, and two spare cover a first cycle or two outside 2 % and the
+                        # extrapolated period
+START_TOL = 0.25        # a run's first coil current must be its ISTART within this share: the operating point kept
+                        # the preset (the pair's own current adds about 2 % to it)
 MAX_PARALLEL = 2
 LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
+COIL = ("l.xl.lp#branch", "l.xl.ln#branch")   # the coil halves' currents, P to CT and N to CT
+# ngspice log lines that void a run even where it exits 0
+FATAL = ("Timestep too small", "timestep too small", "simulation(s) aborted", "Transient solution failed",
+         "Error: no such vector", "could not find a valid modelname", "Unable to find definition")
 
 
-def deck(code, vdd, dat_low, dat_high):
+def code_levels(code):
+    """CB4..CB0 and FB6..FB0 as supply or ground."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"band code {code} outside 0..31")
     cb = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
     fb = " ".join("vdd" if (FB_MID >> bit) & 1 else "0" for bit in range(6, -1, -1))
-    low, high = 0.3, vdd - 0.3
+    return cb, fb
+
+
+def vctrl_points(vdd):
+    return (0.3, vdd - 0.3)
+
+
+def deck(code, vdd, runs):
+    """runs: (vctrl, start current, run length, wrdata file) for VCTRL low, then high."""
+    cb, fb = code_levels(code)
+    (low, i_low, t_low, dat_low), (high, i_high, t_high, dat_high) = runs
+    vectors = "v(outp) v(outn) " + " ".join(COIL)
     return f"""* vco_range: CB = {code}, FB = 0000111, VCTRL = {low:.3f} V then {high:.3f} V
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -36,56 +78,130 @@ VDD vdd 0 {{vdd}}
 IREF nref 0 100u
 XMPD nref nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
 XMPO ibvco nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
-* VCOEN from a kit inverter (real edge; the kit cell that the VCO's netlist carries), high at 0.5 ns
-VENI enin 0 PULSE({{vdd}} 0 0.5n 50p 50p 1 2)
-XIEN vcoen enin vdd 0 sg13g2_inv_1
-IKICK 0 outp PULSE(0 5m 0.6n 20p 20p 100p 1)
-VC vctrl 0 {low}
+* VCOEN high from the start: the tail's bias filter (~20 ns) is then settled at the first step, where an enable
+* edge would leave it to recover through the whole run
+VEN vcoen 0 {{vdd}}
+* the tank's start: the operating point carries this current from OUTP through the coil to OUTN (the coil is a
+* short there); it lets go over the first 10 ps (a 1 ps release stopped the first step: timestep too small), and
+* the coil's current then swings the tank
+ISTART outn outp PULSE({i_low:.6e} 0 0 10p 10p 1 2)
+VC vctrl 0 {low:.6g}
 XVCO vdd 0 outp outn vctrl {cb} {fb} ibvco vcoen vco
 XL outp outn vdd 0 coil
 * next stage: the output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f
-.options method=trap
-.save v(outp) v(outn)
-* max step 4 ps: 1/50 of a 5 GHz cycle
-.tran 4p {T_STOP} 0 4p
+* KLU: the same waveforms as the default solver (the frequency to 1e-11), in about 3/4 of its time on this deck
+.options method=trap klu
+.save {vectors}
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata {dat_low} v(outp) v(outn)
-alter vc dc = {high}
-run
-wrdata {dat_high} v(outp) v(outn)
+option numdgt=12
+tran {STEP} {t_low:.6e} 0 {STEP}
+wrdata {dat_low} {vectors}
+* VCTRL high from its own operating point: a step in VCTRL would kick the varactors' coupled nodes through their
+* 40 um bias resistors, which take ~5 ns to recover and drag the frequency by MHz meanwhile
+alter vc dc = {high:.6g}
+alter @istart[pulse] = [ {i_high:.6e} 0 0 10p 10p 1 2 ]
+tran {STEP} {t_high:.6e} 0 {STEP}
+wrdata {dat_high} {vectors}
 .endc
 .end
 """
 
 
-def measure(path):
+def coil_swing(t, vd, i_p, i_n, cycles=8):
+    """Settled amplitude of the coil's circulating current (i_p - i_n) / 2: the mean over the last `cycles` cycles
+    (between rising zero crossings of the differential output vd) of half its peak-to-peak in each, the cycles that
+    settled_amplitude takes for the final amplitude."""
+    t, vd = pllmeas._check_wave(t, vd)
+    _, i_p = pllmeas._check_wave(t, i_p)
+    _, i_n = pllmeas._check_wave(t, i_n)
+    edges = pllmeas.crossings(t, vd, 0.0, "rise")
+    if len(edges) < cycles + 1:
+        raise pllmeas.MeasureError(f"{len(edges)} oscillator cycles: too few for the coil's swing")
+    circ = 0.5 * (i_p - i_n)
+    swings = []
+    for a, b in zip(edges[-cycles - 1:-1], edges[-cycles:]):
+        inside = (t >= a) & (t <= b)
+        if np.count_nonzero(inside) < 4:
+            raise pllmeas.MeasureError("an oscillator cycle has fewer than four samples")
+        swings.append(0.5 * (circ[inside].max() - circ[inside].min()))
+    return float(np.mean(swings))
+
+
+def measure(path, t_stop, i_start):
+    """(frequency, settled amplitude, coil current swing, start gain) of one run, read once its amplitude has
+    settled; the start gain is the coil's circulating current at the start over ISTART (the pair's own current adds
+    to ISTART in the operating point). Fails on a run that stopped short, that did not start from its preset, or
+    whose amplitude has not settled."""
     data = pllmeas.read_wrdata(path)
-    if "v(outp)" not in data or "v(outn)" not in data:
-        raise pllmeas.MeasureError(f"{path}: v(outp) or v(outn) missing")
-    time = data["time"]
-    diff = data["v(outp)"] - data["v(outn)"]
-    return pllmeas.frequency(time, diff, 0.0, time[-1] - T_WINDOW, time[-1])
+    missing = [name for name in ("time", "v(outp)", "v(outn)") + COIL if name not in data]
+    if missing:
+        raise pllmeas.MeasureError(f"{path}: {', '.join(missing)} missing")
+    t = data["time"]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise pllmeas.MeasureError(f"{path}: the run ended at {t[-1]:.4e} s, before {t_stop:.4e} s")
+    gain = 0.5 * (data[COIL[0]][0] - data[COIL[1]][0]) / i_start
+    if abs(gain - 1) > START_TOL:
+        raise pllmeas.MeasureError(f"{path}: the coil started at {gain:.3f} times its preset {i_start:.4e} A")
+    vd = data["v(outp)"] - data["v(outn)"]
+    t_settled, amp = pllmeas.settled_amplitude(t, data["v(outp)"], data["v(outn)"])
+    freq = pllmeas.frequency(t, vd, 0.0, t0=t_settled)
+    return freq, amp, coil_swing(t, vd, data[COIL[0]], data[COIL[1]]), gain
 
 
-def run_code(code, vdd, folder):
+def run_code(code, vdd, folder, starts):
+    """Both VCTRL points of one band; starts: (start current, run length) for VCTRL low and high.
+    Returns [(frequency, amplitude, coil swing, start gain)] for low and high."""
     base = os.path.join(folder, f"cb{code:02d}")
-    low, high = base + "_low.dat", base + "_high.dat"
-    for path in (low, high):
+    runs = []
+    for (i_start, t_stop), vctrl, name in zip(starts, vctrl_points(vdd), ("low", "high")):
+        path = f"{base}_{name}.dat"
         if os.path.exists(path):
             os.remove(path)
+        runs.append((vctrl, i_start, t_stop, path))
     with open(base + ".sp", "w") as handle:
-        handle.write(deck(code, vdd, low, high))
-    result = subprocess.run(["ngspice", "-b", base + ".sp"], capture_output=True, text=True)
+        handle.write(deck(code, vdd, runs))
+    result = subprocess.run(["ngspice", "-b", base + ".sp"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
     with open(base + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed for CB {code} (exit {result.returncode}); see {base}.log")
-    return measure(low), measure(high)
+        handle.write(log)
+    fatal = [mark for mark in FATAL if mark in log]
+    if result.returncode != 0 or fatal:
+        raise RuntimeError(f"ngspice failed for CB {code} (exit {result.returncode}"
+                           f"{', ' + fatal[0] if fatal else ''}); see {base}.log")
+    return [measure(path, t_stop, i_start) for _, i_start, t_stop, path in runs]
+
+
+def preset(measured, code):
+    """A band's start: measured = {code: [(frequency, amplitude, coil swing, start gain)] for VCTRL low, high} of
+    bands run before. Returns [(ISTART, run length)] for low, high: the coil swing and the start gain extrapolated
+    (or interpolated) linearly in code from the two measured bands nearest to code, ISTART = swing / gain so that
+    the coil starts at the swing, and RUN_CYCLES periods of the frequency extrapolated the same way."""
+    near = sorted(measured, key=lambda other: (abs(other - code), other))[:2]
+    if len(near) < 2 or code in near:
+        raise ValueError(f"band {code}: need two other measured bands for its preset")
+    (c_a, a), (c_b, b) = sorted((other, measured[other]) for other in near)
+    if len(a) != 2 or len(b) != 2:
+        raise ValueError(f"bands {c_a}, {c_b}: need both VCTRL points")
+    share = (code - c_a) / (c_b - c_a)
+    starts = []
+    for row_a, row_b in zip(a, b):
+        (fa, _, sa, ga), (fb, _, sb, gb) = row_a, row_b
+        freq, swing, gain = (x + share * (y - x) for x, y in ((fa, fb), (sa, sb), (ga, gb)))
+        if not min(fa, fb, freq, sa, sb, swing, ga, gb, gain) > 0:
+            raise ValueError(f"band {code}: no positive preset from bands {c_a}, {c_b}")
+        starts.append((swing / gain, RUN_CYCLES / freq))
+    return starts
+
+
+def rounds():
+    """The bands two at a time from the top: the first round, then each next pair of codes."""
+    rest = [code for code in CODES if code not in FIRST]
+    return [list(FIRST)] + [rest[k:k + MAX_PARALLEL] for k in range(0, len(rest), MAX_PARALLEL)]
 
 
 def band_figures(fmin, fmax):
@@ -119,22 +235,31 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}
-    failed = False
     with concurrent.futures.ThreadPoolExecutor(MAX_PARALLEL) as pool:
-        futures = {pool.submit(run_code, code, vdd, folder): code for code in CODES}
-        for future in concurrent.futures.as_completed(futures):
-            code = futures[future]
+        for codes in rounds():
             try:
-                results[code] = future.result()
-            except (RuntimeError, pllmeas.MeasureError) as error:
-                print(f"vco_range: CB {code}: {error}", file=sys.stderr)
-                failed = True
-    if failed:
-        return 1
-    fmin = [results[code][0] for code in CODES]
-    fmax = [results[code][1] for code in CODES]
+                plan = {code: ([(START_A, FIRST_RUN)] * 2 if code in FIRST else preset(results, code))
+                        for code in codes}
+            except ValueError as error:
+                print(f"vco_range: {error}", file=sys.stderr)
+                return 1
+            futures = {pool.submit(run_code, code, vdd, folder, plan[code]): code for code in codes}
+            failed = False
+            for future in concurrent.futures.as_completed(futures):
+                code = futures[future]
+                try:
+                    results[code] = future.result()
+                except (RuntimeError, pllmeas.MeasureError) as error:
+                    print(f"vco_range: CB {code}: {error}", file=sys.stderr)
+                    failed = True
+            if failed:
+                return 1
+    fmin = [results[code][0][0] for code in CODES]
+    fmax = [results[code][1][0] for code in CODES]
     for code in CODES:
-        print(f"band CB {code:2d}: {fmin[code] / 1e9:.4f} .. {fmax[code] / 1e9:.4f} GHz")
+        (_, a_low, *_), (_, a_high, *_) = results[code]
+        print(f"band CB {code:2d}: {fmin[code] / 1e9:.4f} .. {fmax[code] / 1e9:.4f} GHz, "
+              f"amplitude {a_low:.3f} .. {a_high:.3f} V")
     try:
         figures = band_figures(fmin, fmax)
     except ValueError as error:

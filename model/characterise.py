@@ -26,15 +26,18 @@ What is run (all transistor cells; kit buffers stand for the logic's outputs, be
           current kick starts the tank. Bands CB 0, 7, 24 and 31 at VMID with the fine bank at mid-code are
           fitted to the tank equation f = 1 / (2 pi sqrt(L C)) with the coil's inductance L (read from the
           coil's model), C linear in CB<2:0> and CB<4:3>. The band nearest 5.000 GHz is then run at VCTRL = VMID,
-          VLO and VHI (2.5 ns a level), which gives C(VCTRL) to second order over the lock window. That band is
-          held back from the band fit: its frequency at VMID in the divider run below, against the fit's, is
-          printed (vco_fit_err_mhz). The same band with all seven fine cells on, and with none (the start-up run),
-          gives one fine cell's capacitance. The start-up run enables VCOEN with a small kick (a stand-in for
-          noise): VCOEN to the last cycle whose amplitude is more than 5 % from its final value.
-  div     the held-back band at VMID with the dividers (pll_osc) released 9 ns after the kick: div_first_cycles
-          is the number of CKDIV rises from the release (DIVRST at the dividers) to the first DIV rise, and
-          div_latency_s the time from the last of them to that rise. Measured at the band of 5 GHz, where the
-          loop uses it.
+          VLO and VHI (8.5 ns from the kick, then 2.5 ns a level, each measured over its last 1.5 ns), which gives
+          C(VCTRL) to second order over the lock window. That band is held back from the band fit: its frequency
+          at VMID before the dividers' release, against the fit's, is printed (vco_fit_err_mhz). The same band with
+          all seven fine cells on, and with none (the start-up run), gives one fine cell's capacitance. The
+          start-up run enables VCOEN with a small kick (a stand-in for noise): VCOEN to the last cycle whose
+          amplitude is more than 5 % from its final value.
+  div     the held-back band at VMID with the dividers (pll_osc) released 9 ns after the kick, once the tank
+          swings fully: div_first_cycles is the number of CKDIV rises from the release (DIVRST at the dividers) to
+          the first DIV rise, and div_latency_s the time from the last of them to that rise. Measured at the band
+          of 5 GHz, where the loop uses it. The held-back band is the band nearest 5 GHz unless that band is a
+          fitted one; then the VCTRL sweep is this run too (the release comes 0.5 ns into its VLO level), which
+          ends at the first DIV rise.
 A frequency is read only once the amplitude has settled (the two halves of its window within 2 %), and every
 run's log is checked for ngspice's failures and its end time. Any failure raises CharError: no file is written.
 
@@ -337,9 +340,16 @@ def head(title):
             f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}\n")
 
 
-def tran(name, tstop, vectors, step=STEP):
+STOPPED = "condition met: stop"   # ngspice's log line when a run's own stop condition ends it
+
+
+def tran(name, tstop, vectors, step=STEP, stop=None):
+    """The transient to tstop; stop: [(vector, '<' or '>', level)], all met at one time point end the run there
+    (ngspice's `stop when`, which places no breakpoint on a node's value: the time points until then are the same)."""
+    when = "".join(f" when {vector} {op} {level:.6g}" for vector, op, level in stop) if stop else ""
     return (f".options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-            f"tran 1p {tstop:.12g} 0 {step}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
+            + (f"stop{when}\n" if when else "")
+            + f"tran 1p {tstop:.12g} 0 {step}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
 
 
 def run_deck(folder, name, text, tstop=None):
@@ -358,9 +368,14 @@ def run_deck(folder, name, text, tstop=None):
     if tstop is None:
         return text_log
     wave = pllmeas.read_wrdata(os.path.join(folder, f"{name}.txt"))
-    if wave["time"][-1] < tstop * (1 - 1e-6):
-        raise CharError(f"{name} stopped at {wave['time'][-1]:.4e} s before its end {tstop:.4e} s")
+    check_end(name, float(wave["time"][-1]), tstop, text_log)
     return wave
+
+
+def check_end(name, t_end, tstop, text_log):
+    """A transient must reach tstop, unless its own stop condition ended it (ngspice logs that it was met)."""
+    if t_end < tstop * (1 - 1e-6) and STOPPED not in text_log:
+        raise CharError(f"{name} stopped at {t_end:.4e} s before its end {tstop:.4e} s")
 
 
 def echoed(text, keys, name):
@@ -438,7 +453,8 @@ def pfd_deck(vdd, lag, cycles):
     """PFD with its loads, DIV's offset from REF swept: lag[0] - lag[1] in the first cycle, then lag[1] more a cycle."""
     period_div = TREF + lag[1]
     first = 2e-9 + lag[0] - lag[1]
-    tstop = 2e-9 + cycles * TREF + 1e-9
+    # the last cycle's REF and DIV edges (within 0.2 ns of REF's source edge) are the last read: 1 ns after them
+    tstop = 2e-9 + (cycles - 1) * TREF + 1e-9
     text = head("characterise: PFD, lock detector, pump and filter")
     text += f"""VDD vdd 0 {{vdd}}
 VRF ref_s 0 pulse(0 {{vdd}} 2n 30p 30p {TREF / 2 - 30e-12} {TREF})
@@ -623,7 +639,10 @@ xl4 nl4 bl vdd 0 sg13g2_inv_1
 """
     vectors = ["v(cmpck)", "v(ah)", "v(bl)", "v(xh.vca)", "v(xh.vha)", "v(xl.vcb)", "v(xl.vlb)", "v(vhi)",
                "v(vlo)", "v(vdd)"]
-    return text + tran("cmpwin", tstop, vectors, "0.5n"), tstop
+    # nothing after both thresholds is read: the run ends once ABOVE and BELOW are both set (past 90 %, so each
+    # crossing is recorded) with the ramp under way (an output may start set before the first decision)
+    stop = [("v(vch)", ">", vhi0 - start + 1e-3), ("v(ah)", ">", 0.9 * vdd), ("v(bl)", ">", 0.9 * vdd)]
+    return text + tran("cmpwin", tstop, vectors, "0.5n", stop=stop), tstop
 
 
 def cmp_threshold(wave, out, own, ref):
@@ -728,10 +747,11 @@ def pump_split(gain, zero, reset):
     return gain * (1 + d / 2), gain * (1 - d / 2)
 
 
-def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None):
+def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None, vdd=None):
     """Oscillator, coil and output buffer with the bias cell. dividers: pll_osc with DIVRST released at
-    t_release; else div2 held in reset as CKDIV's load. t_enable: VCOEN rises then (else high from the start).
-    vctrl: a level or a PWL list [(t, v)]. The kick is a 100 ps current pulse into OUTP at the enable."""
+    t_release (the run ends at the first DIV rise after it, or at tstop; vdd, the supply, sets the levels); else div2
+    held in reset as CKDIV's load. t_enable: VCOEN rises then (else high from the start). vctrl: a level or a PWL
+    list [(t, v)]. The kick is a 100 ps current pulse into OUTP at the enable."""
     t_on = 0.1e-9 if t_enable is None else t_enable
     text = head(f"characterise: oscillator at band {cb}, {cells} fine cells on")
     if isinstance(vctrl, (list, tuple)):
@@ -761,6 +781,11 @@ xl1 yl1 div vdd 0 sg13g2_inv_1
 xl2 yl2 cntck vdd 0 sg13g2_inv_1
 """
         vectors = ["v(outp)", "v(outn)", "v(ckdiv)", "v(div)", "v(divrst)", "v(vdd)"]
+        if vdd is None or t_release is None:
+            raise CharError("a divider run needs its release time and the supply")
+        # nothing after the first DIV rise from the release is read: the run ends once DIV is past 90 % with DIVRST
+        # released (below 10 %)
+        stop = [("v(divrst)", "<", 0.1 * vdd), ("v(div)", ">", 0.9 * vdd)]
     else:
         text += f"""xvco vdd 0 outp outn vctrl {CODE_PINS} ibvco vcoen vco
 xcoil outp outn vdd 0 coil
@@ -769,11 +794,12 @@ xoutbuf vdd 0 outp outn ibbuf ckp ckn ckdiv outbuf
 xdiv2 vdd 0 ckdiv d2 divrst div2
 """
         vectors = ["v(outp)", "v(outn)", "v(vdd)"]
+        stop = None
     text += """* the serializer's clock pins
 xlp ckp 0 cparasitic C=50f
 xln ckn 0 cparasitic C=50f
 """
-    return text + tran(name, tstop, vectors), tstop
+    return text + tran(name, tstop, vectors, stop=stop), tstop
 
 
 def vdiff(wave):
@@ -781,22 +807,47 @@ def vdiff(wave):
 
 
 # ---- the characterisation -----------------------------------------------------------------------------
-# A band run settles from the big kick in about 3 ns at tt, but the lowest bands at the slow corner (least margin)
-# take about 8 ns to come within 2 % of their amplitude; the frequency then still moves by about 1 MHz.
-BAND_RUN = 8.5e-9      # a band run, measured over its last BAND_WINDOW
-BAND_WINDOW = 2.5e-9
-LEVEL = 2.5e-9         # a level of the VCTRL sweep; its last 1.5 ns are measured
-SWEEP_FIRST = 8.5e-9   # the sweep's first level (VMID), measured over its last 1.5 ns
+# A run settles from the big kick in about 3 ns at tt. The bands with CB<4:3> at 2 or 3 (the most capacitance, the
+# least start-up margin) are the slowest: at the slow corner they come within 2 % of their amplitude in 4 to 5 ns and
+# within 0.5 % in 5.6 to 6.7 ns, while the frequency still moves by 0.1 to 0.3 MHz a ns as the amplitude creeps; the
+# bands below come within 0.5 % in 3.5 ns at every corner. Each run is measured over its last BAND_WINDOW, as long
+# as a level of the VCTRL sweep's (against a window 2.5 ns later the frequency differs by 0.05 MHz at most).
+BAND_WINDOW = 1.5e-9
+SETTLE_LOW = 4.0e-9    # kick to the window, CB<4:3> 0 or 1
+SETTLE_HIGH = 6.0e-9   # kick to the window, CB<4:3> 2 or 3
+# The VCTRL sweep's levels keep their timing: C(VCTRL)'s curvature rests on a few hundredths of a MHz at VMID (0.04
+# MHz there moves vco_cv2_f_per_v2 by 7 %), where the amplitude still creeps by about 0.1 % a ns and the frequency by
+# about 0.015 MHz a ns; after a step the frequency still moves by about 0.2 MHz a ns.
+SWEEP_FIRST = 8.5e-9   # the sweep's first level (VMID) from the kick, measured over its last 1.5 ns
+LEVEL = 2.5e-9         # each further level of the VCTRL sweep, measured over its last 1.5 ns
+DIV_RELEASE = 9.0e-9   # the dividers' release, once the tank swings fully, 0.5 ns after the sweep leaves VMID: the
+                       # phase of the release against CKDIV sets whether the first DIV comes one CKDIV cycle sooner
+                       # or later, and that VLO step moves it by 1.4 ps only
 START_RUN = 32e-9      # the start-up run (the lock band, no fine cell on; started in about 21 ns at each corner);
-                       # its last 2 ns give the final amplitude
+                       # its last 2 ns give the final amplitude, its last START_WINDOW the frequency
+START_WINDOW = 2.5e-9
 T_ENABLE = 0.5e-9      # VCOEN's rise in the start-up run
-DIV_RELEASE = 9.0e-9   # the divider runs' release, once the tank swings fully
-DIV_AFTER = 7.5e-9     # the divider run goes on so long after the release: a reference period and 1.1 ns
+DIV_AFTER = 7.5e-9     # the divider run ends at the first DIV rise after the release, at the latest so long after
+                       # it: a reference period and 1.1 ns
 
 
-def sweep_levels(vdd):
-    """VCTRL levels of the sweep, inside the lock window (VLO .. VHI), where the loop runs: VMID first."""
-    return [f * vdd for f in (0.5, 0.35, 0.65)]
+def band_run(cb):
+    """Length of a run at one VCTRL from the kick: the band's settling (by CB<4:3>) and the measured window."""
+    return (SETTLE_HIGH if band_bits(cb)[1] >= 2 else SETTLE_LOW) + BAND_WINDOW
+
+
+def sweep_plan(vdd, first):
+    """The VCTRL sweep inside the lock window (VLO .. VHI), where the loop runs: VMID for `first` from the kick, then
+    VLO and VHI for LEVEL each. Returns (levels, the end of each level, the PWL points [(t, v)]); each level is
+    measured over its last BAND_WINDOW."""
+    if first < BAND_WINDOW + 1e-9:
+        raise CharError(f"the sweep's first level ({first:.3e} s) is shorter than its window and a settling ns")
+    volts = [f * vdd for f in (0.5, 0.35, 0.65)]
+    ends = [first + k * LEVEL for k in range(len(volts))]
+    pwl = [(0.0, volts[0])]
+    for end, prev, volt in zip(ends[:-1], volts[:-1], volts[1:]):
+        pwl += [(end, prev), (end + 0.1e-9, volt)]
+    return volts, ends, pwl
 
 
 class Characterisation:
@@ -810,17 +861,23 @@ class Characterisation:
         vdd = self.vdd
         ind = coil_inductance(open(os.path.join(ROOT, "spice", "coil.spice")).read())
         jobs = {}
-        # the oscillator's bands first: the second batch of oscillator runs needs their fit; the other blocks' runs
-        # are queued after that batch, so the two processes stay busy and the last runs are short ones
+        # the oscillator's bands first: the second batch of oscillator runs needs their fit. The lock-detector
+        # sweeps, the longest runs that need no fit, are queued behind the bands; the other oscillator runs and then
+        # the other blocks' runs follow, so the two processes stay busy and the last runs are short ones
         for cb in FIT_BANDS:
             jobs[f"band{cb}"] = self.submit(f"band_cb{cb}", *osc_deck(f"band_cb{cb}", cb, FB_MID, vdd / 2, KICK_BIG,
-                                                                      BAND_RUN))
+                                                                      band_run(cb)))
+        for side in ("lag", "lead"):
+            text, tstop = pfd_deck(vdd, lag=LD_SWEEPS[side], cycles=LD_CYCLES)
+            jobs[f"ld_{side}"] = self.submit(f"lockdet_{side}", text + tran(
+                f"lockdet_{side}", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(inwin)", "v(vctrl)", "v(xlpf.nc)",
+                                          "v(vdd)"], "20p"), tstop)
 
         # bands at VMID -> the band fit and the band nearest 5 GHz
         points = {}
         for cb in FIT_BANDS:
             wave = jobs[f"band{cb}"].result()
-            f, _ = settled_frequency(wave["time"], vdiff(wave), BAND_RUN - BAND_WINDOW, BAND_RUN)
+            f, _ = settled_frequency(wave["time"], vdiff(wave), band_run(cb) - BAND_WINDOW, band_run(cb))
             points[cb] = f
             self.log(f"band {cb}: {f / 1e9:.5f} GHz at VMID, fine bank mid-code")
         c_fit, lsb, msb, resid = fit_bands(sorted(points.items()), ind)
@@ -828,31 +885,29 @@ class Characterisation:
                 for cb in range(32)}
         band = min(range(32), key=lambda cb: abs(pred[cb] - FNOM))
         held = band if band not in FIT_BANDS else (band + 1 if band < 31 else band - 1)
-        # the held-back band at VMID with the dividers released once it swings fully: its frequency before the
-        # release, and the dividers' first DIV edge near 5 GHz
-        div_job = self.submit("div", *osc_deck("div", held, FB_MID, vdd / 2, KICK_BIG, DIV_RELEASE + DIV_AFTER,
-                                               dividers=True, t_release=DIV_RELEASE))
         self.log(f"band fit: largest residual {resid / 1e6:.2f} MHz; band nearest 5 GHz: {band}; held back: {held}")
 
-        # the sweep, the fine bank's ends, the held-back band
-        volts = sweep_levels(vdd)
-        # level 0 (VMID) ends at SWEEP_FIRST, once the big kick has settled; level k then holds for LEVEL
-        ends_at = [SWEEP_FIRST + k * LEVEL for k in range(len(volts))]
-        pwl = [(0.0, volts[0])]
-        for end, prev, volt in zip(ends_at[:-1], volts[:-1], volts[1:]):
-            pwl += [(end, prev), (end + 0.1e-9, volt)]
+        # the VCTRL sweep on the band nearest 5 GHz (VMID, VLO, VHI), and the held-back band at VMID with the
+        # dividers released once it swings fully: its frequency at VMID before the release, and the dividers' first
+        # DIV edge near 5 GHz. Where the held-back band is that band (it is not a fitted one), one run does both: the
+        # sweep's VMID level (from the kick, as the divider run's own) gives the held-back band's frequency, and the
+        # dividers, released early in the VLO level, count on through the sweep to their first DIV edge (at VHI,
+        # 0.26 % above VMID's frequency: the latency moves by about 1 ps). The dividers' switching pulls the VLO and
+        # VHI levels by 0.01 to 0.02 MHz, as it does in the loop.
+        volts, ends_at, pwl = sweep_plan(vdd, SWEEP_FIRST)
+        merged = held == band
+        div_job = self.submit("div", *osc_deck("div", held, FB_MID, pwl if merged else vdd / 2, KICK_BIG,
+                                               max(ends_at[-1], DIV_RELEASE + DIV_AFTER) if merged
+                                               else DIV_RELEASE + DIV_AFTER, dividers=True, t_release=DIV_RELEASE,
+                                               vdd=vdd))
         # the band with no fine cell on is the start-up run: VCOEN rises with a small kick (a stand-in for noise)
         start = self.submit("start", *osc_deck("start", band, 0, vdd / 2, KICK_SMALL, START_RUN, t_enable=T_ENABLE))
-        sweep = self.submit("sweep", *osc_deck("sweep", band, FB_MID, pwl, KICK_BIG, ends_at[-1]))
+        sweep = div_job if merged else self.submit("sweep", *osc_deck("sweep", band, FB_MID, pwl, KICK_BIG,
+                                                                      ends_at[-1]))
         ends = {FB_CELLS: self.submit(f"fine{FB_CELLS}", *osc_deck(f"fine{FB_CELLS}", band, FB_CELLS, vdd / 2,
-                                                                   KICK_BIG, BAND_RUN))}
+                                                                   KICK_BIG, band_run(band)))}
 
         jobs["cmpwin"] = self.submit("cmpwin", *cmpwin_deck(vdd))
-        for side in ("lag", "lead"):
-            text, tstop = pfd_deck(vdd, lag=LD_SWEEPS[side], cycles=LD_CYCLES)
-            jobs[f"ld_{side}"] = self.submit(f"lockdet_{side}", text + tran(
-                f"lockdet_{side}", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(inwin)", "v(vctrl)", "v(xlpf.nc)",
-                                          "v(vdd)"], "20p"), tstop)
         jobs["refbuf"] = self.submit("refbuf", *refbuf_deck())
         jobs["cp"] = self.submit("cp", cp_deck(vdd))
         jobs["lpf"] = self.submit("lpf", lpf_deck())
@@ -913,18 +968,20 @@ class Characterisation:
         wave = sweep.result()
         t = wave["time"]
         v = vdiff(wave)
+        if t[-1] < ends_at[-1] * (1 - 1e-6):
+            raise CharError(f"the first DIV edge ended the sweep's run at {t[-1]:.4e} s, before its last level's end")
         freqs = []
         for volt, end in zip(volts, ends_at):
-            f, _ = settled_frequency(t, v, end - 1.5e-9, end)
+            f, _ = settled_frequency(t, v, end - BAND_WINDOW, end)
             freqs.append(f)
             self.log(f"band {band}: {f / 1e9:.5f} GHz at VCTRL {volt:.3f} V")
         c_mid, cv1, cv2, _ = fit_cv(volts, freqs, vdd / 2, ind)
         w = start.result()
-        fine = {0: settled_frequency(w["time"], vdiff(w), START_RUN - BAND_WINDOW, START_RUN)[0]}
+        fine = {0: settled_frequency(w["time"], vdiff(w), START_RUN - START_WINDOW, START_RUN)[0]}
         self.log(f"band {band}: {fine[0] / 1e9:.5f} GHz with no fine cell on, VMID (the start-up run)")
         for cells, job in ends.items():
             w = job.result()
-            fine[cells], _ = settled_frequency(w["time"], vdiff(w), BAND_RUN - BAND_WINDOW, BAND_RUN)
+            fine[cells], _ = settled_frequency(w["time"], vdiff(w), band_run(band) - BAND_WINDOW, band_run(band))
             self.log(f"band {band}: {fine[cells] / 1e9:.5f} GHz with {cells} fine cells on, VMID")
         cfb = float((tank_cap(fine[FB_CELLS], ind) - tank_cap(fine[0], ind)) / FB_CELLS)
         if cfb <= 0:
@@ -934,7 +991,7 @@ class Characterisation:
         params["vco_c0_f"] = c_fit - FB_MID * cfb
         params["vco_cv1_f_per_v"], params["vco_cv2_f_per_v2"] = cv1, cv2
         w = div_job.result()
-        f_held, _ = settled_frequency(w["time"], vdiff(w), DIV_RELEASE - BAND_WINDOW, DIV_RELEASE)
+        f_held, _ = settled_frequency(w["time"], vdiff(w), SWEEP_FIRST - BAND_WINDOW, SWEEP_FIRST)
         fit_err = f_held - pred[held]
         self.log(f"held-back band {held}: measured {f_held / 1e9:.5f} GHz, fit {pred[held] / 1e9:.5f} GHz")
 

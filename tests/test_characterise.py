@@ -333,3 +333,80 @@ def test_pump_split_gives_gain_and_zero_in_the_models_pair():
     assert 0.5 * (iup + idn) == pytest.approx(gain)
     with pytest.raises(ch.CharError):
         ch.pump_split(gain, -300e-12, reset)
+
+
+def test_band_run_by_the_coarse_msbs():
+    # CB<4:3> at 2 or 3 (the most capacitance) settles slowest: the longer run; the window is its last part
+    assert ch.band_run(0) == pytest.approx(ch.SETTLE_LOW + ch.BAND_WINDOW)
+    assert ch.band_run(15) == pytest.approx(ch.SETTLE_LOW + ch.BAND_WINDOW)
+    assert ch.band_run(16) == pytest.approx(ch.SETTLE_HIGH + ch.BAND_WINDOW)
+    assert ch.band_run(31) == pytest.approx(ch.SETTLE_HIGH + ch.BAND_WINDOW)
+    assert ch.band_run(24) > ch.band_run(7)
+    with pytest.raises(CharError):
+        ch.band_run(32)
+
+
+def test_sweep_plan_levels_ends_and_steps():
+    volts, ends, pwl = ch.sweep_plan(1.2, 5.5e-9)
+    assert volts == pytest.approx([0.6, 0.42, 0.78])           # VMID from the kick, then VLO and VHI
+    assert ends == pytest.approx([5.5e-9, 8e-9, 10.5e-9])
+    # each level holds to its end, then steps to the next within 0.1 ns
+    expected = [(0.0, 0.6), (5.5e-9, 0.6), (5.6e-9, 0.42), (8e-9, 0.42), (8.1e-9, 0.78)]
+    assert len(pwl) == len(expected)
+    for point, want in zip(pwl, expected):
+        assert point == pytest.approx(want)
+    # each level's window lies inside the level, after its step has settled
+    for start, end in zip([0.0] + ends[:-1], ends):
+        assert end - ch.BAND_WINDOW >= start + 0.5e-9
+    with pytest.raises(CharError):
+        ch.sweep_plan(1.2, 2e-9)
+
+
+def test_settled_frequency_of_each_sweep_level():
+    """A stepped oscillation, 4.999, 4.985 and 5.012 GHz: each level's window reads its own frequency."""
+    volts, ends, _ = ch.sweep_plan(1.2, 5.5e-9)
+    step = 2e-12
+    t = np.arange(0.0, ends[-1], step)
+    freqs = [4.999e9, 4.985e9, 5.012e9]
+    f_t = np.select([t < ends[0], t < ends[1]], freqs[:2], freqs[2])
+    v = 0.8 * np.sin(2 * math.pi * np.cumsum(f_t) * step)
+    for f, end in zip(freqs, ends):
+        assert ch.settled_frequency(t, v, end - ch.BAND_WINDOW, end)[0] == pytest.approx(f, rel=2e-5)
+
+
+def test_tran_stop_condition_line():
+    text = ch.tran("x", 1e-6, ["v(a)"], "0.5n", stop=[("v(a)", ">", 0.6), ("v(b)", "<", 0.12)])
+    lines = text.splitlines()
+    assert "stop when v(a) > 0.6 when v(b) < 0.12" in lines
+    assert lines.index("stop when v(a) > 0.6 when v(b) < 0.12") == lines.index("tran 1p 1e-06 0 0.5n") - 1
+    assert not any(line.startswith("stop") for line in ch.tran("x", 1e-6, ["v(a)"]).splitlines())
+
+
+def test_check_end_accepts_only_the_runs_own_stop():
+    ch.check_end("run", 1e-6, 1e-6, "")                       # reached its end
+    ch.check_end("run", 0.7e-6, 1e-6, "1 : condition met: stop  when v(a) > 0.6\n")
+    with pytest.raises(CharError):                           # ended early for another reason
+        ch.check_end("run", 0.7e-6, 1e-6, "doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(CharError):
+        ch.check_end("run", 0.7e-6, 1e-6, "")
+
+
+def test_divider_run_needs_the_supply_and_stops_at_div(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, tstop = ch.osc_deck("div", 15, 3, 0.6, "6m", 20e-9, dividers=True, t_release=9e-9, vdd=1.2)
+    assert tstop == pytest.approx(20e-9)
+    assert "stop when v(divrst) < 0.12 when v(div) > 1.08" in text.splitlines()
+    # a band run has no stop: it runs to its end
+    text, _ = ch.osc_deck("band", 15, 3, 0.6, "6m", 7.5e-9)
+    assert "stop when" not in text
+    with pytest.raises(CharError):
+        ch.osc_deck("div", 15, 3, 0.6, "6m", 20e-9, dividers=True, t_release=9e-9)
+
+
+def test_cmpwin_run_stops_once_both_thresholds_are_crossed(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, _ = ch.cmpwin_deck(1.2)
+    # the ramp 1 mV under way from VHI - 14 mV (0.766 V), ABOVE and BELOW both past 90 % of 1.2 V
+    assert "stop when v(vch) > 0.767 when v(ah) > 1.08 when v(bl) > 1.08" in text.splitlines()

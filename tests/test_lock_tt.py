@@ -102,6 +102,21 @@ def test_refine_finds_the_parabola_root_not_the_line():
     assert lock_tt.refine(b, a, c) == pytest.approx(0.6, abs=1e-9)
 
 
+def test_refine_near_the_line_from_three_probes_run_at_once():
+    # the three probes at 0.4, 0.5, 0.6 vdd; the root is sought near the outer two's line, not near the middle one
+    f = lambda v: 5e9 + 80e6 * (v - 0.63) + 40e6 * (v - 0.63) ** 2
+    a, m, b = (probe(v, f(v), 22e-9) for v in (0.48, 0.6, 0.72))
+    line, _ = lock_tt.preset(a, b)
+    assert lock_tt.refine(a, b, m, near=line) == pytest.approx(0.63, abs=1e-9)
+    assert lock_tt.refine(b, a, m, near=line) == pytest.approx(0.63, abs=1e-9)
+    # without `near` the root is sought within REFINE_MAX of the middle probe, 30 mV away: refused
+    with pytest.raises(lock_tt.BenchError):
+        lock_tt.refine(a, b, m)
+    # a root far from the line is refused
+    with pytest.raises(lock_tt.BenchError):
+        lock_tt.refine(a, b, m, near=line + 0.05)
+
+
 def test_refine_refuses_a_far_or_falling_root():
     f = lambda v: 5e9 + 80e6 * (v - 0.6)
     a, b = probe(0.48, f(0.48), 22e-9), probe(0.72, f(0.72), 22e-9)

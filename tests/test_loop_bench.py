@@ -48,24 +48,45 @@ def test_timing_refuses_a_move_of_half_a_period():
         loop.timing(0.23e-9, 4.0e-9, 100)
 
 
+def tank(t, freq, tau):
+    """The tank's two outputs around 1.2 V, the amplitude settling from 5 % of 0.4 V with time constant tau."""
+    amp = 0.4 * (1 - 0.95 * np.exp(-t / tau))
+    osc = amp * np.sin(2 * np.pi * freq * t)
+    return {"v(xosc.outp)": 1.2 + osc, "v(xosc.outn)": 1.2 - osc}
+
+
 def test_osc_figures_known_frequency_and_latency(tmp_path):
-    t = np.arange(0, 8e-9 + 2 * loop.TREF + 1e-9, 2e-12)
+    t = np.arange(0, loop.OSC_TREL + loop.OSC_TAIL, 2e-12)
     f = 5.01e9
     trel = loop.OSC_TREL
-    latency = 1.2e-9       # DIV crosses vdd/2 10 ps (half its 20 ps edge) after the edge starts
+    latency = -0.45e-9     # DIV crosses vdd/2 10 ps (half its 20 ps edge) after the edge starts
     path = tmp_path / "osc.txt"
     write(path, {"time": t, "v(ckp)": clock(t, f, 0.1e-9), "v(div)": clock(t, f / 32, trel + 32 / f + latency - 10e-12),
-                 "v(vdd)": np.full_like(t, VDD)})
+                 **tank(t, f, 0.3e-9), "v(vdd)": np.full_like(t, VDD)})
     freq, lat = loop.osc_figures(str(path))
     assert freq == pytest.approx(f, rel=1e-4)
     assert lat == pytest.approx(latency, abs=3e-12)
 
 
-def test_osc_figures_without_div_fails(tmp_path):
-    t = np.arange(0, 20e-9, 2e-12)
+def test_osc_figures_fail_without_div_or_before_the_amplitude_settles(tmp_path):
+    t = np.arange(0, loop.OSC_TREL + loop.OSC_TAIL, 2e-12)
     path = tmp_path / "osc.txt"
-    write(path, {"time": t, "v(ckp)": clock(t, 5e9, 0.1e-9), "v(div)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)})
+    write(path, {"time": t, "v(ckp)": clock(t, 5e9, 0.1e-9), "v(div)": np.zeros_like(t), **tank(t, 5e9, 0.3e-9),
+                 "v(vdd)": np.full_like(t, VDD)})
     with pytest.raises(loop.BenchError):
+        loop.osc_figures(str(path))
+    # the amplitude still growing at the release (time constant 2.5 ns: within 2 % from about 9.6 ns)
+    path = tmp_path / "slow.txt"
+    write(path, {"time": t, "v(ckp)": clock(t, 5e9, 0.1e-9), "v(div)": clock(t, 5e9 / 32, 10e-9),
+                 **tank(t, 5e9, 2.5e-9), "v(vdd)": np.full_like(t, VDD)})
+    with pytest.raises(loop.BenchError):
+        loop.osc_figures(str(path))
+    # a tank that decays fails too
+    decaying = {key: 1.2 + (v - 1.2) * np.exp(-t / 3e-9) for key, v in tank(t, 5e9, 0.3e-9).items()}
+    path = tmp_path / "decay.txt"
+    write(path, {"time": t, "v(ckp)": clock(t, 5e9, 0.1e-9), "v(div)": clock(t, 5e9 / 32, 10e-9), **decaying,
+                 "v(vdd)": np.full_like(t, VDD)})
+    with pytest.raises((loop.BenchError, loop.pllmeas.MeasureError)):
         loop.osc_figures(str(path))
 
 
@@ -97,20 +118,35 @@ def test_ten_figures_count_and_sign(tmp_path):
 
 def test_probe_shift_places_refck_ahead_of_div(tmp_path):
     tdel, ref_delay = 1e-9, 0.23e-9
-    trel = tdel + 3 * loop.TREF + ref_delay + 100e-12
-    div1 = trel + loop.TREF + 1.3e-9
-    t = np.arange(0, div1 + 1e-9, 2e-12)
-    # clock() crosses half the supply 10 ps after the edge it is given
-    ref = clock(t, 1 / loop.TREF, tdel + ref_delay - 10e-12)
-    div = clock(t, 1 / loop.TREF, div1 - 10e-12)
-    path = tmp_path / "probe.txt"
-    write(path, {"time": t, "v(refck)": ref, "v(div)": div, "v(vdd)": np.full_like(t, VDD)})
+    # the ten-cycle runs' release after REFCK's edge 1 (the default edge 2 moved), and one after edge 3
+    for release_edge, kwargs in ((loop.TEN_RELEASE_EDGE, {}), (3, {"edge": 4})):
+        trel = tdel + release_edge * loop.TREF + ref_delay + 100e-12
+        div1 = trel + loop.TREF + 1.3e-9
+        t = np.arange(0, div1 + 1e-9, 2e-12)
+        # clock() crosses half the supply 10 ps after the edge it is given
+        ref = clock(t, 1 / loop.TREF, tdel + ref_delay - 10e-12)
+        div = clock(t, 1 / loop.TREF, div1 - 10e-12)
+        path = tmp_path / f"probe{release_edge}.txt"
+        write(path, {"time": t, "v(refck)": ref, "v(div)": div, "v(vdd)": np.full_like(t, VDD)})
+        for start_ps in (40.0, -40.0):
+            shift = loop.probe_shift(str(path), trel, start_ps, tdel, **kwargs)
+            refck = tdel + (release_edge + 1) * loop.TREF + shift + ref_delay
+            assert div1 - refck == pytest.approx(start_ps * 1e-12, abs=0.5e-12)
+        with pytest.raises(loop.BenchError):
+            loop.probe_shift(str(path), trel, 8000.0, tdel, **kwargs)
+        # the edge the bench moves must be the one the first DIV edge pairs with
+        with pytest.raises(loop.BenchError):
+            loop.probe_shift(str(path), trel, 40.0, tdel, edge=release_edge + 2)
+
+
+def test_timing_after_an_earlier_release():
+    # the ten-cycle runs: DIVRST falls after REFCK's edge 1 and the reference moves before edge 2
     for start_ps in (40.0, -40.0):
-        shift = loop.probe_shift(str(path), trel, start_ps, tdel)
-        refck4 = tdel + 4 * loop.TREF + shift + ref_delay
-        assert div1 - refck4 == pytest.approx(start_ps * 1e-12, abs=0.5e-12)
-    with pytest.raises(loop.BenchError):
-        loop.probe_shift(str(path), trel, 8000.0, tdel)
+        tdel, trel, tsw, tshift = loop.timing(0.23e-9, -0.46e-9, start_ps, loop.TEN_RELEASE_EDGE)
+        assert trel == pytest.approx(tdel + loop.TREF + 0.33e-9)
+        assert trel < tsw < tdel + 2 * loop.TREF + min(0.0, tshift)
+        refck = tdel + 2 * loop.TREF + tshift + 0.23e-9
+        assert (trel + loop.TREF - 0.46e-9 - refck) == pytest.approx(start_ps * 1e-12, abs=1e-15)
 
 
 def test_move_time_before_another_edge():
@@ -251,3 +287,4 @@ def test_op_fallbacks_of_a_deck_without_klu_still_reach_the_gmin_steps():
     tries = [change(deck) for _, change in loop.OP_FALLBACKS]
     assert tries[1] == deck
     assert "gminsteps=40" in tries[2]
+

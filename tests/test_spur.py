@@ -119,3 +119,50 @@ def test_cycle_means_refuses_bad_edges():
         spurmeas.cycle_means(t, v, [1 / FREF, 9 / FREF])
     with pytest.raises(MeasureError):
         spurmeas.cycle_means(t[::500], v[::500], [1 / FREF, 2 / FREF])
+
+
+def harmonics(n=16):
+    return FREF * np.arange(1, n + 1)
+
+
+def test_input_capacitance_known_answer_not_off_by_two_pi():
+    # 88.8 fF behind 50 ohm (a varactor's channel): the capacitance is read at the first frequency
+    f = harmonics()
+    w = 2 * math.pi * f
+    y = 1 / (50.0 + 1 / (1j * w * 88.8e-15))
+    assert spurmeas.input_capacitance(f, y) == pytest.approx(88.8e-15, rel=1e-3)
+    # a pure capacitance of twice the value reads twice
+    assert spurmeas.input_capacitance(f, 1j * w * 177.6e-15) == pytest.approx(177.6e-15, rel=1e-9)
+
+
+def test_input_capacitance_refuses_a_port_that_is_not_a_capacitance():
+    f = harmonics()
+    w = 2 * math.pi * f
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f, np.full(len(f), 1e-3 + 0j))               # a resistor
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f, 1 / (1j * w * 1e-9))                     # an inductor
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f, 1e-3 + 1j * w * 88.8e-15)                # 88.8 fF across 1 kohm
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f, 1j * w * 88.8e-15 * (1 + f / f[-1]))      # doubles across the span
+    # the same capacitance moving only 5 % passes, read at the first frequency
+    c = spurmeas.input_capacitance(f, 1j * w * 88.8e-15 * (1 + 0.05 * (f - f[0]) / (f[-1] - f[0])))
+    assert c == pytest.approx(88.8e-15, rel=1e-9)
+
+
+def test_input_capacitance_refuses_garbled_input():
+    f = harmonics()
+    y = 1j * 2 * math.pi * f * 88.8e-15
+    bad = y.copy()
+    bad[3] = complex(float("nan"), 0.0)
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f, bad)
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f[::-1], y[::-1])                             # frequencies falling
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f[:1], y[:1])                                 # one frequency
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance(f, y[:-1])
+    with pytest.raises(MeasureError):
+        spurmeas.input_capacitance([], [])

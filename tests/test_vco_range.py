@@ -1,7 +1,9 @@
-"""Tests of benches/vco_range.py's band figures (signals with known answers)."""
+"""Tests of benches/vco_range.py: its band figures, its measurement of a run, its presets and rounds (signals with
+known answers)."""
 import importlib.util
 import os
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -92,3 +94,166 @@ def test_extremes_in_the_middle_other_order():
     assert fig["overlap_min_pct"] == pytest.approx(-70 / 60 * 100)
     assert fig["coarse_step_max_mhz"] == pytest.approx(160.0)
     assert fig["span_min_mhz"] == pytest.approx(60.0)
+
+
+# ---- the bench's measurement of one run, its presets and its rounds ----------------------------------------------
+F0 = 5.0e9
+VDD = 1.2
+
+
+def write_run(path, t_stop=4e-9, amp=lambda t: 0.8 + 0 * t, coil=lambda t: 0.025 + 0 * t, columns=None, dt=2e-12):
+    """A wrdata file like the bench's: v(outp) - v(outn) = amp(t) sin(w t), the coil's circulating current
+    coil(t) cos(w t) (at its peak at t = 0, when the differential voltage crosses zero), on a 4 mA common
+    current."""
+    t = np.arange(0.0, t_stop + dt / 2, dt)
+    w = 2 * np.pi * F0
+    vd = amp(t) * np.sin(w * t)
+    circ = coil(t) * np.cos(w * t)
+    vectors = {"v(outp)": VDD + vd / 2, "v(outn)": VDD - vd / 2,
+               "l.xl.lp#branch": -0.002 + circ, "l.xl.ln#branch": -0.002 - circ}
+    names = columns if columns is not None else list(vectors)
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
+        for k, tk in enumerate(t):
+            handle.write(f" {tk:.12e} " + " ".join(f"{vectors[n][k]:.12e}" for n in names) + "\n")
+    return str(path)
+
+
+def test_measure_settled_run(tmp_path):
+    # a settled run: 5 GHz, 0.8 V, 25 mA in the coil that started at 1.02 times a 24.51 mA preset
+    path = write_run(tmp_path / "run.dat")
+    freq, amp, swing, gain = vco_range.measure(path, 4e-9, 0.025 / 1.02)
+    assert freq == pytest.approx(F0, rel=1e-5)
+    assert amp == pytest.approx(0.8, rel=1e-3)
+    # the circulating current is (i_p - i_n) / 2: 25 mA, not 50 mA
+    assert swing == pytest.approx(0.025, rel=2e-3)
+    assert gain == pytest.approx(1.02, rel=1e-6)
+
+
+def test_measure_reads_the_frequency_only_once_settled(tmp_path):
+    # the amplitude grows from 0.4 V and settles by 1.2 ns; the frequency is still read right (5 GHz), and the
+    # coil's swing is the settled one, not the start's
+    grow = lambda t: 0.8 - 0.4 * np.exp(-t / 0.15e-9)  # noqa: E731
+    path = write_run(tmp_path / "run.dat", t_stop=6e-9, amp=grow, coil=lambda t: 0.025 * grow(t) / 0.8)
+    freq, amp, swing, _ = vco_range.measure(path, 6e-9, 0.0125)
+    assert freq == pytest.approx(F0, rel=1e-5)
+    assert amp == pytest.approx(0.8, rel=1e-3)
+    assert swing == pytest.approx(0.025, rel=2e-3)
+
+
+@pytest.mark.parametrize("amp", [
+    lambda t: 0.4 + 0.1 * t / 1e-9,             # still growing at the end
+    lambda t: 0.8 * np.exp(-t / 2e-9),          # decaying: a band that does not sustain
+])
+def test_measure_unsettled_amplitude_fails(tmp_path, amp):
+    path = write_run(tmp_path / "run.dat", amp=amp)
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.measure(path, 4e-9, 0.025)
+
+
+def test_measure_bad_runs_fail(tmp_path):
+    good = write_run(tmp_path / "good.dat")
+    # the run stopped before its end
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.measure(good, 5e-9, 0.025)
+    # the operating point lost the preset: the coil started at half of it
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.measure(good, 4e-9, 0.05)
+    # a coil current missing
+    path = write_run(tmp_path / "short.dat", columns=["v(outp)", "v(outn)", "l.xl.lp#branch"])
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.measure(path, 4e-9, 0.025)
+    # no file, and a garbled one
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.measure(str(tmp_path / "none.dat"), 4e-9, 0.025)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(open(good).read().replace("e-03", "e-0x", 1))
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.measure(str(garbled), 4e-9, 0.025)
+
+
+def test_coil_swing_takes_the_last_cycles():
+    # the current steps from 30 mA to 20 mA half-way: the swing is the last eight cycles' 20 mA
+    t = np.arange(0.0, 8e-9, 2e-12)
+    w = 2 * np.pi * F0
+    level = np.where(t < 4e-9, 0.030, 0.020)
+    swing = vco_range.coil_swing(t, np.sin(w * t), level * np.cos(w * t), -level * np.cos(w * t))
+    assert swing == pytest.approx(0.020, rel=2e-3)
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.coil_swing(t[:500], np.sin(w * t[:500]), np.cos(w * t[:500]), -np.cos(w * t[:500]))
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        bad = np.cos(w * t)
+        bad[100] = np.nan
+        vco_range.coil_swing(t, np.sin(w * t), bad, -np.cos(w * t))
+
+
+def rows(freq_low, freq_high, swing_low, swing_high, gain=1.25):
+    return [(freq_low, 0.8, swing_low, gain), (freq_high, 0.8, swing_high, gain)]
+
+
+def test_preset_extrapolates_from_the_two_nearest_bands():
+    measured = {0: rows(5.30e9, 5.35e9, 0.0250, 0.0260), 1: rows(5.28e9, 5.33e9, 0.0248, 0.0257)}
+    low, high = vco_range.preset(measured, 2)
+    # one step on: 24.6 mA and 25.4 mA of swing, divided by the start gain 1.25 (not multiplied)
+    assert low[0] == pytest.approx(0.0246 / 1.25)
+    assert high[0] == pytest.approx(0.0254 / 1.25)
+    assert low[1] == pytest.approx(vco_range.RUN_CYCLES / 5.26e9)
+    assert high[1] == pytest.approx(vco_range.RUN_CYCLES / 5.31e9)
+    # two steps on, and the same from a dict in the other order
+    low3, _ = vco_range.preset({1: measured[1], 0: measured[0]}, 3)
+    assert low3[0] == pytest.approx(0.0244 / 1.25)
+    assert low3[1] == pytest.approx(vco_range.RUN_CYCLES / 5.24e9)
+    # with more bands measured, the two nearest are used: bands 2 and 3, not 0 and 1
+    measured[2] = rows(5.26e9, 5.31e9, 0.0200, 0.0210)
+    measured[3] = rows(5.24e9, 5.29e9, 0.0190, 0.0200)
+    low4, high4 = vco_range.preset(measured, 4)
+    assert low4[0] == pytest.approx(0.0180 / 1.25)
+    assert high4[0] == pytest.approx(0.0190 / 1.25)
+
+
+def test_preset_interpolates_between_bands():
+    measured = {0: rows(5.3e9, 5.4e9, 0.026, 0.027), 31: rows(4.6e9, 4.7e9, 0.020, 0.021)}
+    (i_low, t_low), _ = vco_range.preset(measured, 20)
+    share = 20 / 31
+    assert i_low == pytest.approx((0.026 + share * (0.020 - 0.026)) / 1.25)
+    assert t_low == pytest.approx(vco_range.RUN_CYCLES / (5.3e9 + share * (4.6e9 - 5.3e9)))
+
+
+def test_preset_bad_input_fails():
+    with pytest.raises(ValueError):
+        vco_range.preset({0: rows(5.3e9, 5.35e9, 0.025, 0.026)}, 2)
+    with pytest.raises(ValueError):
+        vco_range.preset({0: rows(5.3e9, 5.35e9, 0.025, 0.026), 1: rows(5.28e9, 5.33e9, 0.025, 0.026)[:1]}, 2)
+    # a swing that extrapolates to below zero
+    with pytest.raises(ValueError):
+        vco_range.preset({0: rows(5.3e9, 5.35e9, 0.025, 0.026), 1: rows(5.28e9, 5.33e9, 0.005, 0.006)}, 3)
+    # the band asked for is one of the measured ones
+    with pytest.raises(ValueError):
+        vco_range.preset({0: rows(5.3e9, 5.35e9, 0.025, 0.026), 1: rows(5.28e9, 5.33e9, 0.024, 0.025)}, 1)
+
+
+def test_rounds_cover_every_band_once_with_presets_before_them():
+    order = vco_range.rounds()
+    assert order[0] == list(vco_range.FIRST)
+    flat = [code for codes in order for code in codes]
+    assert sorted(flat) == list(vco_range.CODES)
+    done = set(order[0])
+    for codes in order[1:]:
+        assert 1 <= len(codes) <= vco_range.MAX_PARALLEL
+        assert len(done) >= 2
+        done.update(codes)
+
+
+def test_deck_runs_low_then_high_with_their_presets(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = vco_range.deck(5, 1.2, [(0.3, 0.0211, 3.6e-9, "lo.dat"), (0.9, 0.0222, 3.7e-9, "hi.dat")])
+    # CB = 5 is 00101; the fine bank at 0000111
+    assert "XVCO vdd 0 outp outn vctrl 0 0 vdd 0 vdd 0 0 0 0 vdd vdd vdd ibvco vcoen vco" in text
+    first, second = text.split("alter vc dc = 0.9")
+    assert "VC vctrl 0 0.3" in first and "PULSE(2.110000e-02 0 0 10p 10p 1 2)" in first
+    assert "tran 4e-12 3.600000e-09 0 4e-12" in first and "wrdata lo.dat" in first
+    assert "[ 2.220000e-02 0 0 10p 10p 1 2 ]" in second
+    assert "tran 4e-12 3.700000e-09 0 4e-12" in second and "wrdata hi.dat" in second
+    with pytest.raises(ValueError):
+        vco_range.code_levels(32)

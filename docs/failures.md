@@ -49,6 +49,19 @@ showed them; all are schematic runs (no layout exists yet).
   estimate of 58 cycles was optimistic by about a factor of 3. Fix: 170 cycles (benches/loop.py, SETTLE_CYCLES):
   2.25 ps at tt (development run); the run takes about 10 minutes more a corner.
 
+- **A frequency window that opened too early at slow.** To shorten bench loop's oscillator runs, DIVRST was
+  released at 4 and then 6 ns and the frequency read from the moment the tank's amplitude had settled within 2 %
+  (4.3 ns at band 15, slow). At slow that read band 6 at 4988.3 MHz at VMID against 5005.0 MHz from the 8 ns
+  window (development runs of the bench's oscillator runs with the slow corner's netlist): the frequency still
+  rises by about 16 MHz after the amplitude has settled, so band 6 no longer reached 5 GHz and the bench chose band
+  5. Fix: the release and window stay at 8 ns; the settled-amplitude check before the release stays.
+- **sign_ok 0 at slow in band 5** (bench loop at slow, a development run with that early window). In band 5 the
+  5 GHz point lies at VCTRL = 0.432 V, 33 mV above VLO. Both ten-cycle runs moved C1 down: -1.6 mV over ten
+  cycles with DIV lagging by 39 ps, -5.6 mV with it leading by 40 ps. The pump's response to the two errors is
+  4.0 mV apart, as at tt (6.7 mV), but a common drift of about -3.6 mV in ten cycles (+0.7 mV at tt, band 15)
+  outweighs it; the settling run in band 5 still settled (16.0 ps worst, 2.6 ps drift, mean -15.6 ps against
+  -11.9 ps in band 6). Not mended: with the 8 ns window the bench chooses band 6 (0.506 V) again, and the whole
+  loop near VLO at slow is not examined further in this release.
 - **lock_tt's drift** (row lock_tt_drift, 17.5 ps against 5 ps at tt, 60 reference cycles). The whole-transistor
   run, like the settling run, carries the 120 ps step's undershoot, which decays with about R·C1. Attempts:
   1. 60 cycles from presets found by probes in place (the architecture's estimate of 58 cycles): 17.5 ps in CI's
