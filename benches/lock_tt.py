@@ -249,7 +249,16 @@ def lock_figures(path, r_ohm, c1_f, v0=None):
             "c1_end": float(wave[f"v({C1_NODE})"][-1])}
 
 
+HIGHER_PRIORITY = -5    # niceness of this bench and its ngspice runs where the user may raise it (root): the lock
+                        # run is CI's longest chain, and the other benches, two or three runs at a time, would otherwise
+                        # share its core (the work and its results are the same)
+
+
 def main():
+    try:
+        os.nice(HIGHER_PRIORITY)
+    except PermissionError:
+        print("lock_tt: runs at the normal priority (raising it needs root)", file=sys.stderr)
     folder = loop.env("SIGNOFF_DIR")
     vdd = float(loop.env("SIGNOFF_VDD"))
     # three probes at once (the probe rounds are on this bench's critical path, and lock_tt on CI's)

@@ -7,14 +7,14 @@
 * Two runs of the same circuit, each sweeping from -118 ps (after three start cycles from -136 ps) to +136 ps:
 *   1. a coarse sweep that places the second: 24 offsets 11 ps apart, run with time steps of at most 30 ps. Its
 *      INWIN, read here, brackets each edge of the window between two of its offsets; its coarse time steps move
-*      the REF and DIV edges at the PFD's inputs by up to 4 ps, and so its decisions, against a run with 10 ps
-*      steps (at tt).
+*      the REF and DIV edges at the PFD's inputs, and its decisions with them, by up to 4 ps against a run with
+*      10 ps steps (at tt): hence the margins of the second run.
 *   2. the measured sweep: 1.5 ps a cycle from 6 ps below to 6 ps above each bracket, and steps of at most 40 ps
 *      between them and out to the sweep's ends (where INWIN only shows low, high and low again); time steps of
 *      at most 10 ps, as the edges of REF and DIV at the PFD's inputs take about 30 ps and their crossings on
 *      that grid give each offset to about 0.2 ps.
 * One sweep of 1.5 ps a cycle over all of the range where an edge could lie took 112 cycles; the two runs take
-* 27 and about 40. benches/lockdet_post.py reads the second run's waveforms and prints the window for each sign,
+* 27 and about 43. benches/lockdet_post.py reads the second run's waveforms and prints the window for each sign,
 * only from a sweep that found both of its edges between two of its 1.5 ps steps. A first run that does not find
 * one window inside its sweep ends the bench with no figure.
 .param tref=6.4n td=2n

@@ -31,7 +31,7 @@ latched UP pulse.
 
 ## Results
 
-Figures from CI's run of commit c3026ea on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-22;
+Figures from CI's run of commit 0ee6084 on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-22;
 `signoff run signoff/horizonclock.toml` ended **SIGNOFF OPEN**: 79 of 103 rows met, every other row on the pending
 list; the three faults caught). Source: **schematic** (xschem cells with estimated wire loads; nothing is drawn or
 extracted yet), **model** (the real-number model, fitted at the corner to schematic block runs by its own bench),
@@ -41,21 +41,21 @@ or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives
 
 | row (specification) | limit | tt | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| oscillator range, lowest / highest | ≤ 4.90 / ≥ 5.10 GHz | 4.645 / 5.372 | 4.443 / 5.163 | 4.866 / 5.598 | schematic, vco_range | met |
-| least overlap of adjacent bands | ≥ 30 % | 46.5 % | 37.6 % | 54.9 % | schematic, vco_range | met |
-| closed-loop bandwidth (5 points a corner) | 2.5–5.5 MHz | 3.79–4.52 | 4.54–5.44 | 3.67–3.92 | model, model | met |
+| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.645 / 5.364 | 4.444 / 5.160 | 4.862 / 5.586 | schematic, vco_range | met |
+| least overlap of adjacent bands | ≥ 30 % | 43.5 % | 33.6 % | 53.0 % | schematic, vco_range | met |
+| closed-loop bandwidth (5 points a corner) | 2.5–5.5 MHz | 3.80–4.52 | 4.53–5.45 | 3.69–3.92 | model, model | met |
 | peaking (5 points a corner) | ≤ 1.5 dB | 0.73–0.81 | 0.57–0.63 | 0.93–0.96 | model, model | met |
 | cold-start lock from ENA, band search included | ≤ 12 µs | 4.56 | 6.07 | 4.46 | model, model | met |
 | relock after a 10 µs hold (DIV early and late) | ≤ 1 µs | 0.68 | 0.42 | 0.88 | model, model | met |
-| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 27.6 ps | – | – | schematic, lock_tt | met |
+| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 28.1 ps | – | – | schematic, lock_tt | met |
 | whole loop: start error / INWIN cycles / power | ≥ 100 ps / 32 / ≤ 30 mW | 118.9 ps / 32 / 16.96 mW | – | – | schematic, lock_tt | met |
-| whole loop: drift (error still to decay) | ≤ 5 ps | 17.5 ps | – | – | schematic, lock_tt | **missed** (pending; 2.5 ps in the 170-cycle run below) |
+| whole loop: drift (error still to decay) | ≤ 5 ps | 17.9 ps | – | – | schematic, lock_tt | **missed** (pending; 2.5 ps in the 170-cycle run below) |
 | settling run: worst error / start / drift | ≤ 50 / ≥ 100 / ≤ 5 ps | 13.0 / 117.2 / 2.25 | 12.3 / 117.0 / 2.11 | 15.3 / 117.7 / 2.10 | schematic, loop | met |
 | ten cycles on transistors: count, pump's sign | 32, 1 | 32, 1 | 32, 1 | 32, 1 | schematic, loop | met |
 | model against the settling run | ≤ 20 % | 12.8 % | 15.4 % | 15.3 % | model and schematic, loop | met |
-| reference spur | ≤ −40 dBc | −80.4 | −77.1 | −83.6 | schematic (the schematic oscillator's gain), spur | met |
-| static phase error | ±30 ps | −6.0 ps | −9.2 ps | −3.1 ps | schematic, pfd_cp | met |
-| static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −36.8…+16.9 ps | – | – | schematic, pfd_cp | **missed** (pending) |
+| reference spur | ≤ −40 dBc | −80.5 | −77.1 | −83.7 | schematic (the schematic oscillator's gain), spur | met |
+| static phase error | ±30 ps | −7.3 ps | −9.8 ps | −3.2 ps | schematic, pfd_cp | met |
+| static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −37.9…+16.6 ps | – | – | schematic, pfd_cp | **missed** (pending) |
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 70; 0 | – | – | RTL, logic, logic_reset | met |
 | integrated jitter; logic flow; bring-up | see specification | | | | noise, flow, bringup | not built (pending) |
 
@@ -68,12 +68,14 @@ and device voltage at slow, divider and output buffer at 6 GHz at slow, output b
 Plots from the same run (`make plots`, generator `docs/plots.py`): `docs/lock_tt.png` (PFD error and VCTRL of the
 whole transistor loop at tt) and `docs/vco_bands.png` (the 32 bands at each corner).
 
-Times in that run, on 8 cores with every bench in parallel: CI 3937 s and 364 CPU-minutes of its children
-(budget 45 minutes and 300 CPU-minutes, aim 30 minutes: **missed**, pending as ci_time); `signoff run` 3600 s for
-the rows, then 297 s for the three faults. Wall time a corner, under that load: lock_tt 43.3 min (started 17 min
-in; budget 40), loop 36–42 min (budget 15; its 170-cycle settling run about 25 of them), vco_range 10 (budget 6),
-spur 9 (budget 3), lockdet 8–9, refbuf 6–6.5, model 5–6 (budget 3), vco 4–4.5, div16 and div16_first 2.3–2.7,
-cmpwin, pfd, pfd_cp_window 1–2, pfd_cp under 1 a sample, the rest under 1.
+Times in that run, on 8 cores with every bench in parallel: CI 2760 s (46.0 minutes) and 265 CPU-minutes of its
+children (budget 45 minutes and 300 CPU-minutes: CPU met, wall time **missed** by one minute; aim 30 minutes
+missed; pending as ci_time); `signoff run` 2497 s for the rows, then 221 s for the three faults. Wall time a corner,
+under that load: lock_tt 33.5 min (started 8.1 min in, its lock run about 30 of them; budget 40), loop 27–32 min
+(budget 15; three runs at a time below lock_tt's priority, its 170-cycle settling run most of it), model 5.7–5.9
+(budget 3), vco_range 5.5 (budget 6), spur 2.8–4.5 (budget 3), vco, refbuf, div16, lockdet and div16_first 2.2–3.2,
+cmpwin 1.1–1.3, the rest under 1 (pfd_cp 0.2–0.3 a sample). Since that run lock_tt raises its own priority
+(niceness −5 where the user may, as root), not yet measured in a full CI run.
 
 ## Set-up
 

@@ -49,6 +49,16 @@ showed them; all are schematic runs (no layout exists yet).
   estimate of 58 cycles was optimistic by about a factor of 3. Fix: 170 cycles (benches/loop.py, SETTLE_CYCLES):
   2.25 ps at tt (development run); the run takes about 10 minutes more a corner.
 
+- **CI over its budget** (65.6 minutes and 364 CPU-minutes, commit c3026ea, against 45 and 300). Cause: every
+  bench read for longer than its measurement needed, and lock_tt, the longest chain, started 17 minutes in behind
+  them. Fix (commit 0ee6084): lock_tt's probes in two rounds; bench loop's ten-cycle runs released after reference
+  edge 1 (as lock_tt's) and its runs in three lanes; vco_range from an enabled oscillator with preset coil
+  currents; spur with VCTRL's load measured in the bench and shorter lock runs; the model's band runs shorter and
+  its sweep and divider runs merged; pfd_cp (7 cycles, the pump's copy out of the transient), lockdet (a coarse
+  sweep that places a fine one) and refbuf (sources that start settled, 80 ns). CI: 46.0 minutes and 265
+  CPU-minutes; the wall time still misses by one minute (pending: ci_time). Tried and dropped: the settling run at
+  20 and 40 ps steps (PFD errors moved by up to 3.9 and 14.3 ps against 10 ps) and at 20 and 30 ps with trtol = 1
+  (within 0.8 and 1.3 ps, but no faster, from rejected steps).
 - **A frequency window that opened too early at slow.** To shorten bench loop's oscillator runs, DIVRST was
   released at 4 and then 6 ns and the frequency read from the moment the tank's amplitude had settled within 2 %
   (4.3 ns at band 15, slow). At slow that read band 6 at 4988.3 MHz at VMID against 5005.0 MHz from the 8 ns
@@ -93,6 +103,17 @@ showed them; all are schematic runs (no layout exists yet).
 - **An initial condition across the tank stalled the run.** The DC solution put 70 mA through the coil and the
   run stopped with "timestep too small". Fix: the vco benches start the tank with a 100 ps current kick into OUTP;
   the loop benches use a 20 mV differential initial condition.
+- **vco_range read bands that had not settled.** Its runs started the tank at VCOEN's edge and read the frequency
+  from 6 to 10 ns; the settled-amplitude measure (tools/pllmeas.settled_amplitude) failed on all 64 of its tt
+  waveforms (a development run of the bench). Cause: VCOEN's edge pulls the tail's gate from 0.720 to 0.623 V
+  through the enable device's gate capacitance, and the gate recovers through its RC filter with about 18 ns, so
+  at 10 ns the tail current, the amplitude (0.70 V on its way to 0.86 V) and the frequency were still moving; the
+  readings were up to 8 MHz high at VCTRL high (CB 0: 5.3717 GHz at 10 ns, 5.3644 GHz settled). Fix in the bench:
+  VCOEN is high from the start, the tank starts from a coil current set at the operating point (the first bands
+  from a small one, later bands preset to the swing extrapolated from the two bands measured before them), and a
+  band's frequency is read only once its amplitude has settled; a band that has not settled fails and prints no
+  figure. The gate's disturbance at VCOEN itself is the oscillator's start-up repair, not built yet (pending:
+  vco_repairs).
 - **Unit cells silently missing from the netlist.** A bare `vco_coarse.sym` reference was not found and xschem
   wrote only "IS MISSING" comments; a pin direction unlike the schematic's made xschem exit with no log. Fix: the
   symbols are referenced as `cells/vco_coarse.sym`, and every unit-cell pin is `iopin`.

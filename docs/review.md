@@ -31,7 +31,7 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T3 | the lock detector's window came from gate delays | cells/lockdet.sch: an RC delay compared with an undelayed copy through matched gates, latched; lockdet bench sweep ±120 ps, both signs at every corner; row lock_tt_inwin | built; the two signs' mean is centred (41.7/46.9/38.7 ps) but they differ by twice the PFD-and-pump skew: up 56.5 ps at slow, dn 34.3/33.7 ps at tt/fast (pending); lock_tt_inwin in CI |
 | T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner, with the pump's charge per ps of PFD error near lock (measured by the model's characterisation from the PFD, pump and filter), not its DC current | bench model at every corner in CI (figures in the README); the small-signal pump gain is 14–39 % above the DC current, which puts slow's widest bandwidth 1 % inside 5.5 MHz |
 | T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of the run | the settling run (bench loop) runs 170 reference cycles and meets lock_settle_drift at every corner; lock_tt runs the 60 cycles its 40 minutes allow and misses lock_tt_drift (pending, three attempts: 60 cycles; the filter and ICP code in the model; the long run of 170 cycles outside CI, `make lock-long`) |
-| T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | VCO repairs (tail bias held, start-up margin, vco_range measuring settled bands only) | not built yet: the oscillator's release (pending: vco_repairs) |
+| T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | VCO repairs (tail bias held, start-up margin, vco_range measuring settled bands only) | vco_range reads each band only once its amplitude has settled (tests/test_vco_range.py; run in CI); the tail bias held at VCOEN and the start-up margin not built yet (pending: vco_repairs) |
 | T7 | varactor gate oxide above the budget | VCO repairs (AC-coupled varactor gates) | not built yet: the oscillator's release (pending: vco_device_voltage) |
 | T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | dropped-count case passes in the logic bench; the 6.0 GHz divider path still misses at slow (pending: outbuf_ckdiv_div2_6g0) |
 | T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
@@ -41,4 +41,4 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T13 | lock_tt with a behavioural settling run for its presets could not finish in 30 minutes | no behavioural run in lock_tt: the pump-off probe gives the presets; lock_tt ≤ 40 min, CI ≤ 45 min | README times from CI's run; ci_time in pending where the budget or the aim is missed |
 | T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | preload built (first DIV 25 cycles after the release); the ±200 ps row misses at every corner (pending: div16_first_div_error); the model's relock cases with DIV 200 ps early and late meet the relock row |
 | T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | ICP<2:0> built, Icp·R within ±6 % at every corner; charge per ps missed (pending); bandwidth at every corner in bench model |
-| T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | CI on a clean clone (commit c3026ea): 65.6 minutes and 364 CPU-minutes against 45 and 300 (pending: ci_time, with each bench's time in the README); bench loop, model, spur and vco_range now run below lock_tt's priority |
+| T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | CI on a clean clone (commit 0ee6084): 46.0 minutes and 265 CPU-minutes against 45 and 300 (commit c3026ea: 65.6 and 364); pending: ci_time, with each bench's time in the README; loop, model, spur and vco_range run below lock_tt's priority, lock_tt above the rest where it may |
