@@ -18,7 +18,8 @@ Every frequency is read only once the amplitude has settled (tools/pllmeas.settl
 2 % of the final amplitude, 16 cycles at least), from then to the run's end; a band whose amplitude grows, decays or
 has not settled fails and prints no figure (and the bands below it, which need its preset, are not run).
 Prints fmin_ghz, fmax_ghz, overlap_min_pct (locked rows) and overlap_min_code, coarse_step_max_mhz,
-span_min_mhz, step_span_ratio. Exits non-zero, printing no figure, when a run or a measurement fails.
+span_min_mhz, step_span_ratio (the worst adjacent pair's step over that pair's smaller span) and step_span_code.
+Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
 import os
@@ -208,7 +209,8 @@ def band_figures(fmin, fmax):
     """Figures of the coarse bands. fmin[k], fmax[k]: band k's frequency (Hz) at VCTRL = 0.3 V and vdd - 0.3 V;
     CB = 0 is the highest band, so band k + 1 lies below band k.
     overlap(k) = (fmax[k+1] - fmin[k]) / span(k), span(k) = fmax[k] - fmin[k]; the step between k and k + 1 is the
-    larger of fmin[k] - fmin[k+1] and fmax[k] - fmax[k+1]."""
+    larger of fmin[k] - fmin[k+1] and fmax[k] - fmax[k+1], and that pair's ratio is its step over the smaller of
+    its two spans."""
     if len(fmin) != len(fmax) or len(fmin) < 2:
         raise ValueError("need at least two bands with both ends")
     spans = [hi - lo for lo, hi in zip(fmin, fmax)]
@@ -216,7 +218,9 @@ def band_figures(fmin, fmax):
         raise ValueError(f"band {spans.index(min(spans))}: VCTRL up does not raise the frequency")
     overlaps = [(fmax[k + 1] - fmin[k]) / spans[k] * 100 for k in range(len(fmin) - 1)]
     steps = [max(fmin[k] - fmin[k + 1], fmax[k] - fmax[k + 1]) for k in range(len(fmin) - 1)]
+    ratios = [steps[k] / min(spans[k], spans[k + 1]) for k in range(len(steps))]
     worst = min(range(len(overlaps)), key=lambda k: overlaps[k])
+    worst_pair = max(range(len(ratios)), key=lambda k: ratios[k])
     return {
         "fmin_ghz": min(fmin) / 1e9,
         "fmax_ghz": max(fmax) / 1e9,
@@ -224,7 +228,8 @@ def band_figures(fmin, fmax):
         "overlap_min_code": worst,
         "coarse_step_max_mhz": max(steps) / 1e6,
         "span_min_mhz": min(spans) / 1e6,
-        "step_span_ratio": max(steps) / min(spans),
+        "step_span_ratio": ratios[worst_pair],
+        "step_span_code": worst_pair,
     }
 
 

@@ -25,7 +25,20 @@ def test_known_bands():
     # steps: max(20, 30) = 30 MHz and max(10, 20) = 20 MHz
     assert fig["coarse_step_max_mhz"] == pytest.approx(30.0)
     assert fig["span_min_mhz"] == pytest.approx(20.0)
-    assert fig["step_span_ratio"] == pytest.approx(1.5)
+    # each pair over its smaller span: 30/30 and 20/20
+    assert fig["step_span_ratio"] == pytest.approx(1.0)
+
+
+def test_step_span_each_pair_in_either_order():
+    # spans 100, 90, 70, 60 MHz and steps 60, 50, 30 MHz: the pairs give 60/90, 50/70 and 30/60, the worst in the
+    # middle; the largest step over the smallest span of the whole set (60/60) mixes bands and reads 1.0
+    fig = vco_range.band_figures([5.300e9, 5.250e9, 5.220e9, 5.200e9], [5.400e9, 5.340e9, 5.290e9, 5.260e9])
+    assert fig["step_span_ratio"] == pytest.approx(50 / 70)
+    assert fig["step_span_code"] == 1
+    # spans 100, 90, 80, 60 and steps 70, 50, 40: 70/90, 50/80, 40/60, the worst now at the head
+    fig = vco_range.band_figures([5.300e9, 5.240e9, 5.200e9, 5.180e9], [5.400e9, 5.330e9, 5.280e9, 5.240e9])
+    assert fig["step_span_ratio"] == pytest.approx(70 / 90)
+    assert fig["step_span_code"] == 0
 
 
 def test_worst_overlap_in_either_order():
@@ -65,7 +78,9 @@ def test_extremes_in_the_middle_of_the_band_set():
     assert fig["span_min_mhz"] == pytest.approx(50.0)
     # steps: max(20, -10) = 20, max(40, 60) = 60, max(90, 110) = 110, max(-40, -40) = -40: the largest at 2 -> 3
     assert fig["coarse_step_max_mhz"] == pytest.approx(110.0)
+    # pairs: 20/60, 60/70, 110/50, -40/50: the worst at 2 -> 3
     assert fig["step_span_ratio"] == pytest.approx(110.0 / 50.0)
+    assert fig["step_span_code"] == 2
     # overlaps: (5.170-5.100)/60 = 116.7 %, (5.110-5.080)/90 = 33.3 %, (5.000-5.040)/70 = -57.1 %, (5.040-4.950)/50
     # = 180 %: the least at code 2
     assert fig["overlap_min_pct"] == pytest.approx(-40 / 70 * 100)
