@@ -1,14 +1,14 @@
-outbuf bench: 5 GHz differential tank swing (0.34 V peak a side) through 200 ohm a side, CKP/CKN into 2 x 50 fF each, CKDIV into div2
-* Stimulus at the bench's edge: the VCO's outputs swing around vdd; the VCO bench measures a differential amplitude of
-* 0.685 V peak at tt (1.37 V peak to peak), so each side here is 0.34 V peak, a little under the planned +-0.4 V.
+outbuf bench: 5 GHz differential tank swing (0.32 V peak a side) through 200 ohm a side, CKP/CKN into 2 x 50 fF each, CKDIV into div2
+* Stimulus at the bench's edge: the VCO's outputs swing around vdd, and its amplitude row allows 0.64 to 0.96 V peak
+* differential. The bench drives the low end, 0.32 V peak a side.
 * 200 ohm a side stands in for the tank's impedance. The sources also carry ac 1 for the input-capacitance run.
 * Prints, from 8 ns on (the AC couplings and self-biased stages have settled by then; at 6 ns the slow corner still
 * showed a 1.5 % p/n duty skew): swing, duty (mean over 10 cycles), frequency and 10-90 % edges of CKP, CKN and CKDIV,
 * the power (supply and IBBUF), the input capacitance of each side at 5 GHz, and the VCO cycles per D2 cycle of div2
 * clocked by CKDIV at 5.0 and 4.2 GHz (the band search sweeps the whole VCO range; 6.0 GHz is in the outbuf_6g bench).
 VDD vdd 0 {vdd}
-VINP sp 0 dc {vdd} ac 1 sin({vdd} 0.34 5e9 0 0 0)
-VINN sn 0 dc {vdd} ac 1 180 sin({vdd} 0.34 5e9 0 0 180)
+VINP sp 0 dc {vdd} ac 1 sin({vdd} 0.32 5e9 0 0 0)
+VINN sn 0 dc {vdd} ac 1 180 sin({vdd} 0.32 5e9 0 0 180)
 RSP sp inp 200
 RSN sn inn 200
 
@@ -32,6 +32,8 @@ xd2 vdd 0 ckdiv d2 0 div2
 XCD d2 0 cap_cmim w=2.58e-6 l=2.58e-6 m=1
 
 .options method=trap
+* more DC iterations: at ss, 1.14 V, -40 C the default limit stops before the self-biased stages settle
+.options itl1=1000 itl6=1000
 * max step 3.3 ps: 60 steps a cycle at 5 GHz
 .tran 1p 12n 0 3.3p
 
@@ -125,8 +127,8 @@ echo "power_mw = $&pmw"
 set fset = ( 50 42 )
 foreach fq $fset
   if $fq = 42
-    alter @vinp[sin] = [ $vs 0.34 4.2e9 0 0 0 ]
-    alter @vinn[sin] = [ $vs 0.34 4.2e9 0 0 180 ]
+    alter @vinp[sin] = [ $vs 0.32 4.2e9 0 0 0 ]
+    alter @vinn[sin] = [ $vs 0.32 4.2e9 0 0 180 ]
     run
   end
   let hd = v(vdd)[0]/2

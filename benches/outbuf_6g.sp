@@ -1,10 +1,10 @@
-outbuf at the top of the VCO range: 6.0 GHz differential tank swing (0.34 V peak a side) through 200 ohm a side, CKDIV into div2
+outbuf at the top of the VCO range: 6.0 GHz differential tank swing (0.32 V peak a side) through 200 ohm a side, CKDIV into div2
 * Same circuit, source and loads as the outbuf bench, at 6.0 GHz (the band search sweeps the whole VCO range).
 * Prints, from 8 ns on: VCO cycles (CKDIV rises) per D2 rise over 6 D2 cycles, and the duty (mean over 10 cycles)
 * of CKP and CKDIV.
 VDD vdd 0 {vdd}
-VINP sp 0 dc {vdd} sin({vdd} 0.34 6e9 0 0 0)
-VINN sn 0 dc {vdd} sin({vdd} 0.34 6e9 0 0 180)
+VINP sp 0 dc {vdd} sin({vdd} 0.32 6e9 0 0 0)
+VINN sn 0 dc {vdd} sin({vdd} 0.32 6e9 0 0 180)
 RSP sp inp 200
 RSN sn inn 200
 
@@ -26,6 +26,8 @@ xd2 vdd 0 ckdiv d2 0 div2
 XCD d2 0 cap_cmim w=2.58e-6 l=2.58e-6 m=1
 
 .options method=trap
+* more DC iterations: at ss, 1.14 V, -40 C the default limit stops before the self-biased stages settle
+.options itl1=1000 itl6=1000
 * max step 3.3 ps: 50 steps a cycle at 6 GHz
 .tran 1p 12n 0 3.3p
 

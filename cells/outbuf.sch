@@ -19,12 +19,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBBUF}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {IBBUF 50 uA ends in this diode; 0.5 um length so the tail mirror tracks it} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT l=0.5u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT l=0.5u w=2u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IBBUF}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {tail: m=16 copies of the diode = 0.8 mA; with the 1.6 kohm loads the CML outputs swing about 0.75 V, the pair near its triode edge} 460 -60 0 0 0.2 0.2 {}
+T {tail: m=22 copies of the diode = 1.1 mA; the 1.6 kohm loads then swing about 0.75 V at slow. With m=16 and the tank at the low end of its swing (0.32 V a side) CKP's duty fell to 35 % at slow} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=15.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vb}

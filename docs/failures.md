@@ -154,6 +154,23 @@ showed them; all are schematic runs (no layout exists yet).
   slow from 49 % to 36–44 %. A CML divide-by-2 fed from CKDIV divided at 6 GHz at slow but failed at 4.2 GHz
   (slow) and 4.2–5 GHz (fast), so it was not kept. The CML stage, the CKDIV branch and the divider's input must
   be designed again together (pending).
+- **A fan-out 3–4 taper did not run at slow** (third attempt on outbuf_ckdiv_div2_6g0 and outbuf_power; scratch
+  runs on schematics, not kept). An lv inverter at fan-out 3 has 54 ps of delay at slow (38 ps and 62–65 ps edges
+  at tt). A 1–3–8–24 µm NMOS chain (P/N 1.5 to 2.2) driven by 40 ps edges at 5 GHz did not reach full swing at slow:
+  its third node stayed between 0.43 and 1.13 V. With the tank at 0.32 V a side the CML outputs swung 0.60–0.76 V
+  at slow (0.6 mA and 2 kΩ, 0.9 mA and 1.2 kΩ, or a pair without a tail), and an AC-coupled self-biased 1/2 µm
+  converter at fan-out 2–3 passed only 27–48 % of the supply at 5–6 GHz, so the chain behind it collapsed. Weak
+  cross-coupled inverters on the converter outputs (0.8 µm) latched instead (two CKP rises in 4 ns). Not fixed.
+- **The 40 ps edges at slow and 4 mW at fast do not fit together with an inverter driver.** An inverter into
+  2 × 50 fF + 10 fF with 40 ps input edges rose in 55 / 44 / 37 ps at slow for 12/24, 16/32 and 20/40 µm. The
+  20/40 µm driver alone (load and its own drain) drew 1.21 mW a side at fast, and a fan-out 3.5 chain to a 16/32 µm
+  driver drew 5.6 mW at fast and 4.1 mW at tt. Not fixed (pending: outbuf_power).
+- **CKP's duty fell to 35 % at slow at the low end of the tank's swing.** With 0.32 V a side instead of 0.34 V the
+  0.8 mA CML stage left CKP and CKN at 35 / 36 % duty with 48 ps rises. Fix: a 1.1 mA tail (m=22), which gives
+  52.5 % and 38 ps at slow; ss at −40 °C then reads 46.6 %, just under the 47 % row.
+- **No operating point at ss, 1.14 V, −40 °C.** ngspice ran out of DC iterations (gmin and source stepping failed
+  as well), not the circuit. Fix: the outbuf benches raise the limit (itl1 and itl6 of 1000), and the operating
+  point is found at every corner.
 
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
