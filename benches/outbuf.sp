@@ -3,9 +3,11 @@ outbuf bench: 5 GHz differential tank swing (0.32 V peak a side) through 200 ohm
 * differential. The bench drives the low end, 0.32 V peak a side.
 * 200 ohm a side stands in for the tank's impedance. The sources also carry ac 1 for the input-capacitance run.
 * Prints, from 8 ns on (the AC couplings and self-biased stages have settled by then; at 6 ns the slow corner still
-* showed a 1.5 % p/n duty skew): swing, duty (mean over 10 cycles), frequency and 10-90 % edges of CKP, CKN and CKDIV,
-* the power (supply and IBBUF), the input capacitance of each side at 5 GHz, and the VCO cycles per D2 cycle of div2
-* clocked by CKDIV at 5.0 and 4.2 GHz (the band search sweeps the whole VCO range; 6.0 GHz is in the outbuf_6g bench).
+* showed a 1.5 % p/n duty skew): swing, duty (mean over 10 cycles), frequency and 10-90 % edges of CKP and CKN, the
+* swing of CKDIV, the power (supply and IBBUF), the input capacitance of each side at 5 GHz, and the VCO cycles per
+* D2 cycle of div2 clocked by CKDIV at 5.0 and 4.2 GHz (6.0 GHz is in the outbuf_6g bench).
+* CKDIV is a partial swing at the slow corners (div2 AC-couples it), so it gets no duty or edge figure at half the
+* supply. VCO cycles are counted on the source's differential zero crossings, not on CKDIV.
 VDD vdd 0 {vdd}
 VINP sp 0 dc {vdd} ac 1 sin({vdd} 0.32 5e9 0 0 0)
 VINN sn 0 dc {vdd} ac 1 180 sin({vdd} 0.32 5e9 0 0 180)
@@ -45,7 +47,17 @@ let lo = v(vdd)[0]*0.1
 let hi = v(vdd)[0]*0.9
 let vsup = v(vdd)[0]
 set vs = "$&vsup"
-foreach n ckp ckn ckdiv
+let vmx = -1e3
+meas tran vmx max v(ckdiv) from=8n to=12n > /dev/null
+let vmn = -1e3
+meas tran vmn min v(ckdiv) from=8n to=12n > /dev/null
+if vmx lt -999 or vmn lt -999
+  echo "error: no swing of ckdiv"
+  quit 1
+end
+let swing = (vmx - vmn) / vsup * 100
+echo "swing_pct_ckdiv = $&swing"
+foreach n ckp ckn
   let vmx = -1e3
   meas tran vmx max v($n) from=8n to=12n > /dev/null
   let vmn = -1e3
@@ -122,7 +134,7 @@ if iv lt -999 or ib lt -999
 end
 let pmw = (iv + ib) * vsup * 1e3
 echo "power_mw = $&pmw"
-* div2 clocked by CKDIV: VCO cycles (CKDIV rises) per D2 rise over 6 D2 cycles after 8 ns, at 5.0 GHz (this run)
+* div2 clocked by CKDIV: VCO cycles per D2 rise over 6 D2 cycles after 8 ns, at 5.0 GHz (this run)
 * and at 4.2 GHz (the sources re-run at that frequency)
 set fset = ( 50 42 )
 foreach fq $fset
@@ -136,12 +148,13 @@ foreach fq $fset
   meas tran d1 when v(d2)=$&hd rise=1 from=8n > /dev/null
   let d7 = -1e3
   meas tran d7 when v(d2)=$&hd rise=7 from=8n > /dev/null
+  let vdi = v(inp) - v(inn)
   let c1 = -1e3
-  meas tran c1 when v(ckdiv)=$&hd rise=1 from=8n > /dev/null
+  meas tran c1 when vdi=0 rise=1 from=8n > /dev/null
   let c13 = -1e3
-  meas tran c13 when v(ckdiv)=$&hd rise=13 from=8n > /dev/null
+  meas tran c13 when vdi=0 rise=13 from=8n > /dev/null
   if d1 lt -999 or d7 lt -999 or c1 lt -999 or c13 lt -999
-    echo "error: CKDIV or D2 does not toggle 12 times after 8 ns in the run at $fq (x 100 MHz)"
+    echo "error: the source or D2 does not complete 12 and 6 cycles after 8 ns in the run at $fq (x 100 MHz)"
     set bad = 1
   else
     let ratio = ((d7 - d1) / 6) / ((c13 - c1) / 12)

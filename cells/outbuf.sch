@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {outbuf: AC-coupled CML stage (rppd loads) on the VCO tank; per side an AC-coupled self-biased inverter and a fanout 1..2 inverter chain (8 inversions) to the CKP/CKN drivers, the two chains tied by cross-coupled inverters at stages 4 and 6; a CKDIV branch from stage 6 for div2. Stage k of the p chain drives node s<k>p (n chain: s<k>n); ap/an are the first inverters' inputs, op/on the CML outputs} -400 -400 0 0 0.4 0.4 {}
+T {outbuf: AC-coupled CML stage (rppd loads) on the tank; per side a self-biased inverter and an inverter chain to the CKP/CKN drivers, tied by cross-coupled inverters at stages 4 and 6; CKDIV from a two-inverter branch on the p side's first gate node (ap), with a matched dummy on the n side} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -330 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=INP}
@@ -18,35 +18,34 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBBUF}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBBUF}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {IBBUF 50 uA ends in this diode; 0.5 um length so the tail mirror tracks it} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT l=0.5u w=2u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
+T {IBBUF, 50 uA} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT l=0.5u w=2u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IBBUF}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {tail: m=22 copies of the diode = 1.1 mA; the 1.6 kohm loads then swing about 0.75 V at slow. With m=16 and the tank at the low end of its swing (0.32 V a side) CKP's duty fell to 35 % at slow} 460 -60 0 0 0.2 0.2 {}
+T {tail 1.7 mA. It sets the chain's duty at the slow corners: 0.8 mA gave CKP 35 % at slow with the tank at 0.32 V a side, and 1.7 mA centres ss at 125 C and at -40 C (52 / 50 %)} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=15.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vb}
-T {input bias divider, 8 kohm (260 ohm/sq) over 16 kohm: vb about 0.67 vdd keeps the tail mirror near saturation} 840 -60 0 0 0.2 0.2 {}
+T {pair gate bias, about 0.67 vdd} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=30.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l11 lab=vb}
 C {lab_pin.sym} 1200 30 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cvb model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=vb}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=VSS}
-T {150 fF: holds vb quiet at 5 GHz} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CcP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=INP}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=gp}
-T {96 fF coupling, several times the pair's gate, so most of the tank swing reaches it; the tank sees about 22 fF} 2040 -60 0 0 0.2 0.2 {}
+T {input coupling; the tank sees about 21-25 fF a side} 2040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CcN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l17 lab=INN}
 C {lab_pin.sym} 0 330 0 0 {name=l18 lab=gn}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RbP w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l19 lab=vb}
 C {lab_pin.sym} 400 330 0 0 {name=l20 lab=gp}
-T {10 kohm gate bias: high-pass corner near 140 MHz, far below 4.2 GHz; a 20 kohm bias settled too slowly (p/n duty skew for over 10 ns)} 440 240 0 0 0.2 0.2 {}
+T {10 kohm: corner near 140 MHz} 440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RbN w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l21 lab=vb}
 C {lab_pin.sym} 800 330 0 0 {name=l22 lab=gn}
@@ -55,7 +54,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l23 lab=on}
 C {lab_pin.sym} 1220 330 0 1 {name=l24 lab=tail}
 C {lab_pin.sym} 1180 300 0 0 {name=l25 lab=gp}
 C {lab_pin.sym} 1220 300 0 1 {name=l26 lab=VSS}
-T {pair 12 um in 1 um fingers (a wide single finger is slow through its gate resistance): steers most of the tail with the 0.34 V a side the VCO gives} 1260 240 0 0 0.2 0.2 {}
+T {pair in 1 um fingers} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M2 l=0.13u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l27 lab=op}
 C {lab_pin.sym} 1620 330 0 1 {name=l28 lab=tail}
@@ -64,14 +63,14 @@ C {lab_pin.sym} 1620 300 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RLP w=2e-6 l=12.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 2000 330 0 0 {name=l32 lab=op}
-T {1.6 kohm rppd loads: outputs swing about 0.3..1.05 V; RC with about 20 fF is about 30 ps} 2040 240 0 0 0.2 0.2 {}
+T {1.6 kohm loads} 2040 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLN w=2e-6 l=12.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=l34 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CaP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l35 lab=op}
 C {lab_pin.sym} 400 630 0 0 {name=l36 lab=ap}
-T {96 fF coupling, many times the inverter gate: removes the CML common mode so the inverter sees the swing centred on its own threshold} 440 540 0 0 0.2 0.2 {}
+T {AC coupling to the self-biased inverters} 440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CaN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l37 lab=on}
 C {lab_pin.sym} 800 630 0 0 {name=l38 lab=an}
@@ -80,7 +79,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1220 630 0 1 {name=l40 lab=bp}
 C {lab_pin.sym} 1180 600 0 0 {name=l41 lab=ap}
 C {lab_pin.sym} 1220 600 0 1 {name=l42 lab=VDD}
-T {stage 1, self-biased inverter (feedback rppd): rests at its own threshold at every corner, so the AC-coupled CML swing (about 0.65 Vpp) is centred on it. Every inverter uses P/N 2.2 and 1 um fingers} 1260 540 0 0 0.2 0.2 {}
+T {stage 1, self-biased; P/N 2.2 and 1 um fingers in every stage} 1240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN1P l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l43 lab=bp}
 C {lab_pin.sym} 1620 630 0 1 {name=l44 lab=VSS}
@@ -99,7 +98,7 @@ C {lab_pin.sym} 20 900 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=RfP w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 870 0 0 {name=l55 lab=bp}
 C {lab_pin.sym} 400 930 0 0 {name=l56 lab=ap}
-T {20 kohm feedback: sets the DC point only; settles within about 8 ns} 440 840 0 0 0.2 0.2 {}
+T {20 kohm feedback, DC only} 440 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=RfN w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 870 0 0 {name=l57 lab=bn}
 C {lab_pin.sym} 800 930 0 0 {name=l58 lab=an}
@@ -108,7 +107,7 @@ C {lab_pin.sym} 1220 870 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1220 930 0 1 {name=l60 lab=s2p}
 C {lab_pin.sym} 1180 900 0 0 {name=l61 lab=bp}
 C {lab_pin.sym} 1220 900 0 1 {name=l62 lab=VDD}
-T {stage 2, fanout 1: lv inverters at ss 125 C have little gain at 5 GHz; the first stages keep fanout 1..1.5 until the swing is full} 1260 840 0 0 0.2 0.2 {}
+T {stage 2, fan-out 1: an lv inverter at ss 125 C has little gain at 5 GHz, so the swing is built up before the taper} 1240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MN2P l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l63 lab=s2p}
 C {lab_pin.sym} 1620 930 0 1 {name=l64 lab=VSS}
@@ -119,7 +118,6 @@ C {lab_pin.sym} 2020 870 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2020 930 0 1 {name=l68 lab=s3p}
 C {lab_pin.sym} 1980 900 0 0 {name=l69 lab=s2p}
 C {lab_pin.sym} 2020 900 0 1 {name=l70 lab=VDD}
-T {fanout 1.5} 2060 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MN3P l=0.13u w=2.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l71 lab=s3p}
 C {lab_pin.sym} 20 1230 0 1 {name=l72 lab=VSS}
@@ -130,7 +128,6 @@ C {lab_pin.sym} 420 1170 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 420 1230 0 1 {name=l76 lab=s4p}
 C {lab_pin.sym} 380 1200 0 0 {name=l77 lab=s3p}
 C {lab_pin.sym} 420 1200 0 1 {name=l78 lab=VDD}
-T {fanout 1.5; its output carries the first cross-coupled pair} 460 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MN4P l=0.13u w=3.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l79 lab=s4p}
 C {lab_pin.sym} 820 1230 0 1 {name=l80 lab=VSS}
@@ -141,7 +138,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1220 1230 0 1 {name=l84 lab=s5p}
 C {lab_pin.sym} 1180 1200 0 0 {name=l85 lab=s4p}
 C {lab_pin.sym} 1220 1200 0 1 {name=l86 lab=VDD}
-T {fanout 1.5 (a taper of fanout 2 from here on failed at slow: 56 % duty, 50 ps edges)} 1260 1140 0 0 0.2 0.2 {}
+T {fan-out 1.5 from here (fan-out 3 stages lost the swing at slow)} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MN5P l=0.13u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l87 lab=s5p}
 C {lab_pin.sym} 1620 1230 0 1 {name=l88 lab=VSS}
@@ -152,7 +149,6 @@ C {lab_pin.sym} 2020 1170 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 2020 1230 0 1 {name=l92 lab=s6p}
 C {lab_pin.sym} 1980 1200 0 0 {name=l93 lab=s5p}
 C {lab_pin.sym} 2020 1200 0 1 {name=l94 lab=VDD}
-T {fanout 1.6; second cross-coupled node and the CKDIV tap} 2060 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN6P l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l95 lab=s6p}
 C {lab_pin.sym} 20 1530 0 1 {name=l96 lab=VSS}
@@ -163,7 +159,6 @@ C {lab_pin.sym} 420 1470 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 420 1530 0 1 {name=l100 lab=s7p}
 C {lab_pin.sym} 380 1500 0 0 {name=l101 lab=s6p}
 C {lab_pin.sym} 420 1500 0 1 {name=l102 lab=VDD}
-T {pre-driver, fanout 2} 460 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MN7P l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l103 lab=s7p}
 C {lab_pin.sym} 820 1530 0 1 {name=l104 lab=VSS}
@@ -174,8 +169,8 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1220 1530 0 1 {name=l108 lab=CKP}
 C {lab_pin.sym} 1180 1500 0 0 {name=l109 lab=s7p}
 C {lab_pin.sym} 1220 1500 0 1 {name=l110 lab=VDD}
-T {driver into 2 x 50 fF + wire: 26/57 um in 1 um fingers gives 39 ps at slow (18/38 um gave 46 ps)} 1260 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MN8P l=0.13u w=26u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {driver into 2 x 50 fF + wire: 38 ps edges at slow. NMOS 32 um rather than 26 pulls the duty down about 1.5 points at every corner} 1240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MN8P l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l111 lab=CKP}
 C {lab_pin.sym} 1620 1530 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 1580 1500 0 0 {name=l113 lab=s7p}
@@ -245,7 +240,7 @@ C {lab_pin.sym} 2020 2070 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 2020 2130 0 1 {name=l164 lab=CKN}
 C {lab_pin.sym} 1980 2100 0 0 {name=l165 lab=s7n}
 C {lab_pin.sym} 2020 2100 0 1 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MN8N l=0.13u w=26u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MN8N l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l167 lab=CKN}
 C {lab_pin.sym} 20 2430 0 1 {name=l168 lab=VSS}
 C {lab_pin.sym} -20 2400 0 0 {name=l169 lab=s7n}
@@ -255,7 +250,7 @@ C {lab_pin.sym} 420 2370 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 420 2430 0 1 {name=l172 lab=s4n}
 C {lab_pin.sym} 380 2400 0 0 {name=l173 lab=s4p}
 C {lab_pin.sym} 420 2400 0 1 {name=l174 lab=VDD}
-T {weak cross-coupled inverters between the p and n paths on full-swing nodes: they hold the paths complementary and pull a common duty error back to 50 % (on small-swing nodes such a pair latched)} 460 2340 0 0 0.2 0.2 {}
+T {cross-coupled inverters on full-swing nodes keep the sides complementary} 440 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MNx4a l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=l175 lab=s4n}
 C {lab_pin.sym} 820 2430 0 1 {name=l176 lab=VSS}
@@ -276,7 +271,6 @@ C {lab_pin.sym} 2020 2370 0 1 {name=l187 lab=VDD}
 C {lab_pin.sym} 2020 2430 0 1 {name=l188 lab=s6n}
 C {lab_pin.sym} 1980 2400 0 0 {name=l189 lab=s6p}
 C {lab_pin.sym} 2020 2400 0 1 {name=l190 lab=VDD}
-T {second cross-coupled pair, larger: without it the slow corner's duty was 45 %} 2060 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MNx6a l=0.13u w=2.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=l191 lab=s6n}
 C {lab_pin.sym} 20 2730 0 1 {name=l192 lab=VSS}
@@ -299,33 +293,63 @@ T {wire to the serializer, about 100 um} 1240 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2700 0 0 {name=CwN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 2670 0 0 {name=l205 lab=CKN}
 C {lab_pin.sym} 1600 2730 0 0 {name=l206 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=MPd1 l=0.13u w=4.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=MPk1 l=0.13u w=1.65u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2670 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 2020 2730 0 1 {name=l208 lab=ep}
-C {lab_pin.sym} 1980 2700 0 0 {name=l209 lab=s6p}
+C {lab_pin.sym} 2020 2730 0 1 {name=l208 lab=k1p}
+C {lab_pin.sym} 1980 2700 0 0 {name=l209 lab=ap}
 C {lab_pin.sym} 2020 2700 0 1 {name=l210 lab=VDD}
-T {CKDIV branch taps stage 6 (a cross-coupled node, closest to 50 % duty and full swing at every corner) (2/4.4 um, then 4/8.8 um); div2 does not load CKP/CKN} 2060 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MNd1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 1 {name=l211 lab=ep}
+T {CKDIV branch on ap, ahead of the chain: at 6 GHz at slow the chain stops past stage 3, while this branch still gives 34-38 % of the supply, which div2's AC-coupled input divides. Two stages keep div2's kickback off ap} 2040 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MNk1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l211 lab=k1p}
 C {lab_pin.sym} 20 3030 0 1 {name=l212 lab=VSS}
-C {lab_pin.sym} -20 3000 0 0 {name=l213 lab=s6p}
+C {lab_pin.sym} -20 3000 0 0 {name=l213 lab=ap}
 C {lab_pin.sym} 20 3000 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 3000 0 0 {name=Cdx model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 2970 0 0 {name=l215 lab=s6n}
-C {lab_pin.sym} 400 3030 0 0 {name=l216 lab=VSS}
-T {8 fF dummy on the n side: matches the CKDIV inverter's gate on the p side, so the two paths' delays stay equal} 440 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPd2 l=0.13u w=8.8u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 820 3030 0 1 {name=l218 lab=CKDIV}
-C {lab_pin.sym} 780 3000 0 0 {name=l219 lab=ep}
-C {lab_pin.sym} 820 3000 0 1 {name=l220 lab=VDD}
-T {drives div2's clock pins (about 6 fF) and wire; a weaker branch (fanout 3 from a slow node) left CKDIV at 57 % duty at slow, where div2 divided by 3} 860 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNd2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 1 {name=l221 lab=CKDIV}
-C {lab_pin.sym} 1220 3030 0 1 {name=l222 lab=VSS}
-C {lab_pin.sym} 1180 3000 0 0 {name=l223 lab=ep}
-C {lab_pin.sym} 1220 3000 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 3000 0 0 {name=CwD model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 2970 0 0 {name=l225 lab=CKDIV}
-C {lab_pin.sym} 1600 3030 0 0 {name=l226 lab=VSS}
-T {wire to div2, about 50 um} 1640 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=MPk2 l=0.13u w=3.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 420 3030 0 1 {name=l216 lab=CKDIV}
+C {lab_pin.sym} 380 3000 0 0 {name=l217 lab=k1p}
+C {lab_pin.sym} 420 3000 0 1 {name=l218 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MNk2 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 1 {name=l219 lab=CKDIV}
+C {lab_pin.sym} 820 3030 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 780 3000 0 0 {name=l221 lab=k1p}
+C {lab_pin.sym} 820 3000 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 3000 0 0 {name=CwD model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 2970 0 0 {name=l223 lab=CKDIV}
+C {lab_pin.sym} 1200 3030 0 0 {name=l224 lab=VSS}
+T {wire to div2, about 50 um} 1240 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3000 0 0 {name=MPk1n l=0.13u w=1.65u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2970 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 1620 3030 0 1 {name=l226 lab=k1n}
+C {lab_pin.sym} 1580 3000 0 0 {name=l227 lab=an}
+C {lab_pin.sym} 1620 3000 0 1 {name=l228 lab=VDD}
+T {dummy branch on an, loaded like div2's clock input, so both sides keep the same delay} 1640 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MNk1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2970 0 1 {name=l229 lab=k1n}
+C {lab_pin.sym} 2020 3030 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 1980 3000 0 0 {name=l231 lab=an}
+C {lab_pin.sym} 2020 3000 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MPk2n l=0.13u w=3.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 20 3330 0 1 {name=l234 lab=kdum}
+C {lab_pin.sym} -20 3300 0 0 {name=l235 lab=k1n}
+C {lab_pin.sym} 20 3300 0 1 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNk2n l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3270 0 1 {name=l237 lab=kdum}
+C {lab_pin.sym} 420 3330 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 380 3300 0 0 {name=l239 lab=k1n}
+C {lab_pin.sym} 420 3300 0 1 {name=l240 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3300 0 0 {name=Ckd model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 3270 0 0 {name=l241 lab=kdum}
+C {lab_pin.sym} 800 3330 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 3300 0 0 {name=Ckx model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3270 0 0 {name=l243 lab=kdum}
+C {lab_pin.sym} 1200 3330 0 0 {name=l244 lab=kx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=Mkx l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3270 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 1620 3330 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 1580 3300 0 0 {name=l247 lab=kx}
+C {lab_pin.sym} 1620 3300 0 1 {name=l248 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2000 3300 0 0 {name=Rkx w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3270 0 0 {name=l249 lab=kx}
+C {lab_pin.sym} 2000 3330 0 0 {name=l250 lab=VSS}

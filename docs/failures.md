@@ -166,11 +166,40 @@ showed them; all are schematic runs (no layout exists yet).
   20/40 µm driver alone (load and its own drain) drew 1.21 mW a side at fast, and a fan-out 3.5 chain to a 16/32 µm
   driver drew 5.6 mW at fast and 4.1 mW at tt. Not fixed (pending: outbuf_power).
 - **CKP's duty fell to 35 % at slow at the low end of the tank's swing.** With 0.32 V a side instead of 0.34 V the
-  0.8 mA CML stage left CKP and CKN at 35 / 36 % duty with 48 ps rises. Fix: a 1.1 mA tail (m=22), which gives
-  52.5 % and 38 ps at slow; ss at −40 °C then reads 46.6 %, just under the 47 % row.
+  0.8 mA CML stage left CKP and CKN at 35 / 36 % duty with 48 ps rises. A 1.1 mA tail gave 52.5 % at slow but
+  46.6 % at ss, 1.14 V, −40 °C. Fix: a 1.7 mA tail (m=34), which brings the hot and cold slow corners within
+  5 points of each other, and a 32 µm driver NMOS (26 µm before), which moves every corner down by about 1.5
+  points: 52.0 / 51.5 % at slow, 50.2 % at ss −40 °C, 49.0 % at ss with bcs passives, 50.2 % at tt and fast.
 - **No operating point at ss, 1.14 V, −40 °C.** ngspice ran out of DC iterations (gmin and source stepping failed
   as well), not the circuit. Fix: the outbuf benches raise the limit (itl1 and itl6 of 1000), and the operating
   point is found at every corner.
+- **The TSPC div2 needed clock edges the output buffer cannot give at 6 GHz at slow.** Driven from an ideal pulse
+  (no inverter), it divided by 1.98 with 15 ps edges and by 3.0–3.4 with 25–45 ps edges at slow, and by 3 with
+  15 ps edges at ss −40 °C; three times wider devices only moved the limit to 25 ps at ss −40 °C. Fix: a static
+  CML divider (master and slave latches) whose clock pairs take CKDIV through an AC coupling, so a partial swing
+  still steers them.
+- **The CML divider's latches sat at their symmetric point.** The clock pairs' bias (0.6 vdd) left the tail
+  mirrors at 0.05–0.15 V, in triode; the outputs moved by 0.08 V and the state decayed within 0.3 ns of the
+  release. Fix: the clock pairs at 0.75 vdd and four times the reference in each tail.
+- **D2 started 2 ns late after the release.** An AC-coupled self-biased inverter after the slave took the reset's
+  DC shift on its coupling capacitor and stayed off for about 2 ns. Fix: a DC-coupled differential pair with a
+  PMOS mirror load turns the slave's outputs into CMOS.
+- **With a weak clock the CML divider ran free.** At fast (and at ss with bcs passives) a CKDIV of 20–55 % of the
+  supply at 4.2–5 GHz left D2 at 1.4–1.8 VCO cycles a period, since the latches' own frequency is near 3 GHz there
+  (div2's resistor-set bias gives more current at fast). Fix: the CKDIV branch swings at least 50 % of the supply
+  up to 5 GHz at every corner (86–99 % at tt and fast); the partial swing at 6 GHz at slow lies near the latches'
+  own frequency, where it divides (each D2 period holds exactly two VCO cycles over 29 periods at slow, ss −40 °C
+  and ss with bcs passives).
+- **The first DIV edge came 177 ps early** (bench div16_first at tt: −348…−7 ps) with the CML divider's reset
+  holding mp and sp low, so D2 first rose at the first CK fall. Fix: the reset holds mn and sn low instead, so D2
+  first rises at the second CK fall, a VCO cycle later: −152…+198 ps at tt.
+- **CKDIV taps that failed.** A CKDIV inverter on stage 2 moved CKP's duty at slow to 63 %; on stage 4 or 3 it
+  left CKDIV at 7–22 % at 6 GHz at ss −40 °C, where div2 divided by 2.1–2.2; a second AC-coupled inverter on the
+  CML outputs loaded them and took CKP's duty at ss −40 °C to 45 / 43 %; a single inverter on ap passed div2's
+  clock kickback back into ap, and CKP and CKN drifted 1.7–2.8 points apart. Fix: two inverters on ap (0.75 then
+  1.5 µm NMOS) and a dummy branch on an loaded like div2's clock input.
+- **A duty loop through the chain oscillated.** Taking the self-biased inverter's feedback from the pre-driver
+  (seven inversions) instead of its own output made a ring oscillator with the RC at the slow corners. Not kept.
 
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
