@@ -1,4 +1,4 @@
-div2 bench: TSPC divide-by-2 clocked through a kit inverter at 4.2, 5.0 and 6.0 GHz, each loaded by a div16
+div2 bench: CML divide-by-2 clocked through a kit inverter at 4.2, 5.0 and 6.0 GHz, each loaded by a div16
 * Three copies run side by side, one per clock frequency (the band search sweeps the whole VCO range).
 * Each div2 has its own supply branch (an ammeter from vdd) so its power excludes the buffer and the load.
 * Stimuli at the bench's edge only: ideal pulses, each into a kit inverter (real source impedance and edges).
