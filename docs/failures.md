@@ -200,6 +200,10 @@ showed them; all are schematic runs (no layout exists yet).
   1.5 µm NMOS) and a dummy branch on an loaded like div2's clock input.
 - **A duty loop through the chain oscillated.** Taking the self-biased inverter's feedback from the pre-driver
   (seven inversions) instead of its own output made a ring oscillator with the RC at the slow corners. Not kept.
+- **Power cuts that broke the duty.** Without the stage-6 cross-coupled inverters the buffer took 0.4–0.5 mW less,
+  but CKP's duty fell to 47.0 % at ss with bcs passives. A 1.2 mA tail with 2.15 kΩ loads (the same swing for
+  less current) left CKP's duty at 57 % at slow and CKP stopped at ss −40 °C. Neither was kept (pending:
+  outbuf_power).
 
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
