@@ -83,7 +83,7 @@ C {lab_pin.sym} 820 600 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=Rl1p w=2e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1200 630 0 0 {name=l50 lab=mp}
-T {loads: about 0.45 V swing at slow} 1240 540 0 0 0.2 0.2 {}
+T {loads: about 0.5 V swing at slow} 1240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=Rl1n w=2e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1600 630 0 0 {name=l52 lab=mn}

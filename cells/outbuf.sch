@@ -24,7 +24,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IBBUF}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {tail 1.7 mA. It sets the chain's duty at the slow corners: 0.8 mA gave CKP 35 % at slow with the tank at 0.32 V a side, and 1.7 mA centres ss at 125 C and at -40 C (52 / 50 %)} 440 -60 0 0 0.2 0.2 {}
+T {tail: 34 copies of the diode. It sits near 0.1 V, in triode, and the pair draws about 0.9 mA at tt. The copy count sets the chain's duty at the slow corners: 16 gave CKP 35 % at slow with the tank at 0.32 V a side, 34 puts ss at 125 C and at -40 C at 52 and 50 %} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=15.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vb}

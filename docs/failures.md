@@ -166,9 +166,9 @@ showed them; all are schematic runs (no layout exists yet).
   20/40 µm driver alone (load and its own drain) drew 1.21 mW a side at fast, and a fan-out 3.5 chain to a 16/32 µm
   driver drew 5.6 mW at fast and 4.1 mW at tt. Not fixed (pending: outbuf_power).
 - **CKP's duty fell to 35 % at slow at the low end of the tank's swing.** With 0.32 V a side instead of 0.34 V the
-  0.8 mA CML stage left CKP and CKN at 35 / 36 % duty with 48 ps rises. A 1.1 mA tail gave 52.5 % at slow but
-  46.6 % at ss, 1.14 V, −40 °C. Fix: a 1.7 mA tail (m=34), which brings the hot and cold slow corners within
-  5 points of each other, and a 32 µm driver NMOS (26 µm before), which moves every corner down by about 1.5
+  CML stage's tail of 16 diode copies left CKP and CKN at 35 / 36 % duty with 48 ps rises. 22 copies gave 52.5 % at
+  slow but 46.6 % at ss, 1.14 V, −40 °C. Fix: 34 copies (the tail then sits in triode near 0.1 V and the pair draws
+  about 0.9 mA at tt), which brings the hot and cold slow corners within 2 points of each other, and a 32 µm driver NMOS (26 µm before), which moves every corner down by about 1.5
   points: 52.0 / 51.5 % at slow, 50.2 % at ss −40 °C, 49.0 % at ss with bcs passives, 50.2 % at tt and fast.
 - **No operating point at ss, 1.14 V, −40 °C.** ngspice ran out of DC iterations (gmin and source stepping failed
   as well), not the circuit. Fix: the outbuf benches raise the limit (itl1 and itl6 of 1000), and the operating
@@ -201,7 +201,7 @@ showed them; all are schematic runs (no layout exists yet).
 - **A duty loop through the chain oscillated.** Taking the self-biased inverter's feedback from the pre-driver
   (seven inversions) instead of its own output made a ring oscillator with the RC at the slow corners. Not kept.
 - **Power cuts that broke the duty.** Without the stage-6 cross-coupled inverters the buffer took 0.4–0.5 mW less,
-  but CKP's duty fell to 47.0 % at ss with bcs passives. A 1.2 mA tail with 2.15 kΩ loads (the same swing for
+  but CKP's duty fell to 47.0 % at ss with bcs passives. A tail of 24 copies with 2.15 kΩ loads (the same swing for
   less current) left CKP's duty at 57 % at slow and CKP stopped at ss −40 °C. Neither was kept (pending:
   outbuf_power).
 
