@@ -154,7 +154,7 @@ showed them; all are schematic runs (no layout exists yet).
   slow from 49 % to 36–44 %. A CML divide-by-2 fed from CKDIV divided at 6 GHz at slow but failed at 4.2 GHz
   (slow) and 4.2–5 GHz (fast), so it was not kept. The CML stage, the CKDIV branch and the divider's input must
   be designed again together (pending).
-- **A fan-out 3–4 taper did not run at slow** (third attempt on outbuf_ckdiv_div2_6g0 and outbuf_power; scratch
+- **A fan-out 3–4 taper did not run at slow** (third attempt on the 6 GHz divider path and on outbuf_power; scratch
   runs on schematics, not kept). An lv inverter at fan-out 3 has 54 ps of delay at slow (38 ps and 62–65 ps edges
   at tt). A 1–3–8–24 µm NMOS chain (P/N 1.5 to 2.2) driven by 40 ps edges at 5 GHz did not reach full swing at slow:
   its third node stayed between 0.43 and 1.13 V. With the tank at 0.32 V a side the CML outputs swung 0.60–0.76 V
