@@ -4,7 +4,7 @@ div16 bench: div2 then div16 from a buffered VCO-rate clock at 4.2, 5.0 and 6.0 
 * DIV drives a PFD flip-flop's clock pin (kit dfrbp_1), CNTCK a logic flip-flop's clock pin (kit dfrbp_1).
 * div16 has its own supply branch (ammeter) so its power excludes div2 and the loads.
 * DIVRST (through a kit buffer) is high until 1.0 ns, in the middle of a clock low phase, then released.
-* div16 starts preloaded (count 4) and div2 gives its first D2 rise at the second clock rise: the first DIV rise comes
+* div16 starts preloaded (count 4) and div2 gives its first D2 rise at the second clock fall: the first DIV rise comes
 * 25 VCO cycles (a full count of 32 less 7) plus the latency after the release; div_latency_ps is the time beyond
 * those 25 cycles. The release against a reference edge,
 * made by the kit cells, is bench div16_first.

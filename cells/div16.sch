@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {div16: ripple of four TSPC divide-by-2 stages on D2 (VCO/2), CNTCK = VCO/16, DIV = VCO/32 retimed on qab (VCO/4); DIVRST=1 resets every stage and holds DIV low. Preload: the count starts at 4 (qc=1, the others 0) and div2 gives its first D2 rise at the second VCO rise, so the first DIV rise comes 25 VCO cycles (a full count of 32 less 7) plus the latency after the release; the 7 cycles stand for the release path from the reference edge (two kit flip-flops and a buffer, about 0.46 ns at tt) and the latency, so the first DIV edge lands near one reference period after the reference edge (bench div16_first)} -400 -400 0 0 0.4 0.4 {}
+T {div16: ripple of four TSPC divide-by-2 stages on D2 (VCO/2), CNTCK = VCO/16, DIV = VCO/32 retimed on qab (VCO/4); DIVRST=1 resets every stage and holds DIV low. Preload: the count starts at 4 (qc=1, the others 0) and div2 gives its first D2 rise at the second VCO fall, so the first DIV rise comes 25 VCO cycles (a full count of 32 less 7) plus the latency after the release; the 7 cycles stand for the release path from the reference edge (two kit flip-flops and a buffer, about 0.46 ns at tt) and the latency, so the first DIV edge lands near one reference period after the reference edge (bench div16_first)} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -330 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=CK}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=a_x1}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=qa}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {stage A toggles on every CK rise (2.5 to 3 GHz): full TSPC speed, smaller than div2's (half the rate)} 860 -60 0 0 0.2 0.2 {}
+T {stage A toggles on every CK rise (2.5 to 3 GHz): full TSPC speed (half div2's rate)} 860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Ma2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=a_x1}
 C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=a_a}

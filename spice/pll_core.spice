@@ -53,7 +53,7 @@ xcmpwin VDD VSS VCTRL CMPCK VLO VHI ABOVE BELOW cmpwin
 xvco VDD VSS OUTP OUTN VCTRL CB4 CB3 CB2 CB1 CB0 FB6 FB5 FB4 FB3 FB2 FB1 FB0 IBVCO VCOEN vco
 xcoil OUTP OUTN VDD VSS coil
 xoutbuf VDD VSS OUTP OUTN IBBUF CKP CKN CKDIV outbuf
-* dividers: TSPC divide-by-2, then divide-by-16 with retimed DIV and CNTCK for the band search
+* dividers: CML divide-by-2, then divide-by-16 with retimed DIV and CNTCK for the band search
 xdiv2 VDD VSS CKDIV D2 DIVRST div2
 xdiv16 VDD VSS D2 DIV CNTCK DIVRST div16
 .ends pll_osc
