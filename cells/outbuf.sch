@@ -138,7 +138,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1220 1230 0 1 {name=l84 lab=s5p}
 C {lab_pin.sym} 1180 1200 0 0 {name=l85 lab=s4p}
 C {lab_pin.sym} 1220 1200 0 1 {name=l86 lab=VDD}
-T {fan-out 1.5 from here (fan-out 3 stages lost the swing at slow)} 1240 1140 0 0 0.2 0.2 {}
+T {fan-out 1.5 from here: at slow a fan-out 2 stage gave 42 ps edges at CKP, and fan-out 2.6 or more lost the swing} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MN5P l=0.13u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l87 lab=s5p}
 C {lab_pin.sym} 1620 1230 0 1 {name=l88 lab=VSS}

@@ -204,6 +204,37 @@ showed them; all are schematic runs (no layout exists yet).
   but CKP's duty fell to 47.0 % at ss with bcs passives. A tail of 24 copies with 2.15 kΩ loads (the same swing for
   less current) left CKP's duty at 57 % at slow and CKP stopped at ss −40 °C. Neither was kept (pending:
   outbuf_power).
+- **A shorter taper lost the swing at slow, even from a full-swing node** (fourth attempt on outbuf_power; scratch
+  runs on schematics; power given at slow / tt / fast). Behind stage 3, whose node swings 92–95 % of the supply at
+  slow, a pre-driver at fan-out 2.6–3.3 (8/17 or 10/21 µm NMOS/PMOS) into a 19/38 µm driver left its node at 74–82 %
+  and sine-shaped, and CKP never swung from 10 to 90 % of the supply at slow (duty 59–67 %; 5.1 / 7.0–7.2 / 8.3–8.6
+  mW). A fan-out 2 taper (7/15, 14/30, 27/54 µm) switched, but rose in 42 ps at slow, with CKP's duty at 46.5 % at
+  slow and 55.7 % at ss with bcs passives (7.09 / 9.29 / 10.92 mW). With stage 2 removed as well (six stages) CKP
+  did not toggle at slow. Not kept.
+- **A larger CML swing from larger loads.** With the same tail, 2.4 and 3.2 kΩ loads (1.6 kΩ before) lowered op's
+  swing at slow from 66 % of the supply to 57 and 47 %, because the pair's drains fall into triode, and CKP stopped
+  at slow (10.62 and 10.37 mW at tt, 12.47 and 12.19 at fast). A tail of 14 or 16 copies gave CKP 38–45 % duty at
+  slow and stopped it at ss with bcs passives (7.96–8.20 / 10.52–10.62 / 12.21–12.32 mW). A second CML stage was not
+  tried: the first draws 0.78 / 1.04 / 1.38 mW, more than stages 1–3 that it could replace (0.51 mW at slow, 0.92 at
+  fast). Not kept.
+- **Smaller drivers behind the fan-out 1.5 chain traded edge margin for a few percent of power.** A 19/38 µm driver
+  rose in 45 ps at slow (7.58 / 9.50 / 11.12 mW), and 26/50 µm rose in 40.4 ps (8.15 / 10.31 / 12.06 mW). A 27/54 µm
+  driver without the stage-6 cross-coupled inverters met every row of the outbuf bench at six corners, but with 39.3
+  ps rises and 52.8 % duty at slow and 48.4 % at ss with bcs passives (7.99 / 10.07 / 11.76 mW). A grid of 24 tapers
+  (drivers of 26–30 µm NMOS and 52–55 µm PMOS, fan-out 1.6 or 1.8, pre-driver P/N 2.2 or 2.5) saved at most 3 %
+  (8.33 / 10.60 / 12.42 mW, with 39.3 ps rises at slow); those that kept 1 ps of edge margin saved under 0.5 % at
+  fast and put the duty at 52.1–52.7 % at slow. P/N 1.8 in stages 5–7 (7.65 / 9.72 / 11.36 mW) moved the duty to 60
+  % and the edges to 40.5 ps at slow. 2 or 4 µm fingers in the driver drew the same power as 1 µm fingers. Not kept.
+- **4 mW cannot hold at any corner with an inverter driver that meets 40 ps at slow.** The two loads (100 / 111 /
+  122 fF a side at fast / tt / slow) take 0.80 mW a side at every corner. Fed by an ideal 15 ps ramp, the smallest
+  inverter that meets 40 ps at slow is 19/38 µm (38.4 ps; 18/36 µm gives 40.0 ps). With its load it draws 1.21 /
+  1.19 / 1.16 mW a side at fast / tt / slow, and its input (97 / 91 / 86 fF) takes 0.77 / 0.66 / 0.56 mW a side to
+  charge, so the two drivers alone need 3.96 / 3.71 / 3.44 mW. That leaves 0.04 / 0.29 / 0.56 mW for the CML stage,
+  the converter and the pre-drivers, while the CML stage alone draws 1.38 / 1.04 / 0.78 mW (its 0.68 mA at slow is
+  what holds the slow corner's duty). In the chain, whose pre-driver node swings only 87–92 % of the supply at slow,
+  the driver must be 27/54 µm, and the drivers with their inputs then need 4.9 mW at fast. The buffer draws 12.81 /
+  10.93 / 8.56 mW and 8.34–13.03 mW at the crossings. Not fixed (pending: outbuf_power); the row needs a lighter
+  load, a slower edge or another output stage. Charge sharing between CKP and CKN at each edge was not tried.
 
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
