@@ -227,14 +227,15 @@ showed them; all are schematic runs (no layout exists yet).
   % and the edges to 40.5 ps at slow. 2 or 4 µm fingers in the driver drew the same power as 1 µm fingers. Not kept.
 - **4 mW cannot hold at any corner with an inverter driver that meets 40 ps at slow.** The two loads (100 / 111 /
   122 fF a side at fast / tt / slow) take 0.80 mW a side at every corner. Fed by an ideal 15 ps ramp, the smallest
-  inverter that meets 40 ps at slow is 19/38 µm (38.4 ps; 18/36 µm gives 40.0 ps). With its load it draws 1.21 /
-  1.19 / 1.16 mW a side at fast / tt / slow, and its input (97 / 91 / 86 fF) takes 0.77 / 0.66 / 0.56 mW a side to
-  charge, so the two drivers alone need 3.96 / 3.71 / 3.44 mW. That leaves 0.04 / 0.29 / 0.56 mW for the CML stage,
-  the converter and the pre-drivers, while the CML stage alone draws 1.38 / 1.04 / 0.78 mW (its 0.68 mA at slow is
-  what holds the slow corner's duty). In the chain, whose pre-driver node swings only 87–92 % of the supply at slow,
-  the driver must be 27/54 µm, and the drivers with their inputs then need 4.9 mW at fast. The buffer draws 12.81 /
-  10.93 / 8.56 mW and 8.34–13.03 mW at the crossings. Not fixed (pending: outbuf_power); the row needs a lighter
-  load, a slower edge or another output stage. Charge sharing between CKP and CKN at each edge was not tried.
+  inverter that meets 40 ps at slow is about 18/37 µm (39.2 ps rise, 38.8 ps fall; 18/36 µm rises in 40.0 ps and
+  17.5/37.6 µm falls in 40.0 ps). With its load it draws 1.20 / 1.18 / 1.15 mW a side at fast / tt / slow, and its
+  input (93 / 88 / 83 fF) takes 0.74 / 0.63 / 0.54 mW a side to charge, so the two drivers alone need 3.88 / 3.63 /
+  3.37 mW. That leaves 0.12 / 0.37 / 0.63 mW for the CML stage, the converter and the pre-drivers, while the CML
+  stage alone draws 1.38 / 1.04 / 0.78 mW (its 0.68 mA at slow is what holds the slow corner's duty). In the chain,
+  whose pre-driver node swings only 87–92 % of the supply at slow, the driver must be 27/54 µm, and the drivers with
+  their inputs then need 4.9 mW at fast. The buffer draws 12.81 / 10.93 / 8.56 mW and 8.34–13.03 mW at the
+  crossings. Not fixed (pending: outbuf_power); the row needs a lighter load, a slower edge or another output stage.
+  Charge sharing between CKP and CKN at each edge was not tried.
 
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
