@@ -237,6 +237,15 @@ showed them; all are schematic runs (no layout exists yet).
   crossings. Not fixed (pending: outbuf_power); the row needs a lighter load, a slower edge or another output stage.
   Charge sharing between CKP and CKN at each edge was not tried.
 
+- **With no clock the CML divider ran at its own frequency.** A copy of bench div2 with its clock at rest gave
+  48 / 44 / 53 D2 edges in 8 ns at tt / slow / fast: the band search would read 6.0 / 5.5 / 6.6 GHz from a dead
+  oscillator. Cause: a clock at rest leaves both gates of each clock pair at one bias, and the two latches form a
+  ring. An offset between the clock gates (the AC-coupled gate biased below the other) of 45, 90 and 135 mV did not
+  stop it, 180 mV slowed it to a reading of 1.8–2.9 GHz but left the 6 GHz division at slow at 2.01 (the row's
+  edge), and 300 mV stopped it but also stopped the division at 5 GHz at slow with the real CKDIV. Kept without an
+  offset: the reading lies 8–32 % above the target at every corner and crossing, so the search clamps a dead
+  oscillator at CB 31 and ends in CALFAIL. The bench prints that reading (row div2_dead_read).
+
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
 - **A 100 µm single finger carried a tenth of its current.** Fix: devices wider than 5 µm are split into fingers.

@@ -33,7 +33,7 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of the run | the settling run (bench loop) runs 170 reference cycles and meets lock_settle_drift at every corner; lock_tt runs the 60 cycles its 40 minutes allow and misses lock_tt_drift (pending, three attempts: 60 cycles; the filter and ICP code in the model; the long run of 170 cycles outside CI, `make lock-long`) |
 | T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | VCO repairs (tail bias held, start-up margin, vco_range measuring settled bands only) | vco_range reads each band only once its amplitude has settled (tests/test_vco_range.py; run in CI); the tail bias held at VCOEN and the start-up margin not built yet (pending: vco_repairs) |
 | T7 | varactor gate oxide above the budget | VCO repairs (AC-coupled varactor gates) | not built yet: the oscillator's release (pending: vco_device_voltage) |
-| T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | dropped-count case passes in the logic bench; the 6.0 GHz divider path still misses at slow (pending: outbuf_ckdiv_div2_6g0) |
+| T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner, rows on CKDIV's swing); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | fixed with a CML divide-by-2 (T18): div2 divides by 2 from CKDIV at 4.2–6.0 GHz at every corner and at the four crossings; dropped-count case passes in the logic bench |
 | T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
 | T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | tests/test_pllmeas.py, tests/test_loop_bench.py, tests/test_lock_tt.py, tests/test_vco_range.py, tests/test_lockmeas.py, tests/test_spur.py, tests/test_characterise.py, tests/test_loopcalc.py, tests/test_runmodel.py; run in CI |
 | T11 | set-up facts and install incomplete | README set-up section (make run, make test; signoff needed, only SIGNOFF PASS signed off); .ci/run and the Makefile make a virtual environment with NumPy ≥ 2 and check Verilator, Icarus and Yosys | .ci/run on a clean clone with an empty HOME |
@@ -42,3 +42,20 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T14 | relock missed 1 µs because DIV started a latency late | div16 starts preloaded: row div16_first_div_error (first DIV edge within ±200 ps of its reference edge at every corner); the model's relock cases with DIV early and late | preload built (first DIV 25 cycles after the release); the ±200 ps row misses at every corner (pending: div16_first_div_error); the model's relock cases with DIV 200 ps early and late meet the relock row |
 | T15 | one ICP code step could not recentre the loop after extraction | ICP<2:0>, 250–687.5 µA in 62.5 µA steps (cells/cp.sch); charge per ps ±5 % (rows in cp/pfd_cp), Kvco ±8 % over the window; bench model's bandwidth at every corner, window end and fine-bank end | ICP<2:0> built, Icp·R within ±6 % at every corner; charge per ps missed (pending); bandwidth at every corner in bench model |
 | T16 | the CI budget was spent before the new benches | measured bench times; CI's wall and CPU time in the README | CI on a clean clone (commit 0ee6084): 46.0 minutes and 265 CPU-minutes against 45 and 300 (commit c3026ea: 65.6 and 364); pending: ci_time, with each bench's time in the README; loop, model, spur and vco_range run below lock_tt's priority, lock_tt above the rest where it may |
+
+Findings T17–T30 come from the review of the third release. The oscillator and its load were repaired first; those
+findings are covered as follows (the others are covered with the loop's repairs).
+
+| # | finding (in short) | covered by | status |
+|---|---|---|---|
+| T18 | the divider path failed at a legal corner (divide by 3 at ss/125 °C with bcs passives, no operating point at ss/−40 °C) | CKDIV taken from the output buffer's first converter node; div2 as a static CML divider whose clock pairs take CKDIV through an AC coupling (the TSPC stage needed 15 ps clock edges at 6 GHz at slow and divided by 3 at ss/−40 °C even with them); benches outbuf and outbuf_6g driven at the least swing the oscillator's amplitude row allows (0.32 V a side); rows on CKDIV's swing | met at tt, slow and fast and at the four crossings (`make crossings`); the departure from the specification's TSPC divide-by-2 is recorded as D3 below |
+| T19 | the output buffer spent 10.5 mW of a 4 mW budget | bench outbuf, row outbuf_power at every corner | missed: 10.93 / 8.56 / 12.81 mW; the smallest driver pair that gives 40 ps at slow takes 3.4–3.9 mW with its loads and inputs, so the row is out of reach with these loads and edges (pending, four recorded attempts) |
+
+The revision of the clock path (the CML divide-by-2 and the CKDIV branch) was read by one reviewer who had no part
+in it, with the specification and the revised plan only, before it was adopted.
+
+| # | finding | failing case | severity | fix, or the reason for none | test or run |
+|---|---|---|---|---|---|
+| D1 | with no clock the CML divider runs at its own frequency, so a dead oscillator could read as a band | a clock at rest leaves both clock gates at one bias and the latch ring oscillates; the band search counts it | medium | an offset between the clock gates stops it only at 300 mV, which stops the division at slow with the real CKDIV (180 mV slows it below the plausible window but leaves 6 GHz at slow at the row's edge); kept without an offset, since the free run reads 5.41–6.62 GHz at every corner and crossing, at least 8 % above the target, so a dead oscillator reads fast at every band, the search clamps at CB 31 and ends in CALFAIL (the logic bench's case of a target below every band) | div2 bench's copy without a clock, row div2_dead_read (at least 5 % from the target) at every corner; crossings recorded in the README |
+| D2 | the divider's own rppd reference does not follow ENA | with ENA low the divider draws 0.8–1.4 mA | low | none in this release: no row limits standby current, and gating the tails with DIVRST would delay D2's first edge after the release, which div16's preload depends on | none |
+| D3 | the revision departs from the specification | the specification lists a TSPC divide-by-2 and one bias (a beta-multiplier); div2 is a CML divider with its own reference | low | recorded here and in the README; the TSPC stage cannot divide at 6.0 GHz at the slow corners with the edges the tank's swing allows | the div2, outbuf and outbuf_6g benches driven by the output buffer's real CKDIV |
