@@ -63,6 +63,9 @@ OSC_TREL = 8e-9       # DIVRST release in the oscillator runs, once the tank has
 OSC_TAIL = 2 * TREF + 1e-9   # the oscillator runs end this long after the release: the frequency's window
 REF_CYCLES = 60       # the reference buffer's run: about eight of its input's RC time constants (tt)
 REF_NODE = "a"        # the reference buffer's input node behind its coupling capacitor
+SETTLE_STEP = "12p"    # the settling run's step cap: every step sits at the cap, so the cap sets the run's cost. At
+                      # tt 12 ps moved every figure by under 0.5 ps from 10 ps, 15 ps moved the start error by 1.5 ps
+                      # and 20 ps by 2.7 ps (development runs of this bench's settling run)
 SETTLE_CYCLES = 170   # reference edges of the settling run from the first after the release; the last 32 judged.
                       # The step's charge on C1 leaves an undershoot of about 11 ps (tt) that decays with about
                       # R*C1; 60 edges left 10.4 ps of drift at tt (the architecture's linear estimate was 58 edges),
@@ -411,7 +414,7 @@ xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 """
     vectors = ["v(refck)", "v(div)", "v(up)", "v(dn)", "v(vctrl)", f"v(xfront.xlpf.{LPF_C1_NODE})", "v(vdd)"]
     # the sparse solver: with KLU the operating point at fast fell back to a transient start that dropped the presets
-    return text + control("settle", vectors, "10p", klu=False).replace("%TSTOP%", f"{tstop}")
+    return text + control("settle", vectors, SETTLE_STEP, klu=False).replace("%TSTOP%", f"{tstop}")
 
 
 def check_preset(value, preset, tol=2e-3):
