@@ -1,38 +1,116 @@
-* vco: the LC VCO with its coil and an output-buffer stand-in, CB = 15 (01111), fine bank at mid-code (0000111).
-* Prints the frequency at VCTRL = 0.3 V, VLO, VMID, VHI and vdd - 0.3 V, Kvco over the lock window (VLO..VHI) and
-* its spread, the differential amplitude, the tail current, the power, the largest voltage across two terminals of
-* any lv device, and the start-up time from VCOEN.
-* Stimuli at the bench's edge only: the supply, VCTRL (the loop filter's node, a source here), the bias stand-in's
-* current, the VCOEN edge and a 100 ps, 0.5 mA kick into OUTP just after VCOEN's edge (it stands in for the noise that starts
-* a real oscillator; a noiseless symmetric circuit would not start).
+* vco: LC oscillator with its coil, loaded as by the output buffer; Kvco over the lock window, start-up and stress
 VDD vdd 0 {vdd}
-* separate 0 V sources measure the core's supply (coil centre tap), the cell's VDD pin and the bias current
+
+* CURRENT PROBES
+* 0 V sources: the core's supply through the coil's centre tap, the cell's VDD pin, the bias current
 VCT vdd ct 0
 VVP vdd vddv 0
-* bias stand-in: a PMOS mirror fed from a bench current source sources IBVCO = 100 uA into the cell
+VGND vss 0 0
+
+* BIAS STAND-IN
+* a PMOS mirror fed from a bench current source sources IBVCO = 100 uA into the cell
 IREF nref 0 100u
 XMPD nref nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
 XMPO nib nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
 VIB nib ibvco 0
-* VCOEN from a kit buffer (real edge), high at 2 ns
+
+* CONTROLS
+* VCOEN from a kit buffer, high at 2 ns; CB from sources set per run; FB at mid-code 0000111
 VENI enin 0 PULSE(0 {vdd} 2n 50p 50p 1 2)
 XBEN vcoen enin vdd 0 sg13g2_buf_1
-IKICK 0 outp PULSE(0 0.5m 2.1n 20p 20p 100p 1)
+VCB4 cb4 0 0
+VCB3 cb3 0 {vdd}
+VCB2 cb2 0 {vdd}
+VCB1 cb1 0 {vdd}
+VCB0 cb0 0 {vdd}
 VC vctrl 0 0.6
-* CB = 01111 and FB = 0000111: static CMOS levels (a kit buffer's output at DC is its rail)
-XVCO vddv 0 outp outn vctrl 0 vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd ibvco vcoen vco
+
+* START AND AC PROBE
+* the 100 ps kick into OUTP stands in for the noise that starts a real oscillator; IAC drives the tank
+* differentially in the ac runs only
+IKICK 0 outp PULSE(0 0.5m 2.1n 20p 20p 100p 1)
+IAC outn outp DC 0 AC 1
+
+XVCO vddv vss outp outn vctrl cb4 cb3 cb2 cb1 cb0 0 0 0 0 vdd vdd vdd ibvco vcoen vco
 XL outp outn ct 0 coil
-* next stage: the output buffer's input, <= 30 fF a side (stand-in until that cell exists)
+* output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f
+
 .options method=trap
 * max step 4 ps: 1/50 of a 5 GHz cycle
 .tran 4p 32n 0 4p
 .csparam vddc={vdd}
+
 .control
 set ok = 1
-* seven points: 0.3 V, 0.35 vdd (VLO), 0.425 vdd, 0.5 vdd (VMID), 0.575 vdd, 0.65 vdd (VHI), vdd - 0.3 V
-foreach k 0 1 2 3 4 5 6
+set fail = ""
+let vdevmax = 0
+set vdevpair = "none"
+let vdevrest = 0
+set restpair = "none"
+
+* lv devices as drain gate source body, one group of four nodes each; every pair of a group is checked
+set devs = ( outp outn xvco.tail vss outn outp xvco.tail vss outn outn outp vss outp outp outn vss )
+set devs = ( $devs xvco.tm xvco.tg vss vss xvco.tail xvco.ena xvco.tm vss vddv xvco.enb xvco.tm vss )
+set devs = ( $devs ibvco ibvco vss vss vddv vcoen xvco.enb vss vddv xvco.end xvco.ena vss )
+set devs = ( $devs vctrl xvco.g0p vctrl vss vctrl xvco.g0n vctrl vss vctrl xvco.g1p vctrl vss )
+set devs = ( $devs vctrl xvco.g1n vctrl vss vctrl xvco.g2p vctrl vss vctrl xvco.g2n vctrl vss )
+set devs = ( $devs xvco.xc0.a cb0 xvco.xc0.b vss xvco.xc30.a cb4 xvco.xc30.b vss )
+set devs = ( $devs xvco.xf0.s xvco.xf0.gp xvco.xf0.s vss xvco.xf0.s xvco.xf0.gn xvco.xf0.s vss )
+set devs = ( $devs xvco.xf6.s xvco.xf6.gp xvco.xf6.s vss xvco.xf6.s xvco.xf6.gn xvco.xf6.s vss )
+let ndev = $#devs/4
+
+* START-UP MARGIN
+* CB 31, VCTRL 0.3 V. start_margin = 1 - Re Y_on(f0) / Re Y_off(f0), Y the tank's differential admittance
+* with VCOEN high (pair at its balanced bias point) and low (pair off), f0 where Im Y_on crosses zero
+alter vcb4 dc = $&vddc
+alter vcb3 dc = $&vddc
+alter vcb2 dc = $&vddc
+alter vcb1 dc = $&vddc
+alter vcb0 dc = $&vddc
+alter vc dc = 0.3
+alter @veni[pulse] = [ $&vddc $&vddc 2n 50p 50p 1 2 ]
+ac lin 801 3.5g 6.5g
+let yon = 1/(v(outp)-v(outn))
+let yim = imag(yon)
+let yre = real(yon)
+let f0 = -1
+meas ac f0 when yim=0 rise=1
+let gon = -1e30
+if f0 > 0
+  meas ac gon find yre at=$&f0
+end
+if f0 < 0 or gon < -1e29
+  set ok = 0
+  set fail = "$fail ac_on"
+else
+  set r_f0 = "$&f0"
+  set r_gon = "$&gon"
+end
+alter @veni[pulse] = [ 0 0 2n 50p 50p 1 2 ]
+ac lin 801 3.5g 6.5g
+let yoff = 1/(v(outp)-v(outn))
+let yre = real(yoff)
+let goff = -1e30
+if $ok = 1
+  meas ac goff find yre at=$r_f0
+end
+if goff < -1e29 or goff <= 0
+  set ok = 0
+  set fail = "$fail ac_off"
+else
+  let margin = 1 - $r_gon/goff
+  set r_margin = "$&margin"
+  let f0ghz = $r_f0/1e9
+  echo "CB 31, VCTRL 0.3 V: f0 = $&f0ghz GHz, Re Y on $r_gon S, off $&goff S"
+end
+alter @veni[pulse] = [ 0 $&vddc 2n 50p 50p 1 2 ]
+
+* TRANSIENT RUNS
+* k = 0..6 at CB 15: VCTRL 0.3 V, 0.35 vdd (VLO), 0.425, 0.5 (VMID), 0.575, 0.65 vdd (VHI), vdd - 0.3 V;
+* k = 7, 8: CB 0 and CB 31 at VCTRL 0.3 V, for their start-up times
+foreach k 0 1 2 3 4 5 6 7 8
   let vcnow = 0.3
   if $k = 1
     let vcnow = 0.35*vddc
@@ -54,161 +132,149 @@ foreach k 0 1 2 3 4 5 6
   end
   set v$k = "$&vcnow"
   alter vc dc = $&vcnow
+  let cbhi = 0
+  let cblo = vddc
+  if $k = 7
+    let cblo = 0
+  end
+  if $k = 8
+    let cbhi = vddc
+  end
+  alter vcb4 dc = $&cbhi
+  alter vcb3 dc = $&cblo
+  alter vcb2 dc = $&cblo
+  alter vcb1 dc = $&cblo
+  alter vcb0 dc = $&cblo
   run
   let vd = v(outp)-v(outn)
-  * frequency over 24 cycles of v(outp)-v(outn), from 20 ns (18 ns after VCOEN)
+
+  * settled: the amplitude over 20..26 ns within 2 % of that over 26..32 ns
+  let pp1 = -1
+  meas tran pp1 pp vd from=20n to=26n
+  let pp2 = -1
+  meas tran pp2 pp vd from=26n to=32n
+  if pp1 <= 0 or pp2 <= 0
+    set ok = 0
+    set fail = "$fail amp$k"
+  else
+    let drift = abs(pp1-pp2)/pp2
+    if drift > 0.02
+      set ok = 0
+      set fail = "$fail settle$k"
+    end
+  end
+
+  * frequency over 24 cycles from 20 ns
   let ta = -1
   meas tran ta when vd=0 rise=1 from=20n
   let tb = -1
   meas tran tb when vd=0 rise=25 from=20n
   if ta < 0 or tb < 0
     set ok = 0
-    set f$k = 0
+    set fail = "$fail freq$k"
   else
     let fnow = 24/(tb-ta)
     set f$k = "$&fnow"
   end
+
+  * start-up: VCOEN's edge to 90 % of the settled amplitude
+  let half = vddc/2
+  let ten = -1
+  meas tran ten when v(vcoen)=$&half rise=1
+  let t90 = -1
+  if pp2 > 0
+    let a90 = 0.45*pp2
+    meas tran t90 when vd=$&a90 rise=1 from=2n
+  end
+  if ten < 0 or t90 < 0
+    set ok = 0
+    set fail = "$fail start$k"
+  else
+    let tstart = (t90-ten)*1e9
+    set t$k = "$&tstart"
+  end
+
+  * largest voltage across two terminals of a device, from VCOEN's edge
+  let i = 0
+  while i < ndev
+    let j = 1
+    while j < 4
+      let m = j + 1
+      while m < 5
+        let ia = 4*i + j
+        let ib = 4*i + m
+        set na = $devs[$&ia]
+        set nb = $devs[$&ib]
+        let dvec = abs(v($na)-v($nb))
+        let vpair = -1
+        meas tran vpair max dvec from=2n
+        if vpair > vdevmax
+          let vdevmax = vpair
+          set vdevpair = "$na $nb at run $k"
+        end
+        strcmp cmpp $na outp
+        strcmp cmpn $na outn
+        strcmp cmps $nb vss
+        let tanksub = 0
+        if $cmps = 0
+          if $cmpp = 0 or $cmpn = 0
+            let tanksub = 1
+          end
+        end
+        if tanksub = 0 and vpair > vdevrest
+          let vdevrest = vpair
+          set restpair = "$na $nb at run $k"
+        end
+        let m = m + 1
+      end
+      let j = j + 1
+    end
+    let i = i + 1
+  end
+
   if $k = 3
-    * at VMID: amplitude, currents, power, device voltages and start-up
-    let vpp = -1
-    meas tran vpp pp vd from=20n to=32n
+    * at VMID: amplitude, currents, power, the tail gate's step and VCTRL's current
     let ict = -1
     meas tran ict avg i(vct) from=20n to=32n
     let ivp = -1
     meas tran ivp avg i(vvp) from=20n to=32n
     let iib = -1
     meas tran iib avg i(vib) from=20n to=32n
-    let half = vddc/2
-    let ten = -1
-    meas tran ten when v(vcoen)=$&half rise=1
-    if vpp < 0 or ict < 0 or ivp < 0 or iib < 0 or ten < 0
+    let tgpre = -1
+    let tgstep = -1
+    let ivc = -1e30
+    if ten > 0
+      meas tran tgpre find v(xvco.tg) at=$&ten
+      let tgdev = abs(v(xvco.tg)-tgpre)
+      meas tran tgstep max tgdev from=$&ten to=32n
+    end
+    * VCTRL's current over the last 24 whole cycles: the slices' gate bias still settles after the amplitude
+    * (~5 ns), and its displacement current reads as tens of nA over the first settled cycles
+    let tc = -1
+    meas tran tc when vd=0 rise=1 from=26n
+    let td = -1
+    meas tran td when vd=0 rise=25 from=26n
+    if tc > 0 and td > 0
+      meas tran ivc avg i(vc) from=$&tc to=$&td
+    end
+    if ict < 0 or ivp < 0 or iib < 0 or tgpre < 0 or tgstep < 0 or ivc < -1e29 or pp2 < 0
       set ok = 0
+      set fail = "$fail vmid"
     else
-      let a90 = 0.45*vpp
-      let t90 = -1
-      meas tran t90 when vd=$&a90 rise=1 from=2n
-      if t90 < 0
-        set ok = 0
-      else
-        let tstart_ns = (t90-ten)*1e9
-        let amp_v = vpp/2
-        let itail_ma = ict*1e3
-        let power_mw = vddc*(ict+ivp+iib)*1e3
-        let vdevmax = vecmax(abs(v(outp)-v(outn)))
-        let vdev = vecmax(abs(v(outp)-v(xvco.tail)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outn)-v(xvco.tail)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outp)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outn)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.tail)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.tg)-v(xvco.tail)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outp)-v(vctrl)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outn)-v(vctrl)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(vctrl)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.g1p)-v(vctrl)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.g1p)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.g1n)-v(vctrl)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.g2p)-v(vctrl)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.g2p)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.g2n)-v(vctrl)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outp)-v(xvco.xf0.s)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outn)-v(xvco.xf0.s)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outp)-v(xvco.xf6.s)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.xf0.s)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.xc30.a)-v(xvco.xc30.b)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.xc30.a)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.xc0.a)-v(xvco.xc0.b)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.xc0.a)-0))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(xvco.xc0.a)-v(vdd)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outp)-v(xvco.tg)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev = vecmax(abs(v(outn)-v(xvco.tg)))
-        if vdev > vdevmax
-          let vdevmax = vdev
-        end
-        let vdev_v = vdevmax
-        set r_tstart = "$&tstart_ns"
-        set r_amp = "$&amp_v"
-        set r_itail = "$&itail_ma"
-        set r_power = "$&power_mw"
-        set r_vdev = "$&vdev_v"
-      end
+      let amp_v = pp2/2
+      let itail_ma = ict*1e3
+      let power_mw = vddc*(ict+ivp+iib)*1e3
+      let tg_mv = tgstep*1e3
+      let ivc_na = abs(ivc)*1e9
+      set r_amp = "$&amp_v"
+      set r_itail = "$&itail_ma"
+      set r_power = "$&power_mw"
+      set r_tg = "$&tg_mv"
+      set r_ivc = "$&ivc_na"
     end
   end
 end
+
 if $ok = 1
   let f03 = $f0/1e9
   let flo = $f1/1e9
@@ -222,7 +288,11 @@ if $ok = 1
   let kseg[2] = ($f4 - $f3)/($v4 - $v3)/1e6
   let kseg[3] = ($f5 - $f4)/($v5 - $v4)/1e6
   let kdev = vecmax(abs(kseg-kvco))/kvco*100
+  let fcb0 = $f7/1e9
+  let fcb31 = $f8/1e9
   echo "Kvco over the four segments of the lock window (MHz/V): $&kseg"
+  echo "largest device voltage across $vdevpair; apart from a tank node to the substrate: $&vdevrest V across $restpair"
+  echo "CB 0 and CB 31 at VCTRL 0.3 V: $&fcb0 and $&fcb31 GHz"
   echo "f_v03_ghz = $&f03"
   echo "f_vlo_ghz = $&flo"
   echo "f_vmid_ghz = $&fmid"
@@ -233,10 +303,15 @@ if $ok = 1
   echo "amp_v = $r_amp"
   echo "itail_ma = $r_itail"
   echo "power_mw = $r_power"
-  echo "vdev_max_v = $r_vdev"
-  echo "tstart_ns = $r_tstart"
+  echo "vdev_max_v = $&vdevmax"
+  echo "tstart_ns = $t3"
+  echo "tstart_cb0_ns = $t7"
+  echo "tstart_cb31_ns = $t8"
+  echo "start_margin = $r_margin"
+  echo "tail_gate_step_mv = $r_tg"
+  echo "ivctrl_na = $r_ivc"
 else
-  echo "vco bench: a measurement failed; no figures printed"
+  echo "vco bench: a measurement failed ($fail); no figures printed"
 end
 .endc
 .end

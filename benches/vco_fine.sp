@@ -1,14 +1,10 @@
-* vco_fine: the fine bank's cell. (1) Slew of one cell's control (no oscillation: VCOEN low): the 10-90 % time of
-* the varactors' source/drain node S after its FB input steps up (S falls) and back down (S rises).
-* (2) The fine step: the VCO's frequency at VCTRL = VMID, CB = 15, with FB = 0000111 and with FB = 0001111.
-* Stimuli at the bench's edge: supply, VCTRL, the bias stand-in's current, FB levels (FB3 of the VCO from a source,
-* the lone cell's FB from a kit buffer), VCOEN (a source level, high for part 2) and a 100 ps, 2 mA kick into OUTP
-* (it stands in for the noise that starts a real oscillator).
+* vco_fine: slew of one fine cell's control, and the fine step of the oscillator at VMID
 VDD vdd 0 {vdd}
 * bias stand-in: a PMOS mirror fed from a bench current source sources IBVCO = 100 uA
 IREF nref 0 100u
 XMPD nref nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
 XMPO ibvco nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
+* VCOEN a source level, high for part 2; the kick stands in for the noise that starts a real oscillator
 VEN vcoen 0 0
 IKICK 0 outp PULSE(0 2m 0.5n 20p 20p 100p 1)
 VC vctrl 0 {0.5*vdd}
@@ -19,7 +15,7 @@ XL outp outn vdd 0 coil
 * next stage: the output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f
-* part 1: one fine cell alone, its varactor gates at the tank's DC level (VDD), FB from a kit buffer
+* part 1: one fine cell alone, its tank ports at VDD, FB from a kit buffer
 VFBI fbin 0 PULSE(0 {vdd} 1u 1n 1n 20u 60u)
 XBF fbt fbin vdd 0 sg13g2_buf_1
 XFT vdd 0 vdd vdd fbt vco_fine
@@ -53,20 +49,29 @@ else
   set r_min = "$&slew_min"
 
 end
-* part 2: the fine step at VMID; max step 4 ps (1/50 of a 5 GHz cycle); 24 cycles from 12 ns
+* part 2: the fine step at VMID; max step 4 ps (1/50 of a 5 GHz cycle); 24 cycles from 12 ns, read only once
+* the amplitude over 12..15 ns is within 2 % of that over 15..18 ns
 alter ven dc = $&vddc
 foreach k 0 1
   let lvl = $k*vddc
   alter vfb3 dc = $&lvl
   tran 4p 18n 0 4p
   let vd = v(outp)-v(outn)
+  let pp1 = -1
+  meas tran pp1 pp vd from=12n to=15n
+  let pp2 = -1
+  meas tran pp2 pp vd from=15n to=18n
   let ta = -1
   meas tran ta when vd=0 rise=1 from=12n
   let tb = -1
   meas tran tb when vd=0 rise=25 from=12n
-  if ta < 0 or tb < 0
+  if ta < 0 or tb < 0 or pp1 <= 0 or pp2 <= 0
     set ok = 0
   else
+    let drift = abs(pp1-pp2)/pp2
+    if drift > 0.02
+      set ok = 0
+    end
     let fnow = 24/(tb-ta)
     set f$k = "$&fnow"
   end

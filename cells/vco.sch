@@ -23,15 +23,15 @@ C {ipin.sym} -600 50 0 0 {name=p16 lab=FB1}
 C {ipin.sym} -600 80 0 0 {name=p17 lab=FB0}
 C {iopin.sym} -600 110 0 0 {name=p18 lab=IBVCO}
 C {ipin.sym} -600 140 0 0 {name=p19 lab=VCOEN}
-T {vco: NMOS cross-coupled LC oscillator with feedback injection. The coil (P N CT) is outside: P=OUTP, N=OUTN, CT=VDD.} -600 -700 0 0 0.25 0.25 {}
+T {vco: NMOS cross-coupled LC oscillator with feedback injection. The coil (P N CT) is outside the cell: P=OUTP, N=OUTN, CT=VDD.} -600 -700 0 0 0.25 0.25 {}
 T {Feedback injection (M3/M4): two diode-connected NMOS in anti-parallel between the outputs. When the outputs part by more than a threshold, the one whose gate/drain is on the rising output conducts and injects a current from the rising output into the falling one. That lifts the falling output's trough, so the switching device on that side (M1 or M2) stays out of deep triode, and it clamps the swing. Remove M3 and M4 (nothing else changes) for the comparison without feedback injection.} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=180u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=OUTN}
 C {lab_pin.sym} 20 30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l6 lab=VSS}
-T {switching pair, minimum length for speed: w=30u gives ~2x the gm that the tank's loss needs at CB=31 at the slow corner} 80 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switching pair, minimum length: w=180u runs it near moderate inversion, where 2.2 mA gives about twice the gm that the tank's loss needs at CB 31, VCTRL 0.3 V, slow} 80 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=0.13u w=180u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} -20 140 0 0 {name=l8 lab=OUTP}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=TAIL}
@@ -49,42 +49,64 @@ C {lab_pin.sym} -20 420 0 0 {name=l16 lab=OUTP}
 C {lab_pin.sym} 20 450 0 0 {name=l17 lab=OUTN}
 C {lab_pin.sym} 20 420 0 0 {name=l18 lab=VSS}
 T {feedback injection OUTP->OUTN, equal to M3} 80 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT l=0.26u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l19 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT l=0.26u w=184u ng=92 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 0 {name=l19 lab=TM}
 C {lab_pin.sym} -20 560 0 0 {name=l20 lab=TG}
-C {lab_pin.sym} 20 590 0 0 {name=l21 lab=TS}
+C {lab_pin.sym} 20 590 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 560 0 0 {name=l22 lab=VSS}
-T {tail, 2x minimum length: 96u against the diode's 2u mirrors 100 uA by 48 to ~4.6 mA (<= 5 mA)} 80 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MSW l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l23 lab=TS}
-C {lab_pin.sym} -20 700 0 0 {name=l24 lab=VCOEN}
-C {lab_pin.sym} 20 730 0 0 {name=l25 lab=VSS}
+T {tail, 2x minimum length: 184u against MD's 4u mirrors 100 uA by 46 (4.3-4.8 mA over corners: <= 5 mA, and <= 6 mW at tt); wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEN l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l23 lab=TAIL}
+C {lab_pin.sym} -20 700 0 0 {name=l24 lab=ENA}
+C {lab_pin.sym} 20 730 0 0 {name=l25 lab=TM}
 C {lab_pin.sym} 20 700 0 0 {name=l26 lab=VSS}
-T {enable switch in the tail's source: VCOEN=0 cuts the tail current while TG stays biased, so the core starts at once when VCOEN rises; wide, so its drop is ~20 mV} 80 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MD l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l27 lab=IBVCO}
-C {lab_pin.sym} -20 840 0 0 {name=l28 lab=IBVCO}
-C {lab_pin.sym} 20 870 0 0 {name=l29 lab=DS}
+T {steers the tail current into the pair while VCOEN is high; w=200u drops ~100 mV at slow, where its source sits only 0.4 V above VSS} 80 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MDUM l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 810 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} -20 840 0 0 {name=l28 lab=ENB}
+C {lab_pin.sym} 20 870 0 0 {name=l29 lab=TM}
 C {lab_pin.sym} 20 840 0 0 {name=l30 lab=VSS}
-T {diode that ends IBVCO (100 uA from the bias cell), same length as MT} 80 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=MDS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 950 0 0 {name=l31 lab=DS}
-C {lab_pin.sym} -20 980 0 0 {name=l32 lab=VDD}
-C {lab_pin.sym} 20 1010 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 20 980 0 0 {name=l34 lab=VSS}
-T {replica of MSW (always on) at the mirror ratio, so the diode sees the same source drop as MT} 80 960 0 0 0.2 0.2 {}
+T {dummy branch while VCOEN is low: as wide as M1 and M2 together, so TM sits near the level that the running pair gives it and MT's drain barely moves when the current changes over} 80 820 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -300 700 0 0 {name=XDL VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -340 700 0 0 {name=l31 lab=VCOEN}
+C {lab_pin.sym} -260 700 0 0 {name=l32 lab=END}
+T {delayed VCOEN (the kit's longest delay cell): the steering devices overlap by this delay at both edges, which outlasts ENA's rise and TAIL's discharge (~0.4 ns at tt)} -300 650 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} -300 820 0 0 {name=XOR VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 800 0 0 {name=l31b lab=VCOEN}
+C {lab_pin.sym} -360 840 0 0 {name=l31c lab=END}
+C {lab_pin.sym} -240 820 0 0 {name=l31d lab=ENO}
+T {MEN turns on with VCOEN and off only after the delay} -300 770 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} -300 920 0 0 {name=XBA VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -340 920 0 0 {name=l31e lab=ENO}
+C {lab_pin.sym} -260 920 0 0 {name=l31f lab=ENA}
+T {drives MEN's 200u gate: a buf_4 took 0.3 ns, longer than the delay} -300 880 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} -300 1020 0 0 {name=XNA VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 1000 0 0 {name=l31g lab=VCOEN}
+C {lab_pin.sym} -360 1040 0 0 {name=l31h lab=END}
+C {lab_pin.sym} -240 1020 0 0 {name=l31i lab=ENB}
+T {MDUM turns off only after the delay and on with VCOEN's fall: the tail current always has a path, so TM never collapses and MT's drain cannot pull TG} -300 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MD l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=l33 lab=IBVCO}
+C {lab_pin.sym} -20 1050 0 0 {name=l34 lab=IBVCO}
+C {lab_pin.sym} 20 1080 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 1050 0 0 {name=l36 lab=VSS}
+T {diode that ends IBVCO (100 uA from the bias cell), same length as MT} 80 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1090 0 0 {name=l35 lab=IBVCO}
-C {lab_pin.sym} 0 1150 0 0 {name=l36 lab=TG}
-T {tail gate filter rppd (~21 kohm) with CF: corner ~8 MHz, filters the bias's noise} 80 1100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1090 0 0 {name=l35b lab=IBVCO}
+C {lab_pin.sym} 0 1150 0 0 {name=l36b lab=TG}
+T {tail gate filter (~21 kohm) with CF: corner ~8 MHz against the bias's noise} 80 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1260 0 0 {name=CF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1230 0 0 {name=l37 lab=TG}
 C {lab_pin.sym} 0 1290 0 0 {name=l38 lab=VSS}
 T {tail gate filter MIM (~0.6 pF)} 80 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RL1 w=0.5e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l39 lab=VDD}
+C {sg13g2_pr/rppd.sym} 0 1330 0 0 {name=RL0 w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1300 0 0 {name=l39a lab=VDD}
+C {lab_pin.sym} 0 1360 0 0 {name=l40a lab=VB3}
+T {bias ladder of the varactor slices (~62 kohm, ~19 uA): VB3 = 0.95 vdd} 80 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RL1 w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l39 lab=VB3}
 C {lab_pin.sym} 0 1430 0 0 {name=l40 lab=VB2}
-T {bias ladder of the varactor slices (~62 kohm, ~19 uA): VB2 = 0.8 vdd} 80 1380 0 0 0.2 0.2 {}
+T {VB2 = 0.8 vdd} 80 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=RL2 w=0.5e-6 l=26.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1510 0 0 {name=l41 lab=VB2}
 C {lab_pin.sym} 0 1570 0 0 {name=l42 lab=VB1}
@@ -93,75 +115,91 @@ C {sg13g2_pr/rppd.sym} 0 1680 0 0 {name=RL3 w=0.5e-6 l=69.6e-6 model=rppd body=V
 C {lab_pin.sym} 0 1650 0 0 {name=l43 lab=VB1}
 C {lab_pin.sym} 0 1710 0 0 {name=l44 lab=VSS}
 T {bottom of the ladder} 80 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1820 0 0 {name=MV0P l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1820 0 0 {name=MV0P l=0.5u w=9.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 1790 0 0 {name=l45 lab=VCTRL}
-C {lab_pin.sym} -20 1820 0 0 {name=l46 lab=OUTP}
+C {lab_pin.sym} -20 1820 0 0 {name=l46 lab=G0P}
 C {lab_pin.sym} 20 1850 0 0 {name=l47 lab=VCTRL}
 C {lab_pin.sym} 20 1820 0 0 {name=l48 lab=VSS}
-T {varactor slice 0 (rfmode=1), gate bias VDD: its C-V step sits at VCTRL ~ V(VDD) - 0.4 V; three slices staggered over 0.3 V..vdd-0.3 V keep Kvco within +-8 % over the lock window} 80 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1960 0 0 {name=MV0N l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+T {varactor slice 0 (rfmode=1), gate bias VB3: its C-V step sits near VCTRL = V(VB3) - 0.4 V; the slices' steps are staggered so Kvco stays within +-8 % over the lock window} 80 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1960 0 0 {name=MV0N l=0.5u w=9.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 1930 0 0 {name=l49 lab=VCTRL}
-C {lab_pin.sym} -20 1960 0 0 {name=l50 lab=OUTN}
+C {lab_pin.sym} -20 1960 0 0 {name=l50 lab=G0N}
 C {lab_pin.sym} 20 1990 0 0 {name=l51 lab=VCTRL}
 C {lab_pin.sym} 20 1960 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CC1P model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 1880 0 0 {name=CC0P model=cap_cmim w=4.93e-6 l=4.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 1850 0 0 {name=l45a lab=OUTP}
+C {lab_pin.sym} -300 1910 0 0 {name=l46a lab=G0P}
+T {coupling MIM (~37 fF), about half the slice's largest capacitance: the gate then swings less than half the tank, so VB3 can sit at 0.95 vdd with the gate under 1.5 V to the substrate, and the slice's step lands at the top of the lock window} -180 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 1900 0 0 {name=RB0P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 1870 0 0 {name=l47a lab=G0P}
+C {lab_pin.sym} -300 1930 0 0 {name=l48a lab=VB3}
+T {gate bias (~20 kohm, far above the tank's ~150 ohm a side)} -180 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 2020 0 0 {name=CC0N model=cap_cmim w=4.93e-6 l=4.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 1990 0 0 {name=l49a lab=OUTN}
+C {lab_pin.sym} -300 2050 0 0 {name=l50a lab=G0N}
+T {equal to CC0P} -180 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 2040 0 0 {name=RB0N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 2010 0 0 {name=l51a lab=G0N}
+C {lab_pin.sym} -300 2070 0 0 {name=l52a lab=VB3}
+T {equal to RB0P} -180 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CC1P model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} 0 2130 0 0 {name=l54 lab=G1P}
-T {coupling MIM (~96 fF), ~3x the slice's largest capacitance} 80 2080 0 0 0.2 0.2 {}
+T {coupling MIM (~130 fF), ~3x the slice's largest capacitance} 80 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2240 0 0 {name=RB1P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2210 0 0 {name=l55 lab=G1P}
 C {lab_pin.sym} 0 2270 0 0 {name=l56 lab=VB2}
 T {rppd that biases the slice's gate (~20 kohm, >> the tank's 170 ohm a side)} 80 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 2380 0 0 {name=MV1P l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 2380 0 0 {name=MV1P l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 2350 0 0 {name=l57 lab=VCTRL}
 C {lab_pin.sym} -20 2380 0 0 {name=l58 lab=G1P}
 C {lab_pin.sym} 20 2410 0 0 {name=l59 lab=VCTRL}
 C {lab_pin.sym} 20 2380 0 0 {name=l60 lab=VSS}
-T {varactor slice 1 (rfmode=1), gate bias VB2: its C-V step sits at VCTRL ~ V(VB2) - 0.4 V; three slices staggered over 0.3 V..vdd-0.3 V keep Kvco within +-8 % over the lock window} 80 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CC1N model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {varactor slice 1, gate bias VB2}  80 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CC1N model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l61 lab=OUTN}
 C {lab_pin.sym} 0 2550 0 0 {name=l62 lab=G1N}
-T {coupling MIM (~96 fF), ~3x the slice's largest capacitance} 80 2500 0 0 0.2 0.2 {}
+T {coupling MIM (~130 fF), ~3x the slice's largest capacitance} 80 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2660 0 0 {name=RB1N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2630 0 0 {name=l63 lab=G1N}
 C {lab_pin.sym} 0 2690 0 0 {name=l64 lab=VB2}
 T {rppd that biases the slice's gate (~20 kohm, >> the tank's 170 ohm a side)} 80 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 2800 0 0 {name=MV1N l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 2800 0 0 {name=MV1N l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 2770 0 0 {name=l65 lab=VCTRL}
 C {lab_pin.sym} -20 2800 0 0 {name=l66 lab=G1N}
 C {lab_pin.sym} 20 2830 0 0 {name=l67 lab=VCTRL}
 C {lab_pin.sym} 20 2800 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 2940 0 0 {name=CC2P model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2940 0 0 {name=CC2P model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2910 0 0 {name=l69 lab=OUTP}
 C {lab_pin.sym} 0 2970 0 0 {name=l70 lab=G2P}
-T {coupling MIM (~96 fF), ~3x the slice's largest capacitance} 80 2920 0 0 0.2 0.2 {}
+T {coupling MIM (~130 fF), ~3x the slice's largest capacitance} 80 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3080 0 0 {name=RB2P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3050 0 0 {name=l71 lab=G2P}
 C {lab_pin.sym} 0 3110 0 0 {name=l72 lab=VB1}
 T {rppd that biases the slice's gate (~20 kohm, >> the tank's 170 ohm a side)} 80 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 3220 0 0 {name=MV2P l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 3220 0 0 {name=MV2P l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 3190 0 0 {name=l73 lab=VCTRL}
 C {lab_pin.sym} -20 3220 0 0 {name=l74 lab=G2P}
 C {lab_pin.sym} 20 3250 0 0 {name=l75 lab=VCTRL}
 C {lab_pin.sym} 20 3220 0 0 {name=l76 lab=VSS}
-T {varactor slice 2 (rfmode=1), gate bias VB1: its C-V step sits at VCTRL ~ V(VB1) - 0.4 V; three slices staggered over 0.3 V..vdd-0.3 V keep Kvco within +-8 % over the lock window} 80 3200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=CC2N model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {varactor slice 2, gate bias VB1}  80 3200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=CC2N model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3330 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 0 3390 0 0 {name=l78 lab=G2N}
-T {coupling MIM (~96 fF), ~3x the slice's largest capacitance} 80 3340 0 0 0.2 0.2 {}
+T {coupling MIM (~130 fF), ~3x the slice's largest capacitance} 80 3340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3500 0 0 {name=RB2N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3470 0 0 {name=l79 lab=G2N}
 C {lab_pin.sym} 0 3530 0 0 {name=l80 lab=VB1}
 T {rppd that biases the slice's gate (~20 kohm, >> the tank's 170 ohm a side)} 80 3480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 3640 0 0 {name=MV2N l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 3640 0 0 {name=MV2N l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 3610 0 0 {name=l81 lab=VCTRL}
 C {lab_pin.sym} -20 3640 0 0 {name=l82 lab=G2N}
 C {lab_pin.sym} 20 3670 0 0 {name=l83 lab=VCTRL}
 C {lab_pin.sym} 20 3640 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 3780 0 0 {name=CFIX model=cap_cmim w=20.23e-6 l=20.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3780 0 0 {name=CFIX model=cap_cmim w=13.7e-6 l=13.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3750 0 0 {name=l85 lab=OUTP}
 C {lab_pin.sym} 0 3810 0 0 {name=l86 lab=OUTN}
-T {fixed tank capacitance (~0.6 pF differential) that centres the range on 5.0 GHz at CB ~15} 80 3760 0 0 0.2 0.2 {}
+T {fixed tank capacitance (~0.28 pF): places the bank's range between the slow and fast corners' ends, about equal margins to 4.90 and 5.10 GHz} 80 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3920 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 3890 0 0 {name=l87 lab=OUTP}
 C {lab_pin.sym} 0 3950 0 0 {name=l88 lab=VSS}

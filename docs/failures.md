@@ -118,6 +118,33 @@ showed them; all are schematic runs (no layout exists yet).
   wrote only "IS MISSING" comments; a pin direction unlike the schematic's made xschem exit with no log. Fix: the
   symbols are referenced as `cells/vco_coarse.sym`, and every unit-cell pin is `iopin`.
 - **`m=` on subcircuit instances** ran in plain ngspice but not under signoff. Fix: 31 equal unit instances.
+- **VCOEN's edge pulled the tail's gate down by about 0.1 V.** The enable switch in the tail's source let that
+  source float to 0.78 V while disabled, and its charge reached the filtered gate on enable. Fix: the tail always
+  conducts, and its current is steered into the pair (MEN) or into a dummy device to VDD (MDUM); the gate's largest
+  excursion after the edge is printed by the vco bench (tail_gate_step_mv).
+- **The first steering pair broke before it made.** An inverter made MDUM's gate, and it switched at mid-supply
+  while MEN turns on only near TM + Vth (~0.85 V), so both were off for a moment; TM fell from 0.41 to 0.08 V and
+  the gate dipped 34 mV (scratch run at tt). Fix: MEN's gate is VCOEN OR'ed with a delayed copy and MDUM's is the
+  NAND of the same two, so each edge overlaps by the kit's longest delay cell; a buf_8 drives MEN's 200 µm gate
+  (a buf_4 took 0.3 ns, as long as the first delay cell). The excursion is now about 8 mV.
+- **The steering switch took the tail's headroom at slow.** A 48 µm MEN dropped 236 mV at slow (TAIL 0.49 V, TM
+  0.26 V), the tail gave 3.4 mA, and the start-up margin at CB 31 was 1.02. Fix: MEN 200 µm, the tail 184 µm with
+  a 4 µm diode (same ratio, lower saturation voltage).
+- **Start-up margin 1.0 at slow and 1.6 at tt with the 30 µm pair.** At 2 mA a device a minimum-length 30 µm
+  device is in strong inversion (gm/Id ≈ 6 /V). Scratch ac runs at slow (CB 31, VCTRL 0.3 V) with 30, 60, 100,
+  140 and 180 µm gave 1.02, 1.36, 1.58, 1.92 and 2.02 at the lowered resonance. Fix: 180 µm a side, and CFIX cut
+  from 0.61 to 0.27 pF to bring the range back.
+- **Off coarse switches saw VDD plus the swing against their gate.** A and B of an off cell were biased at VDD, so
+  they peaked near 1.6 V against the grounded gate. Fix: a divider (RA to CN, RA2 three times as long to VSS)
+  holds an off cell at 0.75 VDD; at VDD/2 the larger junction capacitance had cut the coarse step by 30 %.
+- **Kvco fell at the top of the lock window once slice 0 was AC-coupled.** The slice's gate bias had to come down
+  to 0.9 vdd to keep its gate under 1.5 V to the substrate, and the four segments read 72.9 / 75.7 / 68.0 /
+  56.8 MHz/V at tt (17 % spread, scratch runs). Fix: a small coupling MIM (about half the slice's largest
+  capacitance) so that the gate swings less than half the tank, a 2.8× wider slice and VB3 at 0.95 vdd; the
+  spread is about 2 %.
+- **VCTRL's current read tens of nA just after the amplitude settled.** The slices' gate bias settles over about
+  5 ns after the swing does, and its displacement current averaged +55 nA over cycles from 8 ns and +3 nA from
+  24 ns (scratch run at tt). The DC current itself is below 1 nA. The bench reads the last 24 whole cycles.
 
 ## Dividers and output buffer (div2, div16, outbuf)
 
