@@ -254,8 +254,17 @@ foreach k 0 1 2 3 4 5 6 7 8
     meas tran tc when vd=0 rise=1 from=26n
     let td = -1
     meas tran td when vd=0 rise=25 from=26n
+    * from the charge's integral: meas's own average snaps its window to time points, which with ~0.1 mA of
+    * ripple made it tens of nA wrong
     if tc > 0 and td > 0
-      meas tran ivc avg i(vc) from=$&tc to=$&td
+      let qvc = integ(i(vc))
+      let qc = -1e30
+      meas tran qc find qvc at=$&tc
+      let qd = -1e30
+      meas tran qd find qvc at=$&td
+      if qc > -1e29 and qd > -1e29
+        let ivc = (qd-qc)/(td-tc)
+      end
     end
     if ict < 0 or ivp < 0 or iib < 0 or tgpre < 0 or tgstep < 0 or ivc < -1e29 or pp2 < 0
       set ok = 0

@@ -23,8 +23,12 @@ XFT vdd 0 vdd vdd fbt vco_fine
 .csparam vddc={vdd}
 .control
 set ok = 1
-* part 1: slew, 20 ns steps (the slowest node moves over microseconds)
+* part 1: slew, 20 ns steps (the slowest node moves over microseconds). The truncation-error control is relaxed
+* for this run only: the idle oscillator's varactors, whose gates sit on 84 kohm, otherwise held the step at 0.2 ns
+* and the run at about 20 minutes
+option trtol=1000
 tran 20n 42u 0 20n
+option trtol=7
 let v90 = 0.9*vddc
 let v10 = 0.1*vddc
 let tf90 = -1

@@ -66,7 +66,7 @@ C {lab_pin.sym} 20 810 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} -20 840 0 0 {name=l28 lab=ENB}
 C {lab_pin.sym} 20 870 0 0 {name=l29 lab=TM}
 C {lab_pin.sym} 20 840 0 0 {name=l30 lab=VSS}
-T {dummy branch while VCOEN is low: as wide as M1 and M2 together, so TM sits near the level that the running pair gives it and MT's drain barely moves when the current changes over} 80 820 0 0 0.2 0.2 {}
+T {dummy branch while VCOEN is low: w=60u holds TM within ~0.1 V of its level with the pair running, so MT's drain barely moves when the current changes over} 80 820 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -300 700 0 0 {name=XDL VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -340 700 0 0 {name=l31 lab=VCOEN}
 C {lab_pin.sym} -260 700 0 0 {name=l32 lab=END}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 20 1790 0 0 {name=l45 lab=VCTRL}
 C {lab_pin.sym} -20 1820 0 0 {name=l46 lab=G0P}
 C {lab_pin.sym} 20 1850 0 0 {name=l47 lab=VCTRL}
 C {lab_pin.sym} 20 1820 0 0 {name=l48 lab=VSS}
-T {varactor slice 0 (rfmode=1), gate bias VB3: its C-V step sits near VCTRL = V(VB3) - 0.4 V; the slices' steps are staggered so Kvco stays within +-8 % over the lock window} 80 1800 0 0 0.2 0.2 {}
+T {varactor slice 0 (rfmode=1), gate bias VB3: its C-V step sits near VCTRL = V(VB3) - 0.4 V; the slices' steps are staggered so Kvco stays within +-8 % over the lock window. w=9.1u, twice slices 1 and 2, because its small coupling MIM passes only part of its swing} 80 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1960 0 0 {name=MV0N l=0.5u w=9.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 20 1930 0 0 {name=l49 lab=VCTRL}
 C {lab_pin.sym} -20 1960 0 0 {name=l50 lab=G0N}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 20 1960 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -300 1880 0 0 {name=CC0P model=cap_cmim w=4.93e-6 l=4.93e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 1850 0 0 {name=l45a lab=OUTP}
 C {lab_pin.sym} -300 1910 0 0 {name=l46a lab=G0P}
-T {coupling MIM (~37 fF), about half the slice's largest capacitance: the gate then swings less than half the tank, so VB3 can sit at 0.95 vdd with the gate under 1.5 V to the substrate, and the slice's step lands at the top of the lock window} -180 1860 0 0 0.2 0.2 {}
+T {coupling MIM (~37 fF), about half the slice's largest capacitance: the gate then swings about half the tank, so VB3 can sit at 0.95 vdd with the gate under 1.5 V to the substrate, and the slice's step lands at the top of the lock window} -180 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 1900 0 0 {name=RB0P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 1870 0 0 {name=l47a lab=G0P}
 C {lab_pin.sym} -300 1930 0 0 {name=l48a lab=VB3}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 20 2350 0 0 {name=l57 lab=VCTRL}
 C {lab_pin.sym} -20 2380 0 0 {name=l58 lab=G1P}
 C {lab_pin.sym} 20 2410 0 0 {name=l59 lab=VCTRL}
 C {lab_pin.sym} 20 2380 0 0 {name=l60 lab=VSS}
-T {varactor slice 1, gate bias VB2}  80 2360 0 0 0.2 0.2 {}
+T {varactor slice 1, gate bias VB2: w=4.5u, with slices 0 and 2 Kvco is ~74 MHz/V, what the coarse bank's range needs} 80 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CC1N model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l61 lab=OUTN}
 C {lab_pin.sym} 0 2550 0 0 {name=l62 lab=G1N}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 20 3190 0 0 {name=l73 lab=VCTRL}
 C {lab_pin.sym} -20 3220 0 0 {name=l74 lab=G2P}
 C {lab_pin.sym} 20 3250 0 0 {name=l75 lab=VCTRL}
 C {lab_pin.sym} 20 3220 0 0 {name=l76 lab=VSS}
-T {varactor slice 2, gate bias VB1}  80 3200 0 0 0.2 0.2 {}
+T {varactor slice 2, gate bias VB1, equal to slice 1} 80 3200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=CC2N model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3330 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 0 3390 0 0 {name=l78 lab=G2N}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 20 3610 0 0 {name=l81 lab=VCTRL}
 C {lab_pin.sym} -20 3640 0 0 {name=l82 lab=G2N}
 C {lab_pin.sym} 20 3670 0 0 {name=l83 lab=VCTRL}
 C {lab_pin.sym} 20 3640 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 3780 0 0 {name=CFIX model=cap_cmim w=13.7e-6 l=13.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3780 0 0 {name=CFIX model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3750 0 0 {name=l85 lab=OUTP}
 C {lab_pin.sym} 0 3810 0 0 {name=l86 lab=OUTN}
 T {fixed tank capacitance (~0.28 pF): places the bank's range between the slow and fast corners' ends, about equal margins to 4.90 and 5.10 GHz} 80 3760 0 0 0.2 0.2 {}

@@ -131,20 +131,47 @@ showed them; all are schematic runs (no layout exists yet).
   0.26 V), the tail gave 3.4 mA, and the start-up margin at CB 31 was 1.02. Fix: MEN 200 µm, the tail 184 µm with
   a 4 µm diode (same ratio, lower saturation voltage).
 - **Start-up margin 1.0 at slow and 1.6 at tt with the 30 µm pair.** At 2 mA a device a minimum-length 30 µm
-  device is in strong inversion (gm/Id ≈ 6 /V). Scratch ac runs at slow (CB 31, VCTRL 0.3 V) with 30, 60, 100,
-  140 and 180 µm gave 1.02, 1.36, 1.58, 1.92 and 2.02 at the lowered resonance. Fix: 180 µm a side, and CFIX cut
-  from 0.61 to 0.27 pF to bring the range back.
+  device is in strong inversion (gm/Id ≈ 6 /V). Scratch ac runs at slow (CB 31, VCTRL 0.3 V) gave 1.02, 1.36 and
+  1.58 with 30, 60 and 100 µm, then 1.92 and 2.02 with 140 and 180 µm once MEN and the tail were widened, each at
+  the resonance that the added capacitance lowered. Fix: 180 µm a side, and CFIX cut from 0.61 to 0.28 pF to bring
+  the range back (2.12 at slow with the range re-centred).
 - **Off coarse switches saw VDD plus the swing against their gate.** A and B of an off cell were biased at VDD, so
   they peaked near 1.6 V against the grounded gate. Fix: a divider (RA to CN, RA2 three times as long to VSS)
   holds an off cell at 0.75 VDD; at VDD/2 the larger junction capacitance had cut the coarse step by 30 %.
+- **The bank's range fell short after these repairs.** With the off cells' larger capacitance and the wider pair
+  the tt bands spanned only 4.805–5.200 GHz (steps of 11–13 MHz), which would have left fast's lowest band above
+  4.90 GHz and slow's highest below 5.10 GHz. Fix: the unit MIM from 26 to 34 fF a side (steps of 15–20 MHz at
+  tt) with CFIX re-centring; the worst adjacent pair's step is 0.52 of its span at slow.
 - **Kvco fell at the top of the lock window once slice 0 was AC-coupled.** The slice's gate bias had to come down
   to 0.9 vdd to keep its gate under 1.5 V to the substrate, and the four segments read 72.9 / 75.7 / 68.0 /
   56.8 MHz/V at tt (17 % spread, scratch runs). Fix: a small coupling MIM (about half the slice's largest
-  capacitance) so that the gate swings less than half the tank, a 2.8× wider slice and VB3 at 0.95 vdd; the
+  capacitance) so that the gate swings about half the tank (0.23 V of 0.40 V at tt), a 2.8× wider slice and VB3 at 0.95 vdd; the
   spread is about 2 %.
 - **VCTRL's current read tens of nA just after the amplitude settled.** The slices' gate bias settles over about
   5 ns after the swing does, and its displacement current averaged +55 nA over cycles from 8 ns and +3 nA from
   24 ns (scratch run at tt). The DC current itself is below 1 nA. The bench reads the last 24 whole cycles.
+- **meas's average of VCTRL's current was tens of nA wrong.** `meas avg` snapped the window's end to a time point
+  (3.5 ps off), and with about 0.14 mA of ripple at twice the oscillation frequency it read −14.6 nA where the
+  charge's integral gave +0.8 nA (scratch run at fast). Fix: the bench divides the difference of `integ(i(vc))`,
+  interpolated at the window's two zero crossings, by the window's length.
+- **vco_fine took about 20 minutes at tt.** With the fine and slice gates on tens of kΩ, the idle oscillator's
+  varactors held the truncation-error step at 0.2 ns through the 42 µs slew run. Fix: that run only relaxes
+  trtol, so its step reaches the 20 ns cap; the fine-step runs keep the default.
+- **The fine step halved once the fine cells' gates were AC-coupled.** At VG = VDD/2 and 1 µm the step was
+  3.5 MHz at tt. Fix: VG at 0.7 VDD and 1.8 µm varactors.
+- **A unit cell's change did not reach the netlist.** The Makefile rebuilds `build/cells/vco.spice`, which holds
+  the unit cells, only when `cells/vco.sch` or a symbol changes, so a bench ran with the old fine cell. Fix for
+  now: `touch cells/vco.sch` after editing a unit cell.
+- **A tank node against the substrate stays above 1.5 V.** The coil's centre tap holds the tank at VDD, so the
+  pair's and M3/M4's drains and gates reach VDD plus half the differential swing against their body: 1.52 / 1.62 /
+  1.72 V at slow / tt / fast with 0.70 / 0.81 / 0.88 V of amplitude, and even the amplitude row's floor (0.64 V)
+  gives 1.52 V at tt and 1.58 V at fast. Every other terminal pair of the cell stays at or under 1.43 V. Not fixed
+  in the cell: the tank's DC level is set outside it (pending: vco_device_voltage).
+- **Kvco's top segment falls at ss_cold.** Cold, slow transistors lift the top slice's threshold, so its C-V step
+  leaves the top of the lock window: 73.7 / 79.4 / 75.0 / 64.8 MHz/V, 11.5 % against the ±8 % budget (the
+  crossing run; 1.1–2.2 % at tt, slow and fast). Not fixed: a higher VB3 would tilt fast the other way and bring
+  slice 0's gate closer to 1.5 V; a fourth slice nearer VDD with a smaller coupling MIM is the next thing to try
+  (pending: crossing_vco).
 
 ## Dividers and output buffer (div2, div16, outbuf)
 
