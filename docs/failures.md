@@ -170,8 +170,9 @@ showed them; all are schematic runs (no layout exists yet).
 - **Kvco's top segment falls at ss_cold.** Cold, slow transistors lift the top slice's threshold, so its C-V step
   leaves the top of the lock window: 73.7 / 79.4 / 75.0 / 64.8 MHz/V, 11.5 % against the ±8 % budget (the
   crossing run; 1.1–2.2 % at tt, slow and fast). Not fixed: a higher VB3 would tilt fast the other way and bring
-  slice 0's gate closer to 1.5 V; a fourth slice nearer VDD with a smaller coupling MIM is the next thing to try
-  (pending: crossing_vco).
+  slice 0's gate closer to 1.5 V. A fourth slice biased at VDD through a 2.5 µm MIM (2.5 µm wide) brought ss_cold
+  to about 6 % but tt to about 6 % and fast to 7 % (scratch runs, five VCTRL points each); a narrower one is the
+  next thing to try (pending: crossing_vco).
 
 ## Dividers and output buffer (div2, div16, outbuf)
 
