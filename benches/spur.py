@@ -10,13 +10,10 @@ What it runs, at the corner that signoff sets (transistor cells: bias, pfd, lock
      read only once the tank's amplitude has settled (tools/pllmeas.settled_amplitude), from then to the run's end.
      Kvco = (f2 - f1) / (V2 - V1); the control voltage of 5.000 GHz is interpolated between them and must lie in
      the lock window (the bias cell's VLO..VHI). A static offset beyond +-50 ps (not lock) fails.
-  B. the oscillator's control input as the loop filter sees it: the vco cell, disabled (its tank resting at the
-     supply through the coil), biased by the bias cell, VCTRL held at the 5.000 GHz control voltage of A; one run
-     gives the DC current it draws there and its admittance at FREF and its harmonics up to 16 FREF, which must be a
-     capacitance (tools/spurmeas.input_capacitance).
-  C. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
+  B. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
      at 156.25 MHz through two kit inverters each, DIV lagging REF by a fixed offset, VCTRL and C1 preset to the 5.000 GHz
-     control voltage of A, VCTRL also loaded by the oscillator's control input as B measured it; the PFD held in
+     control voltage of A, VCTRL also loaded by the vco cell at A's band, disabled (its tank resting at the supply
+     through the coil); the PFD held in
      reset by its RST input until RESET_END, so that each run starts as the loop does between edges. Two runs of
      PAIR_CYCLES at offsets of -OFFSET_PS and +OFFSET_PS give the drift of C1's voltage for each; the static offset
      that the loop settles to is where that drift is zero, found by secant steps (a run of LOCK_CYCLES at each, at
@@ -72,8 +69,6 @@ RESET_END = 0.3e-9     # the PFD's RST input holds it in reset until here: each 
                        # about 8 cycles to decay). Released 1.7 ns before the first edge, twice the 0.8 ns that the
                        # PFD's flip-flops take to precharge after a reset at slow (125 C); released later, the first
                        # pulse comes late and long there, and its charge swamps a short run's drift
-VCO_HARMONICS = 16     # the control input's admittance at FREF .. 16 FREF (2.5 GHz): the band in which the pump's
-                       # pulses (about 150 ps) deliver their charge
 LPF_C1_NODE = "nc"     # the lpf cell's node between R and C1
 
 # ngspice log lines that void a run even where it exits 0
@@ -200,62 +195,12 @@ def oscillator(folder, vdd, pool):
     return cb, kvco, v0, (vlo, vmid, vhi), runs
 
 
-# ---- B: the oscillator's control input, as VCTRL's load -------------------------------------------------------
-def vco_input_deck(name, v0):
-    text = head(f"the disabled oscillator's control input at VCTRL {v0:.4f} V")
-    text += f"""VDD vdd 0 {{vdd}}
-VENA ena 0 {{vdd}}
-xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
-VCTRL vctrl 0 dc {v0} ac 1
-* the vco cell as it is in lock's runs below: disabled, its tank resting at the supply through the coil
-xvco vdd 0 outp outn vctrl {code_levels(15)} ibvco 0 vco
-xcoil outp outn vdd 0 coil
-xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
-xmc ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.26u
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-dc VCTRL {v0 - 1e-3} {v0 + 1e-3} 1e-3
-wrdata {name}_dc.txt i(vctrl)
-ac lin {VCO_HARMONICS} {FREF} {VCO_HARMONICS * FREF}
-let yre = real(-i(vctrl))
-let yim = imag(-i(vctrl))
-wrdata {name}_ac.txt yre yim
-.endc
-.end
-"""
-    return text
-
-
-def vco_input(folder, v0):
-    """(DC current that the disabled vco cell draws from VCTRL at v0, its control input's capacitance there).
-
-    The lock runs load VCTRL with these in place of the cell: its banks and core, all idle, were about 40 % of each
-    lock run's time, and at tt the measured capacitance gave the ripple within 0.4 % and the drift within 0.05 ps of
-    offset of the cell's own; the current (tens of pA) moves C1 by about 1 V/s, far under the residual."""
-    name = "vco_input"
-    run_ngspice(folder, name, vco_input_deck(name, v0))
-    dc = pllmeas.read_wrdata(os.path.join(folder, f"{name}_dc.txt"))
-    ac = pllmeas.read_wrdata(os.path.join(folder, f"{name}_ac.txt"))
-    if len(ac["frequency"]) != VCO_HARMONICS:
-        raise BenchError(f"{name}: {len(ac['frequency'])} frequencies where the run has {VCO_HARMONICS}")
-    sweep = dc["v-sweep"]
-    if not sweep[0] < v0 < sweep[-1]:
-        raise BenchError(f"{name}: the DC sweep {sweep[0]:.4f}..{sweep[-1]:.4f} V does not hold {v0:.4f} V")
-    # the source's current flows in at its + node: the cell draws its negative from VCTRL
-    current = -float(np.interp(v0, sweep, dc["i(vctrl)"]))
-    cap = spurmeas.input_capacitance(ac["frequency"], ac["yre"] + 1j * ac["yim"])
-    return current, cap
-
-
-# ---- C: pump and filter in lock --------------------------------------------------------------------------------
+# ---- B: pump and filter in lock --------------------------------------------------------------------------------
 def lock_stop(cycles):
     return TDEL + (cycles + 0.5) * TREF
 
 
-def lock_deck(name, v0, offset_ps, cycles, load):
-    i_vco, c_vco = load
+def lock_deck(name, v0, offset_ps, cycles, cb):
     text = head(f"PFD, pump and filter in lock, DIV lagging REF by {offset_ps:+.3f} ps, VCTRL and C1 at {v0:.4f} V")
     text += f""".param tref={TREF} tdel={TDEL} toff={offset_ps * 1e-12}
 VDD vdd 0 {{vdd}}
@@ -274,12 +219,11 @@ xpfd vdd 0 ref div up upb dn dnb rst pfd
 xld vdd 0 up dn ref inwin lockdet
 xcp vdd 0 up upb dn dnb ibcp vmid {' '.join('vdd' if b == '1' else '0' for b in ICP)} vdd 0 vctrl cp
 xlpf vctrl 0 lpf
-* VCTRL's other load: the oscillator's control input, disabled, as measured at VCTRL = {v0:.4f} V in this bench:
-* the DC current it draws and its capacitance, which holds within 10 % from FREF to {VCO_HARMONICS} FREF
-IVCO vctrl 0 {i_vco}
-CVCO vctrl 0 {c_vco}
-* the mirror outputs that this bench does not use, into the diodes that their own blocks present
-xvb ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.26u
+* VCTRL's other load: the oscillator's control input, the vco cell disabled at the band of 5.000 GHz. Its varactor
+* gates are AC-coupled and biased through rppd, so the port is lossy near FREF and no lumped capacitance stands for it
+xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco 0 vco
+xcoil outp outn vdd 0 coil
+* the mirror output that this bench does not use, into the diode that its own block presents
 xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
 .ic v(vctrl)={v0} v(xlpf.{LPF_C1_NODE})={v0}
@@ -288,10 +232,10 @@ xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
     return text + control(name, vectors, lock_stop(cycles), "10p")
 
 
-def lock_run(folder, name, v0, offset_ps, cycles, load):
+def lock_run(folder, name, v0, offset_ps, cycles, cb):
     """(measured offset, drift of C1's voltage in V/s over the last half (at least 3 cycles), waveform, REF edges) of
     one lock run of `cycles` reference cycles."""
-    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps, cycles, load), lock_stop(cycles))
+    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps, cycles, cb), lock_stop(cycles))
     t = wave["time"]
     half = float(np.median(wave["v(vdd)"])) / 2
     ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
@@ -324,8 +268,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         cb, kvco, v0, (vlo, vmid, vhi), runs = oscillator(folder, vdd, pool)
-        load = vco_input(folder, v0)
-        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o, PAIR_CYCLES, load)
+        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o, PAIR_CYCLES, cb)
                 for k, o in (("a", -OFFSET_PS), ("b", OFFSET_PS))]
         (o_a, d_a, _, _), (o_b, d_b, _, _) = (f.result() for f in pair)
         if not d_b > d_a:
@@ -340,7 +283,7 @@ def main():
             if abs(static) > 50e-12:
                 raise BenchError(f"the static offset {static * 1e12:+.1f} ps lies beyond the lock definition "
                                  f"(+-50 ps): the pump's net charge is not zero near lock")
-            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12, LOCK_CYCLES, load)
+            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12, LOCK_CYCLES, cb)
             slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
             residual = d_c / slope
             if abs(residual) <= RESIDUAL_PS * 1e-12:
@@ -363,8 +306,6 @@ def main():
         pllmeas.figure("residual_offset_ps", residual * 1e12),
         pllmeas.figure("window_vlo_v", vlo),
         pllmeas.figure("window_vhi_v", vhi),
-        pllmeas.figure("vco_input_ff", load[1] * 1e15),
-        pllmeas.figure("vco_input_pa", load[0] * 1e12),
     ]
     for k, (v, f, amp) in enumerate(runs):
         lines.append(pllmeas.figure(f"osc{k}_vctrl_v", v))

@@ -1,6 +1,5 @@
 """Measurements of bench spur: the control voltage's ripple at the reference frequency, the oscillator's gain, the
-static phase offset at which the pump's net charge is zero, the capacitance of the oscillator's control input, and
-the reference spur that they give.
+static phase offset at which the pump's net charge is zero, and the reference spur that they give.
 
 Product code, held to known answers by tests/test_spur.py. Every function raises MeasureError on an input that
 it cannot measure, never returning a zero or a default.
@@ -89,32 +88,6 @@ def crossing(x_a, y_a, x_b, y_b):
     if x_a == x_b or y_a == y_b:
         raise MeasureError("the two points of the interpolation do not define a crossing")
     return float(x_a - y_a * (x_b - x_a) / (y_b - y_a))
-
-
-def input_capacitance(freq, y, tol=0.1):
-    """The capacitance (F) of a port from its admittance y (A/V, complex) at rising frequencies freq (Hz):
-    Im(y) / (2 pi f) at the first frequency.
-
-    The port must be a capacitance over the whole span: at every frequency the capacitance lies within tol of the
-    first one's and the loss |Re y| is under tol of Im y (a port that is mostly resistive, or whose capacitance moves
-    with frequency, is not one number). Fails on fewer than two frequencies or a value that is not finite.
-    """
-    freq = np.asarray(freq, dtype=float)
-    y = np.asarray(y, dtype=complex)
-    if freq.ndim != 1 or freq.shape != y.shape or len(freq) < 2:
-        raise MeasureError("a port's capacitance needs admittances at two or more frequencies, one for each")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(y))):
-        raise MeasureError("a frequency or admittance is not finite")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("the frequencies must be positive and rising")
-    c = y.imag / (2 * math.pi * freq)
-    if not np.all(c > 0):
-        raise MeasureError(f"the port is not capacitive (Im y <= 0 at {freq[c <= 0][0]:.4g} Hz)")
-    if np.max(np.abs(c / c[0] - 1)) > tol:
-        raise MeasureError(f"the port's capacitance moves with frequency ({c.min():.4g}..{c.max():.4g} F)")
-    if np.max(np.abs(y.real) / y.imag) > tol:
-        raise MeasureError(f"the port is lossy: |Re y| / Im y reaches {np.max(np.abs(y.real) / y.imag):.3f}")
-    return float(c[0])
 
 
 def sideband_dbc(kvco_hz_per_v, vm_v, fref_hz):
