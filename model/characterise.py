@@ -26,8 +26,8 @@ What is run (all transistor cells; kit buffers stand for the logic's outputs, be
           current kick starts the tank. Bands CB 0, 7, 24 and 31 at VMID with the fine bank at mid-code are
           fitted to the tank equation f = 1 / (2 pi sqrt(L C)) with the coil's inductance L (read from the
           coil's model), C linear in CB<2:0> and CB<4:3>. The band nearest 5.000 GHz is then run at VCTRL = VMID,
-          VLO and VHI (8.5 ns from the kick, then 2.5 ns a level, each measured over its last 1.5 ns), which gives
-          C(VCTRL) to second order over the lock window. That band is held back from the band fit: its frequency
+          VLO and VHI (a run each from its operating point, 8.5 ns from the kick, measured over its last 1.5 ns),
+          which gives C(VCTRL) to second order over the lock window. That band is held back from the band fit: its frequency
           at VMID before the dividers' release, against the fit's, is printed (vco_fit_err_mhz). The same band with
           all seven fine cells on, and with none (the start-up run), gives one fine cell's capacitance. The
           start-up run enables VCOEN with a small kick (a stand-in for noise): VCOEN to the last cycle whose
@@ -36,8 +36,7 @@ What is run (all transistor cells; kit buffers stand for the logic's outputs, be
           swings fully: div_first_cycles is the number of CKDIV rises from the release (DIVRST at the dividers) to
           the first DIV rise, and div_latency_s the time from the last of them to that rise. Measured at the band
           of 5 GHz, where the loop uses it. The held-back band is the band nearest 5 GHz unless that band is a
-          fitted one; then the VCTRL sweep is this run too (the release comes 0.5 ns into its VLO level), which
-          ends at the first DIV rise.
+          fitted one; then this run's VMID reading is that band's too, and the run ends at the first DIV rise.
 A frequency is read only once the amplitude has settled (the two halves of its window within 2 %), and every
 run's log is checked for ngspice's failures and its end time. Any failure raises CharError: no file is written.
 
@@ -155,10 +154,10 @@ def fit_bands(points, ind):
 
 
 def fit_cv(volts, freqs, vmid, ind):
-    """C(V) = c_mid + cv1 (V - VMID) + cv2 (V - VMID)^2 fitted to one band's sweep; returns (c_mid, cv1, cv2)."""
+    """C(V) = c_mid + cv1 (V - VMID) + cv2 (V - VMID)^2 fitted to one band's VCTRL levels; returns (c_mid, cv1, cv2)."""
     volts = np.asarray(volts, dtype=float)
     if len(volts) < 3 or len(np.unique(volts)) != len(volts) or len(volts) != len(freqs):
-        raise CharError("the VCTRL sweep needs at least three distinct levels, each with a frequency")
+        raise CharError("C(VCTRL) needs at least three distinct levels, each with a frequency")
     caps = tank_cap(freqs, ind)
     cv2, cv1, c_mid = np.polyfit(volts - vmid, caps, 2)
     if cv1 >= 0:
@@ -750,14 +749,11 @@ def pump_split(gain, zero, reset):
 def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None, vdd=None):
     """Oscillator, coil and output buffer with the bias cell. dividers: pll_osc with DIVRST released at
     t_release (the run ends at the first DIV rise after it, or at tstop; vdd, the supply, sets the levels); else div2
-    held in reset as CKDIV's load. t_enable: VCOEN rises then (else high from the start). vctrl: a level or a PWL
-    list [(t, v)]. The kick is a 100 ps current pulse into OUTP at the enable."""
+    held in reset as CKDIV's load. t_enable: VCOEN rises then (else high from the start). vctrl: a level. The kick is
+    a 100 ps current pulse into OUTP at the enable."""
     t_on = 0.1e-9 if t_enable is None else t_enable
     text = head(f"characterise: oscillator at band {cb}, {cells} fine cells on")
-    if isinstance(vctrl, (list, tuple)):
-        source = "pwl(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in vctrl) + ")"
-    else:
-        source = f"{vctrl:.6g}"
+    source = f"{vctrl:.6g}"
     en = "{vdd}" if t_enable is None else f"pulse(0 {{vdd}} {t_enable} 20p 20p 1 2)"
     rel = "{vdd}" if t_release is None else f"pulse({{vdd}} 0 {t_release} 50p 50p 1 2)"
     text += f"""VDD vdd 0 {{vdd}}
@@ -811,18 +807,17 @@ def vdiff(wave):
 # least start-up margin) are the slowest: at the slow corner they come within 2 % of their amplitude in 4 to 5 ns and
 # within 0.5 % in 5.6 to 6.7 ns, while the frequency still moves by 0.1 to 0.3 MHz a ns as the amplitude creeps; the
 # bands below come within 0.5 % in 3.5 ns at every corner. Each run is measured over its last BAND_WINDOW, as long
-# as a level of the VCTRL sweep's (against a window 2.5 ns later the frequency differs by 0.05 MHz at most).
+# as a VCTRL level's (against a window 2.5 ns later the frequency differs by 0.05 MHz at most).
 BAND_WINDOW = 1.5e-9
 SETTLE_LOW = 4.0e-9    # kick to the window, CB<4:3> 0 or 1
 SETTLE_HIGH = 6.0e-9   # kick to the window, CB<4:3> 2 or 3
-# The VCTRL sweep's levels keep their timing: C(VCTRL)'s curvature rests on a few hundredths of a MHz at VMID (0.04
-# MHz there moves vco_cv2_f_per_v2 by 7 %), where the amplitude still creeps by about 0.1 % a ns and the frequency by
-# about 0.015 MHz a ns; after a step the frequency still moves by about 0.2 MHz a ns.
-SWEEP_FIRST = 8.5e-9   # the sweep's first level (VMID) from the kick, measured over its last 1.5 ns
-LEVEL = 2.5e-9         # each further level of the VCTRL sweep, measured over its last 1.5 ns
-DIV_RELEASE = 9.0e-9   # the dividers' release, once the tank swings fully, 0.5 ns after the sweep leaves VMID: the
-                       # phase of the release against CKDIV sets whether the first DIV comes one CKDIV cycle sooner
-                       # or later, and that VLO step moves it by 1.4 ps only
+# The three VCTRL levels are run apart, each from its own operating point, and read at one time from the kick:
+# C(VCTRL)'s curvature rests on a few hundredths of a MHz at VMID (0.04 MHz there moves vco_cv2_f_per_v2 by 7 %),
+# where the amplitude still creeps by about 0.1 % a ns. A step of VCTRL inside one run does not serve: the varactor
+# gates are AC-coupled and biased through rppd (about 3 ns), so 2.5 ns after a step to VHI the frequency still read
+# Kvco 20 % low at fast.
+LEVEL_RUN = 8.5e-9     # each VCTRL level's run from the kick, measured over its last 1.5 ns
+DIV_RELEASE = 9.0e-9   # the dividers' release at VMID, once the tank swings fully
 START_RUN = 32e-9      # the start-up run (the lock band, no fine cell on; started in about 21 ns at each corner);
                        # its last 2 ns give the final amplitude, its last START_WINDOW the frequency
 START_WINDOW = 2.5e-9
@@ -836,18 +831,9 @@ def band_run(cb):
     return (SETTLE_HIGH if band_bits(cb)[1] >= 2 else SETTLE_LOW) + BAND_WINDOW
 
 
-def sweep_plan(vdd, first):
-    """The VCTRL sweep inside the lock window (VLO .. VHI), where the loop runs: VMID for `first` from the kick, then
-    VLO and VHI for LEVEL each. Returns (levels, the end of each level, the PWL points [(t, v)]); each level is
-    measured over its last BAND_WINDOW."""
-    if first < BAND_WINDOW + 1e-9:
-        raise CharError(f"the sweep's first level ({first:.3e} s) is shorter than its window and a settling ns")
-    volts = [f * vdd for f in (0.5, 0.35, 0.65)]
-    ends = [first + k * LEVEL for k in range(len(volts))]
-    pwl = [(0.0, volts[0])]
-    for end, prev, volt in zip(ends[:-1], volts[:-1], volts[1:]):
-        pwl += [(end, prev), (end + 0.1e-9, volt)]
-    return volts, ends, pwl
+def window_levels(vdd):
+    """The VCTRL levels inside the lock window (VLO .. VHI), where the loop runs: VMID, VLO and VHI."""
+    return [f * vdd for f in (0.5, 0.35, 0.65)]
 
 
 class Characterisation:
@@ -887,23 +873,20 @@ class Characterisation:
         held = band if band not in FIT_BANDS else (band + 1 if band < 31 else band - 1)
         self.log(f"band fit: largest residual {resid / 1e6:.2f} MHz; band nearest 5 GHz: {band}; held back: {held}")
 
-        # the VCTRL sweep on the band nearest 5 GHz (VMID, VLO, VHI), and the held-back band at VMID with the
-        # dividers released once it swings fully: its frequency at VMID before the release, and the dividers' first
-        # DIV edge near 5 GHz. Where the held-back band is that band (it is not a fitted one), one run does both: the
-        # sweep's VMID level (from the kick, as the divider run's own) gives the held-back band's frequency, and the
-        # dividers, released early in the VLO level, count on through the sweep to their first DIV edge (at VHI,
-        # 0.26 % above VMID's frequency: the latency moves by about 1 ps). The dividers' switching pulls the VLO and
-        # VHI levels by 0.01 to 0.02 MHz, as it does in the loop.
-        volts, ends_at, pwl = sweep_plan(vdd, SWEEP_FIRST)
+        # the band nearest 5 GHz at VMID, VLO and VHI, and the held-back band at VMID with the dividers released
+        # once it swings fully: its frequency at VMID before the release, and the dividers' first DIV edge near
+        # 5 GHz. Where the held-back band is that band (it is not a fitted one), the divider run's VMID reading is
+        # that band's VMID level too.
+        volts = window_levels(vdd)
         merged = held == band
-        div_job = self.submit("div", *osc_deck("div", held, FB_MID, pwl if merged else vdd / 2, KICK_BIG,
-                                               max(ends_at[-1], DIV_RELEASE + DIV_AFTER) if merged
-                                               else DIV_RELEASE + DIV_AFTER, dividers=True, t_release=DIV_RELEASE,
-                                               vdd=vdd))
+        div_job = self.submit("div", *osc_deck("div", held, FB_MID, vdd / 2, KICK_BIG, DIV_RELEASE + DIV_AFTER,
+                                               dividers=True, t_release=DIV_RELEASE, vdd=vdd))
         # the band with no fine cell on is the start-up run: VCOEN rises with a small kick (a stand-in for noise)
         start = self.submit("start", *osc_deck("start", band, 0, vdd / 2, KICK_SMALL, START_RUN, t_enable=T_ENABLE))
-        sweep = div_job if merged else self.submit("sweep", *osc_deck("sweep", band, FB_MID, pwl, KICK_BIG,
-                                                                      ends_at[-1]))
+        levels = [div_job if merged else self.submit("level_mid", *osc_deck("level_mid", band, FB_MID, volts[0],
+                                                                             KICK_BIG, LEVEL_RUN))]
+        levels += [self.submit(f"level_{side}", *osc_deck(f"level_{side}", band, FB_MID, volt, KICK_BIG, LEVEL_RUN))
+                   for side, volt in zip(("lo", "hi"), volts[1:])]
         ends = {FB_CELLS: self.submit(f"fine{FB_CELLS}", *osc_deck(f"fine{FB_CELLS}", band, FB_CELLS, vdd / 2,
                                                                    KICK_BIG, band_run(band)))}
 
@@ -965,14 +948,10 @@ class Characterisation:
         # the oscillator
         wave = start.result()
         params["vco_start_s"] = start_time(wave["time"], vdiff(wave), T_ENABLE, START_RUN - 2e-9)
-        wave = sweep.result()
-        t = wave["time"]
-        v = vdiff(wave)
-        if t[-1] < ends_at[-1] * (1 - 1e-6):
-            raise CharError(f"the first DIV edge ended the sweep's run at {t[-1]:.4e} s, before its last level's end")
         freqs = []
-        for volt, end in zip(volts, ends_at):
-            f, _ = settled_frequency(t, v, end - BAND_WINDOW, end)
+        for volt, job in zip(volts, levels):
+            wave = job.result()
+            f, _ = settled_frequency(wave["time"], vdiff(wave), LEVEL_RUN - BAND_WINDOW, LEVEL_RUN)
             freqs.append(f)
             self.log(f"band {band}: {f / 1e9:.5f} GHz at VCTRL {volt:.3f} V")
         c_mid, cv1, cv2, _ = fit_cv(volts, freqs, vdd / 2, ind)
@@ -991,7 +970,7 @@ class Characterisation:
         params["vco_c0_f"] = c_fit - FB_MID * cfb
         params["vco_cv1_f_per_v"], params["vco_cv2_f_per_v2"] = cv1, cv2
         w = div_job.result()
-        f_held, _ = settled_frequency(w["time"], vdiff(w), SWEEP_FIRST - BAND_WINDOW, SWEEP_FIRST)
+        f_held, _ = settled_frequency(w["time"], vdiff(w), LEVEL_RUN - BAND_WINDOW, LEVEL_RUN)
         fit_err = f_held - pred[held]
         self.log(f"held-back band {held}: measured {f_held / 1e9:.5f} GHz, fit {pred[held] / 1e9:.5f} GHz")
 

@@ -346,33 +346,21 @@ def test_band_run_by_the_coarse_msbs():
         ch.band_run(32)
 
 
-def test_sweep_plan_levels_ends_and_steps():
-    volts, ends, pwl = ch.sweep_plan(1.2, 5.5e-9)
-    assert volts == pytest.approx([0.6, 0.42, 0.78])           # VMID from the kick, then VLO and VHI
-    assert ends == pytest.approx([5.5e-9, 8e-9, 10.5e-9])
-    # each level holds to its end, then steps to the next within 0.1 ns
-    expected = [(0.0, 0.6), (5.5e-9, 0.6), (5.6e-9, 0.42), (8e-9, 0.42), (8.1e-9, 0.78)]
-    assert len(pwl) == len(expected)
-    for point, want in zip(pwl, expected):
-        assert point == pytest.approx(want)
-    # each level's window lies inside the level, after its step has settled
-    for start, end in zip([0.0] + ends[:-1], ends):
-        assert end - ch.BAND_WINDOW >= start + 0.5e-9
-    with pytest.raises(CharError):
-        ch.sweep_plan(1.2, 2e-9)
+def test_window_levels():
+    assert ch.window_levels(1.2) == pytest.approx([0.6, 0.42, 0.78])          # VMID, VLO, VHI
+    assert ch.window_levels(1.14) == pytest.approx([0.57, 0.399, 0.741])
 
 
-def test_settled_frequency_of_each_sweep_level():
-    """A stepped oscillation, 4.999, 4.985 and 5.012 GHz: each level's window reads its own frequency."""
-    volts, ends, _ = ch.sweep_plan(1.2, 5.5e-9)
+def test_settled_frequency_reads_the_level_run_once_settled():
+    """A run whose frequency moves from 5.030 to 4.985 GHz at 5 ns: the window at the end of a level's run lies after
+    the move and reads the final frequency."""
     step = 2e-12
-    t = np.arange(0.0, ends[-1], step)
-    freqs = [4.999e9, 4.985e9, 5.012e9]
-    f_t = np.select([t < ends[0], t < ends[1]], freqs[:2], freqs[2])
+    t = np.arange(0.0, ch.LEVEL_RUN, step)
+    f_t = np.where(t < 5e-9, 5.030e9, 4.985e9)
     v = 0.8 * np.sin(2 * math.pi * np.cumsum(f_t) * step)
-    for f, end in zip(freqs, ends):
-        assert ch.settled_frequency(t, v, end - ch.BAND_WINDOW, end)[0] == pytest.approx(f, rel=2e-5)
-
+    f, _ = ch.settled_frequency(t, v, ch.LEVEL_RUN - ch.BAND_WINDOW, ch.LEVEL_RUN)
+    assert f == pytest.approx(4.985e9, rel=2e-5)
+    assert ch.LEVEL_RUN - ch.BAND_WINDOW >= 5e-9 + 1e-9
 
 def test_tran_stop_condition_line():
     text = ch.tran("x", 1e-6, ["v(a)"], "0.5n", stop=[("v(a)", ">", 0.6), ("v(b)", "<", 0.12)])
