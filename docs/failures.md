@@ -92,6 +92,15 @@ showed them; all are schematic runs (no layout exists yet).
   filter has no supply. Fix: each row says so in its reason; the bench also gives the floating filter a 1 TΩ DC path
   so its operating point needs no transient fallback.
 
+- **The spur bench refused the oscillator's control input as a load.** Once the varactor gates were AC-coupled
+  and biased through rppd, VCTRL's admittance into the disabled cell had a real part of 0.167 of its imaginary part
+  at 156.25 MHz (0.05–0.07 above 600 MHz), and the bench's lumped capacitance no longer stood for it. Fix: the lock
+  runs load VCTRL with the disabled vco cell itself at the band of 5.000 GHz (−81.0 dBc at tt, as before).
+- **A coarser step in the settling run moved its figures.** The run's points all sit at its step cap, so the cap
+  sets its cost. From 10 ps, 20 ps moved the start error by 2.7 ps and the worst error by 1.1 ps, 30 and 50 ps
+  more; 15 ps moved the start error by 1.5 ps. 12 ps moved every figure by under 0.5 ps and is kept (tt,
+  development runs of this release); it saves about a sixth of the run.
+
 ## Oscillator (vco, coil)
 
 - **First sizing ran at 10 GHz.** The tank's capacitance was only 0.25 pF. Fix: a fixed 0.61 pF MIM across the
@@ -407,6 +416,13 @@ row's recorded attempts):
 
 ## Model (model/)
 
+- **The characterisation read Kvco falling from 74 to 50 MHz/V across the window at fast**, which put the model's
+  bandwidth at 2.43 MHz (bench model, development run of the oscillator repairs), while the vco bench at the same
+  band (CB 22) read 72.5 MHz/V with a 2.0 % spread. Cause: one run stepped VCTRL from VMID to VLO and then to VHI,
+  reading each level 1 to 2.5 ns after its step; the AC-coupled varactor gates, biased through about 20 kΩ
+  (τ ≈ 3 ns), had not recovered, so each step moved the frequency less than it does once settled. Fix: VLO and VHI
+  run apart from their own operating points, read at the same time from the kick as VMID; the bandwidth is then
+  4.17–4.35 / 4.96–5.22 / 3.58–3.99 MHz (tt / slow / fast) with the ICP default unchanged.
 - **Events fired late.** Verilator evaluates `$realtime * 1e-12` to 0.1 ps only; counts overshot by about 34 fs
   and the time solver stopped. Fix: `$realtime` is read into a variable first.
 - **Run time grew as the square of the run.** `disable fork` slows with every process ever forked (4000 cycles
