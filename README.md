@@ -5,13 +5,17 @@ It takes a 156.25 MHz reference, divides by 32, runs from 1.2 V ± 5 % over −4
 an NMOS cross-coupled LC VCO with feedback-injection current shaping (a second pair, M3/M4, feeds current from
 the rising output into the falling one). The coil is a pi model outside the drawn block.
 
-This release makes the first transistor loop a designed loop: the phase path repaired (a PFD with an explicit
-reset delay, a pump with complementary make-before-break drivers and an ICP<2:0> trim, an RC lock detector, a
-preloaded divider), lock runs from presets found by probes in place, the logic in SystemVerilog with its
-self-checking bench, a real-number model fitted to the block benches at each corner, and a spur bench. The
-oscillator's repairs, its noise and layout, the logic's flow and the bring-up code are later releases:
-`signoff/pending` lists them and every figure not met. `signoff`, the sign-off command on this machine, judges
-every row; only a run whose last line is SIGNOFF PASS is signed off.
+This release repairs the oscillator and the stage it drives. The VCO's tail now always conducts and VCOEN steers
+its current between the pair and a dummy branch, so the enable no longer disturbs the tail's bias; the pair gives at
+least twice the tank's loss at the slow corner's lowest band; every varactor gate (the slices and the fine cells)
+is AC-coupled and biased, so no DC current flows from the tank into VCTRL. The divide-by-2 is now a static CML
+divider clocked by the output buffer's CKDIV branch through an AC coupling, which divides from 4.2 to 6.0 GHz at
+every corner and at the four crossings. The specification names a TSPC divide-by-2: a TSPC stage divides at
+6 GHz at the slow corners only with about 15 ps clock edges, which the tank's swing cannot give there, so we use
+the CML divider and record the departure in the design-review table. The loop's repairs, the noise bench, the
+drawn VCO, the logic's flow and the bring-up code are later releases: `signoff/pending` lists them and every
+figure not met. `signoff`, the sign-off command on this machine, judges every row; only a run whose last line is
+SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -27,7 +31,7 @@ every row; only a run whose last line is SIGNOFF PASS is signed off.
 ```
 
 The PFD is held in reset with the dividers by DIVRST, so a relock starts from a reference-aligned divider with no
-latched UP pulse.
+latched UP pulse. div2 is a CML divide-by-2; div16 is a ripple of TSPC-class stages.
 
 ## Results
 
@@ -118,9 +122,11 @@ near cycle 15, an undershoot to −26.7 ps near cycle 24, then a smooth approach
 cycle 168) while C1 returns from 627 mV to 614 mV.
 
 **Crossing corners** (`make crossings`: each block's shortest bench at four corners beyond the specification's,
-defined in `benches/extra/extra.toml`; a development run of this release, 36 minutes, two runs at a time):
-ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C, bcs passives), ss_bcs (ss, 1.14 V,
-125 °C, bcs passives), ff_wcs (ff, 1.26 V, −40 °C, wcs passives).
+defined in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C,
+bcs passives), ss_bcs (ss, 1.14 V, 125 °C, bcs passives), ff_wcs (ff, 1.26 V, −40 °C, wcs passives). The
+oscillator, the output buffer and div2 were run again with this release's cells (development runs of benches vco,
+vco_fine, outbuf, outbuf_6g and div2); the other blocks' figures are from the previous release's run of the same
+target, whose cells this release does not change.
 
 | block | met at all four | missed (figure at the corner) |
 |---|---|---|
@@ -131,13 +137,14 @@ ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C, bcs 
 | cp | Icp·R −5.2…+5.5 %, leakage, power, NA step | mismatch 9.81 / 10.30 / 2.01 % (ff_hot / ss_bcs / ff_wcs); charge slope +11.0 / +20.5 % (ss_cold / ss_bcs); PA step 54.7 / 54.8 mV (ss_cold / ss_bcs) |
 | lockdet | – | window up 57.2 / 53.6 ps (ss_cold / ff_wcs); window down 32.1 / 24.0 / 14.5 ps (ss_cold / ff_hot / ss_bcs) |
 | lpf | R, C1, C2 within their ranges | – |
-| vco_fine | slew 5.6–7.9 µs, step 6.8–8.2 MHz | – |
-| vco | tail, start-up 12–15 ns, power, amplitude 0.65–0.76 V | Kvco 71–86 MHz/V (all four); Kvco spread 16.4 / 14.3 % (ss_cold / ff_hot); device voltage 1.52 / 1.65 V (ss_cold / ff_wcs) |
-| div2, div16 | every row (divides at 4.2–6.0 GHz, first DIV, edges, retiming margins ≥ 174 ps) | – |
-| outbuf | – | no figure at ss_cold (the bench's operating point failed); at ss_bcs CKDIV swings 86.5 % and div2 divides by 3 at 5.0 GHz; power 7.6–12.5 mW |
+| vco_fine | slew 5.58 µs or more, step 6.98–7.51 MHz | – |
+| vco | start margin 2.45–3.37, start 1.7–2.9 ns, amplitude 0.75–0.83 V, VCTRL current 1.3–5.7 nA | Kvco spread 11.5 % at ss_cold (top segment 64.8 MHz/V); device voltage 1.565 / 1.536 / 1.545 / 1.695 V (a tank node against the substrate); power 6.45 mW at ff_wcs (a row judged at tt) |
+| div2 | divides by 2 at 4.2, 5.0 and 6.0 GHz, no D2 rise in reset, power 0.90–1.51 mW at 6 GHz, dead-oscillator reading 5.41–6.55 GHz (8–31 % from the target) | – |
+| div16 | every row in the previous release's run (TSPC div2 ahead of it) | – |
+| outbuf | duty 49.0–52.0 %, edges ≤ 35.8 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 34.0 % of the supply) | power 8.65 / 10.30 / 8.34 / 13.03 mW |
 
 These misses stand in `signoff/pending` under the keys crossing_cp, crossing_lockdet, crossing_vco and
-crossing_outbuf; none was mended in this release.
+crossing_outbuf.
 
 **Cold starts at every band** (`make logic-sweep`, the logic around the model on the hand-written typical
 parameter set) and the model's scenarios on that set (`make model-typical`) are make targets as well.
