@@ -135,8 +135,8 @@ VENA ena 0 {{vdd}}
 xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
 * the control voltage is this characterisation's input, held by the bench
 VCTRL vctrl 0 {vctrl}
-xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco vdd vco
-xcoil outp outn vdd 0 coil
+xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco vdd ct vco
+xcoil outp outn ct 0 coil
 * next stage: the output buffer's input, its budget of 30 fF a side
 xlp outp 0 cparasitic C=30f
 xln outn 0 cparasitic C=30f
@@ -221,8 +221,8 @@ xcp vdd 0 up upb dn dnb ibcp vmid {' '.join('vdd' if b == '1' else '0' for b in 
 xlpf vctrl 0 lpf
 * VCTRL's other load: the oscillator's control input, the vco cell disabled at the band of 5.000 GHz. Its varactor
 * gates are AC-coupled and biased through rppd, so the port is lossy near FREF and no lumped capacitance stands for it
-xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco 0 vco
-xcoil outp outn vdd 0 coil
+xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco 0 ct vco
+xcoil outp outn ct 0 coil
 * the mirror output that this bench does not use, into the diode that its own block presents
 xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1

@@ -2,8 +2,9 @@
 VDD vdd 0 {vdd}
 
 * CURRENT PROBES
-* 0 V sources: the core's supply through the coil's centre tap, the cell's VDD pin, the bias current
-VCT vdd ct 0
+* 0 V sources: the core's current from the cell's CT pin into the coil's centre tap, the cell's VDD pin (the
+* core's current included: the cell feeds CT), the bias current
+VCT ctc ct 0
 VVP vdd vddv 0
 VGND vss 0 0
 
@@ -31,7 +32,7 @@ VC vctrl 0 0.6
 IKICK 0 outp PULSE(0 0.5m 2.1n 20p 20p 100p 1)
 IAC outn outp DC 0 AC 1
 
-XVCO vddv vss outp outn vctrl cb4 cb3 cb2 cb1 cb0 0 0 0 0 vdd vdd vdd ibvco vcoen vco
+XVCO vddv vss outp outn vctrl cb4 cb3 cb2 cb1 cb0 0 0 0 0 vdd vdd vdd ibvco vcoen ctc vco
 XL outp outn ct 0 coil
 * output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
@@ -52,7 +53,7 @@ set restpair = "none"
 
 * lv devices as drain gate source body, one group of four nodes each; every pair of a group is checked
 set devs = ( outp outn xvco.tail vss outn outp xvco.tail vss outn outn outp vss outp outp outn vss )
-set devs = ( $devs xvco.tm xvco.tg vss vss xvco.tail xvco.ena xvco.tm vss vddv xvco.enb xvco.tm vss )
+set devs = ( $devs xvco.tm xvco.tg vss vss xvco.tail xvco.ena xvco.tm vss ctc xvco.enb xvco.tm vss )
 set devs = ( $devs ibvco ibvco vss vss vddv vcoen xvco.enb vss vddv xvco.end xvco.ena vss )
 set devs = ( $devs vctrl xvco.g0p vctrl vss vctrl xvco.g0n vctrl vss vctrl xvco.g1p vctrl vss )
 set devs = ( $devs vctrl xvco.g1n vctrl vss vctrl xvco.g2p vctrl vss vctrl xvco.g2n vctrl vss )
@@ -272,7 +273,7 @@ foreach k 0 1 2 3 4 5 6 7 8
     else
       let amp_v = pp2/2
       let itail_ma = ict*1e3
-      let power_mw = vddc*(ict+ivp+iib)*1e3
+      let power_mw = vddc*(ivp+iib)*1e3
       let tg_mv = tgstep*1e3
       let ivc_na = abs(ivc)*1e9
       set r_amp = "$&amp_v"

@@ -10,8 +10,8 @@ IKICK 0 outp PULSE(0 2m 0.5n 20p 20p 100p 1)
 VC vctrl 0 {0.5*vdd}
 VFB3 fb3 0 0
 * CB = 01111, FB = 000 FB3 111
-XVCO vdd 0 outp outn vctrl 0 vdd vdd vdd vdd 0 0 0 fb3 vdd vdd vdd ibvco vcoen vco
-XL outp outn vdd 0 coil
+XVCO vdd 0 outp outn vctrl 0 vdd vdd vdd vdd 0 0 0 fb3 vdd vdd vdd ibvco vcoen ct vco
+XL outp outn ct 0 coil
 * next stage: the output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f

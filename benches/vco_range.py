@@ -87,8 +87,8 @@ VEN vcoen 0 {{vdd}}
 * the coil's current then swings the tank
 ISTART outn outp PULSE({i_low:.6e} 0 0 10p 10p 1 2)
 VC vctrl 0 {low:.6g}
-XVCO vdd 0 outp outn vctrl {cb} {fb} ibvco vcoen vco
-XL outp outn vdd 0 coil
+XVCO vdd 0 outp outn vctrl {cb} {fb} ibvco vcoen ct vco
+XL outp outn ct 0 coil
 * next stage: the output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f

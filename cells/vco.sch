@@ -23,7 +23,8 @@ C {ipin.sym} -600 50 0 0 {name=p16 lab=FB1}
 C {ipin.sym} -600 80 0 0 {name=p17 lab=FB0}
 C {iopin.sym} -600 110 0 0 {name=p18 lab=IBVCO}
 C {ipin.sym} -600 140 0 0 {name=p19 lab=VCOEN}
-T {vco: NMOS cross-coupled LC oscillator with feedback injection. The coil (P N CT) is outside the cell: P=OUTP, N=OUTN, CT=VDD.} -600 -700 0 0 0.25 0.25 {}
+C {iopin.sym} -600 170 0 0 {name=p20 lab=CT}
+T {vco: NMOS cross-coupled LC oscillator with feedback injection. The coil (P N CT) is outside the cell: P=OUTP, N=OUTN, CT=CT, which the cell feeds from VDD through RCT.} -600 -700 0 0 0.25 0.25 {}
 T {Feedback injection (M3/M4): two diode-connected NMOS in anti-parallel between the outputs. When the outputs part by more than a threshold, the one whose gate/drain is on the rising output conducts and injects a current from the rising output into the falling one. That lifts the falling output's trough, so the switching device on that side (M1 or M2) stays out of deep triode, and it clamps the swing. Remove M3 and M4 (nothing else changes) for the comparison without feedback injection.} -600 -740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=180u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=OUTP}
@@ -49,12 +50,12 @@ C {lab_pin.sym} -20 420 0 0 {name=l16 lab=OUTP}
 C {lab_pin.sym} 20 450 0 0 {name=l17 lab=OUTN}
 C {lab_pin.sym} 20 420 0 0 {name=l18 lab=VSS}
 T {feedback injection OUTP->OUTN, equal to M3} 80 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT l=0.26u w=184u ng=92 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT l=0.26u w=194u ng=97 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l19 lab=TM}
 C {lab_pin.sym} -20 560 0 0 {name=l20 lab=TG}
 C {lab_pin.sym} 20 590 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 560 0 0 {name=l22 lab=VSS}
-T {tail, 2x minimum length: 184u against MD's 4u mirrors 100 uA by 46 (4.3-4.8 mA over corners: <= 5 mA, and <= 6 mW at tt); wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
+T {tail, 2x minimum length: 194u against MD's 4u mirrors 100 uA by 48.5 (about 4.3-4.8 mA over corners with RCT's drop: <= 5 mA, and <= 6 mW at tt; 5 % more than 184u gave, which restores the slow corner's amplitude); wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEN l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} -20 700 0 0 {name=l24 lab=ENA}
@@ -62,11 +63,11 @@ C {lab_pin.sym} 20 730 0 0 {name=l25 lab=TM}
 C {lab_pin.sym} 20 700 0 0 {name=l26 lab=VSS}
 T {steers the tail current into the pair while VCOEN is high; w=200u drops ~100 mV at slow, where its source sits only 0.4 V above VSS} 80 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MDUM l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 20 810 0 0 {name=l27 lab=CT}
 C {lab_pin.sym} -20 840 0 0 {name=l28 lab=ENB}
 C {lab_pin.sym} 20 870 0 0 {name=l29 lab=TM}
 C {lab_pin.sym} 20 840 0 0 {name=l30 lab=VSS}
-T {dummy branch while VCOEN is low: w=60u holds TM within ~0.1 V of its level with the pair running, so MT's drain barely moves when the current changes over} 80 820 0 0 0.2 0.2 {}
+T {dummy branch while VCOEN is low: w=60u holds TM within ~0.1 V of its level with the pair running, so MT's drain barely moves when the current changes over. Its drain is on CT, so RCT carries the tail current in both states and the tank's DC level does not step at the enable (a step that the varactor gates' couplings would take several ns to recover)} 80 820 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -300 700 0 0 {name=XDL VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -340 700 0 0 {name=l31 lab=VCOEN}
 C {lab_pin.sym} -260 700 0 0 {name=l32 lab=END}
@@ -449,3 +450,11 @@ C {lab_pin.sym} -40 13860 0 0 {name=l278 lab=OUTP}
 C {lab_pin.sym} -40 13880 0 0 {name=l279 lab=OUTN}
 C {lab_pin.sym} -40 13900 0 0 {name=l280 lab=FB6}
 T {fine cell 6 (thermometer)} 80 13800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 14040 0 0 {name=RCT w=20e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 14010 0 0 {name=l281 lab=VDD}
+C {lab_pin.sym} 0 14070 0 0 {name=l282 lab=CT}
+T {feeds the coil's centre tap (~55 ohm): the core's ~4.7 mA drops ~0.26 V, so a tank node peaks at CT plus half the swing, under 1.5 V to the substrate at the fast corner, and the tail keeps its headroom at slow. w=20u for ~0.25 mA/um} 80 14020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 14180 0 0 {name=CCT model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 14150 0 0 {name=l283 lab=CT}
+C {lab_pin.sym} 0 14210 0 0 {name=l284 lab=VSS}
+T {centre tap decoupling MIM (~3.7 pF): ~4 ohm at the tail's 10 GHz ripple, and with RCT a ~1.3 GHz low pass from VDD} 80 14160 0 0 0.2 0.2 {}

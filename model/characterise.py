@@ -767,8 +767,8 @@ xbr divrst ldivrst vdd 0 sg13g2_buf_2
 IKICK outn outp pulse(0 {kick} {t_on} 20p 20p 100p 1)
 """
     if dividers:
-        text += f"""xvco vdd 0 outp outn vctrl {CODE_PINS} ibvco vcoen vco
-xcoil outp outn vdd 0 coil
+        text += f"""xvco vdd 0 outp outn vctrl {CODE_PINS} ibvco vcoen ct vco
+xcoil outp outn ct 0 coil
 xoutbuf vdd 0 outp outn ibbuf ckp ckn ckdiv outbuf
 xdiv2 vdd 0 ckdiv d2 divrst div2
 xdiv16 vdd 0 d2 div cntck divrst div16
@@ -783,8 +783,8 @@ xl2 yl2 cntck vdd 0 sg13g2_inv_1
         # released (below 10 %)
         stop = [("v(divrst)", "<", 0.1 * vdd), ("v(div)", ">", 0.9 * vdd)]
     else:
-        text += f"""xvco vdd 0 outp outn vctrl {CODE_PINS} ibvco vcoen vco
-xcoil outp outn vdd 0 coil
+        text += f"""xvco vdd 0 outp outn vctrl {CODE_PINS} ibvco vcoen ct vco
+xcoil outp outn ct 0 coil
 xoutbuf vdd 0 outp outn ibbuf ckp ckn ckdiv outbuf
 * CKDIV's load: div2, held in reset
 xdiv2 vdd 0 ckdiv d2 divrst div2

@@ -49,9 +49,9 @@ xcmpwin VDD VSS VCTRL CMPCK VLO VHI ABOVE BELOW cmpwin
 
 .subckt pll_osc VDD VSS VCTRL CB4 CB3 CB2 CB1 CB0 FB6 FB5 FB4 FB3 FB2 FB1 FB0 IBVCO VCOEN IBBUF DIVRST
 + CKP CKN DIV CNTCK
-* oscillator, its coil (pi model, outside the drawn cell; centre tap at VDD) and the output buffer
-xvco VDD VSS OUTP OUTN VCTRL CB4 CB3 CB2 CB1 CB0 FB6 FB5 FB4 FB3 FB2 FB1 FB0 IBVCO VCOEN vco
-xcoil OUTP OUTN VDD VSS coil
+* oscillator, its coil (pi model, outside the drawn cell; centre tap CT fed by the cell) and the output buffer
+xvco VDD VSS OUTP OUTN VCTRL CB4 CB3 CB2 CB1 CB0 FB6 FB5 FB4 FB3 FB2 FB1 FB0 IBVCO VCOEN CT vco
+xcoil OUTP OUTN CT VSS coil
 xoutbuf VDD VSS OUTP OUTN IBBUF CKP CKN CKDIV outbuf
 * dividers: CML divide-by-2, then divide-by-16 with retimed DIV and CNTCK for the band search
 xdiv2 VDD VSS CKDIV D2 DIVRST div2

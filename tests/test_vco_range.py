@@ -264,7 +264,7 @@ def test_deck_runs_low_then_high_with_their_presets(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     text = vco_range.deck(5, 1.2, [(0.3, 0.0211, 3.6e-9, "lo.dat"), (0.9, 0.0222, 3.7e-9, "hi.dat")])
     # CB = 5 is 00101; the fine bank at 0000111
-    assert "XVCO vdd 0 outp outn vctrl 0 0 vdd 0 vdd 0 0 0 0 vdd vdd vdd ibvco vcoen vco" in text
+    assert "XVCO vdd 0 outp outn vctrl 0 0 vdd 0 vdd 0 0 0 0 vdd vdd vdd ibvco vcoen ct vco" in text
     first, second = text.split("alter vc dc = 0.9")
     assert "VC vctrl 0 0.3" in first and "PULSE(2.110000e-02 0 0 10p 10p 1 2)" in first
     assert "tran 4e-12 3.600000e-09 0 4e-12" in first and "wrdata lo.dat" in first

@@ -174,8 +174,17 @@ showed them; all are schematic runs (no layout exists yet).
 - **A tank node against the substrate stays above 1.5 V.** The coil's centre tap holds the tank at VDD, so the
   pair's and M3/M4's drains and gates reach VDD plus half the differential swing against their body: 1.52 / 1.62 /
   1.72 V at slow / tt / fast with 0.70 / 0.81 / 0.88 V of amplitude, and even the amplitude row's floor (0.64 V)
-  gives 1.52 V at tt and 1.58 V at fast. Every other terminal pair of the cell stays at or under 1.43 V. Not fixed
-  in the cell: the tank's DC level is set outside it (pending: vco_device_voltage).
+  gives 1.52 V at tt and 1.58 V at fast. Every other terminal pair of the cell stays at or under 1.43 V. Fix (third
+  attempt): the cell feeds the coil's centre tap itself, from VDD through RCT (rppd, about 55 ohm, decoupled by a
+  3.7 pF MIM), so the tank sits about 0.26 V below VDD; the tail is 5 % wider to keep the slow corner's amplitude.
+  Scratch runs with an ideal resistor at 0 / 40 / 60 / 80 ohm gave 1.62 / 1.42 / 1.35 / 1.35 V at tt and 1.72 / 1.50
+  / 1.42 / 1.41 V at fast, with the slow corner's amplitude falling to 0.66 V at 60 ohm and its Kvco spread rising
+  to 6.8 %; 5 % more tail current brought the spread back. Bench vco then gave 1.361 / 1.278 / 1.455 V, amplitude
+  0.793 / 0.679 / 0.865 V (development runs).
+- **VCTRL's current rose to 72-121 nA with the centre tap fed through RCT.** While VCOEN was low the dummy branch
+  drew the tail current from VDD, so the tank's DC level fell by 0.26 V at the enable and the varactor gates'
+  couplings took longer than the bench's wait to recover. Fix: the dummy branch's drain on CT, so RCT carries the
+  tail current in both states: 8.6 / 8.7 / 4.7 nA (bench vco, development runs).
 - **Kvco's top segment falls at ss_cold.** Cold, slow transistors lift the top slice's threshold, so its C-V step
   leaves the top of the lock window: 73.7 / 79.4 / 75.0 / 64.8 MHz/V, 11.5 % against the ±8 % budget (the
   crossing run; 1.1–2.2 % at tt, slow and fast). Not fixed: a higher VB3 would tilt fast the other way and bring

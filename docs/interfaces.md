@@ -15,6 +15,9 @@ The contracts that the circuits, the logic (`rtl/`), the real-number model (`mod
 - UP = 1 while the reference leads (DIV late: the oscillator is slow), so UP charges VCTRL up. PFD error is
   t(DIV edge) − t(REF edge): positive when DIV lags.
 - INWIN = 1 when the last two reference cycles' errors were both inside the lock detector's window.
+- The coil stays outside the vco cell. Its ends go to OUTP and OUTN and its centre tap to the cell's CT pin,
+  which the cell feeds from VDD through RCT (about 55 ohm, decoupled by CCT). The tank's DC level is then about
+  0.26 V below VDD, so that no tank node peaks above 1.5 V against the substrate.
 
 ## 2. The pump's current code
 
