@@ -32,7 +32,7 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner, with the pump's charge per ps of PFD error near lock (measured by the model's characterisation from the PFD, pump and filter), not its DC current | bench model at every corner in CI (figures in the README); the small-signal pump gain is 14–39 % above the DC current, which puts slow's widest bandwidth 1 % inside 5.5 MHz |
 | T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of the run | the settling run (bench loop) runs 170 reference cycles and meets lock_settle_drift at every corner; lock_tt runs the 60 cycles its 40 minutes allow and misses lock_tt_drift (pending, three attempts: 60 cycles; the filter and ICP code in the model; the long run of 170 cycles outside CI, `make lock-long`) |
 | T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | the tail always conducts and VCOEN steers its current into the pair or a dummy branch, make-before-break (cells/vco.sch); a pair of 180 µm; vco bench rows vco_start_margin (≥ 2 at CB 31, VCTRL 0.3 V), vco_start_cb0 and vco_start_cb31 (≤ 50 ns), its tail gate's step at the enable printed; vco_range reads each band only once its amplitude has settled | fixed: start margin 2.95 / 2.12 / 3.87 (tt / slow / fast), 2.45–3.37 at the crossings; the tail's gate moves about 8 mV at the enable (0.1 V before) |
-| T7 | varactor gate oxide above the budget | every varactor gate (slices and fine cells) AC-coupled through cap_cmim and biased through rppd; off coarse switches held at 0.75 vdd; vco bench row vco_device_voltage over every lv device of the cell | the varactors, fine cells and switches stay at 1.29–1.43 V; the row still misses (1.52–1.72 V) on a tank node against the substrate, since the coil's centre tap holds the tank at VDD and the amplitude row's floor alone gives VDD + 0.32 V (pending: vco_device_voltage) |
+| T7 | varactor gate oxide above the budget | every varactor gate (slices and fine cells) AC-coupled through cap_cmim and biased through rppd; off coarse switches held at 0.75 vdd; vco bench row vco_device_voltage over every lv device of the cell | the varactors, fine cells and switches stay at 1.29–1.43 V. A tank node against the substrate reached 1.52–1.72 V while the coil's centre tap sat at VDD; the cell now feeds the centre tap through RCT (about 55 ohm), so the tank sits about 0.26 V lower and the row reads 1.361 / 1.278 / 1.455 V (development runs of bench vco) |
 | T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner, rows on CKDIV's swing); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | fixed with a CML divide-by-2 (T18): div2 divides by 2 from CKDIV at 4.2–6.0 GHz at every corner and at the four crossings; dropped-count case passes in the logic bench |
 | T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
 | T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | tests/test_pllmeas.py, tests/test_loop_bench.py, tests/test_lock_tt.py, tests/test_vco_range.py, tests/test_lockmeas.py, tests/test_spur.py, tests/test_characterise.py, tests/test_loopcalc.py, tests/test_runmodel.py; run in CI |
