@@ -9,14 +9,14 @@ This release repairs the oscillator and the stage it drives. The VCO's tail now 
 current between the pair and a dummy branch, so the enable no longer disturbs the tail's bias; the pair gives at
 least twice the tank's loss at the slow corner's lowest band; every varactor gate (the slices and the fine cells) is
 AC-coupled and biased, so no DC current flows from the tank into VCTRL; and the cell feeds the coil's centre tap
-through a 55 ohm resistor, so the tank sits about 0.26 V below VDD and no device sees more than 1.5 V. The divide-
-by-2 is now a static CML divider clocked by the output buffer's CKDIV branch through an AC coupling, which divides
-from 4.2 to 6.0 GHz at every corner and at the four crossings. The specification names a TSPC divide-by-2: a TSPC
-stage divides at 6 GHz at the slow corners only with about 15 ps clock edges, which the tank's swing cannot give
-there, so we use the CML divider and record the departure in the design-review table. The loop's repairs, the noise
-bench, the drawn VCO, the logic's flow and the bring-up code are later releases: `signoff/pending` lists them and
-every figure not met. `signoff`, the sign-off command on this machine, judges every row; only a run whose last line
-is SIGNOFF PASS is signed off.
+through a 55 ohm resistor, so the tank sits about 0.26 V below VDD and no device sees more than 1.5 V. The
+divide-by-2 is now a static CML divider clocked by the output buffer's CKDIV branch through an AC coupling, which
+divides from 4.2 to 6.0 GHz at every corner and at the four crossings. The specification names a TSPC divide-by-2: a
+TSPC stage divides at 6 GHz at the slow corners only with about 15 ps clock edges, which the tank's swing cannot
+give there, so we use the CML divider and record the departure in the design-review table. The loop's repairs, the
+noise bench, the drawn VCO, the logic's flow and the bring-up code are later releases: `signoff/pending` lists them
+and every figure not met. `signoff`, the sign-off command on this machine, judges every row; only a run whose last
+line is SIGNOFF PASS is signed off.
 
 ## Block diagram
 
