@@ -10,10 +10,13 @@ What it runs, at the corner that signoff sets (transistor cells: bias, pfd, lock
      read only once the tank's amplitude has settled (tools/pllmeas.settled_amplitude), from then to the run's end.
      Kvco = (f2 - f1) / (V2 - V1); the control voltage of 5.000 GHz is interpolated between them and must lie in
      the lock window (the bias cell's VLO..VHI). A static offset beyond +-50 ps (not lock) fails.
-  B. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
+  B. the oscillator's control input as the filter sees it: the vco cell at A's band, disabled (its tank resting at
+     the supply through the coil), biased by the bias cell, VCTRL held at the 5.000 GHz control voltage of A. One AC
+     run gives its admittance from PORT_FMIN to PORT_FMAX, and a passive RC network (a capacitance and series RC
+     branches with corners on FIT_POLES) must match it within FIT_PCT there (tools/spurmeas.rc_fit).
+  C. the PFD, lock detector (as the PFD's load), pump (code ICP<2:0> = 010, 375 uA) and filter in lock: REF and DIV
      at 156.25 MHz through two kit inverters each, DIV lagging REF by a fixed offset, VCTRL and C1 preset to the 5.000 GHz
-     control voltage of A, VCTRL also loaded by the vco cell at A's band, disabled (its tank resting at the supply
-     through the coil); the PFD held in
+     control voltage of A, VCTRL also loaded by the network of B; the PFD held in
      reset by its RST input until RESET_END, so that each run starts as the loop does between edges. Two runs of
      PAIR_CYCLES at offsets of -OFFSET_PS and +OFFSET_PS give the drift of C1's voltage for each; the static offset
      that the loop settles to is where that drift is zero, found by secant steps (a run of LOCK_CYCLES at each, at
@@ -70,6 +73,10 @@ RESET_END = 0.3e-9     # the PFD's RST input holds it in reset until here: each 
                        # PFD's flip-flops take to precharge after a reset at slow (125 C); released later, the first
                        # pulse comes late and long there, and its charge swamps a short run's drift
 LPF_C1_NODE = "nc"     # the lpf cell's node between R and C1
+PORT_FMIN = 1e6        # the control input's AC run and fit: 20 points a decade over this band
+PORT_FMAX = 2e9
+FIT_POLES = np.logspace(6, 10.5, 19)   # the fit's branch corners, 4 a decade from 1 MHz to 32 GHz
+FIT_PCT = 1.0          # the network's admittance must lie this close to the cell's over the band
 
 # ngspice log lines that void a run even where it exits 0
 FATAL = ("Timestep too small", "timestep too small", "simulation(s) aborted", "Transient solution failed",
@@ -115,7 +122,7 @@ def head(title):
 
 
 def control(name, vectors, tstop, step):
-    return (f".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    return (f".options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"tran 1p {tstop} 0 {step}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
 
 
@@ -195,12 +202,62 @@ def oscillator(folder, vdd, pool):
     return cb, kvco, v0, (vlo, vmid, vhi), runs
 
 
-# ---- B: pump and filter in lock --------------------------------------------------------------------------------
+# ---- B: the oscillator's control input, as VCTRL's load ----------------------------------------------------------
+def port_deck(name, v0, cb):
+    text = head(f"the disabled oscillator's control input at band {cb}, VCTRL {v0:.4f} V")
+    text += f"""VDD vdd 0 {{vdd}}
+VENA ena 0 {{vdd}}
+xbias vdd 0 ena ibcp ibvco ibbuf vdd vlo vmid vhi bias
+VCTRL vctrl 0 dc {v0} ac 1
+* the vco cell as in lock: disabled at the band of 5.000 GHz, its tank resting at the supply through the coil
+xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco 0 ct vco
+xcoil outp outn ct 0 coil
+xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
+xmc ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.26u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac dec 20 {PORT_FMIN} {PORT_FMAX}
+let yre = real(-i(vctrl))
+let yim = imag(-i(vctrl))
+wrdata {name}.txt yre yim
+.endc
+.end
+"""
+    return text
+
+
+def port_load(folder, v0, cb):
+    """(C, [(R, C) branches], worst error in %) of the RC network that matches the disabled cell's control input.
+
+    It stands for the cell in the lock runs, where the cell's idle banks and core took about half of each run's time.
+    With the network in place of the cell, ref_spur_dbc moved by at most 0.11 dB and the static offset by at most
+    0.08 ps (tt, slow and fast). The port's DC current (under 0.1 nA of leakage) is left out because it moves C1 by
+    a few V/s, about 0.002 ps of offset."""
+    name = "vco_port"
+    run_ngspice(folder, name, port_deck(name, v0, cb))
+    ac = pllmeas.read_wrdata(os.path.join(folder, f"{name}.txt"))
+    freq = ac["frequency"]
+    if len(freq) < 2 or freq[0] > PORT_FMIN * 1.001 or freq[-1] < PORT_FMAX * 0.999:
+        raise BenchError(f"{name}: the sweep does not span {PORT_FMIN:.3g}..{PORT_FMAX:.3g} Hz")
+    return spurmeas.rc_fit(freq, ac["yre"] + 1j * ac["yim"], FIT_POLES, FIT_PCT)
+
+
+def load_lines(load):
+    c_inf, branches, _ = load
+    lines = [f"CVCO vctrl 0 {c_inf:.9e}"]
+    for k, (r, c) in enumerate(branches):
+        lines += [f"RVCO{k} vctrl nvco{k} {r:.9e}", f"CVCO{k} nvco{k} 0 {c:.9e}"]
+    return "\n".join(lines)
+
+
+# ---- C: pump and filter in lock --------------------------------------------------------------------------------
 def lock_stop(cycles):
     return TDEL + (cycles + 0.5) * TREF
 
 
-def lock_deck(name, v0, offset_ps, cycles, cb):
+def lock_deck(name, v0, offset_ps, cycles, load):
     text = head(f"PFD, pump and filter in lock, DIV lagging REF by {offset_ps:+.3f} ps, VCTRL and C1 at {v0:.4f} V")
     text += f""".param tref={TREF} tdel={TDEL} toff={offset_ps * 1e-12}
 VDD vdd 0 {{vdd}}
@@ -219,11 +276,10 @@ xpfd vdd 0 ref div up upb dn dnb rst pfd
 xld vdd 0 up dn ref inwin lockdet
 xcp vdd 0 up upb dn dnb ibcp vmid {' '.join('vdd' if b == '1' else '0' for b in ICP)} vdd 0 vctrl cp
 xlpf vctrl 0 lpf
-* VCTRL's other load: the oscillator's control input, the vco cell disabled at the band of 5.000 GHz. Its varactor
-* gates are AC-coupled and biased through rppd, so the port is lossy near FREF and no lumped capacitance stands for it
-xvco vdd 0 outp outn vctrl {code_levels(cb)} ibvco 0 ct vco
-xcoil outp outn ct 0 coil
-* the mirror output that this bench does not use, into the diode that its own block presents
+* VCTRL's other load: the disabled oscillator's control input as fitted in this bench (worst {load[2]:.3f} %)
+{load_lines(load)}
+* the mirror outputs that this bench does not use, into the diodes that their own blocks present (the oscillator's MD)
+xvb ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
 .ic v(vctrl)={v0} v(xlpf.{LPF_C1_NODE})={v0}
@@ -232,10 +288,10 @@ xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
     return text + control(name, vectors, lock_stop(cycles), "10p")
 
 
-def lock_run(folder, name, v0, offset_ps, cycles, cb):
+def lock_run(folder, name, v0, offset_ps, cycles, load):
     """(measured offset, drift of C1's voltage in V/s over the last half (at least 3 cycles), waveform, REF edges) of
     one lock run of `cycles` reference cycles."""
-    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps, cycles, cb), lock_stop(cycles))
+    wave = run_deck(folder, name, lock_deck(name, v0, offset_ps, cycles, load), lock_stop(cycles))
     t = wave["time"]
     half = float(np.median(wave["v(vdd)"])) / 2
     ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
@@ -268,7 +324,8 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         cb, kvco, v0, (vlo, vmid, vhi), runs = oscillator(folder, vdd, pool)
-        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o, PAIR_CYCLES, cb)
+        load = port_load(folder, v0, cb)
+        pair = [pool.submit(lock_run, folder, f"lock_{k}", v0, o, PAIR_CYCLES, load)
                 for k, o in (("a", -OFFSET_PS), ("b", OFFSET_PS))]
         (o_a, d_a, _, _), (o_b, d_b, _, _) = (f.result() for f in pair)
         if not d_b > d_a:
@@ -283,7 +340,7 @@ def main():
             if abs(static) > 50e-12:
                 raise BenchError(f"the static offset {static * 1e12:+.1f} ps lies beyond the lock definition "
                                  f"(+-50 ps): the pump's net charge is not zero near lock")
-            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12, LOCK_CYCLES, cb)
+            o_c, d_c, wave, edges = lock_run(folder, f"lock_c{step}", v0, (static - skew) * 1e12, LOCK_CYCLES, load)
             slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
             residual = d_c / slope
             if abs(residual) <= RESIDUAL_PS * 1e-12:
@@ -302,6 +359,7 @@ def main():
         pllmeas.figure("kvco_mhz_per_v", kvco / 1e6),
         pllmeas.figure("band_code", cb),
         pllmeas.figure("vctrl_5ghz_v", v0),
+        pllmeas.figure("port_fit_pct", load[2]),
         pllmeas.figure("static_offset_ps", o_c * 1e12),
         pllmeas.figure("residual_offset_ps", residual * 1e12),
         pllmeas.figure("window_vlo_v", vlo),

@@ -121,7 +121,65 @@ def test_cycle_means_refuses_bad_edges():
         spurmeas.cycle_means(t[::500], v[::500], [1 / FREF, 2 / FREF])
 
 
-def harmonics(n=16):
-    return FREF * np.arange(1, n + 1)
 
 
+POLES = np.logspace(6, 10.5, 19)
+SWEEP = np.logspace(6, math.log10(2e9), 67)
+
+
+def test_rc_admittance_known_answer():
+    # 100 fF in parallel with 1 kohm in series with 1 pF: at the branch's corner (159.2 MHz) it adds (1 + j) / 2 kohm
+    f = 1 / (2 * math.pi * 1e3 * 1e-12)
+    y = spurmeas.rc_admittance([f], 100e-15, [(1e3, 1e-12)])[0]
+    assert y.real == pytest.approx(0.5e-3, rel=1e-9)
+    assert y.imag == pytest.approx(2 * math.pi * f * 100e-15 + 0.5e-3, rel=1e-9)
+
+
+def test_rc_fit_recovers_a_network_on_its_poles():
+    # branches with corners at three of the fit's poles (the kind of port that AC-coupled varactors give)
+    truth = [(1 / (2 * math.pi * p * c), c) for p, c in ((POLES[4], 40e-15), (POLES[8], 25e-15), (POLES[16], 60e-15))]
+    y = spurmeas.rc_admittance(SWEEP, 30e-15, truth)
+    c_inf, branches, error = spurmeas.rc_fit(SWEEP, y, POLES, 0.5)
+    assert error < 1e-6
+    assert c_inf == pytest.approx(30e-15, rel=1e-6)
+    assert len(branches) == 3
+    for (r, c), (r_true, c_true) in zip(branches, truth):
+        assert c == pytest.approx(c_true, rel=1e-6) and r == pytest.approx(r_true, rel=1e-6)
+
+
+def test_rc_fit_between_poles_is_close_and_passive():
+    truth = [(20e3, 70e-15), (9e3, 15e-15)]             # corners at 114 MHz and 1.18 GHz, between the poles
+    y = spurmeas.rc_admittance(SWEEP, 25e-15, truth)
+    c_inf, branches, error = spurmeas.rc_fit(SWEEP, y, POLES, 1.0)
+    assert 0.1 < error < 1.0
+    assert c_inf >= 0 and all(r > 0 and c > 0 for r, c in branches)
+    fitted = spurmeas.rc_admittance(SWEEP, c_inf, branches)
+    assert np.max(np.abs(fitted - y) / np.abs(y)) * 100 == pytest.approx(error, rel=1e-6)
+    # the total capacitance at low frequency is kept
+    assert c_inf + sum(c for _, c in branches) == pytest.approx(110e-15, rel=5e-3)
+
+
+def test_rc_fit_refuses_what_no_rc_network_gives():
+    s = 2j * math.pi * SWEEP
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP, 1 / (s * 10e-9), POLES, 1.0)          # an inductor
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP, s * 100e-15 - 1e-5, POLES, 1.0)        # a negative conductance
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP, -s * 100e-15, POLES, 1.0)              # a negative capacitance
+
+
+def test_rc_fit_refuses_garbled_input():
+    y = spurmeas.rc_admittance(SWEEP, 100e-15, [])
+    bad = y.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP, bad, POLES, 1.0)
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP, y[:-1], POLES, 1.0)
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP[:19], y[:19], POLES, 1.0)               # too few frequencies for the values
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(-SWEEP, y, POLES, 1.0)
+    with pytest.raises(MeasureError):
+        spurmeas.rc_fit(SWEEP, np.zeros_like(y), POLES, 1.0)

@@ -1,5 +1,6 @@
 """Measurements of bench spur: the control voltage's ripple at the reference frequency, the oscillator's gain, the
-static phase offset at which the pump's net charge is zero, and the reference spur that they give.
+RC network that stands for the oscillator's control input, the static phase offset at which the pump's net charge is
+zero, and the reference spur that they give.
 
 Product code, held to known answers by tests/test_spur.py. Every function raises MeasureError on an input that
 it cannot measure, never returning a zero or a default.
@@ -96,3 +97,73 @@ def sideband_dbc(kvco_hz_per_v, vm_v, fref_hz):
     if not all(math.isfinite(float(x)) and float(x) > 0 for x in values):
         raise MeasureError(f"gain, ripple and reference frequency must be positive and finite, not {values}")
     return 20.0 * math.log10(kvco_hz_per_v * vm_v / (2.0 * fref_hz))
+
+
+def _nnls(a, b):
+    """Least squares with x >= 0 (Lawson and Hanson's active set)."""
+    n = a.shape[1]
+    x = np.zeros(n)
+    passive = np.zeros(n, dtype=bool)
+    tol = 10 * np.finfo(float).eps * np.abs(a).sum(axis=0).max() * max(a.shape)
+    for _ in range(3 * n + 3):
+        w = a.T @ (b - a @ x)
+        if passive.all() or w[~passive].max() <= tol:
+            return x
+        passive[np.argmax(np.where(passive, -np.inf, w))] = True
+        for _ in range(n + 1):
+            z = np.zeros(n)
+            z[passive] = np.linalg.lstsq(a[:, passive], b, rcond=None)[0]
+            if z[passive].min() > 0:
+                x = z
+                break
+            low = passive & (z <= 0)
+            x = x + np.min(x[low] / (x[low] - z[low])) * (z - x)
+            passive &= x > tol
+            x[~passive] = 0.0
+        else:
+            raise MeasureError("the non-negative least squares did not converge")
+    raise MeasureError("the non-negative least squares did not converge")
+
+
+def rc_admittance(freq, c_inf, branches):
+    """Admittance of a capacitance c_inf in parallel with series (R, C) branches, at freq (Hz)."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    y = s * c_inf
+    for r, c in branches:
+        y = y + s * c / (1 + s * r * c)
+    return y
+
+
+def rc_fit(freq, y, poles, tol_pct):
+    """A passive RC network that matches the admittance y (S) at freq (Hz): (C, [(R, C) of each series branch],
+    worst relative error in percent).
+
+    Each branch has its corner at one of the frequencies in `poles` (Hz), and every capacitance is fitted
+    non-negative, so the network is passive whatever the data; a branch fitted at zero is left out. The error is
+    |fit - y| / |y|, and a fit worse than tol_pct anywhere fails.
+    """
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    poles = np.asarray(poles, dtype=float)
+    if freq.ndim != 1 or freq.shape != y.shape or poles.ndim != 1 or len(poles) < 1:
+        raise MeasureError("a fit needs one-dimensional frequency and admittance arrays of one length and poles")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(y)) and np.all(np.isfinite(poles))):
+        raise MeasureError("a frequency, admittance or pole is not finite")
+    if np.any(freq <= 0) or np.any(poles <= 0) or np.any(y == 0):
+        raise MeasureError("frequencies and poles must be positive and the admittance non-zero")
+    if len(freq) < len(poles) + 1:
+        raise MeasureError(f"{len(freq)} frequencies are too few for {len(poles) + 1} values")
+    s = 2j * math.pi * freq
+    tau = 1 / (2 * math.pi * poles)
+    columns = np.column_stack([s] + [s / (1 + s * t) for t in tau])
+    weight = 1 / np.abs(y)
+    a = columns * weight[:, None]
+    a = np.vstack([a.real, a.imag])
+    scale = np.linalg.norm(a, axis=0)
+    b = np.concatenate([(y * weight).real, (y * weight).imag])
+    x = _nnls(a / scale, b) / scale
+    branches = [(float(t / c), float(c)) for t, c in zip(tau, x[1:]) if c > 0]
+    error = 100 * float(np.max(np.abs(columns @ x - y) * weight))
+    if not error <= tol_pct:
+        raise MeasureError(f"no passive RC network matches the admittance within {tol_pct} % (worst {error:.3g} %)")
+    return float(x[0]), branches, error
