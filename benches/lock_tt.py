@@ -92,8 +92,11 @@ def core_deck(title, name, cb, vpre, vrest, cpen, tshift, tstop, vectors):
 xlp ckp 0 cparasitic C=50f
 xln ckn 0 cparasitic C=50f
 xl9 yl9 cntck vddl 0 sg13g2_inv_1
-* C1 and VCTRL preset; the tank starts from a 20 mV differential initial condition (a bench kick)
-.ic v(vctrl)={vpre} v({C1_NODE})={vpre} v(xpll.xosc.outp)={{vdd+0.01}} v(xpll.xosc.outn)={{vdd-0.01}}
+* the tank's start: a 40 fC differential kick (about 40 mV), a stand-in for the noise that starts a real oscillator.
+* An initial condition would set the tank's DC level too, which sits below VDD by RCT's drop
+IKICK xpll.xosc.outn xpll.xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
+* C1 and VCTRL preset
+.ic v(vctrl)={vpre} v({C1_NODE})={vpre}
 """
     return text + loop.control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}")
 

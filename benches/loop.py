@@ -317,7 +317,9 @@ xlp ckp 0 cparasitic C=50f
 xln ckn 0 cparasitic C=50f
 xl1 yl1 div vdd 0 sg13g2_inv_1
 xl2 yl2 cntck vdd 0 sg13g2_inv_1
-.ic v(xosc.outp)={{vdd+0.01}} v(xosc.outn)={{vdd-0.01}}
+* the tank's start: a 40 fC differential kick (about 40 mV), a stand-in for the noise that starts a real oscillator.
+* An initial condition would set the tank's DC level too, which sits below VDD by RCT's drop
+IKICK xosc.outn xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
 """
     return text + control(name, ["v(ckp)", "v(div)", "v(xosc.outp)", "v(xosc.outn)", "v(vdd)"], "4p").replace(
         "%TSTOP%", f"{tstop}")
@@ -475,7 +477,10 @@ def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, vrest, start_ps, tshift=N
 xlp ckp 0 cparasitic C=50f
 xln ckn 0 cparasitic C=50f
 xl9 yl9 cntck vddl 0 sg13g2_inv_1
-.ic v(vctrl)={vctrl} v(xpll.xfront.xlpf.{LPF_C1_NODE})={vc1} v(xpll.xosc.outp)={{vdd+0.01}} v(xpll.xosc.outn)={{vdd-0.01}}
+* the tank's start: a 40 fC differential kick (about 40 mV), a stand-in for the noise that starts a real oscillator.
+* An initial condition would set the tank's DC level too, which sits below VDD by RCT's drop
+IKICK xpll.xosc.outn xpll.xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
+.ic v(vctrl)={vctrl} v(xpll.xfront.xlpf.{LPF_C1_NODE})={vc1}
 """
     vectors = ["v(refck)", "v(div)", "v(ckp)", f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", "v(vdd)"]
     return text + control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}"), trel

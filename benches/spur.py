@@ -150,7 +150,9 @@ xln outn 0 cparasitic C=30f
 * the mirror outputs that the oscillator does not use, into the diodes that their own blocks present
 xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 xmc ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.26u
-.ic v(outp)={{vdd+0.01}} v(outn)={{vdd-0.01}}
+* the tank's start: a 40 fC differential kick (about 40 mV), a stand-in for the noise that starts a real oscillator.
+* An initial condition would set the tank's DC level too, which sits below VDD by RCT's drop
+IKICK outn outp pulse(0 1m 10p 10p 10p 30p 1)
 """
     return text + control(name, ["v(outp)", "v(outn)", "v(vmid)", "v(vlo)", "v(vhi)"], OSC_STOP, "4p")
 
