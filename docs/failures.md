@@ -187,6 +187,11 @@ showed them; all are schematic runs (no layout exists yet).
   / 1.42 / 1.41 V at fast, with the slow corner's amplitude falling to 0.66 V at 60 ohm and its Kvco spread rising
   to 6.8 %; 5 % more tail current brought the spread back. Bench vco then gave 1.361 / 1.278 / 1.455 V, amplitude
   0.793 / 0.679 / 0.865 V (development runs).
+- **The spur bench read Kvco 17 % low once the centre tap was fed through RCT** (61.5 against 74 MHz/V at tt). Its
+  oscillator runs, like the loop bench's and lock_tt's, started the tank from an initial condition at VDD ± 10 mV,
+  which is 0.26 V above the tank's new DC level. The varactor gates' couplings took that step and recovered over
+  tens of ns, so the frequency still fell by about 0.6 MHz a ns at the end of the run. Fix: a 40 fC differential
+  kick at the bench's edge in place of the initial condition: 75.6 MHz/V (bench spur at tt, a development run).
 - **VCTRL's current rose to 72-121 nA with the centre tap fed through RCT.** While VCOEN was low the dummy branch
   drew the tail current from VDD, so the tank's DC level fell by 0.26 V at the enable and the varactor gates'
   couplings took longer than the bench's wait to recover. Fix: the dummy branch's drain on CT, so RCT carries the
