@@ -85,7 +85,8 @@ def main():
         build = None
         try:
             from model import runmodel
-            build = builder.submit(runmodel.build, os.path.join(folder, "model_build"), jobs=1)
+            # unoptimised: 13 s of CPU for the build and 5 s for the five scenarios, against 20 s and 1 s
+            build = builder.submit(runmodel.build, os.path.join(folder, "model_build"), jobs=1, optimise=False)
         except ImportError as error:
             print(f"model: the real-number model cannot be built: {error}", file=sys.stderr)
         params, extra = characterise.characterise(folder)

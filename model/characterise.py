@@ -529,7 +529,7 @@ xbdi dnb dn vdd 0 sg13g2_inv_1
 xbe cpen lcpen vdd 0 sg13g2_buf_1
 {levels('c', [('icp2', ICP_BITS[0]), ('icp1', ICP_BITS[1]), ('icp0', ICP_BITS[2]), ('pre', 0)])}VCT vctrl 0 {{vdd/2}}
 xcp vdd 0 up upb dn dnb ibcp vmid icp2 icp1 icp0 cpen pre vctrl cp
-.options gmin=1e-15
+.options gmin=1e-15 klu
 .control
 op
 let vd = v(vdd)
@@ -818,8 +818,10 @@ SETTLE_HIGH = 6.0e-9   # kick to the window, CB<4:3> 2 or 3
 # Kvco 20 % low at fast.
 LEVEL_RUN = 8.5e-9     # each VCTRL level's run from the kick, measured over its last 1.5 ns
 DIV_RELEASE = 9.0e-9   # the dividers' release at VMID, once the tank swings fully
-START_RUN = 32e-9      # the start-up run (the lock band, no fine cell on; started in about 21 ns at each corner);
-                       # its last 2 ns give the final amplitude, its last START_WINDOW the frequency
+# The start-up run (the lock band, no fine cell on) starts in 1.7 to 2.4 ns. Its last 2 ns give the final amplitude
+# and its last START_WINDOW the frequency, which still creeps after VCOEN's rise (about 0.03 MHz a ns at fast): against
+# a run of 32 ns, one of 20 ns moves vco_cfb_f by 0.7 % at fast and one of 10 ns by 1.3 %.
+START_RUN = 20e-9
 START_WINDOW = 2.5e-9
 T_ENABLE = 0.5e-9      # VCOEN's rise in the start-up run
 DIV_AFTER = 7.5e-9     # the divider run ends at the first DIV rise after the release, at the latest so long after

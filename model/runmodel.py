@@ -2,9 +2,11 @@
 
 API (what model/characterise.py and the benches call):
 
-    binary = build(folder)
+    binary = build(folder, optimise=True)
         Compiles model/*.sv, rtl/*.sv and the scenario bench (model/pll_bench.sv) with `verilator --binary
-        --timing` into `folder` (once; a later run() reuses the binary). Returns the binary's path.
+        --timing` into `folder` (once; a later run() reuses the binary). Returns the binary's path. With
+        optimise=False the C++ is compiled without optimisation: a build of half the CPU time whose runs take
+        about four times as long, with the same figures.
 
     result = run(binary, params_path, scenario, edges_path=None, **plusargs)
         (edges_path: where the per-pair file goes; by default a new file beside the binary, so that runs in
@@ -79,11 +81,13 @@ def sources(root=ROOT):
     return files
 
 
-def build(folder, root=ROOT, verilator="verilator", jobs=2):
+def build(folder, root=ROOT, verilator="verilator", jobs=2, optimise=True):
     """Compile the model into folder; return the binary's path."""
     os.makedirs(folder, exist_ok=True)
+    # one compilation unit: split, every generated file parses Verilator's headers again (twice the CPU time)
+    make_flags = "VM_PARALLEL_BUILDS=0" + ("" if optimise else " OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0")
     command = [verilator, "--binary", "--timing", "-O2", "--top-module", "pll_bench", "-Mdir", folder,
-               "-o", BINARY, "--build-jobs", str(jobs),
+               "-o", BINARY, "--build-jobs", str(jobs), "-MAKEFLAGS", make_flags,
                # the event-driven blocks wait for delays computed at run time; the bench initialises variables
                "-Wno-ZERODLY", "-Wno-PROCASSINIT", "-Wno-fatal"] + sources(root)
     log = os.path.join(folder, "build.log")
