@@ -171,6 +171,14 @@ def test_model_step(binary):
     assert np.max(np.abs(err[-32:])) < 50e-12
 
 
+def test_unoptimised_build_gives_the_same_figures(binary, tmp_path):
+    plain = runmodel.build(str(tmp_path / "plain"), optimise=False)
+    optimised = runmodel.run(binary, case("model_typical.params"), "step", start_ps=120.0, cycles=60)
+    unoptimised = runmodel.run(plain, case("model_typical.params"), "step", start_ps=120.0, cycles=60)
+    assert unoptimised["figures"] == optimised["figures"]
+    assert np.array_equal(unoptimised["edges"]["err"], optimised["edges"]["err"])
+
+
 def test_model_missing_params_fails(binary, tmp_path):
     bad = tmp_path / "bad.params"
     bad.write_text("".join(line for line in text("model_typical.params").splitlines(keepends=True)

@@ -473,3 +473,21 @@ row's recorded attempts):
   3.7–3.9 MHz at tt / slow / fast), 1 % inside the 5.5 MHz row at slow. The settling run's static error (−10 to −12
   ps at the REFCK and DIV nodes) is not in the sweeps' zero (+2.6 to +3.4 ps with buffered REF and DIV): it comes
   from the reference buffer's and the divider's edges in the loop, which the model does not carry.
+- **Shorter lock-detector sweeps moved the window and the pump's currents.** Ending each sweep once INWIN had
+  fallen and the charge line's ±40 ps were covered (16 to 18 of 22 cycles) was evaluated on the sweeps' waveforms
+  at tt, slow and fast, using only their first cycles. The buffers' shift of DIV less REF is the median over the
+  judged cycles, and with fewer cycles it moved: lockdet_win_lead_s by up to 2.2 % and cp_iup_a and cp_idn_a by up
+  to 1.8 % at fast, where one cycle fewer already moved them by 0.6 to 1.5 %. The sweeps keep their 22 cycles.
+- **A start-up run of 10 ns moved the fine cell's capacitance by 1.3 % at fast.** The oscillator starts in 1.7 to
+  2.4 ns, but its frequency with no fine cell on still rises after VCOEN (by 0.73 MHz from 10 to 32 ns at fast,
+  0.2 to 0.3 MHz at tt and slow), and vco_cfb_f rests on the 55 MHz between no and seven fine cells. Fix: the run
+  lasts 20 ns, which moves vco_cfb_f by −0.33 / +0.11 / −0.72 % (tt / slow / fast) against the 32 ns run.
+- **The VCTRL levels read earlier moved C(VCTRL)'s curvature.** Windows ending between 4.5 and 8 ns instead of
+  8.5 ns (which would let the divider run release sooner) moved vco_cv2_f_per_v2 by +4 to +23 % at tt and by +84
+  to +263 % at slow: the curvature rests on a few kHz at VMID. The levels keep their read time.
+- **The upper bands read at 5.5 ns**, as the lower ones are, kept the band fit within 0.06 % at every corner but
+  moved vco_fit_err_mhz by +8 % (0.13 MHz) at fast, where their frequency still creeps. They keep their 7.5 ns.
+- **No gain:** saving only the vectors that are read (`.save`) and, as a measure only, the code bits' kit buffers
+  replaced by resistors changed an oscillator run's CPU time by less than the machine's noise (10 to 40 % between
+  equal runs while another bench shares the cores). Every step of those runs sits at its cap, and the cost is the
+  oscillator's and the pump's devices at each step.
