@@ -204,6 +204,20 @@ module pll_bench;
     if (!ok) fail("the cold start before the hold did not lock");
     cycles(settle_cycles);
     if (rcase == "vlo" || rcase == "vhi") begin
+      // a lock outside the comparators' window is followed by a fine step, and the fine cell slews for several us:
+      // let VCTRL come to rest before the ramp's offset is worked out from the codes
+      for (int n = 0; n < 2000 && (vctrl_v > cmp_vhi_v || vctrl_v < cmp_vlo_v); n++) cycles(1);
+      if (vctrl_v > cmp_vhi_v || vctrl_v < cmp_vlo_v) fail("VCTRL stayed outside the comparators' window after lock");
+      begin
+        real v_was;
+        int  rounds = 0;
+        do begin
+          v_was = vctrl_v;
+          cycles(100);
+          rounds++;
+        end while ((vctrl_v - v_was > 0.5e-3 || v_was - vctrl_v > 0.5e-3) && rounds < 40);
+        if (rounds >= 40) fail("VCTRL did not come to rest after lock");
+      end
       // move the locked VCTRL to just inside the comparators' window edge by a slow ramp of the oscillator's
       // offset (about 1 ps of PFD error a step), then let the loop settle
       v_lock = vctrl_v;

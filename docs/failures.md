@@ -187,6 +187,12 @@ showed them; all are schematic runs (no layout exists yet).
   / 1.42 / 1.41 V at fast, with the slow corner's amplitude falling to 0.66 V at 60 ohm and its Kvco spread rising
   to 6.8 %; 5 % more tail current brought the spread back. Bench vco then gave 1.361 / 1.278 / 1.455 V, amplitude
   0.793 / 0.679 / 0.865 V (development runs).
+- **The model's relock cases at the window edges failed at slow** ("VCTRL 0.362 V did not settle at 0.427 V before
+  the hold", bench model at slow, a development run with the centre tap fed through RCT). The cold start locked at
+  band 7 with VCTRL at 0.743 V, just above VHI, so a fine step followed, and the fine cell's 8 µs slew pulled VCTRL
+  about 50 mV further while the scenario ramped towards its target. Fix: the scenario waits until VCTRL is inside
+  the window and at rest (under 0.5 mV in 100 reference cycles) before it works out the ramp. All five relock cases
+  then ran at every corner (0.37-0.48 µs at slow).
 - **The spur bench read Kvco 17 % low once the centre tap was fed through RCT** (61.5 against 74 MHz/V at tt). Its
   oscillator runs, like the loop bench's and lock_tt's, started the tank from an initial condition at VDD ± 10 mV,
   which is 0.26 V above the tank's new DC level. The varactor gates' couplings took that step and recovered over
