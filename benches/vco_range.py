@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """vco_range: the coarse bank's bands at one corner (command bench, cell vco).
 
-For every coarse code CB = 0..31 (fine bank at mid-code 0000111) one deck runs the VCO with its coil and an
-output-buffer stand-in at VCTRL = 0.3 V and then at VCTRL = vdd - 0.3 V, each point from its own operating point,
-and writes v(outp), v(outn) and the coil's currents of each run. VCOEN is high from the start: what is measured is
-the running oscillator, not its enable (the vco bench measures the start-up from VCOEN's edge).
+Two ngspice sessions in pipe mode each hold the VCO with its coil and an output-buffer stand-in, CB driven from the
+bench's own sources. For every coarse code CB = 0..31 (fine bank at mid-code 0000111) a session runs the VCO at
+VCTRL = 0.3 V and then at VCTRL = vdd - 0.3 V, each point from its own operating point, and writes v(outp), v(outn)
+and the coil's currents of each run. VCOEN is high from the start: what is measured is the running oscillator, not
+its enable (the vco bench measures the start-up from VCOEN's edge).
 The tank starts with a current in its coil: ISTART carries it in the operating point and lets go over the run's
-first 10 ps. The bands run two at a time, in rounds from the top (CB 0, 1; then 2, 3; ...; 30, 31):
+first 10 ps. The bands run two at a time, one in each session, in rounds from the top (CB 0, 1; then 2, 3; ...;
+30, 31):
   1. CB 0 and 1, the bands with the most gain to spare, start from START_A, a small start that stands in for
      noise, and run FIRST_RUN;
   2. every later band starts with the coil current of its settled swing in its coil (the preset), extrapolated
@@ -36,42 +38,48 @@ FIRST = (0, 1)          # the first round: the two highest bands
 FB_MID = 0b0000111
 STEP = 4e-12            # max step 4 ps: 1/50 of a 5 GHz cycle (under the trapezoidal rule a coarser step warps the
                         # tank's frequency)
-START_A = 5e-3          # the first round's start current, about a fifth of the settled swing's: it grows to the
-                        # swing in 2 ns at tt, 3.5 ns at slow
-FIRST_RUN = 8e-9        # the first round's run at each VCTRL: the growth, then 16 settled cycles (3.1 ns at
-                        # 5.1 GHz) and 4 spare
-RUN_CYCLES = 19         # a preset band's run at each VCTRL, in periods: the first rising edge comes half a period
-                        # in, 16 settled cycles follow, and two spare cover a first cycle or two outside 2 % and the
-                        # extrapolated period
+START_A = 5e-3          # the first round's start current, about a fifth of the settled swing's: it settles within
+                        # 2 % by 1.5 ns at tt, 1.7 ns at slow
+FIRST_RUN = 7e-9        # the first round's run at each VCTRL: the growth, then 16 settled cycles (3.1 ns at 5.1 GHz)
+                        # and spare. At 6 ns the settled edge moved at fast and CB 1's reading with it.
+RUN_CYCLES = 17         # a preset band's run at each VCTRL, in periods: the first rising edge comes half a period
+                        # in and 16 settled cycles follow, so the first cycle must be inside 2 % too (1.6 % at
+                        # most, at slow)
 START_TOL = 0.25        # a run's first coil current must be its ISTART within this share: the operating point kept
                         # the preset (the pair's own current adds about 2 % to it)
 MAX_PARALLEL = 2
 LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 COIL = ("l.xl.lp#branch", "l.xl.ln#branch")   # the coil halves' currents, P to CT and N to CT
-# ngspice log lines that void a run even where it exits 0
-FATAL = ("Timestep too small", "timestep too small", "simulation(s) aborted", "Transient solution failed",
-         "Error: no such vector", "could not find a valid modelname", "Unable to find definition")
+VECTORS = ("v(outp)", "v(outn)") + COIL
+CB_BITS = (4, 3, 2, 1, 0)
+READY = "vco_range ready"
+# ngspice log text that voids a run (a session has no exit status for each run, so every error counts)
+FATAL = ("Error", "error!", "Timestep too small", "timestep too small", "simulation(s) aborted",
+         "Transient solution failed", "could not find a valid modelname", "Unable to find definition")
 
 
-def code_levels(code):
-    """CB4..CB0 and FB6..FB0 as supply or ground."""
+def band_levels(code, vdd):
+    """CB4..CB0 in volts."""
     if not 0 <= code <= 31:
         raise ValueError(f"band code {code} outside 0..31")
-    cb = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
-    fb = " ".join("vdd" if (FB_MID >> bit) & 1 else "0" for bit in range(6, -1, -1))
-    return cb, fb
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in CB_BITS]
+
+
+def fine_levels():
+    """FB6..FB0 as supply or ground."""
+    return " ".join("vdd" if (FB_MID >> bit) & 1 else "0" for bit in range(6, -1, -1))
 
 
 def vctrl_points(vdd):
     return (0.3, vdd - 0.3)
 
 
-def deck(code, vdd, runs):
-    """runs: (vctrl, start current, run length, wrdata file) for VCTRL low, then high."""
-    cb, fb = code_levels(code)
-    (low, i_low, t_low, dat_low), (high, i_high, t_high, dat_high) = runs
-    vectors = "v(outp) v(outn) " + " ".join(COIL)
-    return f"""* vco_range: CB = {code}, FB = 0000111, VCTRL = {low:.3f} V then {high:.3f} V
+def circuit(vdd, lane):
+    """The deck a session holds: the VCO with its coil, bias and load, CB, VCTRL and the start set for each run."""
+    vectors = " ".join(VECTORS)
+    sources = "\n".join(f"VCB{bit} cb{bit} 0 0" for bit in CB_BITS)
+    pins = " ".join(f"cb{bit}" for bit in CB_BITS)
+    return f"""* vco_range: session {lane}, FB = 0000111; CB, VCTRL and the tank's start are set for each run
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 VDD vdd 0 {{vdd}}
@@ -85,9 +93,11 @@ VEN vcoen 0 {{vdd}}
 * the tank's start: the operating point carries this current from OUTP through the coil to OUTN (the coil is a
 * short there); it lets go over the first 10 ps (a 1 ps release stopped the first step: timestep too small), and
 * the coil's current then swings the tank
-ISTART outn outp PULSE({i_low:.6e} 0 0 10p 10p 1 2)
-VC vctrl 0 {low:.6g}
-XVCO vdd 0 outp outn vctrl {cb} {fb} ibvco vcoen ct vco
+ISTART outn outp PULSE(0 0 0 10p 10p 1 2)
+VC vctrl 0 0.3
+* the band code from its own sources at vdd or 0, so that one session runs every band without parsing again
+{sources}
+XVCO vdd 0 outp outn vctrl {pins} {fine_levels()} ibvco vcoen ct vco
 XL outp outn ct 0 coil
 * next stage: the output buffer's input, <= 30 fF a side
 XLP outp 0 cparasitic C=30f
@@ -95,21 +105,64 @@ XLN outn 0 cparasitic C=30f
 * KLU: the same waveforms as the default solver (the frequency to 1e-11), in about 3/4 of its time on this deck
 .options method=trap klu
 .save {vectors}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {STEP} {t_low:.6e} 0 {STEP}
-wrdata {dat_low} {vectors}
-* VCTRL high from its own operating point: a step in VCTRL would kick the varactors' coupled nodes through their
-* 40 um bias resistors, which take ~5 ns to recover and drag the frequency by MHz meanwhile
-alter vc dc = {high:.6g}
-alter @istart[pulse] = [ {i_high:.6e} 0 0 10p 10p 1 2 ]
-tran {STEP} {t_high:.6e} 0 {STEP}
-wrdata {dat_high} {vectors}
-.endc
 .end
 """
+
+
+def run_commands(code, vdd, run):
+    """ngspice commands for one run; run: (vctrl, start current, run length, wrdata file). Every run starts from
+    its own operating point: a step in VCTRL would kick the varactors' coupled nodes through their 40 um bias
+    resistors, which take ~5 ns to recover and drag the frequency by MHz meanwhile."""
+    vctrl, i_start, t_stop, path = run
+    levels = [f"alter vcb{bit} dc = {volts:.6g}" for bit, volts in zip(CB_BITS, band_levels(code, vdd))]
+    return levels + [
+        f"alter vc dc = {vctrl:.6g}",
+        f"alter @istart[pulse] = [ {i_start:.6e} 0 0 10p 10p 1 2 ]",
+        f"tran {STEP} {t_stop:.6e} 0 {STEP}",
+        f"wrdata {path} {' '.join(VECTORS)}",
+        "destroy all",
+    ]
+
+
+class Session:
+    """One ngspice process in pipe mode that holds circuit() and runs the commands it is sent, so that the kit's
+    models and the netlist are parsed once for all bands instead of once a band."""
+
+    def __init__(self, deck_path, program=("ngspice", "-p")):
+        self.process = subprocess.Popen(list(program), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        try:
+            # numdgt is an option of the circuit: it is set once the circuit is loaded
+            log = self.send(["set noaskquit", "set wr_singlescale", "set wr_vecnames", f"source {deck_path}",
+                             "option numdgt=12"])
+            with open(os.path.splitext(deck_path)[0] + ".log", "w") as handle:
+                handle.write(log)
+            fatal = [mark for mark in FATAL if mark in log]
+            if fatal:
+                raise RuntimeError(f"ngspice could not load {deck_path} ({fatal[0]})")
+        except BaseException:
+            self.close()
+            raise
+
+    def send(self, commands):
+        """Runs the commands and returns what ngspice printed meanwhile, up to its echo of READY."""
+        self.process.stdin.write("\n".join(list(commands) + [f"echo {READY}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            # pipe mode echoes each command after its prompt: only the echo's own output ends the commands
+            if line.rstrip().endswith(READY) and "echo" not in line:
+                return "".join(lines)
+            lines.append(line)
+        raise RuntimeError(f"ngspice ended (exit {self.process.wait()}) before it had run: {commands[-1]}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.communicate("quit\n", timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
 
 
 def coil_swing(t, vd, i_p, i_n, cycles=8):
@@ -153,8 +206,8 @@ def measure(path, t_stop, i_start):
     return freq, amp, coil_swing(t, vd, data[COIL[0]], data[COIL[1]]), gain
 
 
-def run_code(code, vdd, folder, starts):
-    """Both VCTRL points of one band; starts: (start current, run length) for VCTRL low and high.
+def run_code(code, vdd, folder, starts, session):
+    """Both VCTRL points of one band in a session; starts: (start current, run length) for VCTRL low and high.
     Returns [(frequency, amplitude, coil swing, start gain)] for low and high."""
     base = os.path.join(folder, f"cb{code:02d}")
     runs = []
@@ -163,17 +216,12 @@ def run_code(code, vdd, folder, starts):
         if os.path.exists(path):
             os.remove(path)
         runs.append((vctrl, i_start, t_stop, path))
-    with open(base + ".sp", "w") as handle:
-        handle.write(deck(code, vdd, runs))
-    result = subprocess.run(["ngspice", "-b", base + ".sp"], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
+    log = session.send([line for run in runs for line in run_commands(code, vdd, run)])
     with open(base + ".log", "w") as handle:
         handle.write(log)
     fatal = [mark for mark in FATAL if mark in log]
-    if result.returncode != 0 or fatal:
-        raise RuntimeError(f"ngspice failed for CB {code} (exit {result.returncode}"
-                           f"{', ' + fatal[0] if fatal else ''}); see {base}.log")
+    if fatal:
+        raise RuntimeError(f"ngspice failed for CB {code} ({fatal[0]}); see {base}.log")
     return [measure(path, t_stop, i_start) for _, i_start, t_stop, path in runs]
 
 
@@ -240,25 +288,35 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(MAX_PARALLEL) as pool:
-        for codes in rounds():
-            try:
+    sessions = []
+    try:
+        for lane in range(MAX_PARALLEL):
+            path = os.path.join(folder, f"session{lane}.sp")
+            with open(path, "w") as handle:
+                handle.write(circuit(vdd, lane))
+            sessions.append(Session(path))
+        with concurrent.futures.ThreadPoolExecutor(MAX_PARALLEL) as pool:
+            for codes in rounds():
                 plan = {code: ([(START_A, FIRST_RUN)] * 2 if code in FIRST else preset(results, code))
                         for code in codes}
-            except ValueError as error:
-                print(f"vco_range: {error}", file=sys.stderr)
-                return 1
-            futures = {pool.submit(run_code, code, vdd, folder, plan[code]): code for code in codes}
-            failed = False
-            for future in concurrent.futures.as_completed(futures):
-                code = futures[future]
-                try:
-                    results[code] = future.result()
-                except (RuntimeError, pllmeas.MeasureError) as error:
-                    print(f"vco_range: CB {code}: {error}", file=sys.stderr)
-                    failed = True
-            if failed:
-                return 1
+                futures = {pool.submit(run_code, code, vdd, folder, plan[code], session): code
+                           for code, session in zip(codes, sessions)}
+                failed = False
+                for future in concurrent.futures.as_completed(futures):
+                    code = futures[future]
+                    try:
+                        results[code] = future.result()
+                    except (RuntimeError, pllmeas.MeasureError) as error:
+                        print(f"vco_range: CB {code}: {error}", file=sys.stderr)
+                        failed = True
+                if failed:
+                    return 1
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"vco_range: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for session in sessions:
+            session.close()
     fmin = [results[code][0][0] for code in CODES]
     fmax = [results[code][1][0] for code in CODES]
     for code in CODES:

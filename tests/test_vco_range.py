@@ -259,16 +259,126 @@ def test_rounds_cover_every_band_once_with_presets_before_them():
         done.update(codes)
 
 
-def test_deck_runs_low_then_high_with_their_presets(monkeypatch):
+def test_circuit_drives_the_band_code_from_its_own_sources(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text = vco_range.deck(5, 1.2, [(0.3, 0.0211, 3.6e-9, "lo.dat"), (0.9, 0.0222, 3.7e-9, "hi.dat")])
-    # CB = 5 is 00101; the fine bank at 0000111
-    assert "XVCO vdd 0 outp outn vctrl 0 0 vdd 0 vdd 0 0 0 0 vdd vdd vdd ibvco vcoen ct vco" in text
-    first, second = text.split("alter vc dc = 0.9")
-    assert "VC vctrl 0 0.3" in first and "PULSE(2.110000e-02 0 0 10p 10p 1 2)" in first
-    assert "tran 4e-12 3.600000e-09 0 4e-12" in first and "wrdata lo.dat" in first
-    assert "[ 2.220000e-02 0 0 10p 10p 1 2 ]" in second
-    assert "tran 4e-12 3.700000e-09 0 4e-12" in second and "wrdata hi.dat" in second
+    text = vco_range.circuit(1.2, 0)
+    # CB from sources VCB4..VCB0; the fine bank tied at 0000111
+    assert "XVCO vdd 0 outp outn vctrl cb4 cb3 cb2 cb1 cb0 0 0 0 0 vdd vdd vdd ibvco vcoen ct vco" in text
+    for bit in range(5):
+        assert f"VCB{bit} cb{bit} 0 0" in text
+    assert ".save v(outp) v(outn) l.xl.lp#branch l.xl.ln#branch" in text
+    assert ".control" not in text and text.rstrip().endswith(".end")
+
+
+def test_run_commands_set_the_band_and_the_preset():
+    commands = vco_range.run_commands(5, 1.2, (0.3, 0.0211, 3.6e-9, "lo.dat"))
+    # CB = 5 is 00101
+    assert commands == [
+        "alter vcb4 dc = 0", "alter vcb3 dc = 0", "alter vcb2 dc = 1.2", "alter vcb1 dc = 0", "alter vcb0 dc = 1.2",
+        "alter vc dc = 0.3",
+        "alter @istart[pulse] = [ 2.110000e-02 0 0 10p 10p 1 2 ]",
+        "tran 4e-12 3.600000e-09 0 4e-12",
+        "wrdata lo.dat v(outp) v(outn) l.xl.lp#branch l.xl.ln#branch",
+        "destroy all",
+    ]
+    assert vco_range.run_commands(26, 1.14, (0.84, 0.02, 3e-9, "hi.dat"))[:6] == [
+        "alter vcb4 dc = 1.14", "alter vcb3 dc = 1.14", "alter vcb2 dc = 0", "alter vcb1 dc = 1.14",
+        "alter vcb0 dc = 0", "alter vc dc = 0.84"]
     with pytest.raises(ValueError):
-        vco_range.code_levels(32)
+        vco_range.band_levels(32, 1.2)
+
+
+# a stand-in for ngspice in pipe mode: it echoes each command after a prompt, as ngspice does, prints the text of
+# an echo on its own line, and exits on quit or die
+STAND_IN = """
+import sys
+for number, line in enumerate(sys.stdin, start=1):
+    command = line.strip()
+    print(f"ngspice {number} -> {command}", flush=True)
+    if command.startswith("source ") and "broken" in command:
+        print("Error: unknown subckt: xvco vdd 0 outp outn vctrl cb4 cb3 cb2 cb1 cb0", flush=True)
+    if command.startswith("echo "):
+        print(command[5:], flush=True)
+    if command == "quit":
+        sys.exit(0)
+    if command == "die":
+        sys.exit(3)
+"""
+
+
+def stand_in(tmp_path):
+    script = tmp_path / "stand_in.py"
+    script.write_text(STAND_IN)
+    return (vco_range.sys.executable, str(script))
+
+
+def test_session_returns_what_each_batch_printed(tmp_path):
+    session = vco_range.Session(str(tmp_path / "session0.sp"), program=stand_in(tmp_path))
+    try:
+        # the circuit first, then its output precision (an option needs a loaded circuit)
+        log = (tmp_path / "session0.log").read_text()
+        assert log.index("-> source") < log.index("-> option numdgt=12")
+        out = session.send(["alter vc dc = 0.3", "tran 4e-12 1e-9 0 4e-12"])
+        # the prompts and commands of this batch only, and not the ready line itself
+        assert "-> alter vc dc = 0.3" in out and "-> tran 4e-12 1e-9 0 4e-12" in out
+        assert "source" not in out
+        assert not any(line.strip() == vco_range.READY for line in out.splitlines())
+        assert "-> wrdata" in session.send(["wrdata x.dat v(outp)"])
+    finally:
+        session.close()
+    assert session.process.returncode == 0
+
+
+def test_session_fails_when_ngspice_ends_or_cannot_load(tmp_path):
+    session = vco_range.Session(str(tmp_path / "session0.sp"), program=stand_in(tmp_path))
+    with pytest.raises(RuntimeError):
+        session.send(["die"])
+    session.close()
+    with pytest.raises(RuntimeError):
+        vco_range.Session(str(tmp_path / "broken.sp"), program=stand_in(tmp_path))
+
+
+class FakeSession:
+    """Writes a settled 5 GHz run (write_run) for each wrdata it is sent, as long as the tran before it, and
+    prints `extra` in its log."""
+
+    def __init__(self, extra="", write=True):
+        self.extra, self.write, self.sent = extra, write, []
+
+    def send(self, commands):
+        self.sent.append(commands)
+        t_stop = None
+        for command in commands:
+            if command.startswith("tran "):
+                t_stop = float(command.split()[2])
+            if command.startswith("wrdata ") and self.write:
+                write_run(command.split()[1], t_stop=t_stop)
+        return "\n".join(commands) + "\n" + self.extra
+
+
+def test_run_code_measures_both_points_of_a_band(tmp_path):
+    session = FakeSession()
+    rows = vco_range.run_code(3, VDD, str(tmp_path), [(0.025 / 1.02, 4e-9), (0.025 / 1.02, 4.2e-9)], session)
+    assert len(rows) == 2
+    for freq, amp, swing, gain in rows:
+        assert freq == pytest.approx(F0, rel=1e-5)
+        assert amp == pytest.approx(0.8, rel=1e-3)
+        assert gain == pytest.approx(1.02, rel=1e-6)
+    # one batch: VCTRL low, then high, each from its own operating point
+    (batch,) = session.sent
+    assert [c for c in batch if c.startswith("alter vc ")] == ["alter vc dc = 0.3", "alter vc dc = 0.9"]
+    assert [c for c in batch if c.startswith("tran ")] == ["tran 4e-12 4.000000e-09 0 4e-12",
+                                                           "tran 4e-12 4.200000e-09 0 4e-12"]
+    assert "alter vc dc = 0.9" in (tmp_path / "cb03.log").read_text()
+
+
+def test_run_code_fails_on_a_fatal_log_or_a_stale_file(tmp_path):
+    starts = [(0.025 / 1.02, 4e-9)] * 2
+    for extra in ("Timestep too small", "Error: no such vector outp"):
+        with pytest.raises(RuntimeError):
+            vco_range.run_code(3, VDD, str(tmp_path), starts, FakeSession(extra=extra))
+    # waveforms left by an earlier run are removed first: a session that writes nothing leaves nothing to measure
+    vco_range.run_code(3, VDD, str(tmp_path), starts, FakeSession())
+    with pytest.raises(vco_range.pllmeas.MeasureError):
+        vco_range.run_code(3, VDD, str(tmp_path), starts, FakeSession(write=False))

@@ -191,6 +191,18 @@ showed them; all are schematic runs (no layout exists yet).
   slice 0's gate closer to 1.5 V. A fourth slice biased at VDD through a 2.5 µm MIM (2.5 µm wide) brought ss_cold
   to about 6 % but tt to about 6 % and fast to 7 % (scratch runs, five VCTRL points each); a narrower one is the
   next thing to try (pending: crossing_vco).
+- **Shorter vco_range runs moved the least overlap.** A preset band's first three or four cycles run up to 6 MHz
+  slower than the rest, and its frequency is read from the first settled edge, so these cycles weigh more in a
+  shorter run. The least overlap sits at CB 1 to 2, where CB 1's long first-round run meets CB 2's preset, and it
+  moves most. With the tt, slow and fast waveforms cut short after the run, 13 preset cycles and a 12-cycle settled
+  check moved it by -0.56 / -0.29 / -0.33 percentage points, and a 6 ns first round by +0.40 at fast, where the
+  settled edge moved (a cheaper bench must agree with the full runs within 0.3 points). A 20 ps release of ISTART in
+  place of 10 ps moved CB 5 by +0.18 MHz at tt and a 40 ps one by +0.95 MHz, because the first edge moves. A 4.5 ps
+  and a 5 ps step lowered CB 5 by 1.85 and 3.9 MHz, the trapezoidal warp (w h)^2/12 within 2 %. Solver settings gave
+  little: reltol = 2e-2 saved 8.5 % of the iterations, trtol = 20 or 50 and itl4 = 20 nothing, and noopiter or
+  gminsteps = 0 doubled or tripled the operating point's 92 iterations. Fix: 17-cycle preset runs (16 settled
+  cycles, the first one within 2 % at every corner), a 7 ns first round (-0.15 / -0.17 / -0.06 points), and one
+  ngspice session a lane, which parses the kit twice in place of 32 times.
 
 ## Dividers and output buffer (div2, div16, outbuf)
 
