@@ -42,9 +42,9 @@ START_A = 5e-3          # the first round's start current, about a fifth of the 
                         # 2 % by 1.5 ns at tt, 1.7 ns at slow
 FIRST_RUN = 7e-9        # the first round's run at each VCTRL: the growth, then 16 settled cycles (3.1 ns at 5.1 GHz)
                         # and spare. At 6 ns the settled edge moved at fast and CB 1's reading with it.
-RUN_CYCLES = 17         # a preset band's run at each VCTRL, in periods: the first rising edge comes half a period
-                        # in and 16 settled cycles follow, so the first cycle must be inside 2 % too (1.6 % at
-                        # most, at slow)
+RUN_CYCLES = 16.75      # a preset band's run at each VCTRL, in periods: the first rising edge comes half a period
+                        # in and 16 settled cycles follow (the 17th edge 16.54 periods in at most), so the first
+                        # cycle must be inside 2 % too (1.6 % at most, at slow)
 START_TOL = 0.25        # a run's first coil current must be its ISTART within this share: the operating point kept
                         # the preset (the pair's own current adds about 2 % to it)
 MAX_PARALLEL = 2

@@ -200,9 +200,9 @@ showed them; all are schematic runs (no layout exists yet).
   place of 10 ps moved CB 5 by +0.18 MHz at tt and a 40 ps one by +0.95 MHz, because the first edge moves. A 4.5 ps
   and a 5 ps step lowered CB 5 by 1.85 and 3.9 MHz, the trapezoidal warp (w h)^2/12 within 2 %. Solver settings gave
   little: reltol = 2e-2 saved 8.5 % of the iterations, trtol = 20 or 50 and itl4 = 20 nothing, and noopiter or
-  gminsteps = 0 doubled or tripled the operating point's 92 iterations. Fix: 17-cycle preset runs (16 settled
-  cycles, the first one within 2 % at every corner), a 7 ns first round (-0.15 / -0.17 / -0.06 points), and one
-  ngspice session a lane, which parses the kit twice in place of 32 times.
+  gminsteps = 0 doubled or tripled the operating point's 92 iterations. Fix: preset runs of 16.75 periods (17 rising
+  edges, 16 settled cycles, the first one within 2 % at every corner), a 7 ns first round (-0.15 / -0.17 / -0.06
+  points), and one ngspice session a lane, which parses the kit twice in place of 32 times.
 
 ## Dividers and output buffer (div2, div16, outbuf)
 
