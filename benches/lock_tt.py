@@ -12,9 +12,10 @@ What it runs, at the corner that signoff sets:
      Each gives the oscillator's frequency in place once its amplitude has settled, VCTRL's time average over that
      window (it sits a few mV above C1: the tank's coupling into the node; in lock the pump's mean current
      cancels that offset and VCTRL's average equals C1, so this average is the preset), the first DIV edge after
-     DIVRST's release, and REFCK's delay from the reference source. Where the line through the two points puts
-     5.000 GHz outside VLO..VHI the band moves by one (CB = 0 is the highest) and the three repeat, at most
-     MAX_ROUNDS times. V0 is the root of the parabola through the three points nearest the line's (the curvature of
+     DIVRST's release, and REFCK's delay from the reference source. The first band is the one that two runs of the
+     oscillator and dividers alone (bench loop's decks, bands 15 and 16 at VMID) put 5.000 GHz in. Where the line
+     through the two points puts 5.000 GHz outside VLO..VHI the band moves by one (CB = 0 is the highest) and the
+     three repeat, at most MAX_ROUNDS times. V0 is the root of the parabola through the three points nearest the line's (the curvature of
      f(VCTRL) leaves the line about 0.4 MHz off at tt, which in C1's preset would be a slow-pole tail of several
      ps); the middle probe, run beside the outer two, spares a round of its own. A fourth probe at V0 gives the
      first DIV edge: it depends on the oscillator's
@@ -67,7 +68,6 @@ CYCLES = 60             # reference edges from FIRST_EDGE in the lock run; the l
                         # run outside CI (`make lock-long`), and the bench prints the count it ran as `cycles`
 CYCLES = int(os.environ.get("LOCK_TT_CYCLES", CYCLES))
 LAST = 32
-FIRST_CB = 15           # the band tried first for 5.000 GHz; the probes move it when 5 GHz is outside the window
 MAX_ROUNDS = 3
 PROBE_VOLTS = (0.4, 0.5, 0.6)   # probe presets, shares of vdd: the outer two give the line, all three the parabola
 PROBE_TAIL = 1.0e-9     # the probe runs this long past one period after the release (the DIV edge's latency)
@@ -171,11 +171,24 @@ def refine(a, b, c, near=None):
     return c["vctrl"] + step
 
 
+def first_band(folder, vdd, pool):
+    """The band of 5.000 GHz from the oscillator and dividers alone at two bands, VCTRL at VMID (far cheaper than a
+    round of whole-loop probes)."""
+    bands = (loop.MID_CODE, loop.MID_CODE + 1)
+    runs = [pool.submit(loop.run_deck, folder, f"osc_cb{cb}_mid", loop.osc_deck(f"osc_cb{cb}_mid", cb, 0.5 * vdd))
+            for cb in bands]
+    f_a, f_b = (loop.osc_figures(run.result())[0] for run in runs)
+    step = f_a - f_b
+    if step <= 0:
+        raise BenchError(f"band {bands[1]} is not below band {bands[0]}: {f_a:.4e} Hz, {f_b:.4e} Hz")
+    return int(min(31, max(0, bands[0] + round((f_a - FNOM) / step))))
+
+
 def run_probes(folder, vdd, pool, vrest):
     """Probe rounds of three until the line through the outer two puts 5 GHz inside VLO..VHI, V0 from the parabola
     through all three, and a fourth probe at V0 for the first DIV edge and REFCK's delay in the lock run's own deck;
     returns (cb, v0, kvco, first DIV edge at v0, REFCK delay, probe figures)."""
-    cb = FIRST_CB
+    cb = first_band(folder, vdd, pool)
     vlo, vhi = 0.35 * vdd, 0.65 * vdd
     for _ in range(MAX_ROUNDS):
         names = [f"probe_cb{cb}_{k}" for k in range(len(PROBE_VOLTS))]
