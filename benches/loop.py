@@ -13,8 +13,9 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
      behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, from C1 and VCTRL preset at the
      fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES
-     reference cycles: long enough to settle (architecture, section 6). The filter cell alone, AC, gives R and C1
-     for the drift: |least-squares slope of the error over the last 32 cycles| x R x C1.
+     reference cycles: long enough to settle (architecture, section 6); its steps follow the truncation error,
+     with time points at the reference's edges. The filter cell alone, AC, gives R and C1 for the drift:
+     |least-squares slope of the error over the last 32 cycles| x R x C1.
   C. ten reference cycles on transistors alone (pll_core), started in lock from A's fit (C1 = VCTRL at its
      5.000 GHz point; B's end still carries the settling's slow tail, and C does not wait for B). A short
      probe run finds the first DIV edge after the release (it depends on the oscillator's phase then); the two runs
@@ -63,9 +64,12 @@ OSC_TREL = 8e-9       # DIVRST release in the oscillator runs, once the tank has
 OSC_TAIL = 2 * TREF + 1e-9   # the oscillator runs end this long after the release: the frequency's window
 REF_CYCLES = 60       # the reference buffer's run: about eight of its input's RC time constants (tt)
 REF_NODE = "a"        # the reference buffer's input node behind its coupling capacitor
-SETTLE_STEP = "12p"    # the settling run's step cap: every step sits at the cap, so the cap sets the run's cost. At
-                      # tt 12 ps moved every figure by under 0.5 ps from 10 ps, 15 ps moved the start error by 1.5 ps
-                      # and 20 ps by 2.7 ps (development runs of this bench's settling run)
+SETTLE_TMAX = "300p"   # the settling run's longest step: its steps follow the truncation error
+SETTLE_TOLERANCES = "chgtol=1e-16 trtol=3"   # the default chgtol (1e-14 C) lies above the charge on a kit gate's
+                      # nodes, so the truncation error ignored the logic's edges and a 12 ps cap set every step; that
+                      # cap put REFCK 1.1 ps late and the start error 1.3 ps short of a 6 ps cap's at tt, where these
+                      # tolerances stay within 0.4 ps of it over 45 cycles (development runs of the settling run)
+REF_CORNER = 50e-12   # a time point this long before and after every reference edge (reference_corners)
 SETTLE_CYCLES = 170   # reference edges of the settling run from the first after the release; the last 32 judged.
                       # The step's charge on C1 leaves an undershoot of about 11 ps (tt) that decays with about
                       # R*C1; 60 edges left 10.4 ps of drift at tt (the architecture's linear estimate was 58 edges),
@@ -104,7 +108,7 @@ def stuck_at_the_end(deck_text, log_text):
     return not others and float(stuck[0]) >= float(stop.group(1)) * (1 - 1e-9)
 
 
-OPTIONS_LINE = re.compile(r"^\.options method=trap( klu)?\n", re.MULTILINE)
+OPTIONS_LINE = re.compile(r"^\.options method=trap( klu)?([^\n]*)\n", re.MULTILINE)
 OP_FAILED = re.compile(r"op failed|gmin stepping failed|source stepping failed", re.IGNORECASE)
 
 # Operating-point fallbacks, in order: the deck as written (trapezoidal, KLU), then the default sparse solver, then
@@ -112,9 +116,9 @@ OP_FAILED = re.compile(r"op failed|gmin stepping failed|source stepping failed",
 # circuit or the stimuli; the log of every try is kept and the one that ran is named in the bench's log.
 OP_FALLBACKS = (
     ("as written", lambda text: text),
-    ("sparse solver", lambda text: OPTIONS_LINE.sub(".options method=trap\n", text, count=1)),
+    ("sparse solver", lambda text: OPTIONS_LINE.sub(r".options method=trap\2\n", text, count=1)),
     ("sparse solver, 40 gmin and source steps",
-     lambda text: OPTIONS_LINE.sub(".options method=trap gminsteps=40 srcsteps=40\n", text, count=1)),
+     lambda text: OPTIONS_LINE.sub(r".options method=trap\2 gminsteps=40 srcsteps=40\n", text, count=1)),
 )
 
 
@@ -209,10 +213,11 @@ def head(title):
             f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}\n")
 
 
-def control(name, vectors, step, klu=True):
+def control(name, vectors, step, klu=True, tolerances=""):
     """The run's options and control block. KLU (faster on the whole transistor loop) finds some of these decks'
     operating points worse than the default sparse solver: run_deck falls back to the latter where it fails."""
-    return (f".options method=trap{' klu' if klu else ''}\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    return (f".options method=trap{' klu' if klu else ''}{' ' + tolerances if tolerances else ''}\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"tran 1p {{tstop}} 0 {step}\n".replace("{tstop}", "%TSTOP%") +
             f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
 
@@ -395,6 +400,24 @@ def stimuli_params(cb, tdel, trel, tsw, tshift, vrest, cpen=1):
             f".param {code_params(cb)}\n")
 
 
+def reference_corners(tdel, tsw, tshift, tstop):
+    """A PWL source on a node of its own with a corner REF_CORNER before and after every edge of the reference
+    (rising edges at tdel + k TREF, falling ones half a period later, all moved by tshift after tsw).
+
+    ngspice lands a time point on each corner and starts the next step small. The reference is a B-source, which
+    has no breakpoints: with steps from the truncation error alone, a long step ran into its edges and REFCK's
+    edges came out tens of ps off."""
+    corners = []
+    for k in range(int(2 * (tstop - tdel) / TREF) + 2):
+        edge = tdel + k * TREF / 2 + (tshift if tdel + k * TREF / 2 > tsw else 0.0)
+        corners += [t for t in (edge - REF_CORNER, edge + REF_CORNER) if 0 < t < tstop]
+    if len(corners) < 2 or np.any(np.diff(corners) <= 0):
+        raise BenchError("the reference's corners are not in order")
+    pairs = [f"{t:.6e} {k % 2}" for k, t in enumerate(corners)]
+    lines = "".join(f"+ {' '.join(pairs[k:k + 8])}\n" for k in range(0, len(pairs), 8))
+    return f"* time points at the reference's edges\nVCORNER corner 0 pwl(0 0\n{lines}+ )\nRCORNER corner 0 1k\n"
+
+
 def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop):
     f0, k1, k2, vfit = fit
     tdel, trel, tsw, tshift = timing(ref_delay, latency, START_PS)
@@ -412,9 +435,10 @@ xmb ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.26u
 xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 .ic v(vctrl)={v0} v(xfront.xlpf.{LPF_C1_NODE})={v0}
 """
+    text += reference_corners(tdel, tsw, tshift, tstop)
     vectors = ["v(refck)", "v(div)", "v(up)", "v(dn)", "v(vctrl)", f"v(xfront.xlpf.{LPF_C1_NODE})", "v(vdd)"]
-    # the sparse solver: with KLU the operating point at fast fell back to a transient start that dropped the presets
-    return text + control("settle", vectors, SETTLE_STEP, klu=False).replace("%TSTOP%", f"{tstop}")
+    # KLU: where its operating point drops the presets (once at fast), run_deck falls back to the sparse solver
+    return text + control("settle", vectors, SETTLE_TMAX, tolerances=SETTLE_TOLERANCES).replace("%TSTOP%", f"{tstop}")
 
 
 def check_preset(value, preset, tol=2e-3):

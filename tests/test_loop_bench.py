@@ -288,3 +288,57 @@ def test_op_fallbacks_of_a_deck_without_klu_still_reach_the_gmin_steps():
     assert tries[1] == deck
     assert "gminsteps=40" in tries[2]
 
+
+
+def test_op_fallbacks_keep_the_tolerances():
+    deck = "* d\nR1 a 0 1k\n" + loop.control("x", ["v(a)"], "300p", tolerances="chgtol=1e-16 trtol=3").replace(
+        "%TSTOP%", "1n")
+    assert ".options method=trap klu chgtol=1e-16 trtol=3\n" in deck
+    tries = [change(deck) for _, change in loop.OP_FALLBACKS]
+    assert ".options method=trap chgtol=1e-16 trtol=3\n" in tries[1]
+    assert ".options method=trap chgtol=1e-16 trtol=3 gminsteps=40 srcsteps=40\n" in tries[2]
+    for text in tries[1:]:
+        diff = [(a, b) for a, b in zip(deck.splitlines(), text.splitlines()) if a != b]
+        assert len(diff) == 1 and diff[0][0].startswith(".options")
+
+
+def reference_edges(tdel, tsw, tshift, tstop, resolution=0.05e-12):
+    """Rising and falling edges of loop_stimuli's reference (the zero crossings of its sine), found numerically."""
+    t = np.arange(0, tstop, resolution)
+    phase = np.sin(2 * np.pi * (t - tdel - np.where(t > tsw, tshift, 0.0)) / loop.TREF)
+    rise = t[1:][(phase[:-1] <= 0) & (phase[1:] > 0)]
+    fall = t[1:][(phase[:-1] >= 0) & (phase[1:] < 0)]
+    return rise, fall
+
+
+def corner_times(text):
+    body = text.split("pwl(0 0\n")[1].split("+ )")[0]
+    values = [float(x) for line in body.splitlines() for x in line[1:].split()]
+    assert values[1::2] == [k % 2 for k in range(len(values) // 2)]
+    return np.array(values[0::2])
+
+
+@pytest.mark.parametrize("start_ps", [120.0, -40.0])
+def test_reference_corners_bracket_every_edge(start_ps):
+    tdel, trel, tsw, tshift = loop.timing(268e-12, -440e-12, start_ps)
+    tstop = 60e-9
+    text = loop.reference_corners(tdel, tsw, tshift, tstop)
+    assert "\nRCORNER corner 0 1k\n" in text
+    corners = corner_times(text)
+    rise, fall = reference_edges(tdel, tsw, tshift, tstop)
+    edges = np.sort(np.concatenate([rise, fall]))
+    assert len(rise) == 10 and len(corners) == 2 * len(edges)
+    # one corner 50 ps before and one 50 ps after each edge, the 10-90 % part of which spans about +-37 ps
+    assert np.allclose(corners[0::2], edges - 50e-12, atol=0.1e-12)
+    assert np.allclose(corners[1::2], edges + 50e-12, atol=0.1e-12)
+
+
+def test_settle_deck_runs_on_the_truncation_error_with_klu(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = loop.settle_deck(14, (5.0e9, 76e6, 0.0, 0.6), 0.585, -440e-12, 268e-12, 0.61, loop.settle_stop())
+    assert f".options method=trap klu {loop.SETTLE_TOLERANCES}\n" in deck
+    assert f"tran 1p {loop.settle_stop()} 0 {loop.SETTLE_TMAX}\n" in deck
+    tdel, trel, tsw, tshift = loop.timing(268e-12, -440e-12, loop.START_PS)
+    rise, fall = reference_edges(tdel, tsw, tshift, loop.settle_stop(), resolution=1e-12)
+    assert len(corner_times(deck)) == 2 * (len(rise) + len(fall))
