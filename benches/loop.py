@@ -552,7 +552,7 @@ def ten_figures(path, trel, vc1=None):
 def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest):
     """B: the settling run and its figures."""
     settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop())
-    # the settling run of SETTLE_CYCLES takes about 14 minutes on a free core and 25 beside CI's other benches
+    # the settling run of SETTLE_CYCLES took 585 CPU-seconds at tt (53,000 points; 621 at the former 12 ps cap)
     settle_path = run_deck(folder, "settle", settle, timeout=3600, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0))
     return settle_figures(settle_path, trel=timing(ref_delay, latency, START_PS)[1], v0=v0)
 

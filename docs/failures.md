@@ -449,20 +449,24 @@ row's recorded attempts):
   1.3 ps short; the loop then tracked the late REFCK and the errors in lock agreed within 0.3 ps. Cause: the default
   chgtol (1e-14 C) lies above the charge on a kit gate's nodes, so the truncation error did not see the logic's
   edges and only the cap kept the steps short. Fix (benches/loop.py): chgtol 1e-16 and trtol 3 with a 300 ps
-  longest step, a time point 50 ps before and after each reference edge, and KLU; every PFD error lies within
-  0.4 ps of the 6 ps cap's, at about 15 % less CPU than the 12 ps cap. What did not hold:
+  longest step, a time point 50 ps before and after each reference edge, and KLU. Every PFD error over 45 cycles
+  lies within 0.4 ps of the 6 ps cap's at tt, slow and fast, and over the whole run the bench's settling figures
+  lie within 0.3 ps of it (agreement_pct within 0.2 points). The run is only 6 % cheaper: 585 against 621
+  CPU-seconds at tt, the two run side by side, with 53,000 points and 19,000 rejected steps, so the settling run
+  stays near 10 CPU-minutes a corner, twice its budget. What did not hold:
   - the truncation error alone (tmax 200 ps): the reference is a B-source with no breakpoints, long steps ran into
     its edges and REFCK's edges came out tens of ps off;
-  - looser tolerances (trtol 5, or chgtol 1e-15): errors up to 0.8 and 1.4 ps within 20 cycles, at 13 % and 30 %
-    less CPU than the 12 ps cap;
+  - looser tolerances (trtol 5, or chgtol 1e-15): errors up to 0.8 and 1.4 ps within 20 cycles, with 13 % and
+    30 % fewer Newton iterations than the 12 ps cap;
   - a time grid of PWL corners (every 20 ps from each rising reference edge to REFCK's, every 40 ps over the next
-    0.5 ns, every 60 ps across the falling edges) with a 300 ps longest step: 46 % less CPU, but ngspice restarts
-    at first order from a tenth of the gap after each corner, the PFD's UP and DN widths came out 0.9 and 0.4 ps
-    long, and the error in lock moved by +0.6 ps by cycle 42 and was still rising (agreement_pct 0.42 points low);
-    a finer grid over the PFD's reset moved it by +1.2 ps;
-  - a 16 ps cap with the 20 ps grid on the reference buffer's edges: 19 % less CPU, the error in lock rising by
-    0.3 ps by cycle 42;
-  - KLU alone at the 12 ps cap: 16 % less CPU, the same waveforms and so the same 1.3 ps short start error.
+    0.5 ns, every 60 ps across the falling edges) with a 300 ps longest step: 41 % fewer iterations, but ngspice
+    restarts at first order from a tenth of the gap after each corner, the PFD's UP and DN widths came out 0.9 and
+    0.4 ps long, and the error in lock moved by +0.6 ps by cycle 42 and was still rising (agreement_pct 0.42
+    points low); a finer grid over the PFD's reset moved it by +1.2 ps;
+  - a 16 ps cap with the 20 ps grid on the reference buffer's edges: 8 % fewer iterations, the error in lock
+    rising by 0.3 ps by cycle 42;
+  - KLU alone at the 12 ps cap: about 16 % less CPU, the same waveforms and so the same short start error (1.1 ps
+    short over the whole run at tt).
 - **The fine cells stepped.** Each recentring step was a 7.5 MHz frequency step: 70–76 ps of PFD error while LOCK
   was high and a loss of lock (4 of 70 logic-bench checks failed). Fix: the parameter vco_fb_slew_s (the cell's
   measured 10–90 % slew, 6.7 µs at tt) moves each cell's capacitance over that time; the cells start at the
