@@ -102,9 +102,10 @@ showed them; all are schematic runs (no layout exists yet).
   development runs of this release); it saves about a sixth of the run.
 - **Cheaper spur runs that moved its figures.** Every point of the lock runs sits at their 10 ps step cap. At
   20 ps the last secant run's ripple rose by 6 % (0.52 dB of spur) and its offset moved by 0.42 ps (tt, the same
-  deck), so the cap stays. The oscillator runs' frequency still falls by about 2 MHz from 5 to 9 ns after the
-  amplitude has settled, so a shorter OSC_STOP moves Kvco (60.9 MHz/V read to 7 ns against 61.5 to 9 ns at tt,
-  60.2 against 61.4 at slow) and the runs keep their 9 ns. What was kept: an RC network fitted to the disabled
+  deck), so the cap stays. The oscillator runs' frequency still fell by about 2 MHz from 5 to 9 ns after the
+  amplitude had settled, so a shorter OSC_STOP moved Kvco (60.9 MHz/V read to 7 ns against 61.5 to 9 ns at tt,
+  60.2 against 61.4 at slow) and the runs keep their 9 ns. That fall came from the tank's initial condition at VDD
+  (the oscillator note on the spur bench's low Kvco), since replaced by a kick. What was kept: an RC network fitted to the disabled
   cell's control input in the same bench stands for the cell in the lock runs, and every run uses KLU.
 
 ## Oscillator (vco, coil)
