@@ -7,20 +7,20 @@ What it runs, at the corner that signoff sets:
      by about 50 ps over 40 cycles at tt when its coupling capacitor starts with a wrong charge): the source's
      level at the operating point that gives the capacitor its running charge, which the decks below use, so
      that the reference's phase does not creep through the lock run.
-  2. Probes: the whole transistor deck (pll_core, the deck of step 3) with the pump tri-stated (CPEN low), C1 and
-     VCTRL preset to 0.4, 0.5 and 0.6 vdd, all three at once, each cut just after the first DIV edge after the release.
-     Each gives the oscillator's frequency in place once its amplitude has settled, VCTRL's time average over that
-     window (it sits a few mV above C1: the tank's coupling into the node; in lock the pump's mean current
-     cancels that offset and VCTRL's average equals C1, so this average is the preset), the first DIV edge after
-     DIVRST's release, and REFCK's delay from the reference source. The first band is the one that two runs of the
-     oscillator and dividers alone (bench loop's decks, bands 15 and 16 at VMID) put 5.000 GHz in. Where the line
-     through the two points puts 5.000 GHz outside VLO..VHI the band moves by one (CB = 0 is the highest) and the
-     three repeat, at most MAX_ROUNDS times. V0 is the root of the parabola through the three points nearest the line's (the curvature of
-     f(VCTRL) leaves the line about 0.4 MHz off at tt, which in C1's preset would be a slow-pole tail of several
-     ps); the middle probe, run beside the outer two, spares a round of its own. A fourth probe at V0 gives the
-     first DIV edge: it depends on the oscillator's
-     phase at the release to within a VCO period or two, and a few ps of phase can move it by that much (seen
-     at tt: 5 mV of preset moved it by 400 ps), so only the deck with the lock run's own presets can give it.
+  2. Probes: the whole transistor deck (pll_core, the deck of step 3) with the pump tri-stated (CPEN low), C1 and VCTRL
+     preset to 0.4, 0.5 and 0.6 vdd, all three at once, each cut just after the first DIV edge after the release. Each
+     gives the oscillator's frequency in place from DIVRST's release on (its amplitude and the tail's bias have settled
+     by then), VCTRL's time average over that window (it sits a few mV above C1: the tank's coupling into the node; in
+     lock the pump's mean current cancels that offset and VCTRL's average equals C1, so this average is the preset), the
+     first DIV edge after DIVRST's release, and REFCK's delay from the reference source. The first band is the one that
+     two runs of the oscillator and dividers alone (bench loop's decks, bands 15 and 16 at VMID) put 5.000 GHz in. Where
+     the line through the two points puts 5.000 GHz outside VLO..VHI the band moves by one (CB = 0 is the highest) and
+     the three repeat, at most MAX_ROUNDS times. V0 is the root of the parabola through the three points nearest the
+     line's (the curvature of f(VCTRL) leaves the line about 0.4 MHz off at tt, which in C1's preset would be a
+     slow-pole tail of several ps); the middle probe, run beside the outer two, spares a round of its own. A fourth
+     probe at V0 gives the first DIV edge: it depends on the oscillator's phase at the release to within a VCO period or
+     two, and a few ps of phase can move it by that much (seen at tt: 5 mV of preset moved it by 400 ps), so only the
+     deck with the lock run's own presets can give it.
   3. The lock run: the same deck with the pump on, from C1 = VCTRL = V0. DIVRST is released just after REFCK's
      edge 1, as the logic's flip-flop releases it; the reference's edges move (in a low half before edge 2) so
      that the first DIV edge lags REFCK's edge 2 by START_PS. Nothing before that edge depends on the move, and
@@ -98,7 +98,10 @@ IKICK xpll.xosc.outn xpll.xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
 * C1 and VCTRL preset
 .ic v(vctrl)={vpre} v({C1_NODE})={vpre}
 """
-    return text + loop.control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}")
+    # itl1 = 500: the operating point's direct iterations (100 by default). With the pump tri-stated and C1 preset
+    # low (0.48 V) they ran out and ngspice fell back to a transient start that dropped the presets; where the
+    # default limit suffices the run is the same
+    return text + loop.control(name, vectors, "4p", tolerances="itl1=500").replace("%TSTOP%", f"{tstop}")
 
 
 # ---- 2: probes with the pump off ---------------------------------------------------------------------------
@@ -112,7 +115,7 @@ def probe_deck(name, cb, vpre, vrest):
 
 
 def probe_figures(path, vpre=None):
-    """Figures of one probe run: frequency once the amplitude has settled, VCTRL's mean over that window, the first
+    """Figures of one probe run: frequency from the release on, VCTRL's mean over that window, the first
     DIV edge after the release, REFCK's delay from the reference source, and the settled amplitude."""
     wave = pllmeas.read_wrdata(path)
     t = wave["time"]
@@ -120,8 +123,11 @@ def probe_figures(path, vpre=None):
     release = trel()
     loop.check_preset(wave[f"v({C1_NODE})"][0] if f"v({C1_NODE})" in wave else None, vpre)
     t_settled, amplitude = pllmeas.settled_amplitude(t, wave["v(xpll.xosc.outp)"], wave["v(xpll.xosc.outn)"])
-    freq = pllmeas.frequency(t, wave["v(ckp)"], vdd / 2, t0=t_settled)
-    vctrl = pllmeas.time_average(t, wave["v(vctrl)"], t_settled, t[-1])
+    # read from the release on, once the dividers run as in lock: the tail's bias still settles for a few ns
+    # after the amplitude has
+    start = max(t_settled, release)
+    freq = pllmeas.frequency(t, wave["v(ckp)"], vdd / 2, t0=start)
+    vctrl = pllmeas.time_average(t, wave["v(vctrl)"], start, t[-1])
     div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
     if np.any(div < release):
         raise BenchError(f"{os.path.basename(path)}: DIV rose while DIVRST held the dividers")
@@ -192,7 +198,8 @@ def run_probes(folder, vdd, pool, vrest):
     vlo, vhi = 0.35 * vdd, 0.65 * vdd
     for _ in range(MAX_ROUNDS):
         names = [f"probe_cb{cb}_{k}" for k in range(len(PROBE_VOLTS))]
-        futures = [pool.submit(loop.run_deck, folder, name, probe_deck(name, cb, share * vdd, vrest))
+        futures = [pool.submit(loop.run_deck, folder, name, probe_deck(name, cb, share * vdd, vrest),
+                               preset=(f"v({C1_NODE})", share * vdd))
                    for name, share in zip(names, PROBE_VOLTS)]
         a, m, b = (probe_figures(f.result(), share * vdd) for f, share in zip(futures, PROBE_VOLTS))
         v_line, kvco = preset(a, b)
@@ -208,7 +215,7 @@ def run_probes(folder, vdd, pool, vrest):
     # the first DIV edge comes from a probe at V0 itself: it depends on the oscillator's phase at the release to
     # within a VCO period or two, and a few ps of phase can move it by that much
     name = f"probe_cb{cb}_v0"
-    d = probe_figures(loop.run_deck(folder, name, probe_deck(name, cb, v0, vrest)), v0)
+    d = probe_figures(loop.run_deck(folder, name, probe_deck(name, cb, v0, vrest), preset=(f"v({C1_NODE})", v0)), v0)
     probes = [a, m, b, d]
     delay = float(np.median([p["delay"] for p in probes]))
     return cb, v0, kvco, d["div"], delay, probes

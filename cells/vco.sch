@@ -92,10 +92,11 @@ C {lab_pin.sym} -20 1050 0 0 {name=l34 lab=IBVCO}
 C {lab_pin.sym} 20 1080 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 1050 0 0 {name=l36 lab=VSS}
 T {diode that ends IBVCO (100 uA from the bias cell), same length as MT} 80 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=RF w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1090 0 0 {name=l35b lab=IBVCO}
 C {lab_pin.sym} 0 1150 0 0 {name=l36b lab=TG}
-T {tail gate filter (~21 kohm) with CF: corner ~8 MHz against the bias's noise} 80 1100 0 0 0.2 0.2 {}
+T {tail gate filter (~1.1 kohm) with CF, corner ~80 MHz. Kept low because the oscillation's start lifts TG ~3 mV
+and the frequency follows TG at ~1 MHz a mV (21 kohm took 25 ns to settle it)} 80 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1260 0 0 {name=CF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1230 0 0 {name=l37 lab=TG}
 C {lab_pin.sym} 0 1290 0 0 {name=l38 lab=VSS}

@@ -36,18 +36,26 @@ def write(path, columns):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
-def probe_file(path, freq, vctrl, div_first, delay=0.22e-9, tau=0.6e-9):
+def probe_file(path, freq, vctrl, div_first, delay=0.22e-9, tau=0.6e-9, early=None):
     """A probe: the tank from time 0 at freq, its amplitude settling with time constant tau; REFCK from the
-    reference source's edge 1 (edge 0 swallowed by the receiver) delayed by delay; one DIV edge."""
+    reference source's edge 1 (edge 0 swallowed by the receiver) delayed by delay; one DIV edge. early = (frequency,
+    VCTRL) before the release, where they differ."""
     tstop = lock_tt.trel() + TREF + lock_tt.PROBE_TAIL
     t = np.arange(0, tstop, 2e-12)
     amp = 0.8 * (1 - 0.95 * np.exp(-t / tau))
     osc = amp * np.sin(2 * np.pi * freq * t)
     ckp_edges = np.arange(1, int(tstop * freq)) / freq
+    vctrl = np.full_like(t, vctrl)
+    if early is not None:
+        f_early, v_early = early
+        before = np.arange(1, int(lock_tt.trel() * f_early) + 1) / f_early
+        ckp_edges = np.concatenate([before, before[-1] + np.arange(1, int(tstop * freq)) / freq])
+        ckp_edges = ckp_edges[ckp_edges < tstop - 0.5 / freq]
+        vctrl[t < lock_tt.trel()] = v_early
     ref_edges = TDEL + np.arange(1, 4) * TREF + delay
     write(path, {"time": t, "v(refck)": pulses(t, ref_edges, TREF / 2), "v(div)": pulses(t, [div_first], TREF / 2),
                  "v(ckp)": pulses(t, ckp_edges, 0.5 / freq), "v(xpll.xosc.outp)": 1.2 + osc / 2,
-                 "v(xpll.xosc.outn)": 1.2 - osc / 2, "v(vctrl)": np.full_like(t, vctrl),
+                 "v(xpll.xosc.outn)": 1.2 - osc / 2, "v(vctrl)": vctrl,
                  "v(vdd)": np.full_like(t, VDD)})
     return str(path)
 
@@ -61,6 +69,14 @@ def test_probe_figures_known_answer(tmp_path):
     assert fig["delay"] == pytest.approx(0.22e-9, abs=1e-12)
     # the amplitude is within 2 % once 0.95 exp(-t / tau) < 0.02: 0.6 ns x ln(47.5) = 2.3 ns, to a cycle
     assert fig["settled"] == pytest.approx(0.6e-9 * np.log(47.5), abs=0.25e-9)
+
+
+def test_probe_figures_read_from_the_release_on(tmp_path):
+    # 4.95 GHz and 0.40 V until the release, then 4.99 GHz and 0.48 V: a read from the settled amplitude would mix them
+    div_first = lock_tt.trel() + TREF + 0.6e-9
+    fig = lock_tt.probe_figures(probe_file(tmp_path / "p.txt", 4.99e9, 0.48, div_first, early=(4.95e9, 0.40)))
+    assert fig["freq"] == pytest.approx(4.99e9, rel=2e-4)
+    assert fig["vctrl"] == pytest.approx(0.48, abs=2e-3)
 
 
 def test_probe_figures_fail_without_div_or_settled_amplitude(tmp_path):

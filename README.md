@@ -141,7 +141,8 @@ cycle 168) while C1 returns from 627 mV to 614 mV.
 defined in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C,
 bcs passives), ss_bcs (ss, 1.14 V, 125 °C, bcs passives), ff_wcs (ff, 1.26 V, −40 °C, wcs passives). The
 oscillator, the output buffer, div2 and div16 were run again with this release's cells (development runs of benches
-vco, vco_fine, outbuf, outbuf_6g, div2 and div16; vco and vco_fine again with the centre tap fed through RCT); the other blocks' figures are from the previous release's run of the same
+vco, vco_fine, outbuf, outbuf_6g, div2 and div16; vco_fine again with the centre tap fed through RCT, and vco with
+that and the tail filter's 1.1 kohm RF); the other blocks' figures are from the previous release's run of the same
 target, whose cells this release does not change.
 
 | block | met at all four | missed (figure at the corner) |
@@ -154,7 +155,7 @@ target, whose cells this release does not change.
 | lockdet | – | window up 57.2 / 53.6 ps (ss_cold / ff_wcs); window down 32.1 / 24.0 / 14.5 ps (ss_cold / ff_hot / ss_bcs) |
 | lpf | R, C1, C2 within their ranges | – |
 | vco_fine | slew 5.58 µs or more, step 6.87–7.46 MHz | – |
-| vco | device voltage 1.28–1.42 V, start margin 2.45–3.36, start 2.2–2.8 ns, amplitude 0.73–0.81 V, VCTRL current 3.5–10.1 nA | Kvco spread 8.56 % at ss_cold; power 6.29 mW at ff_wcs (a row judged at tt) |
+| vco | device voltage 1.28–1.42 V, start margin 2.45–3.36, start 2.2–2.8 ns, amplitude 0.73–0.81 V, VCTRL current 2.8–8.3 nA | Kvco spread 8.48 % at ss_cold; power 6.30 mW at ff_wcs (a row judged at tt) |
 | div2 | divides by 2 at 4.2, 5.0 and 6.0 GHz, no D2 rise in reset, power 0.90–1.51 mW at 6 GHz, dead-oscillator reading 5.41–6.55 GHz (8–31 % from the target) | – |
 | div16 | every row (count 16 at 4.2 and 6.0 GHz, first DIV 29.1–31.1 VCO cycles after the release, edges ≤ 57.3 ps, retiming margins ≥ 174 ps), with the CML div2 ahead of it | – |
 | outbuf | duty 49.0–52.0 %, edges ≤ 35.8 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 34.0 % of the supply) | power 8.65 / 10.30 / 8.34 / 13.03 mW |

@@ -221,6 +221,27 @@ showed them; all are schematic runs (no layout exists yet).
   gminsteps = 0 doubled or tripled the operating point's 92 iterations. Fix: preset runs of 16.75 periods (17 rising
   edges, 16 settled cycles, the first one within 2 % at every corner), a 7 ns first round (-0.15 / -0.17 / -0.06
   points), and one ngspice session a lane, which parses the kit twice in place of 32 times.
+- **lock_tt missed once the centre tap was fed through RCT** (worst error 59.3 ps, INWIN 9 of 32, mean error
+  -50.8 ps; CI's run of commit afa9f8f). In lock the oscillator ran about 3.2 MHz faster than the probes' line gave
+  at VCTRL's mean, an offset that grew over the first 10 reference cycles and then stayed. Cause: the oscillation's
+  start lifts the tail's filtered gate TG by about 3 mV (the tail node's DC level moves as the oscillation grows,
+  and MT's gate-drain capacitance carries the step into TG). With RF at 21 kohm the gate took about 25 ns to come
+  back, and the frequency follows TG at about 1 MHz a mV, since the tail current sets RCT's drop and with it the
+  tank's DC level and amplitude. An oscillator-alone run at CB 13 and VCTRL 0.6 V rose from 4.9996 GHz at 7 ns to
+  5.0031 GHz at 140 ns. The probes read the frequency between 2 and 14 ns, so C1's preset came out 41 mV high and
+  the slow pole carried that through the judged window. The benches that read a frequency in the first 20 ns
+  (vco_range, the loop bench's and the model's oscillator runs) read the oscillator up to 3.5 MHz slow as well.
+  Fix: RF of about 1.1 kohm (rppd 0.5 x 2 um) with the same CF, a corner of about 80 MHz and still 40 dB down at
+  2 f0. The same run then settles within about 5 ns (5.0030 GHz at 7 ns, 5.0032 GHz from 13 ns on); a 2.1 kohm RF
+  took about 13 ns, and a larger CF slowed it. lock_tt then gave 28.2 ps, INWIN 32 of 32 and a mean error of
+  -24.1 ps with V0 at 0.560 V in place of 0.601 V. The probes now read the frequency from DIVRST's release on,
+  where the dividers run as in lock: 26.8 ps, mean error -23.0 ps, V0 0.558 V (development runs at tt).
+  vco_range's least overlap moved from 56.7 / 47.5 / 64.8 % to 54.0 / 45.6 / 61.8 % (tt / slow / fast),
+  because its early cycles no longer run slow.
+- **A lock_tt probe lost its presets.** With the pump tri-stated and C1 preset to 0.48 V, the operating point ran
+  out of its 100 direct iterations, gmin and source stepping failed, and ngspice's transient start dropped the
+  initial conditions (C1 at 0.275 V). Fix: itl1 = 500 on the whole-loop decks of lock_tt, which then converge
+  directly, and every probe checks its preset through the fallbacks of the loop benches' runner.
 
 ## Dividers and output buffer (div2, div16, outbuf)
 
