@@ -9,7 +9,9 @@ This release repairs the oscillator and the stage it drives. The VCO's tail now 
 current between the pair and a dummy branch, so the enable no longer disturbs the tail's bias; the pair gives at
 least twice the tank's loss at the slow corner's lowest band; every varactor gate (the slices and the fine cells) is
 AC-coupled and biased, so no DC current flows from the tank into VCTRL; and the cell feeds the coil's centre tap
-through a 55 ohm resistor, so the tank sits about 0.26 V below VDD and no device sees more than 1.5 V. The
+through a 55 ohm resistor, so the tank sits about 0.26 V below VDD and no device sees more than 1.5 V. The tail's
+gate filter settles within about 5 ns of the oscillation's start, so the frequency that the benches read early is
+the one the loop locks to. The
 divide-by-2 is now a static CML divider clocked by the output buffer's CKDIV branch through an AC coupling, which
 divides from 4.2 to 6.0 GHz at every corner and at the four crossings. The specification names a TSPC divide-by-2: a
 TSPC stage divides at 6 GHz at the slow corners only with about 15 ps clock edges, which the tank's swing cannot
@@ -36,8 +38,8 @@ latched UP pulse. div2 is a CML divide-by-2; div16 is a ripple of TSPC-class sta
 
 ## Results
 
-Figures from CI's run of commit fa1721f on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-23;
-`signoff run signoff/horizonclock.toml` ended **SIGNOFF OPEN**: 93 of 113 items met, every other item on the
+Figures from CI's run of commit 288b4f6 on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-23;
+`signoff run signoff/horizonclock.toml` ended **SIGNOFF OPEN**: 94 of 113 items met, every other item on the
 pending list; the three faults caught). Source: **schematic** (xschem cells with estimated wire loads; nothing is
 drawn or extracted yet), **model** (the real-number model, fitted at the corner to schematic block runs by its own
 bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10), fast (ff,
@@ -46,20 +48,20 @@ bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs 
 
 | row (specification) | limit | tt | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.697 / 5.270 | 4.552 / 5.171 | 4.829 / 5.360 | schematic, vco_range | met |
-| least overlap of adjacent bands | ≥ 30 % | 57.6 % | 48.6 % | 65.5 % | schematic, vco_range | met |
-| closed-loop bandwidth (5 points a corner) | 2.5–5.5 MHz | 4.17–4.35 | 4.96–5.22 | 3.58–3.99 | model, model | met |
-| peaking (5 points a corner) | ≤ 1.5 dB | 0.75–0.76 | 0.58–0.60 | 0.92–0.98 | model, model | met |
-| cold-start lock from ENA, band search included | ≤ 12 µs | 4.32 | 6.06 | 6.16 | model, model | met |
-| relock after a 10 µs hold (DIV early and late) | ≤ 1 µs | 0.70 | 0.43 | 0.84 | model, model | met |
-| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 38.3 ps | – | – | schematic, lock_tt | met |
-| whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.9 ps / 32 / 32 / 18.42 mW | – | – | schematic, lock_tt | met |
-| whole loop: drift (error still to decay) | ≤ 5 ps | 28.9 ps | – | – | schematic, lock_tt | **missed** (pending) |
-| settling run: worst error / start / drift | ≤ 50 / ≥ 100 / ≤ 5 ps | 13.6 / 116.6 / 2.34 | 11.9 / 116.6 / 2.11 | 11.3 / 116.5 / 2.08 | schematic, loop | met |
-| settling run: mean error (the loop's static error) | ±30 ps | −13.1 ps | −11.6 ps | −10.4 ps | schematic, loop | met |
+| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.679 / 5.256 | 4.539 / 5.159 | 4.809 / 5.345 | schematic, vco_range | met |
+| least overlap of adjacent bands | ≥ 30 % | 54.0 % | 45.6 % | 61.8 % | schematic, vco_range | met |
+| closed-loop bandwidth (5 points a corner) | 2.5–5.5 MHz | 4.14–4.45 | 5.04–5.25 | 3.61–4.11 | model, model | met |
+| peaking (5 points a corner) | ≤ 1.5 dB | 0.74–0.77 | 0.58–0.60 | 0.90–0.98 | model, model | met |
+| cold-start lock from ENA, band search included | ≤ 12 µs | 4.31 | 6.59 | 6.11 | model, model | met |
+| relock after a 10 µs hold (DIV early and late) | ≤ 1 µs | 0.68 | 0.40 | 0.83 | model, model | met |
+| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 26.8 ps | – | – | schematic, lock_tt | met |
+| whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.6 ps / 32 / 32 / 18.48 mW | – | – | schematic, lock_tt | met |
+| whole loop: drift (error still to decay) | ≤ 5 ps | 17.8 ps | – | – | schematic, lock_tt | **missed** (pending) |
+| settling run: worst error / start / drift | ≤ 50 / ≥ 100 / ≤ 5 ps | 14.2 / 118.1 / 2.18 | 18.6 / 117.4 / 2.60 | 14.2 / 118.8 / 1.90 | schematic, loop | met |
+| settling run: mean error (the loop's static error) | ±30 ps | −13.6 ps | −18.1 ps | −13.6 ps | schematic, loop | met |
 | ten cycles on transistors: count, pump's sign | 32, 1 | 32, 1 | 32, 1 | 32, 1 | schematic, loop | met |
-| model against the settling run | ≤ 20 % | 13.4 % | 14.4 % | 10.9 % | model and schematic, loop | met |
-| reference spur | ≤ −40 dBc | −81.0 | −77.7 | −84.2 | schematic (the schematic oscillator's gain), spur | met |
+| model against the settling run | ≤ 20 % | 13.7 % | 18.5 % | 13.7 % | model and schematic, loop | met |
+| reference spur | ≤ −40 dBc | −80.6 | −77.6 | −84.1 | schematic (the schematic oscillator's gain), spur | met |
 | static phase error | ±30 ps | −7.3 ps | −9.8 ps | −3.2 ps | schematic, pfd_cp | met |
 | static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −37.9…+16.6 ps | – | – | schematic, pfd_cp | **missed** (pending) |
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 70; 0 | – | – | RTL, logic, logic_reset | met |
@@ -69,14 +71,14 @@ The oscillator and its load from the same run (schematic, block budgets of the a
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| Kvco at CB 15 (printed) / its spread over the lock window | – / ≤ 8 % | 74.3 / 1.1 % | 73.4 / 1.8 % | 76.4 / 2.2 % | met |
-| start-up margin at CB 31, VCTRL 0.3 V | ≥ 2 | 2.95 | 2.12 | 3.87 | met |
-| start-up from VCOEN at CB 0 / 15 / 31 | ≤ 50 ns | 2.0 / 2.1 / 2.4 | 2.6 / 3.0 / 3.4 | 1.6 / 1.7 / 2.0 | met |
-| amplitude, peak differential | 0.64–0.96 V | 0.806 | 0.697 | 0.879 | met |
-| VCTRL's current with the oscillator running | ≤ 20 nA | 3.6 | 0.75 | 7.3 | met |
-| largest voltage across two terminals of an lv device | ≤ 1.5 V | 1.622 | 1.520 | 1.715 | **missed** (pending: a tank node against the substrate) |
-| worst adjacent pair's coarse step over its span | ≤ 0.65 | 0.43 | 0.52 | 0.35 | met |
-| tail current / power (power at tt) | ≤ 5 mA / ≤ 6 mW | 4.58 / 5.78 | 4.34 | 4.86 | met |
+| Kvco at CB 15 (printed) / its spread over the lock window | – / ≤ 8 % | 75.2 / 0.6 % | 73.8 / 2.2 % | 77.8 / 2.6 % | met |
+| start-up margin at CB 31, VCTRL 0.3 V | ≥ 2 | 2.96 | 2.10 | 3.90 | met |
+| start-up from VCOEN at CB 0 / 15 / 31 | ≤ 50 ns | 2.0 / 2.3 / 2.7 | 2.8 / 3.2 / 3.8 | 1.6 / 1.9 / 2.0 | met |
+| amplitude, peak differential | 0.64–0.96 V | 0.791 | 0.677 | 0.863 | met |
+| VCTRL's current with the oscillator running | ≤ 20 nA | 5.7 | 7.0 | 5.7 | met |
+| largest voltage across two terminals of an lv device | ≤ 1.5 V | 1.361 | 1.277 | 1.455 | met |
+| worst adjacent pair's coarse step over its span | ≤ 0.65 | 0.46 | 0.55 | 0.39 | met |
+| tail current / power (power at tt) | ≤ 5 mA / ≤ 6 mW | 4.53 / 5.72 | 4.23 | 4.82 | met |
 | output buffer: CKP duty, worst edge | 47–53 %, ≤ 40 ps | 50.2 %, 26.9 ps | 52.0 %, 38.7 ps | 50.1 %, 19.2 ps | met |
 | CKDIV clocks div2 at 4.2 / 5.0 / 6.0 GHz (ratio) | 2 | 2 / 2 / 2 | 2 / 2 / 1.999 | 2 / 2 / 2 | met |
 | output buffer power | ≤ 4 mW | 10.93 | 8.56 | 12.81 | **missed** (pending: out of reach with these loads and edges) |
@@ -84,18 +86,18 @@ The oscillator and its load from the same run (schematic, block budgets of the a
 
 The ICP default stays code 2 (375 µA): with the repaired oscillator the model's bandwidth lies inside its row at
 every point of every corner. Block budgets met and missed are in `docs/results.md`; those missed stand in
-`signoff/pending` with their figures (pump mismatch and charge slope, the lock window's two signs, the oscillator's
-device voltage, the output buffer's power, the first DIV edge at slow and fast).
+`signoff/pending` with their figures (pump mismatch and charge slope, the lock window's two signs, the output
+buffer's power, the first DIV edge at slow and fast).
 
 Plots from the same run (`make plots`, generator `docs/plots.py`): `docs/lock_tt.png` (PFD error and VCTRL of the
 whole transistor loop at tt) and `docs/vco_bands.png` (the 32 bands at each corner).
 
-Times in that run, on 8 cores with every bench in parallel: CI 3191 s (53.2 minutes) and 308 CPU-minutes of its
-children (this release's budget 45 minutes and 251 CPU-minutes: both **missed**; pending as ci_time); `signoff
-run` 2869 s for the rows, then 272 s for the three faults. Wall time a corner, under that load: lock_tt 38.6 min
-(started 9.2 min in, behind the benches of the locked rows that come first; budget 40), loop 31–35 (budget 15),
-spur 7.0–7.1 (budget 3), model 6.5–6.8 (budget 3), vco_range 6.0–6.5 (budget 6), vco 5.8–6.3, div16 3.3–3.5,
-refbuf, lockdet and div16_first 2.7–3.2, the rest under 2.
+Times in that run, on 8 cores with every bench in parallel: CI 2577 s (43.0 minutes) and 236 CPU-minutes of its
+children (this release's budget 45 minutes and 251 CPU-minutes: both met; the architecture's 200 CPU-minutes is
+not, pending as ci_time); `signoff run` 2288 s for the rows, then 248 s for the three faults. Wall time a corner,
+under that load: lock_tt 31.7 min (started 6.4 min in, behind the benches of the locked rows that come first;
+budget 40), loop 26–28 (budget 15), vco 5.1–5.5, model 4.3–4.6 (budget 3), vco_range 3.8–4.1 (budget 6), spur
+2.4–3.2 (budget 3), div16, refbuf, lockdet and div16_first 2.2–2.8, the rest under 2.
 
 ## Set-up
 

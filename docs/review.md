@@ -9,7 +9,7 @@ the finding, or says "not built yet" and the part that will build it (those part
 |---|---|---|---|
 | R1 | one enable stopped the logic's own clock | refbuf and bias run from ENA and PORB (cells/refbuf.sch, cells/bias.sch; pll_core wires them from the chip pins, never from the logic). The logic-bench cases (power-up, HOLD entry and exit, reference stopped while LOCKED) and the model's cold start from ENA | built: logic-bench cases power-up, HOLD and RELOCK, reference lost while LOCKED pass; the model's cold start from ENA in bench model |
 | R2 | lock times ignored the filter's slow pole | bench lpf prints R, C1, C2 and the zero at every corner (17.9 kΩ, 29.5 pF, 0.80 pF, 301 kHz at tt); DIVRST aligning the divider: bench div16 prints the VCO cycles from DIVRST's release to the first DIV rise (rows div16_first_div_*: a full count of 32 plus the latency, never at the release), and lock_tt and bench loop release DIVRST just after a reference edge. Rows cold_lock, relock and the relock cases after VCTRL held at VLO and VHI | model rows cold_lock and relock in bench model at every corner; relock cases at VLO and VHI with DIV 200 ps early and late after a 10 µs hold with the measured leakage |
-| R3 | the loop-gain spread did not close | bench cp prints Icp·R against 9.0 V at every corner (row cp_icpr, ±6 %); bench pfd_cp_window prints the pump's charge slope at VLO, VMID and VHI; bench vco prints Kvco over the lock window and its spread (row vco_kvco_spread, ±12 %). Model bench bandwidth/peaking at VLO, VMID, VHI and both fine-bank ends | block benches and bench model built (Kvco itself 73–82 MHz/V, above plan: pending vco_kvco) |
+| R3 | the loop-gain spread did not close | bench cp prints Icp·R against 9.0 V at every corner (row cp_icpr, ±6 %); bench pfd_cp_window prints the pump's charge slope at VLO, VMID and VHI; bench vco prints Kvco over the lock window and its spread (row vco_kvco_spread, ±12 %). Model bench bandwidth/peaking at VLO, VMID, VHI and both fine-bank ends | block benches and bench model built; Kvco 73.8–77.8 MHz/V at CB 15, within ±8 % over the lock window at every corner (row vco_kvco, CI's run of commit 288b4f6) |
 | R4 | the 5-bit coarse bank could not give both overlap and coverage | bench vco_range at every corner: rows vco_fmin, vco_fmax, vco_overlap, printing the smallest overlap with its code | run in CI |
 | R5 | a fine step broke lock; drift could exhaust the bank | bench vco_fine prints the fine cells' slew time (row vco_fine_slew, ≥ 5 µs) and the fine step (row vco_fine_step, 5–9 MHz); the drift sweep in the model and the recentring cases in the logic bench | slew and step shown; the logic bench's drift case (typical parameter set, fine cells slewing over the measured time) keeps lock with recentring steps both ways; the temperature sweep of a locked loop in the model is not built yet |
 | R6 | the search's resolution and exits | logic bench cases CB = 0 and 31, no bracketing band (CALFAIL), reset mid-search | built: logic-bench cases pass |
@@ -31,8 +31,8 @@ the first transistor loop", findings T1–T16) is covered as follows.
 | T3 | the lock detector's window came from gate delays | cells/lockdet.sch: an RC delay compared with an undelayed copy through matched gates, latched; lockdet bench sweep ±120 ps, both signs at every corner; row lock_tt_inwin | built; the two signs' mean is centred (41.7/46.9/38.7 ps) but they differ by twice the PFD-and-pump skew: up 56.5 ps at slow, dn 34.3/33.7 ps at tt/fast (pending); lock_tt_inwin in CI |
 | T4 | the loop gain was above plan | ICP default code 2 (375 µA); bench model prints bandwidth and peaking at VLO, VMID, VHI and both fine-bank ends at every corner, with the pump's charge per ps of PFD error near lock (measured by the model's characterisation from the PFD, pump and filter), not its DC current | bench model at every corner in CI (figures in the README); the small-signal pump gain is 14–39 % above the DC current, which puts slow's widest bandwidth 1 % inside 5.5 MHz |
 | T5 | the lock runs stopped before they settled, on typed-in presets | lock_tt is a command bench with a pump-off probe in place that sets its presets and the reference's delay; rows lock_tt_drift and lock_settle_drift; lock_tt and lock_settle judged on the last 32 cycles of the run | the settling run (bench loop) runs 170 reference cycles and meets lock_settle_drift at every corner; lock_tt runs the 60 cycles its 40 minutes allow and misses lock_tt_drift (pending, three attempts: 60 cycles; the filter and ICP code in the model; the long run of 170 cycles outside CI, `make lock-long`) |
-| T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | the tail always conducts and VCOEN steers its current into the pair or a dummy branch, make-before-break (cells/vco.sch); a pair of 180 µm; vco bench rows vco_start_margin (≥ 2 at CB 31, VCTRL 0.3 V), vco_start_cb0 and vco_start_cb31 (≤ 50 ns), its tail gate's step at the enable printed; vco_range reads each band only once its amplitude has settled | fixed: start margin 2.95 / 2.12 / 3.87 (tt / slow / fast), 2.45–3.37 at the crossings; the tail's gate moves about 8 mV at the enable (0.1 V before) |
-| T7 | varactor gate oxide above the budget | every varactor gate (slices and fine cells) AC-coupled through cap_cmim and biased through rppd; off coarse switches held at 0.75 vdd; vco bench row vco_device_voltage over every lv device of the cell | the varactors, fine cells and switches stay at 1.29–1.43 V. A tank node against the substrate reached 1.52–1.72 V while the coil's centre tap sat at VDD; the cell now feeds the centre tap through RCT (about 55 ohm), so the tank sits about 0.26 V lower and the row reads 1.361 / 1.278 / 1.455 V (development runs of bench vco) |
+| T6 | the tail's bias was disturbed by VCOEN; low bands at slow did not start | the tail always conducts and VCOEN steers its current into the pair or a dummy branch, make-before-break (cells/vco.sch); a pair of 180 µm; vco bench rows vco_start_margin (≥ 2 at CB 31, VCTRL 0.3 V), vco_start_cb0 and vco_start_cb31 (≤ 50 ns), its tail gate's step at the enable printed; vco_range reads each band only once its amplitude has settled | fixed: start margin 2.96 / 2.10 / 3.90 (tt / slow / fast; CI's run of commit 288b4f6), 2.45–3.36 at the crossings; the tail's gate moves about 8 mV at the enable (0.1 V before). The oscillation's own start lifts the gate about 3 mV, which now settles within about 5 ns (a 1.1 kohm RF in place of 21 kohm) |
+| T7 | varactor gate oxide above the budget | every varactor gate (slices and fine cells) AC-coupled through cap_cmim and biased through rppd; off coarse switches held at 0.75 vdd; vco bench row vco_device_voltage over every lv device of the cell | the varactors, fine cells and switches stay at 1.29–1.43 V. A tank node against the substrate reached 1.52–1.72 V while the coil's centre tap sat at VDD; the cell now feeds the centre tap through RCT (about 55 ohm), so the tank sits about 0.26 V lower and the row reads 1.361 / 1.277 / 1.455 V (CI's run of commit 288b4f6), 1.28–1.42 V at the crossings |
 | T8 | the divider path stopped just above the slow corner's top band | outbuf and dividers to 6.0 GHz (row outbuf_ckdiv_div2_6g0 at every corner, rows on CKDIV's swing); the logic treats an implausibly low count as a fault: logic-bench case "dropped count" | fixed with a CML divide-by-2 (T18): div2 divides by 2 from CKDIV at 4.2–6.0 GHz at every corner and at the four crossings; dropped-count case passes in the logic bench |
 | T9 | M3/M4 not shown to be the reference's network | the noise bench with and without M3/M4 (row pn_gain) | not built yet: the oscillator's release (pending: noise_budget) |
 | T10 | the measurement tests missed wrong picks | tests/: largest error negative and mid-window in both orders, start, tail and signed mean all different, band sets with extremes in the middle, known answers for the script measurements and drift_ps | tests/test_pllmeas.py, tests/test_loop_bench.py, tests/test_lock_tt.py, tests/test_vco_range.py, tests/test_lockmeas.py, tests/test_spur.py, tests/test_characterise.py, tests/test_loopcalc.py, tests/test_runmodel.py; run in CI |
@@ -50,7 +50,7 @@ development runs of this release's benches.
 | # | finding (in short) | covered by | status |
 |---|---|---|---|
 | T18 | the divider path failed at a legal corner (divide by 3 at ss/125 °C with bcs passives, no operating point at ss/−40 °C) | CKDIV taken from the output buffer's first converter node; div2 as a static CML divider whose clock pairs take CKDIV through an AC coupling (the TSPC stage needed 15 ps clock edges at 6 GHz at slow and divided by 3 at ss/−40 °C even with them); benches outbuf and outbuf_6g driven at the least swing the oscillator's amplitude row allows (0.32 V a side); rows on CKDIV's swing | met at tt, slow and fast and at the four crossings (`make crossings`); the departure from the specification's TSPC divide-by-2 is recorded as D3 below |
-| T23 | the running oscillator pushed current into VCTRL | every varactor gate AC-coupled (T7); vco bench prints VCTRL's current with the oscillator running and settled, from the charge over 24 whole cycles (row vco_vctrl_current, ≤ 20 nA); the spur bench loads VCTRL with the disabled cell itself | 3.6 / 0.75 / 7.3 nA (tt / slow / fast), 1.3–5.7 nA at the crossings |
+| T23 | the running oscillator pushed current into VCTRL | every varactor gate AC-coupled (T7); vco bench prints VCTRL's current with the oscillator running and settled, from the charge over 24 whole cycles (row vco_vctrl_current, ≤ 20 nA); the spur bench loads VCTRL with the disabled cell itself | 5.7 / 7.0 / 5.7 nA (tt / slow / fast; CI's run of commit 288b4f6), 2.8–8.3 nA at the crossings |
 | T27 | Kvco of about 60 MHz/V could not cover the range, and the step/span row mixed bands | row vco_kvco restated as Kvco within ±8 % over the lock window (its spread); vco_step_span judged on each adjacent pair, its step over the smaller of its two spans (benches/vco_range.py, with tests) | Kvco 74.3 / 73.4 / 76.4 MHz/V with 1.1 / 1.8 / 2.2 % spread at CB 15; step/span 0.43 / 0.52 / 0.35 at its worst pair; the ICP default stays code 2 (bench model's bandwidth 4.17–4.35 / 4.96–5.22 / 3.58–3.99 MHz); at the crossing ss_cold the spread is 11.5 % (pending: crossing_vco) |
 | T19 | the output buffer spent 10.5 mW of a 4 mW budget | bench outbuf, row outbuf_power at every corner | missed: 10.93 / 8.56 / 12.81 mW; the smallest driver pair that gives 40 ps at slow takes 3.4–3.9 mW with its loads and inputs, so the row is out of reach with these loads and edges (pending, four recorded attempts) |
 
