@@ -86,6 +86,15 @@ showed them; all are schematic runs (no layout exists yet).
      whole transistor loop settles; the run that shows it is about 2.3 times the bench's 40-minute budget, since
      every step sits at the 4 ps cap (103,511 steps for 60 cycles at about 16 ms a step), and a coarser cap
      warps the tank's frequency in the trapezoidal rule by about (ωh)²/12 (0.13 % at 4 ps, 0.53 % at 8 ps).
+  4. The start on the loop's fast modes (branch lockstart, commit b3e6e9c). C1 and VCTRL start below the lock
+     point by the offset that leaves the loop's slow mode out once the start is worked off, from the loop sampled
+     once a period (model/sampled_loop.py there) with R, C1, C2, Kvco and the pump's charge against its error, all
+     measured in the same bench. A linear pump at 316 uA put the predicted drift at 13 ps, because the pump gives
+     about 410 uA a ps near zero and 325 at 110 ps, so the sampled loop follows the measured curve. With 110 ps
+     and 66 cycles, CI's run of that commit gave drift 3.3 ps (4.7 ps predicted), worst error 14.9 ps and INWIN 32
+     of 32 (the window ending at cycle 60: 6.5 ps). That CI took about 51 minutes, so the commit is not merged.
+     Its pump run first stopped with "timestep too small" at an edge of an ideal DIV source into the PFD. DIV
+     through a kit buffer mended it and moved the pump's zero from -1.4 to -5.1 ps.
   The row stays in `signoff/pending` with these figures.
 
 - **CI failed on the filter's rows.** signoff refused the rows of bench lpf because the deck never uses {vdd}: the
