@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings lock-long plots
+.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings margin-mismatch lock-long plots
 
 all: netlist
 
@@ -36,8 +36,9 @@ $(VENV)/ready:
 
 netlist: tools $(NETLISTS)
 
-# Each leaf cell, with the unit cells it places, becomes one .subckt file; the top level is a subcircuit.
-build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | tools
+# Each leaf cell, with the unit cells it places, becomes one .subckt file; the top level is a subcircuit. Every
+# netlist depends on every schematic, so an edit to a unit cell reaches the cells that place it.
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch) | tools
 	@mkdir -p build/cells "$${HOME:-/root}/.xschem"
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/cells $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log >&2; exit 1; }
@@ -95,12 +96,18 @@ model-typical: venv
 
 # The crossing corners, once outside CI: each block's shortest bench at ss_cold, ff_hot, ss_bcs and ff_wcs
 # (benches/extra/extra.toml); each bench's rows are printed and recorded in the README.
-CROSSING_BENCHES := bias refbuf cmpwin pfd cp lockdet lpf vco_fine vco div2 div16 outbuf outbuf_6g
+CROSSING_BENCHES := bias refbuf cmpwin pfd cp pfd_margin lpf vco_fine vco div2 div16 outbuf outbuf_6g
 crossings: netlist venv
 	fail=0; for b in $(CROSSING_BENCHES); do signoff sim benches/extra/extra.toml $$b -j 2 \
 	  --corner ss_cold,ff_hot,ss_bcs,ff_wcs --out build/crossings/$$b > build/crossings-$$b.txt 2>&1 || fail=1; \
 	  grep -E '^row' build/crossings-$$b.txt; done; \
 	if [ $$fail -ne 0 ]; then echo "crossings: a bench missed a row or gave no figure (build/crossings-*.txt)"; exit 1; fi
+
+# The lock detector's margin with mismatch: bench pfd_margin on 20 fixed-seed samples at tt (about 50 CPU-minutes;
+# not in CI). Its spread sets the margin row's limit, the ripple plus 3 sigma; the figures are recorded in the README.
+margin-mismatch: netlist venv
+	signoff sim signoff/horizonclock.toml pfd_margin --corner tt --samples 20 -j 8 --out build/margin-mismatch \
+	  > build/margin-mismatch.txt 2>&1; status=$$?; grep -E '^(row|pfd_margin)' build/margin-mismatch.txt; exit $$status
 
 # The whole transistor loop at tt run long enough to settle (170 reference cycles, about 80 minutes; not in CI,
 # where bench lock_tt runs 60 cycles in its 40 minutes); its figures are recorded in the README.
@@ -108,11 +115,11 @@ lock-long: netlist venv
 	LOCK_TT_CYCLES=170 signoff sim benches/extra/extra.toml lock_tt --corner tt --out build/lock-long \
 	  > build/lock-long.txt 2>&1; status=$$?; cat build/lock-long.txt; exit $$status
 
-# The plots in docs/ from a signoff run's folder: make plots RUN=build/signoff/horizonclock LABEL="what made it".
+# The plots in doc/ from a signoff run's folder: make plots RUN=build/signoff/horizonclock LABEL="what made it".
 # Matplotlib goes into the virtual environment only for this target.
 plots: venv
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
-	$(VENV)/bin/python docs/plots.py "$(RUN)" "$(LABEL)"
+	$(VENV)/bin/python doc/plots.py "$(RUN)" "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -25,17 +25,20 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   D. the real-number model at the same corner: model/characterise.py measures the blocks (its own transistor runs,
      made here), the model is built (model/runmodel.py) and its step scenario runs from the settling run's start
      error for as many cycles. agreement_pct is the largest difference between the model's and the settling run's
-     PFD errors at the same reference edges, as a percentage of the settling run's start error.
+     PFD errors at the same reference edges, as a percentage of the settling run's start error;
+     model_mean_error_ps the model's mean error over the settling run's judged window (the same 32 reference
+     edges), and model_error_diff_ps that less the settling run's mean (settle_mean_error_ps).
   Three lanes of one ngspice run each (A's second round runs its three points at once): B; C's probe, then its
   lag run, then D's characterisation; C's lead run once the probe has ended. B and C are on the bench's critical
   path, and the bench runs below lock_tt's priority, so that a third lane takes CPU only where the machine has it.
   Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its row has no
   value and fails, and the reason goes to standard error; the transistor figures still stand.
-Prints: settle_error_ps settle_drift_ps start_error_ps (B), count sign_ok (C), agreement_pct (D), and band, fit,
-filter, latency and model figures.
+Prints: settle_error_ps settle_drift_ps start_error_ps settle_mean_error_ps (B), count sign_ok (C), agreement_pct
+model_mean_error_ps model_error_diff_ps (D), and band, fit, filter, latency and model figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -594,6 +597,20 @@ def model_step(binary, params, start_ps, cycles):
     return edges["err"][edges["closed"] == 1]
 
 
+def model_static(run_errors, model_errors, last=32):
+    """(the model's mean error, that less the run's) over the run's last `last` reference edges, the same edges in
+    both (index 0: the first after the release); the model must give at least as many edges as the run."""
+    run = np.asarray(run_errors, dtype=float)
+    model = np.asarray(model_errors, dtype=float)
+    if len(run) < last or len(model) < len(run):
+        raise pllmeas.MeasureError(f"{len(model)} model edges and {len(run)} of the run for a mean over {last}")
+    run_mean = float(np.mean(run[len(run) - last:]))
+    model_mean = float(np.mean(model[len(run) - last:len(run)]))
+    if not (math.isfinite(run_mean) and math.isfinite(model_mean)):
+        raise pllmeas.MeasureError("an error of the run or the model is not finite")
+    return model_mean, model_mean - run_mean
+
+
 def main():
     # below lock_tt's priority: lock_tt is CI's longest bench, and this bench's runs side by side would otherwise
     # take cores from it (the work and its results are the same)
@@ -639,6 +656,7 @@ def main():
             if built is not None:
                 model_errors = model_step(*built, settle_fig["errors"][0] * 1e12, SETTLE_CYCLES)
                 agreement = pllmeas.agreement_pct(settle_fig["errors"], model_errors)
+                model_mean, model_diff = model_static(settle_fig["errors"], model_errors)
         except Exception as error:       # CharError, ModelError and the model's measures
             if type(error).__name__ not in ("CharError", "ModelError", "MeasureError"):
                 raise
@@ -673,6 +691,8 @@ def main():
     if model_errors is not None:
         lines += [
             pllmeas.figure("agreement_pct", agreement),
+            pllmeas.figure("model_mean_error_ps", model_mean * 1e12),
+            pllmeas.figure("model_error_diff_ps", model_diff * 1e12),
             pllmeas.figure("model_start_error_ps", model_errors[0] * 1e12),
             pllmeas.figure("model_settle_error_ps",
                            np.max(np.abs(model_errors[SETTLE_CYCLES - 32:SETTLE_CYCLES])) * 1e12),

@@ -39,7 +39,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 sys.path.insert(0, ROOT)
-from tools import pllmeas, spurmeas  # noqa: E402
+from tools import phasefront, pllmeas, spurmeas  # noqa: E402
 
 FREF = 156.25e6        # reference frequency
 TREF = 1 / FREF
@@ -246,14 +246,6 @@ def port_load(folder, v0, cb):
     return spurmeas.rc_fit(freq, ac["yre"] + 1j * ac["yim"], FIT_POLES, FIT_PCT)
 
 
-def load_lines(load):
-    c_inf, branches, _ = load
-    lines = [f"CVCO vctrl 0 {c_inf:.9e}"]
-    for k, (r, c) in enumerate(branches):
-        lines += [f"RVCO{k} vctrl nvco{k} {r:.9e}", f"CVCO{k} nvco{k} 0 {c:.9e}"]
-    return "\n".join(lines)
-
-
 # ---- C: pump and filter in lock --------------------------------------------------------------------------------
 def lock_stop(cycles):
     return TDEL + (cycles + 0.5) * TREF
@@ -279,7 +271,7 @@ xld vdd 0 up dn ref inwin lockdet
 xcp vdd 0 up upb dn dnb ibcp vmid {' '.join('vdd' if b == '1' else '0' for b in ICP)} vdd 0 vctrl cp
 xlpf vctrl 0 lpf
 * VCTRL's other load: the disabled oscillator's control input as fitted in this bench (worst {load[2]:.3f} %)
-{load_lines(load)}
+{phasefront.load_lines(load, "vctrl")}
 * the mirror outputs that this bench does not use, into the diodes that their own blocks present (the oscillator's MD)
 xvb ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 xmb ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u

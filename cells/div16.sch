@@ -382,32 +382,12 @@ C {lab_pin.sym} 820 3330 0 1 {name=l275 lab=VSS}
 C {lab_pin.sym} 780 3300 0 0 {name=l276 lab=rstr}
 C {lab_pin.sym} 820 3300 0 1 {name=l277 lab=VSS}
 T {reset OUT low; no fight once B is high} 860 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPo1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 3870 0 1 {name=l334 lab=VDD}
-C {lab_pin.sym} 2020 3930 0 1 {name=l335 lab=r2b}
-C {lab_pin.sym} 1980 3900 0 0 {name=l336 lab=r1}
-C {lab_pin.sym} 2020 3900 0 1 {name=l337 lab=VDD}
-T {DIV buffer, first stage, on the retimer's output r1} 2060 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNo1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4170 0 1 {name=l338 lab=r2b}
-C {lab_pin.sym} 20 4230 0 1 {name=l339 lab=VSS}
-C {lab_pin.sym} -20 4200 0 0 {name=l340 lab=r1}
-C {lab_pin.sym} 20 4200 0 1 {name=l341 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 4200 0 0 {name=MPo2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 4170 0 1 {name=l342 lab=VDD}
-C {lab_pin.sym} 420 4230 0 1 {name=l343 lab=DIV}
-C {lab_pin.sym} 380 4200 0 0 {name=l344 lab=r2b}
-C {lab_pin.sym} 420 4200 0 1 {name=l345 lab=VDD}
-T {drives the PFD flip-flop's clock pin plus wire: edges under 80 ps at ss 125 C} 460 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4200 0 0 {name=MNo2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 4170 0 1 {name=l346 lab=DIV}
-C {lab_pin.sym} 820 4230 0 1 {name=l347 lab=VSS}
-C {lab_pin.sym} 780 4200 0 0 {name=l348 lab=r2b}
-C {lab_pin.sym} 820 4200 0 1 {name=l349 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 4200 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 4170 0 0 {name=l350 lab=DIV}
-C {lab_pin.sym} 1200 4230 0 0 {name=l351 lab=VSS}
-T {wire to the PFD, about 50 um} 1240 4140 0 0 0.2 0.2 {}
+C {cells/div16_out.sym} 2000 3900 0 0 {name=Xout}
+C {lab_pin.sym} 1960 3900 0 0 {name=l334 lab=VDD}
+C {lab_pin.sym} 1960 3920 0 0 {name=l335 lab=VSS}
+C {lab_pin.sym} 1960 3940 0 0 {name=l336 lab=r1}
+C {lab_pin.sym} 1960 3960 0 0 {name=l337 lab=DIV}
+T {DIV output stage: two inverters and the wire to the PFD} 2140 3880 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 1600 4200 0 0 {name=xcnt VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1560 4200 0 0 {name=l352 lab=qcb}
 C {lab_pin.sym} 1640 4200 0 1 {name=l353 lab=cntckb}

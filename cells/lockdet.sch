@@ -19,18 +19,18 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 400 0 0 0 {name=xdd VDD=VDD VSS=VSS prefix=
 C {lab_pin.sym} 360 0 0 0 {name=l3 lab=DN}
 C {lab_pin.sym} 440 0 0 0 {name=l4 lab=DNI}
 T {DN's driver, the same cell and loads} 340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RU w=1u l=4.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RU w=1u l=4.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=UPI}
 C {lab_pin.sym} 800 30 0 0 {name=l6 lab=YU}
-T {window R: rppd 1 x 4.15 um (1.15 kOhm with its heads); with CU and the receiver's gate it centres the window in 35-50 ps (the mean of the two signs' windows, which cancels the PFD's UP/DN skew)} 740 70 0 0 0.2 0.2 {}
+T {window R for REF leading: rppd 1 x 4.6 um; with CU and the receiver's gate it sets the DIV-lagging window at 38-46 ps over the corners with the loop's own REF and DIV edges} 740 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CU model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=YU}
 C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=VSS}
 T {window C: MIM 3.7 x 3.7 um (21 fF, at least 20 fF); the receiver's gate (an inv_8, some 20 fF, no MIM) is part of the node's C and narrows its spread over the MIM corners} 1140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD w=1u l=4.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD w=1u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=DNI}
 C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=YD}
-T {the same R for DN} 1540 70 0 0 0.2 0.2 {}
+T {window R for DIV leading: rppd 1 x 3.8 um, shorter than RU: the PFD and this cell see DN about 4 ps later than UP at every corner} 1540 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CD model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l11 lab=YD}
 C {lab_pin.sym} 2000 30 0 0 {name=l12 lab=VSS}
@@ -59,22 +59,22 @@ C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CBD model=cap_cmim w=1.8u l=1.8u m
 C {lab_pin.sym} 1600 270 0 0 {name=l23 lab=BD}
 C {lab_pin.sym} 1600 330 0 0 {name=l24 lab=VSS}
 T {the same on BD} 1540 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2000 300 0 0 {name=xu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2000 300 0 0 {name=xu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1940 280 0 0 {name=l25 lab=AU}
 C {lab_pin.sym} 1940 320 0 0 {name=l26 lab=XU2}
 C {lab_pin.sym} 2060 300 0 0 {name=l27 lab=XU1}
 T {arbiter U (REF leading): XU1 falls first if delayed UP rises before undelayed DN (error beyond the window)} 1940 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2400 300 0 0 {name=xu2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2400 300 0 0 {name=xu2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2340 280 0 0 {name=l28 lab=BD}
 C {lab_pin.sym} 2340 320 0 0 {name=l29 lab=XU1}
 C {lab_pin.sym} 2460 300 0 0 {name=l30 lab=XU2}
-T {XU2 falls first if undelayed DN rises first: DN came within the window (OK); the two NANDs are one symmetric latch} 2340 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 600 0 0 {name=xd1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {XU2 falls first if undelayed DN rises first: DN came within the window (OK); the two NANDs are one symmetric latch, nand2_2 so that it resolves within the pulse (with nand2_1 at slow a 14 ps lead took 180 ps and the OK came after the pulses ended, which closed the window at 28 ps)} 2340 370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 600 0 0 {name=xd1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -60 580 0 0 {name=l31 lab=AD}
 C {lab_pin.sym} -60 620 0 0 {name=l32 lab=XD2}
 C {lab_pin.sym} 60 600 0 0 {name=l33 lab=XD1}
 T {arbiter D (DIV leading): XD1 falls first if delayed DN rises before undelayed UP} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 400 600 0 0 {name=xd2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 400 600 0 0 {name=xd2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 340 580 0 0 {name=l34 lab=BU}
 C {lab_pin.sym} 340 620 0 0 {name=l35 lab=XD1}
 C {lab_pin.sym} 460 600 0 0 {name=l36 lab=XD2}
@@ -95,27 +95,27 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 600 0 0 {name=xed VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 1960 600 0 0 {name=l43 lab=XD1}
 C {lab_pin.sym} 2040 600 0 0 {name=l44 lab=ED}
 T {matching load on the error side (output unused)} 1940 670 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2400 600 0 0 {name=xlu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2400 600 0 0 {name=xlu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2340 580 0 0 {name=l45 lab=OKU}
 C {lab_pin.sym} 2340 620 0 0 {name=l46 lab=LU}
 C {lab_pin.sym} 2460 600 0 0 {name=l47 lab=LUB}
-T {latch U: LUB low once arbiter U gave OK in this cycle} 2340 670 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 900 0 0 {name=xlu2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {latch U: LUB low once arbiter U gave OK in this cycle; nor2_2 so a late OK still sets it} 2340 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 0 900 0 0 {name=xlu2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -60 880 0 0 {name=l48 lab=LUB}
 C {lab_pin.sym} -60 920 0 0 {name=l49 lab=CLR}
 C {lab_pin.sym} 60 900 0 0 {name=l50 lab=LU}
 T {latch U cleared while REF is low; an OK that starts then still sets it on release} -60 970 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 900 0 0 {name=xld1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 400 900 0 0 {name=xld1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 340 880 0 0 {name=l51 lab=OKD}
 C {lab_pin.sym} 340 920 0 0 {name=l52 lab=LD}
 C {lab_pin.sym} 460 900 0 0 {name=l53 lab=LDB}
 T {latch D: LDB low once arbiter D gave OK} 340 970 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 900 0 0 {name=xld2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 800 900 0 0 {name=xld2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 740 880 0 0 {name=l54 lab=LDB}
 C {lab_pin.sym} 740 920 0 0 {name=l55 lab=CLR}
 C {lab_pin.sym} 860 900 0 0 {name=l56 lab=LD}
 T {latch D cleared while REF is low} 740 970 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 900 0 0 {name=xok VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1200 900 0 0 {name=xok VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1140 880 0 0 {name=l57 lab=LUB}
 C {lab_pin.sym} 1140 920 0 0 {name=l58 lab=LDB}
 C {lab_pin.sym} 1260 900 0 0 {name=l59 lab=OK}

@@ -16,7 +16,7 @@ C {opin.sym} -600 -20 0 0 {name=p8 lab=DNB}
 C {ipin.sym} -600 20 0 0 {name=p9 lab=RST}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=APU}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=REF}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=REFI}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {UP flip-flop, D tied high: node A precharges while the clock is low and RSTI low; 1u: it has a half period} -60 70 0 0 0.2 0.2 {}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
 T {A low drives QB high: Q clears two stages after RSTI; 6u for a fast edge into the detector and Q inverter} 1140 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNCU l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=QBU}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=REF}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=REFI}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=NCU}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
 T {set on the clock edge: QB falls through MNC and MNA while A is high (clock device on top: it arrives last)} 1540 70 0 0 0.2 0.2 {}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 2400 330 0 0 {name=l50 lab=VSS}
 T {wire load to the pump, about 50 um of route} 2340 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MPCD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 330 0 0 {name=l51 lab=APD}
-C {lab_pin.sym} 2780 300 0 0 {name=l52 lab=DIV}
+C {lab_pin.sym} 2780 300 0 0 {name=l52 lab=DIVI}
 C {lab_pin.sym} 2820 270 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 2820 300 0 0 {name=l54 lab=VDD}
 T {DN (same devices and loads as UP) flip-flop, D tied high: node A precharges while the clock is low and RSTI low; 1u: it has a half period} 2740 370 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 820 600 0 0 {name=l66 lab=VDD}
 T {A low drives QB high: Q clears two stages after RSTI; 6u for a fast edge into the detector and Q inverter} 740 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNCD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l67 lab=QBD}
-C {lab_pin.sym} 1180 600 0 0 {name=l68 lab=DIV}
+C {lab_pin.sym} 1180 600 0 0 {name=l68 lab=DIVI}
 C {lab_pin.sym} 1220 630 0 0 {name=l69 lab=NCD}
 C {lab_pin.sym} 1220 600 0 0 {name=l70 lab=VSS}
 T {set on the clock edge: QB falls through MNC and MNA while A is high (clock device on top: it arrives last)} 1140 670 0 0 0.2 0.2 {}
@@ -229,3 +229,16 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1500 0 0 {name=xrs VDD=VDD VSS=VSS prefix
 C {lab_pin.sym} -40 1500 0 0 {name=l137 lab=RST}
 C {lab_pin.sym} 40 1500 0 0 {name=l138 lab=RSTB}
 T {RST (DIVRST) inverted} -60 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1500 0 0 {name=xir1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 360 1500 0 0 {name=l139 lab=REF}
+C {lab_pin.sym} 440 1500 0 0 {name=l140 lab=REFN}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 800 1500 0 0 {name=xir2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 760 1500 0 0 {name=l141 lab=REFN}
+C {lab_pin.sym} 840 1500 0 0 {name=l142 lab=REFI}
+T {input buffers, the same on REF and DIV: the flip-flops then see the same edge whatever drives the pin (REFCK from the reference buffer is about twice as steep as DIV from the divider, which left DN 5 ps late and the loop's static error 3-5 ps further from zero)} 340 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1500 0 0 {name=xid1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1160 1500 0 0 {name=l143 lab=DIV}
+C {lab_pin.sym} 1240 1500 0 0 {name=l144 lab=DIVN}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1600 1500 0 0 {name=xid2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1560 1500 0 0 {name=l145 lab=DIVN}
+C {lab_pin.sym} 1640 1500 0 0 {name=l146 lab=DIVI}

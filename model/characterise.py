@@ -6,15 +6,20 @@ written to $SIGNOFF_DIR/model.params. Nothing is cached: every figure comes from
 
 What is run (all transistor cells; kit buffers stand for the logic's outputs, bench sources only at the edges):
   refbuf  the reference buffer alone, a 156.25 MHz square wave from 50 ohm: REFIN edge to REFCK edge.
-  lockdet PFD, lock detector, pump (bias cell, code 010) and filter, REF and DIV through kit buffers, DIV's offset
-          swept outwards by 4 ps a cycle (to 75 ps or more), once lagging and once leading: each side's
-          window is mid-way between the last offset that INWIN accepts and the first that it refuses. The PFD's
-          figures come from the same runs: the reset pulse is the later output's pulse (both high), the mean of
-          DN's with DIV lagging and UP's with DIV leading; the skew is DN's path delay (from DIV) less UP's (from
-          REF), the mean of both runs.
+  pfd_cp  bench pfd_cp's measure (benches/pfd_cp.py, tools/phasefront.py) in the folder pfd_cp, its runs one at a
+          time: the PFD, lock detector, pump with the bias cell and filter driven by the loop's own edges (REF
+          through the reference buffer, DIV through the divider's output stage). The error of zero net charge at
+          VCTRL = VLO, VMID and VHI (cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s), the charge per second of error
+          50 ps above and below VMID's zero (cp_iup_a: DIV lagging more, UP alone in the model's pump; cp_idn_a:
+          leading more, DN alone), and the lock detector's window read cycle by cycle from its own flip-flop
+          (lockdet_win_lag_s: DIV lagging, lockdet_win_lead_s: leading). All are errors at the PFD's inputs.
+  pfd     PFD with the lock detector and the pump's switch latches as its loads, REF and DIV through kit buffers,
+          DIV lagging and leading in turn: the reset pulse is the later output's pulse (both high), the mean of
+          DN's with DIV lagging and UP's with DIV leading, in the third and fourth cycles.
   cp      the pump with the bias cell at code 010, VCTRL held by a source, operating points: UP and DN currents at
-          VMID, at VLO and VHI (the charge's relative slope per volt, from the mean of the two), leakage with CPEN
-          low (the value of largest magnitude of VLO, VMID and VHI, with its sign). The slope is a DC figure.
+          VMID (in the file's notes only), at VLO and VHI (the charge's relative slope per volt, from the mean of
+          the two), leakage with CPEN low (the value of largest magnitude of VLO, VMID and VHI, with its sign). The
+          slope is a DC figure.
   lpf     the filter alone, an AC run: C1 + C2 at 1 kHz, C2 at 10 GHz, R at 1 MHz.
   bias    the bias cell into diode loads, ENA rising: the time until IBVCO stays within 2 % of its final value.
   fine    one fine cell alone, oscillator off, its FB from a kit buffer stepped up and down: the 10-90 % time of
@@ -43,6 +48,7 @@ run's log is checked for ngspice's failures and its end time. Any failure raises
 Used by benches/model.py and benches/loop.py through characterise(); run alone: python3 model/characterise.py.
 """
 import concurrent.futures
+import importlib.util
 import math
 import os
 import re
@@ -53,7 +59,12 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools import pllmeas  # noqa: E402
+from tools import phasefront, pllmeas  # noqa: E402
+
+# bench pfd_cp's measure of the phase path with the loop's own edges
+_SPEC = importlib.util.spec_from_file_location("pfd_cp_bench", os.path.join(ROOT, "benches", "pfd_cp.py"))
+pfd_cp = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(pfd_cp)
 
 TREF = 6.4e-9          # reference period, 156.25 MHz
 FNOM = 5.0e9           # the oscillator's target
@@ -69,11 +80,11 @@ WORKERS = 2            # ngspice processes at a time
 FATAL = ("Timestep too small", "timestep too small", "simulation(s) aborted", "Transient solution failed",
          "Error: no such vector", "could not find a valid modelname", "Unable to find definition", "Error:",
          "unknown subckt")
-KEYS = ("tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s", "pfd_skew_s", "cp_iup_a", "cp_idn_a",
-        "cp_slope_per_v", "cp_leak_a", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "vco_l_h", "vco_c0_f",
-        "vco_ccb_lsb_f", "vco_ccb_msb_f", "vco_cfb_f", "vco_cv1_f_per_v", "vco_cv2_f_per_v2", "vco_start_s",
-        "div_first_cycles", "div_latency_s", "cmp_vlo_v", "cmp_vhi_v", "lockdet_win_lead_s",
-        "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s")
+KEYS = ("tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s", "cp_iup_a", "cp_idn_a", "cp_zero_vlo_s",
+        "cp_zero_vmid_s", "cp_zero_vhi_s", "cp_slope_per_v", "cp_leak_a", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f",
+        "vco_l_h", "vco_c0_f", "vco_ccb_lsb_f", "vco_ccb_msb_f", "vco_cfb_f", "vco_cv1_f_per_v",
+        "vco_cv2_f_per_v2", "vco_start_s", "div_first_cycles", "div_latency_s", "cmp_vlo_v", "cmp_vhi_v",
+        "lockdet_win_lead_s", "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s")
 
 
 class CharError(Exception):
@@ -245,24 +256,6 @@ def div_count(ck_rises, t_release, div_rises):
     return len(counted), float(div[0] - counted[-1])
 
 
-def window_edge(offsets, accepted):
-    """One side's window from a sweep moving outwards: mid-way between the last accepted offset before the first
-    refused one and that refused one. offsets must grow in magnitude; both states must be seen."""
-    offsets = np.abs(np.asarray(offsets, dtype=float))
-    accepted = np.asarray(accepted, dtype=bool)
-    if len(offsets) != len(accepted) or len(offsets) < 2:
-        raise CharError("the window sweep has no samples")
-    if np.any(np.diff(offsets) <= 0):
-        raise CharError("the window sweep's offsets do not grow outwards")
-    refused = np.nonzero(~accepted)[0]
-    if len(refused) == 0:
-        raise CharError("the sweep never left the window: no outer edge")
-    k = int(refused[0])
-    if k == 0:
-        raise CharError("the sweep started outside the window: no inner sample")
-    return 0.5 * (offsets[k - 1] + offsets[k])
-
-
 def pump_figures(ops, vlo, vmid, vhi):
     """From {(side, level): current into VCTRL}: Iup, Idn at VMID, relative slope per volt, signed leakage."""
     try:
@@ -279,6 +272,39 @@ def pump_figures(ops, vlo, vmid, vhi):
     slope = (mean_hi - mean_lo) / ((vhi - vlo) * 0.5 * (iup + idn))
     leak = float(leaks[int(np.argmax(np.abs(leaks)))])
     return iup, idn, float(slope), leak
+
+
+ZERO_LEVELS = (("vlo", 0.35), ("vmid", 0.5), ("vhi", 0.65))   # VCTRL of the pump's zeros, shares of vdd, as
+                                                              # bench pfd_cp presets them and pll_cp reads them
+PUMP_FIGURES = ("static_vlo", "static_vmid", "static_vhi", "gain_up", "gain_dn", "window_up", "window_dn")
+ZERO_LIMIT = 100e-12   # the model's plausible range of a zero (pll_params)
+
+
+def pump_params(figures):
+    """The model's pump and lock-detector keys from bench pfd_cp's figures (its measure with window and sides):
+    the zero at VLO, VMID and VHI, the charge per second of error above the zero (DIV lagging more: UP alone) and
+    below it (DN alone), and the window's edges with DIV leading (window_dn) and lagging (window_up)."""
+    missing = [name for name in PUMP_FIGURES if name not in figures]
+    if missing:
+        raise CharError(f"pfd_cp gave no {', '.join(missing)}")
+    values = {}
+    for name in PUMP_FIGURES:
+        try:
+            values[name] = float(figures[name])
+        except (TypeError, ValueError):
+            raise CharError(f"pfd_cp: {name} = {figures[name]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise CharError(f"pfd_cp: {name} is not finite")
+    for name in ("gain_up", "gain_dn", "window_up", "window_dn"):
+        if values[name] <= 0:
+            raise CharError(f"pfd_cp: {name} = {values[name]:.3e} is not positive")
+    for name, _ in ZERO_LEVELS:
+        if abs(values[f"static_{name}"]) >= ZERO_LIMIT:
+            raise CharError(f"pfd_cp: the zero at {name.upper()} {values[f'static_{name}']:.3e} s is implausible")
+    return {"cp_iup_a": values["gain_up"], "cp_idn_a": values["gain_dn"],
+            "cp_zero_vlo_s": values["static_vlo"], "cp_zero_vmid_s": values["static_vmid"],
+            "cp_zero_vhi_s": values["static_vhi"],
+            "lockdet_win_lead_s": values["window_dn"], "lockdet_win_lag_s": values["window_up"]}
 
 
 def bias_start(t, i, t_enable, tol=0.02):
@@ -448,16 +474,28 @@ xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 """
 
 
-def pfd_deck(vdd, lag, cycles):
-    """PFD with its loads, DIV's offset from REF swept: lag[0] - lag[1] in the first cycle, then lag[1] more a cycle."""
-    period_div = TREF + lag[1]
-    first = 2e-9 + lag[0] - lag[1]
-    # the last cycle's REF and DIV edges (within 0.2 ns of REF's source edge) are the last read: 1 ns after them
-    tstop = 2e-9 + (cycles - 1) * TREF + 1e-9
-    text = head("characterise: PFD, lock detector, pump and filter")
+# The PFD's reset pulse: DIV's offset from REF at the sources, lagging and leading in turn. At the PFD's inputs the
+# two buffers' delays (their loads differ) move it by -8 (lag) and -10 ps (lead) at tt, to +14 and -14 ps, and by
+# about -11 and -21 ps at slow. The later output's pulse shortens by about 0.4 ps per ps of offset.
+PFD_OFFSETS = (22e-12, -4e-12) * 2
+PFD_FIRST_READ = 2   # the cycles before start the PFD and lock detector from their operating point
+PFD_EDGE = 30e-12    # REF's and DIV's source edges
+
+
+def pfd_deck(vdd, offsets):
+    """PFD with its loads (lock detector, the pump's switch latches), DIV offsets[k] from REF in cycle k."""
+    tstop = 2e-9 + (len(offsets) - 1) * TREF + 1e-9   # 1 ns after the last cycle's edges
+    waves = {}
+    for name, shifts in (("ref", [0.0] * len(offsets)), ("div", offsets)):
+        rises = [2e-9 + k * TREF + shift for k, shift in enumerate(shifts)]
+        points = phasefront.square_pwl(rises, TREF / 2, PFD_EDGE, 0.0, 1e-9)
+        waves[name] = phasefront.pwl_text(points, vdd)
+    text = head("characterise: PFD with the lock detector and the pump's switch latches as its loads")
     text += f"""VDD vdd 0 {{vdd}}
-VRF ref_s 0 pulse(0 {{vdd}} 2n 30p 30p {TREF / 2 - 30e-12} {TREF})
-VDV div_s 0 pulse(0 {{vdd}} {first} 30p 30p {TREF / 2 - 30e-12} {period_div})
+VRF ref_s 0 pwl(
+{waves['ref']}+ )
+VDV div_s 0 pwl(
+{waves['div']}+ )
 * REF and DIV through the buffers that drive them in the loop (the reference buffer's last stage, the DIV retimer)
 xbr ref ref_s vdd 0 sg13g2_buf_2
 xbd div div_s vdd 0 sg13g2_buf_2
@@ -465,55 +503,50 @@ VRS rst 0 0
 xpfd vdd 0 ref div up upb dn dnb rst pfd
 xld vdd 0 up dn ref inwin lockdet
 xsy q qn ref inwin vdd vdd 0 sg13g2_dfrbp_1
-{PUMP_AND_BIAS}{levels('c', [('icp2', ICP_BITS[0]), ('icp1', ICP_BITS[1]), ('icp0', ICP_BITS[2]), ('cpen', 1), ('pre', 0)])}xcp vdd 0 up upb dn dnb ibcp vmid icp2 icp1 icp0 cpen pre vctrl cp
-xlpf vctrl 0 lpf
-.ic v(vctrl)={vdd / 2} v(xlpf.nc)={vdd / 2}
-"""
+* the pump's switch latches: its bias cell and filter do not move the PFD's edges
+{phasefront.PUMP_INPUTS}"""
     return text, tstop
 
 
 def pfd_cycle(wave, cycle):
-    """The PFD in one cycle of a run: (DIV less REF at its inputs, UP's and DN's rise delays from REF and DIV,
-    and the width of the later output's pulse, which is the reset pulse: both high). Each output's pulse is the
-    first rise after the earlier of that cycle's REF and DIV edges."""
+    """The PFD in one cycle of a run: (DIV less REF at its inputs, the width of the later output's pulse, which is
+    the reset pulse: both high). The later output's pulse is its first rise after the later of that cycle's REF
+    and DIV edges."""
     t = wave["time"]
     half = float(np.median(wave["v(vdd)"])) / 2
-    rises = {name: pllmeas.crossings(t, wave[f"v({name})"], half, "rise") for name in ("ref", "div", "up", "dn")}
+    rises = {name: pllmeas.crossings(t, wave[f"v({name})"], half, "rise") for name in ("ref", "div")}
     if len(rises["ref"]) <= cycle or len(rises["div"]) <= cycle:
         raise CharError(f"pfd: fewer than {cycle + 1} REF or DIV edges")
     t_ref, t_div = rises["ref"][cycle], rises["div"][cycle]
     offset = t_div - t_ref
     if abs(offset) > 0.25 * TREF:
         raise CharError(f"pfd: REF and DIV are {offset:.3e} s apart in cycle {cycle}: not paired")
-    start = min(t_ref, t_div)
-    pulse = {}
-    for name in ("up", "dn"):
-        up = rises[name][(rises[name] > start) & (rises[name] < start + 0.5 * TREF)]
-        if len(up) != 1:
-            raise CharError(f"pfd: {name.upper()} rose {len(up)} times in cycle {cycle}")
-        falls = pllmeas.crossings(t, wave[f"v({name})"], half, "fall")
-        falls = falls[falls > up[0]]
-        if len(falls) == 0:
-            raise CharError(f"pfd: {name.upper()} never fell in cycle {cycle}")
-        pulse[name] = (up[0], falls[0] - up[0])
     later = "dn" if offset > 0 else "up"
-    return offset, pulse["up"][0] - t_ref, pulse["dn"][0] - t_div, pulse[later][1]
+    node = wave[f"v({later})"]
+    rise = pllmeas.crossings(t, node, half, "rise")
+    rise = rise[(rise > max(t_ref, t_div)) & (rise < max(t_ref, t_div) + 0.5 * TREF)]
+    if len(rise) != 1:
+        raise CharError(f"pfd: {later.upper()} rose {len(rise)} times after the later edge of cycle {cycle}")
+    fall = pllmeas.crossings(t, node, half, "fall")
+    fall = fall[fall > rise[0]]
+    if len(fall) == 0:
+        raise CharError(f"pfd: {later.upper()} never fell in cycle {cycle}")
+    return offset, float(fall[0] - rise[0])
 
 
-def pfd_figures(lag_wave, lead_wave, cycles):
-    """Reset pulse (the mean of DN's pulse with DIV lagging and UP's with DIV leading) and skew (DN's path delay
-    less UP's, the mean of both runs), each the mean over the given cycles of the lock detector's two sweeps (a
-    20 ps time step leaves a few ps of scatter on each edge)."""
-    resets, skews = [], []
-    for cycle in cycles:
-        lag = pfd_cycle(lag_wave, cycle)
-        lead = pfd_cycle(lead_wave, cycle)
-        if not (lag[0] > 0 > lead[0]):
-            raise CharError(f"pfd: in cycle {cycle} the lag run's offset {lag[0]:.3e} s or the lead run's "
-                            f"{lead[0]:.3e} s has the wrong sign")
-        resets.append(0.5 * (lag[3] + lead[3]))
-        skews.append(0.5 * ((lag[2] - lag[1]) + (lead[2] - lead[1])))
-    return float(np.mean(resets)), float(np.mean(skews))
+def pfd_reset(wave, offsets, first=PFD_FIRST_READ):
+    """The reset pulse from a run of DIV lagging and leading in turn: the mean of DN's pulse over the cycles with
+    DIV lagging and UP's over those with DIV leading, from cycle `first` on (a 20 ps time step leaves a few ps of
+    scatter on each edge)."""
+    resets = {1: [], -1: []}
+    for cycle in range(first, len(offsets)):
+        offset, pulse = pfd_cycle(wave, cycle)
+        if np.sign(offset) != np.sign(offsets[cycle]):
+            raise CharError(f"pfd: DIV is {offset:.3e} s from REF in cycle {cycle}, planned {offsets[cycle]:.3e} s")
+        resets[int(np.sign(offset))].append(pulse)
+    if not (resets[1] and resets[-1]):
+        raise CharError("pfd: the cycles read do not hold DIV both lagging and leading")
+    return float(0.5 * (np.mean(resets[1]) + np.mean(resets[-1])))
 
 
 def cp_deck(vdd):
@@ -666,86 +699,6 @@ def cmp_threshold(wave, out, own, ref):
     return level + offset
 
 
-# DIV's offset at the sources, 4 ps a cycle: lagging from 2 ps up to 86 ps, leading from 10 ps down to -74 ps. At
-# the PFD's inputs the two buffers' delays (their loads differ) move it by -7 (lag) and -11 ps (lead) at tt, by
-# -11 and -21 ps at slow: the lead sweep starts inside the window, the lag sweep reaches 75 ps or more.
-LD_CYCLES = 22
-LD_SWEEPS = {"lag": (6e-12, 4e-12), "lead": (6e-12, -4e-12)}
-PFD_CYCLES = (3, 4, 5)   # the sweeps' cycles that give the PFD's figures: the smallest offsets judged (at the
-                         # sources lag 14-22 ps, lead -2 to -10 ps), nearest lock: the later output's pulse
-                         # shortens by about 0.4 ps per ps of offset
-LD_SKIP = 3   # the sweep's first cycles fill the detector's two-cycle memory from an unknown state
-
-
-def sweep_offsets(ref, div, lag, cycles):
-    """DIV less REF at the PFD's inputs for each cycle of a sweep that moves by lag[1] a cycle from lag[0] -
-    lag[1]: the planned offsets plus the buffers' difference, taken as the median over the judged cycles of the
-    measured less the planned (each measured offset carries the interpolation error of a 20 ps time step)."""
-    if len(ref) < cycles or len(div) < cycles:
-        raise CharError("lockdet: fewer REF or DIV edges than the sweep's cycles")
-    planned = lag[0] - lag[1] + lag[1] * np.arange(cycles)
-    measured = np.asarray(div[:cycles]) - np.asarray(ref[:cycles])
-    corr = float(np.median(measured[LD_SKIP:] - planned[LD_SKIP:]))
-    if np.max(np.abs(measured[LD_SKIP:] - planned[LD_SKIP:] - corr)) > abs(lag[1]):
-        raise CharError("lockdet: the offsets at the PFD do not follow the planned sweep")
-    return planned + corr
-
-
-def lockdet_figures(wave, lag, cycles):
-    """Offsets at the PFD's inputs (DIV less REF) of cycles LD_SKIP.. and INWIN just before each next REF edge."""
-    t = wave["time"]
-    half = float(np.median(wave["v(vdd)"])) / 2
-    ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
-    div = pllmeas.crossings(t, wave["v(div)"], half, "rise")
-    offsets = sweep_offsets(ref, div, lag, cycles)
-    # INWIN sampled before REF edge k+1 holds cycles k-1 and k; the sweep moves outwards, so cycle k decides
-    samples = np.interp(ref[1:cycles] - 0.3e-9, t, wave["v(inwin)"]) > half
-    return offsets[LD_SKIP:cycles - 1], samples[LD_SKIP:]
-
-
-CHARGE_SPAN = 40e-12   # PFD errors of the charge line: the lock window, where the loop runs once locked
-
-
-def sweep_charges(wave, lag, cycles, c1, c2):
-    """(offset at the PFD's inputs, charge the pump gave the filter) for cycles LD_SKIP.. of a lock-detector sweep:
-    the charge of cycle k is C1's and C2's charge change between the instants 0.3 ns before the earlier of its REF
-    and DIV edges and of the next cycle's (all the pump's charge lands on the two capacitors)."""
-    t = wave["time"]
-    half = float(np.median(wave["v(vdd)"])) / 2
-    ref = pllmeas.crossings(t, wave["v(ref)"], half, "rise")
-    div = pllmeas.crossings(t, wave["v(div)"], half, "rise")
-    offsets = sweep_offsets(ref, div, lag, cycles)
-    marks = np.minimum(ref[:cycles], div[:cycles]) - 0.3e-9
-    q = c1 * np.interp(marks, t, wave["v(xlpf.nc)"]) + c2 * np.interp(marks, t, wave["v(vctrl)"])
-    return offsets[LD_SKIP:cycles - 1], np.diff(q)[LD_SKIP:]
-
-
-def charge_line(offsets, charges, span=CHARGE_SPAN):
-    """(charge per second of PFD error, the error of zero net charge): the least-squares line of charge against
-    offset over |offset| <= span, which must hold points of both signs."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    keep = np.abs(offsets) <= span
-    if np.sum(keep & (offsets > 0)) < 3 or np.sum(keep & (offsets < 0)) < 3:
-        raise CharError("pump charge: fewer than three offsets of each sign within the span")
-    gain, q0 = np.polyfit(offsets[keep], charges[keep], 1)
-    if gain <= 0:
-        raise CharError(f"pump charge: the charge falls as DIV lags more ({gain:.3e} A)")
-    return float(gain), float(-q0 / gain)
-
-
-def pump_split(gain, zero, reset):
-    """UP and DN currents of the model's pump that give charge per ps `gain` and zero net charge at PFD error
-    `zero`: its pair carries Iup (e + t_reset) - Idn t_reset for e > 0, so Q(0) = (Iup - Idn) t_reset, and
-    Iup, Idn = gain (1 +- d / 2) with d = -zero / t_reset put Q(0) = -gain zero."""
-    if reset <= 0:
-        raise CharError(f"pump split: the reset pulse is {reset:.3e} s")
-    d = -zero / reset
-    if abs(d) >= 1:
-        raise CharError(f"pump split: the zero {zero:.3e} s is not small against the reset pulse {reset:.3e} s")
-    return gain * (1 + d / 2), gain * (1 - d / 2)
-
-
 def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None, vdd=None):
     """Oscillator, coil and output buffer with the bias cell. dividers: pll_osc with DIVRST released at
     t_release (the run ends at the first DIV rise after it, or at tstop; vdd, the supply, sets the levels); else div2
@@ -845,21 +798,30 @@ class Characterisation:
     def submit(self, name, text, tstop=None):
         return self.pool.submit(run_deck, self.folder, name, text, tstop)
 
+    def pump_line(self):
+        """Bench pfd_cp's measure with the lock detector's window and the two sides, in a folder of its own (its
+        runs one at a time)."""
+        if tuple(pfd_cp.PRESETS) != ZERO_LEVELS:
+            raise CharError(f"bench pfd_cp presets VCTRL at {pfd_cp.PRESETS}, the model's zeros lie at {ZERO_LEVELS}")
+        folder = os.path.join(self.folder, "pfd_cp")
+        os.makedirs(folder, exist_ok=True)
+        try:
+            return pfd_cp.measure(folder, self.vdd, window=True, sides=True,
+                                  log=lambda text: self.log(f"pfd_cp: {text}"))
+        except (pfd_cp.BenchError, phasefront.PhaseError) as error:
+            raise CharError(f"pfd_cp: {error}") from None
+
     def run(self):
         vdd = self.vdd
         ind = coil_inductance(open(os.path.join(ROOT, "spice", "coil.spice")).read())
         jobs = {}
-        # the oscillator's bands first: the second batch of oscillator runs needs their fit. The lock-detector
-        # sweeps, the longest runs that need no fit, are queued behind the bands; the other oscillator runs and then
-        # the other blocks' runs follow, so the two processes stay busy and the last runs are short ones
+        # the oscillator's bands first: the second batch of oscillator runs needs their fit. Bench pfd_cp's measure,
+        # the longest chain of runs and one that needs no fit, is queued behind the bands; the other oscillator runs
+        # and then the other blocks' runs follow, so the two processes stay busy and the last runs are short ones
         for cb in FIT_BANDS:
             jobs[f"band{cb}"] = self.submit(f"band_cb{cb}", *osc_deck(f"band_cb{cb}", cb, FB_MID, vdd / 2, KICK_BIG,
                                                                       band_run(cb)))
-        for side in ("lag", "lead"):
-            text, tstop = pfd_deck(vdd, lag=LD_SWEEPS[side], cycles=LD_CYCLES)
-            jobs[f"ld_{side}"] = self.submit(f"lockdet_{side}", text + tran(
-                f"lockdet_{side}", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(inwin)", "v(vctrl)", "v(xlpf.nc)",
-                                          "v(vdd)"], "20p"), tstop)
+        jobs["pump"] = self.pool.submit(self.pump_line)
 
         # bands at VMID -> the band fit and the band nearest 5 GHz
         points = {}
@@ -898,12 +860,14 @@ class Characterisation:
         jobs["lpf"] = self.submit("lpf", lpf_deck())
         jobs["bias"] = self.submit("bias", *bias_deck())
         jobs["fine_slew"] = self.submit("fine_slew", *fine_slew_deck())
+        text, tstop = pfd_deck(vdd, PFD_OFFSETS)
+        jobs["pfd"] = self.submit("pfd", text + tran("pfd", tstop, ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(vdd)"],
+                                                     "20p"), tstop)
 
         params = {"tref_s": TREF, "vdd_v": vdd, "vco_l_h": ind}
         notes = []
         params["refbuf_delay_s"] = refbuf_delay(jobs["refbuf"].result())
-        params["pfd_reset_s"], params["pfd_skew_s"] = pfd_figures(jobs["ld_lag"].result(), jobs["ld_lead"].result(),
-                                                                 PFD_CYCLES)
+        params["pfd_reset_s"] = pfd_reset(jobs["pfd"].result(), PFD_OFFSETS)
         ops = echoed(jobs["cp"].result(), ["vlo", "vmid", "vhi"] + [f"i_{s}_{l}" for s in ("up", "dn", "off")
                                                                      for l in ("lo", "mid", "hi")], "cp")
         cur = {(s, l): ops[f"i_{s}_{l}"] for s in ("up", "dn", "off") for l in ("lo", "mid", "hi")}
@@ -913,19 +877,14 @@ class Characterisation:
         if min(lpf.values()) <= 0:
             raise CharError(f"lpf: a value came out negative: {lpf}")
         params["lpf_r_ohm"], params["lpf_c1_f"], params["lpf_c2_f"] = lpf["lpf_r"], lpf["lpf_c1"], lpf["lpf_c2"]
-        # the pump's charge per ps of PFD error near lock and the error of zero net charge, from the PFD, pump and
-        # filter of the two lock-detector sweeps; split into UP and DN currents that give both in the model's pump
-        charge_offsets, charges = [], []
-        for side in ("lag", "lead"):
-            o, q = sweep_charges(jobs[f"ld_{side}"].result(), LD_SWEEPS[side], LD_CYCLES, lpf["lpf_c1"],
-                                 lpf["lpf_c2"])
-            charge_offsets.append(o)
-            charges.append(q)
-        gain, zero = charge_line(np.concatenate(charge_offsets), np.concatenate(charges))
-        params["cp_iup_a"], params["cp_idn_a"] = pump_split(gain, zero, params["pfd_reset_s"])
-        notes.append(f"cp_iup_a, cp_idn_a: the pump's charge per ps of PFD error within +-{CHARGE_SPAN * 1e12:.0f} ps "
-                     f"({gain * 1e6:.1f} uA) and its zero ({zero * 1e12:+.1f} ps) from the lock-detector sweeps, "
-                     f"split over the reset pulse; DC currents at VMID {iup_dc * 1e6:.1f} / {idn_dc * 1e6:.1f} uA")
+        line = jobs["pump"].result()
+        params.update(pump_params(line))
+        notes.append(f"cp_iup_a, cp_idn_a: the charge per ps of PFD error {pfd_cp.SIDE_PS:.0f} ps above and below "
+                     f"VMID's zero; cp_zero_*: the error of zero net charge at VLO, VMID and VHI; lockdet_win_*: the "
+                     f"detector's window, cycle by cycle; all from bench pfd_cp's runs with the loop's edges, as "
+                     f"errors at the PFD's inputs (charge per ps between its VMID blocks {line['gain'] * 1e6:.1f} uA, "
+                     f"over +-100 ps {line['slope'] * 1e6:.1f} uA); DC currents at VMID {iup_dc * 1e6:.1f} / "
+                     f"{idn_dc * 1e6:.1f} uA")
         wave = jobs["bias"].result()
         t_ena = pllmeas.crossings(wave["time"], wave["v(ena)"], float(np.median(wave["v(vdd)"])) / 2, "rise")
         if len(t_ena) < 1:
@@ -940,12 +899,6 @@ class Characterisation:
         wave = jobs["cmpwin"].result()
         params["cmp_vhi_v"] = cmp_threshold(wave, "ah", "xh.vca", "xh.vha")
         params["cmp_vlo_v"] = cmp_threshold(wave, "bl", "xl.vcb", "xl.vlb")
-        for side, key in (("lag", "lockdet_win_lag_s"), ("lead", "lockdet_win_lead_s")):
-            offsets, inside = lockdet_figures(jobs[f"ld_{side}"].result(), LD_SWEEPS[side], LD_CYCLES)
-            # only the offsets of the side's sign: the lead sweep starts near zero
-            side_sign = np.sign(LD_SWEEPS[side][1])
-            keep = side_sign * offsets > 0
-            params[key] = window_edge(offsets[keep], inside[keep])
 
         # the oscillator
         wave = start.result()

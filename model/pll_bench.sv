@@ -17,7 +17,8 @@
 //   +scenario=unit        (+nologic) checks of the blocks against independent answers: the filter's exact step
 //                         against Runge-Kutta, the charge of known UP and DN pulses, the first DIV edge at a fixed
 //                         and at a ramping VCTRL against a trapezoid integration, the rail against a clamped
-//                         small-step integration. Prints unit_pass = 1, or fails.
+//                         small-step integration, the charge of PFD pairs against the pump's line. Prints
+//                         unit_pass = 1, or fails.
 //   (the fine cells slew over the parameter vco_fb_slew_s: see pll_vco_div)
 //
 // Lock (specification): PFD error within +-50 ps for 32 consecutive reference cycles. Counted here on the exact
@@ -366,6 +367,33 @@ module pll_bench;
          + lpf_c1_f * pll_lpf_eq::v1_at(dut.seg_t, dut.seg_v, dut.seg_v1, dut.seg_i, dut.seg_rail, now_s());
   endfunction
 
+  // One PFD pair of error near e at VCTRL v0 (held until the pair's first edge): as the step scenario, the
+  // dividers are released 100 ps after a REFCK edge and the reference moved so that its next edge comes e before
+  // the first DIV edge. Returns the charge the pump gave the filter and the pair's error as the PFD saw it.
+  task automatic pair_charge(logic [4:0] cb, real v0, real e, output real q, output real e_pair);
+    real t_ref_k, t_div1, shift, q0;
+    int  n0;
+    dut.np_divrst = 1;
+    dut.u_lpf.preset(v0, v0);
+    cycles(2);
+    @(posedge dut.refck);
+    t_ref_k = dut.refck_t;
+    #100;
+    dut.np_divrst = 0;
+    t_div1 = now_s() + div_first_cycles / f_tank(cb, dut.np_fb, v0) + div_latency_s;
+    if (int'($floor((t_div1 - e - t_ref_k) / tref_s + 0.5)) != 1)
+      fail("the first DIV edge after the release does not pair with the next reference edge");
+    shift = t_div1 - e - (t_ref_k + tref_s);
+    ref_shift_s = ref_shift_s + shift;
+    q0 = charge_now();
+    n0 = dut.pair_n;
+    wait (dut.pair_n != n0);
+    #1000;
+    q = charge_now() - q0;
+    e_pair = dut.pair_err_s;
+    dut.np_divrst = 1;
+  endtask
+
   // Cycles of the tank between ta and tb along the filter's present segment, by a fine trapezoid rule
   // (independent of the oscillator's Gauss-Legendre rule).
   function automatic real cycles_trap(logic [4:0] cb, logic [6:0] fb, real ta, real tb);
@@ -480,7 +508,43 @@ module pll_bench;
       ok &= (t_rail_model - t_rail_ref < 0 ? t_rail_ref - t_rail_model : t_rail_model - t_rail_ref) < 0.05e-12;
       ok &= (v1_model - v1_ref < 0 ? v1_ref - v1_model : v1_model - v1_ref) < 20e-6;
     end
-    // (6) a fine cell's slew (the hook set here to 1 us for this check): from 3 to 4 cells, VCTRL held (pump off,
+    // (6) the pump's line: zero(V) at its three points, between them and beyond; then pairs at a VCTRL between VMID
+    // and VHI (so the zero is interpolated, by hand here) 20 ps above the zero (REF first), 20 ps below it (DIV
+    // first) and half-way from the zero to no error, where DIV comes first but UP is on alone. Each pair's charge
+    // against scale * cp_iup_a * (e - zero) above the zero and scale * cp_idn_a * (e - zero) below it, at ICP
+    // code 5, the gain's slope and the leakage at zero as in (2).
+    begin
+      real v_pair, z, e, q, want, worst = 0.0;
+      real errors[3], shares[6], zeros[6];
+      bit  zero_ok = 1;
+      shares = '{0.1, 0.35, 0.425, 0.5, 0.65, 0.9};
+      zeros = '{cp_zero_vlo_s, cp_zero_vlo_s, 0.5 * (cp_zero_vlo_s + cp_zero_vmid_s), cp_zero_vmid_s, cp_zero_vhi_s,
+                cp_zero_vhi_s};
+      foreach (shares[n]) begin
+        z = pll_cp::zero(shares[n] * vdd_v) - zeros[n];
+        zero_ok &= (z < 0 ? -z : z) < 1e-20;
+      end
+      fig("unit_pump_zero_ok", zero_ok);
+      ok &= zero_ok;
+      cp_leak_a = 0.0;
+      dut.np_cb = cb0; dut.np_fb = 7'b0000111; dut.np_icp = 3'd5; dut.np_cpen = 1; dut.np_vcoen = 1; dut.np_divrst = 1;
+      ref_run = 1;
+      cycles(int'($ceil(vco_start_s / tref_s)) + 2);
+      v_pair = 0.575 * vdd_v;
+      z = 0.5 * (cp_zero_vmid_s + cp_zero_vhi_s);
+      errors = '{z + 20e-12, z - 20e-12, 0.5 * z};
+      foreach (errors[n]) begin
+        pair_charge(cb0, v_pair, errors[n], q, e);
+        want = pll_cp::scale(5) * (e > z ? cp_iup_a : cp_idn_a) * (e - z);
+        fig($sformatf("unit_pair%0d_error_ps", n), e * 1e12);
+        fig($sformatf("unit_pair%0d_charge_fc", n), q * 1e15);
+        fig($sformatf("unit_pair%0d_charge_error_fc", n), (q - want) * 1e15);
+        if ((q - want < 0 ? want - q : q - want) > worst) worst = q - want < 0 ? want - q : q - want;
+      end
+      // tolerance: the charge of 2 fs of current (the femtosecond of each edge)
+      ok &= worst < 2e-15 * pll_cp::scale(5) * (cp_iup_a > cp_idn_a ? cp_iup_a : cp_idn_a);
+    end
+    // (7) a fine cell's slew (the hook set here to 1 us for this check): from 3 to 4 cells, VCTRL held (pump off,
     // no leakage), the oscillator halfway through the slew runs at the tank's frequency for 3.5 cells
     begin
       real f_mid, f_want, slew0;
@@ -504,14 +568,14 @@ module pll_bench;
       dut.u_vco.fb_slew_s = slew0;
       dut.np_fb = 7'b0000111;
     end
-    // (7) the lock detector's window: DIV lagging is judged against lockdet_win_lag_s, leading against
-    // lockdet_win_lead_s, both at the PFD's outputs (the error plus the skew)
+    // (8) the lock detector's window: DIV lagging is judged against lockdet_win_lag_s, leading against
+    // lockdet_win_lead_s, both on the error at the PFD's inputs
     begin
       bit w_lag_in, w_lag_out, w_lead_in, w_lead_out;
-      w_lag_in   = dut.u_lockdet.in_window(lockdet_win_lag_s - pfd_skew_s - 0.1e-12);
-      w_lag_out  = dut.u_lockdet.in_window(lockdet_win_lag_s - pfd_skew_s + 0.1e-12);
-      w_lead_in  = dut.u_lockdet.in_window(-lockdet_win_lead_s - pfd_skew_s + 0.1e-12);
-      w_lead_out = dut.u_lockdet.in_window(-lockdet_win_lead_s - pfd_skew_s - 0.1e-12);
+      w_lag_in   = dut.u_lockdet.in_window(lockdet_win_lag_s - 0.1e-12);
+      w_lag_out  = dut.u_lockdet.in_window(lockdet_win_lag_s + 0.1e-12);
+      w_lead_in  = dut.u_lockdet.in_window(-lockdet_win_lead_s + 0.1e-12);
+      w_lead_out = dut.u_lockdet.in_window(-lockdet_win_lead_s - 0.1e-12);
       fig("unit_lockdet_edges_ok", w_lag_in && !w_lag_out && w_lead_in && !w_lead_out);
       ok &= w_lag_in && !w_lag_out && w_lead_in && !w_lead_out;
     end

@@ -1,11 +1,9 @@
 // pll_lockdet: the delay-window lock detector.
 //
-// It sees the PFD's outputs: the pulse on UP xor DN of a pair lasts e_out = e + pfd_skew_s, e being the pair's PFD
-// error (DIV minus REF). A reference cycle is in the window when
-//     -lockdet_win_lead_s <= e_out <= lockdet_win_lag_s
-// (lag: DIV lags, e > 0, the UP-only pulse; lead: DIV leads, e < 0, the DN-only pulse), or when the PFD gave no
-// pulse at all in that cycle (held in reset). A cycle whose pulse is still running at REFCK's falling edge
-// (half a period) is out of the window. INWIN is updated on REFCK's falling edge and is 1 when this cycle and the
+// A reference cycle is in the window when the pair's PFD error e (DIV minus REF at the PFD's inputs) lies in
+//     -lockdet_win_lead_s <= e <= lockdet_win_lag_s
+// (lag: DIV lags, e > 0; lead: DIV leads, e < 0), or when the PFD gave no pulse at all in that cycle (held in
+// reset). A cycle whose pulse is still running at REFCK's falling edge (half a period) is out of the window. INWIN is updated on REFCK's falling edge and is 1 when this cycle and the
 // one before were both in the window.
 `timescale 1ps/1fs
 module pll_lockdet (
@@ -20,9 +18,10 @@ module pll_lockdet (
   int   pair_seen;
   logic ok, ok_last;
 
+  // The window is measured as the error at the PFD's inputs (model/characterise.py reads it from the loop's REFCK
+  // and DIV edges), so it is judged on that same error: the PFD's and pump's own skew is already in it.
   function automatic logic in_window(real e);
-    real e_out = e + pfd_skew_s;
-    return (e_out >= -lockdet_win_lead_s) && (e_out <= lockdet_win_lag_s);
+    return (e >= -lockdet_win_lead_s) && (e <= lockdet_win_lag_s);
   endfunction
 
   initial begin

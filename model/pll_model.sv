@@ -62,8 +62,8 @@ module pll_model (
 
   pll_bias    u_bias   (.ena, .bias_ok);
   pll_refbuf  u_refbuf (.ena, .porb, .ref_run, .ref_shift_s, .refck, .refck_t, .clksys);
-  pll_pfd     u_pfd    (.refck, .ref_t(refck_t), .div, .div_t, .rst(divrst), .up, .dn, .pfd_t,
-                        .pair_n, .pair_err_s, .pair_ref_t);
+  pll_pfd     u_pfd    (.refck, .ref_t(refck_t), .div, .div_t, .rst(divrst), .seg_t, .seg_v, .seg_v1, .seg_i,
+                        .seg_rail, .up, .dn, .pfd_t, .pair_n, .pair_err_s, .pair_ref_t);
   pll_lockdet u_lockdet(.refck, .up, .dn, .pair_n, .pair_err_s, .inwin);
   pll_lpf     u_lpf    (.up, .dn, .pfd_t, .cpen, .pre, .bias_ok, .icp, .seg_t, .seg_v, .seg_v1, .seg_i, .seg_rail,
                         .seg_n, .rail_events);

@@ -7,8 +7,8 @@
 `timescale 1ps/1fs
 package pll_params;
 
-  real tref_s, vdd_v, refbuf_delay_s, pfd_reset_s, pfd_skew_s;
-  real cp_iup_a, cp_idn_a, cp_slope_per_v, cp_leak_a;
+  real tref_s, vdd_v, refbuf_delay_s, pfd_reset_s;
+  real cp_iup_a, cp_idn_a, cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s, cp_slope_per_v, cp_leak_a;
   real lpf_r_ohm, lpf_c1_f, lpf_c2_f;
   real vco_l_h, vco_c0_f, vco_ccb_lsb_f, vco_ccb_msb_f, vco_cfb_f, vco_cv1_f_per_v, vco_cv2_f_per_v2, vco_start_s;
   real vco_fb_slew_s;
@@ -21,24 +21,24 @@ package pll_params;
   localparam real INF = 1.0e30;   // "no event pending"
 
   // Every key, with the plausible range of its value (a value outside stops the run).
-  localparam int NKEYS = 28;
+  localparam int NKEYS = 30;
   localparam string KEYS[NKEYS] = '{
-    "tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s", "pfd_skew_s",
-    "cp_iup_a", "cp_idn_a", "cp_slope_per_v", "cp_leak_a",
+    "tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s",
+    "cp_iup_a", "cp_idn_a", "cp_zero_vlo_s", "cp_zero_vmid_s", "cp_zero_vhi_s", "cp_slope_per_v", "cp_leak_a",
     "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f",
     "vco_l_h", "vco_c0_f", "vco_ccb_lsb_f", "vco_ccb_msb_f", "vco_cfb_f", "vco_cv1_f_per_v", "vco_cv2_f_per_v2",
     "vco_start_s", "div_first_cycles", "div_latency_s", "cmp_vlo_v", "cmp_vhi_v",
     "lockdet_win_lead_s", "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s"};
   localparam real LO[NKEYS] = '{
-    1e-9, 0.9, 0.0, 20e-12, -50e-12,
-    50e-6, 50e-6, -2.0, -1e-6,
+    1e-9, 0.9, 0.0, 20e-12,
+    50e-6, 50e-6, -100e-12, -100e-12, -100e-12, -2.0, -1e-6,
     1e3, 1e-12, 1e-14,
     0.1e-9, 0.1e-12, 0.0, 0.0, 0.0, -2e-12, -2e-12,
     0.0, 1.0, -2e-9, 0.0, 0.0,
     5e-12, 5e-12, 0.0, 0.0};
   localparam real HI[NKEYS] = '{
-    100e-9, 1.5, 3e-9, 1e-9, 50e-12,
-    2e-3, 2e-3, 2.0, 1e-6,
+    100e-9, 1.5, 3e-9, 1e-9,
+    2e-3, 2e-3, 100e-12, 100e-12, 100e-12, 2.0, 1e-6,
     1e5, 1e-9, 1e-11,
     10e-9, 10e-12, 1e-12, 1e-11, 1e-13, 0.0, 2e-12,
     1e-6, 32.0, 3e-9, 1.5, 1.5,
@@ -85,6 +85,10 @@ package pll_params;
     return -1;
   endfunction
 
+  function automatic bit small_zero(real zero);
+    return zero < 0.5 * pfd_reset_s && -zero < 0.5 * pfd_reset_s;
+  endfunction
+
   task automatic read(string path);
     int fd, lineno = 0, k;
     string line, w[$];
@@ -111,14 +115,15 @@ package pll_params;
     end
     $fclose(fd);
     for (int i = 0; i < NKEYS; i++) if (!seen[i]) $fatal(1, "pll_params: %s: key '%s' is missing", path, KEYS[i]);
-    tref_s = value[0]; vdd_v = value[1]; refbuf_delay_s = value[2]; pfd_reset_s = value[3]; pfd_skew_s = value[4];
-    cp_iup_a = value[5]; cp_idn_a = value[6]; cp_slope_per_v = value[7]; cp_leak_a = value[8];
-    lpf_r_ohm = value[9]; lpf_c1_f = value[10]; lpf_c2_f = value[11];
-    vco_l_h = value[12]; vco_c0_f = value[13]; vco_ccb_lsb_f = value[14]; vco_ccb_msb_f = value[15];
-    vco_cfb_f = value[16]; vco_cv1_f_per_v = value[17]; vco_cv2_f_per_v2 = value[18]; vco_start_s = value[19];
-    div_first_cycles = value[20]; div_latency_s = value[21]; cmp_vlo_v = value[22]; cmp_vhi_v = value[23];
-    lockdet_win_lead_s = value[24]; lockdet_win_lag_s = value[25]; bias_start_s = value[26];
-    vco_fb_slew_s = value[27];
+    tref_s = value[0]; vdd_v = value[1]; refbuf_delay_s = value[2]; pfd_reset_s = value[3];
+    cp_iup_a = value[4]; cp_idn_a = value[5]; cp_zero_vlo_s = value[6]; cp_zero_vmid_s = value[7];
+    cp_zero_vhi_s = value[8]; cp_slope_per_v = value[9]; cp_leak_a = value[10];
+    lpf_r_ohm = value[11]; lpf_c1_f = value[12]; lpf_c2_f = value[13];
+    vco_l_h = value[14]; vco_c0_f = value[15]; vco_ccb_lsb_f = value[16]; vco_ccb_msb_f = value[17];
+    vco_cfb_f = value[18]; vco_cv1_f_per_v = value[19]; vco_cv2_f_per_v2 = value[20]; vco_start_s = value[21];
+    div_first_cycles = value[22]; div_latency_s = value[23]; cmp_vlo_v = value[24]; cmp_vhi_v = value[25];
+    lockdet_win_lead_s = value[26]; lockdet_win_lag_s = value[27]; bias_start_s = value[28];
+    vco_fb_slew_s = value[29];
     // Relations between keys.
     if (div_first_cycles != $floor(div_first_cycles))
       $fatal(1, "pll_params: div_first_cycles = %g is not a whole number of cycles", div_first_cycles);
@@ -126,8 +131,10 @@ package pll_params;
       $fatal(1, "pll_params: the comparators' thresholds %g, %g V do not bracket VMID inside 0..vdd", cmp_vlo_v, cmp_vhi_v);
     if (!(vco_cv1_f_per_v < 0.0))
       $fatal(1, "pll_params: vco_cv1_f_per_v = %g: the frequency must rise with VCTRL (capacitance falls)", vco_cv1_f_per_v);
-    if (pfd_skew_s >= 0.5 * pfd_reset_s || -pfd_skew_s >= 0.5 * pfd_reset_s)
-      $fatal(1, "pll_params: the PFD's skew %g s is not small against its reset pulse %g s", pfd_skew_s, pfd_reset_s);
+    // pll_pfd delays one output's rise by the pump's zero: that output must rise well before the reset clears it
+    if (!(small_zero(cp_zero_vlo_s) && small_zero(cp_zero_vmid_s) && small_zero(cp_zero_vhi_s)))
+      $fatal(1, "pll_params: the pump's zero (%g, %g, %g s at VLO, VMID, VHI) is not small against the PFD's reset pulse %g s",
+             cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s, pfd_reset_s);
     if (refbuf_delay_s >= 0.5 * tref_s) $fatal(1, "pll_params: refbuf_delay_s is half a reference period or more");
     if (div_latency_s + 16.0 / 6.0e9 < 0.0) $fatal(1, "pll_params: div_latency_s = %g s is implausibly negative", div_latency_s);
     loaded = 1;

@@ -1,6 +1,7 @@
 """Tests of model/characterise.py's measurements against signals and data with known answers (no ngspice)."""
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -135,23 +136,6 @@ def test_div_count_known_answer():
         ch.div_count(ck, 0.1e-9, np.array([0.2e-9]))
 
 
-def test_window_edge_both_signs():
-    offs = np.arange(28, 76, 4) * 1e-12
-    inside = offs < 45e-12
-    assert ch.window_edge(offs, inside) == pytest.approx(46e-12)
-    assert ch.window_edge(-offs, inside) == pytest.approx(46e-12)
-    # a lone refusal inside the window sets the edge where it happens (the first refusal)
-    inside2 = inside.copy()
-    inside2[1] = False
-    assert ch.window_edge(offs, inside2) == pytest.approx(30e-12)
-    with pytest.raises(CharError):
-        ch.window_edge(offs, np.ones(len(offs), bool))
-    with pytest.raises(CharError):
-        ch.window_edge(offs, np.zeros(len(offs), bool))
-    with pytest.raises(CharError):
-        ch.window_edge(offs[::-1], inside[::-1])
-
-
 def pump_ops(leaks):
     ops = {("up", "lo"): 380e-6, ("up", "mid"): 376e-6, ("up", "hi"): 370e-6,
            ("dn", "lo"): -368e-6, ("dn", "mid"): -374e-6, ("dn", "hi"): -378e-6}
@@ -192,15 +176,16 @@ def test_bias_start_known_answer():
         ch.bias_start(t, np.where(t < 20e-9, 0.0, 100e-6 * (1 - np.exp(-(t - 20e-9) / 600e-9))), 20e-9)
 
 
-def pfd_wave(offset, reset=200e-12, d_up=60e-12, d_dn=50e-12, cycles=5, step=1e-12):
-    """REF at 2 ns + k Tref, DIV offset later; UP and DN rise after their paths' delays and both fall reset after
-    the later rise."""
-    t = np.arange(0, 2e-9 + cycles * ch.TREF, step)
+def pfd_wave(offsets, reset_lag=200e-12, reset_lead=200e-12, d_up=60e-12, d_dn=50e-12, step=1e-12):
+    """REF at 2 ns + k Tref, DIV offsets[k] later; UP and DN rise after their paths' delays and both fall the reset
+    pulse after the later rise (reset_lag with DIV lagging, reset_lead leading)."""
+    offsets = np.asarray(offsets, dtype=float)
+    t = np.arange(0, 2e-9 + len(offsets) * ch.TREF, step)
     wave = {"time": t, "v(vdd)": np.full_like(t, 1.2)}
-    ref = 2e-9 + np.arange(cycles) * ch.TREF
-    div = ref + offset
+    ref = 2e-9 + np.arange(len(offsets)) * ch.TREF
+    div = ref + offsets
     up_r, dn_r = ref + d_up, div + d_dn
-    fall = np.maximum(up_r, dn_r) + reset
+    fall = np.maximum(up_r, dn_r) + np.where(offsets > 0, reset_lag, reset_lead)
 
     def pulses(starts, ends):
         v = np.zeros_like(t)
@@ -214,16 +199,120 @@ def pfd_wave(offset, reset=200e-12, d_up=60e-12, d_dn=50e-12, cycles=5, step=1e-
     return wave
 
 
-def test_pfd_figures_known_answer():
-    reset, skew = ch.pfd_figures(pfd_wave(30e-12), pfd_wave(-30e-12), (2, 3))
-    assert reset == pytest.approx(200e-12, abs=2e-12)
-    assert skew == pytest.approx(-10e-12, abs=2e-12)       # DN's path 10 ps shorter
-    reset, skew = ch.pfd_figures(pfd_wave(30e-12, d_up=50e-12, d_dn=60e-12), pfd_wave(-30e-12, d_up=50e-12,
-                                                                                        d_dn=60e-12), (3,))
-    assert skew == pytest.approx(10e-12, abs=2e-12)
-    # the runs swapped (lead given as lag) are refused
+TURNS = (30e-12, -30e-12) * 3
+
+
+def test_pfd_reset_known_answer_both_sides():
+    # DN's pulse 200 ps with DIV lagging, UP's 160 ps with DIV leading: the mean, not either side alone
+    assert ch.pfd_reset(pfd_wave(TURNS, 200e-12, 160e-12), TURNS) == pytest.approx(180e-12, abs=1.5e-12)
+    assert ch.pfd_reset(pfd_wave(TURNS, 160e-12, 230e-12), TURNS) == pytest.approx(195e-12, abs=1.5e-12)
+    # the later output's pulse, not the earlier one's (which lasts the offset longer)
+    offset, pulse = ch.pfd_cycle(pfd_wave((80e-12,) * 4), 3)
+    assert offset == pytest.approx(80e-12, abs=1.5e-12)
+    assert pulse == pytest.approx(200e-12, abs=1.5e-12)
+    # the cycles before the first read do not count: a long pulse there changes nothing
+    wave = pfd_wave(TURNS, 200e-12, 160e-12)
+    early = pfd_wave(TURNS, 400e-12, 160e-12)
+    for name in ("v(up)", "v(dn)"):
+        early[name][wave["time"] > 2e-9 + 1.5 * ch.TREF] = wave[name][wave["time"] > 2e-9 + 1.5 * ch.TREF]
+    assert ch.pfd_reset(early, TURNS) == pytest.approx(180e-12, abs=1.5e-12)
+
+
+def test_pfd_reset_refuses_a_swapped_plan_or_one_side():
+    wave = pfd_wave(TURNS)
+    with pytest.raises(CharError):                  # DIV led where the plan says it lags
+        ch.pfd_reset(wave, tuple(-x for x in TURNS))
+    with pytest.raises(CharError):                  # lagging only
+        ch.pfd_reset(pfd_wave((30e-12,) * 6), (30e-12,) * 6)
+    with pytest.raises(CharError):                  # more cycles planned than the run has
+        ch.pfd_reset(wave, TURNS + (30e-12,))
+    flat = pfd_wave(TURNS)
+    flat["v(dn)"] = np.zeros_like(flat["time"])     # DN never rises
     with pytest.raises(CharError):
-        ch.pfd_figures(pfd_wave(-30e-12), pfd_wave(30e-12), (3,))
+        ch.pfd_reset(flat, TURNS)
+
+
+def test_pfd_deck_turns_div_about_ref(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, tstop = ch.pfd_deck(1.2, ch.PFD_OFFSETS)
+    assert tstop == pytest.approx(2e-9 + (len(ch.PFD_OFFSETS) - 1) * ch.TREF + 1e-9)
+    assert "XMNL1DA l1d dn 0 0 sg13_lv_nmos w=4u l=0.13u" in text and "xld vdd 0 up dn ref inwin lockdet" in text
+
+    def rises(name):
+        body = text.split(f"{name} 0 pwl(\n")[1].split("+ )")[0]
+        values = [float(x) for line in body.splitlines() for x in line[1:].split()]
+        times, levels = np.array(values[0::2]), np.array(values[1::2])
+        up = np.nonzero((levels[:-1] == 0) & (levels[1:] == 1.2))[0]
+        return 0.5 * (times[up] + times[up + 1])
+    ref, div = rises("VRF ref_s"), rises("VDV div_s")
+    assert ref == pytest.approx(2e-9 + ch.TREF * np.arange(len(ch.PFD_OFFSETS)), abs=1e-16)
+    assert div - ref == pytest.approx(np.array(ch.PFD_OFFSETS), abs=1e-16)
+    # the cycles read hold both signs
+    read = np.array(ch.PFD_OFFSETS[ch.PFD_FIRST_READ:])
+    assert np.any(read > 0) and np.any(read < 0)
+
+
+def pump_line(**changes):
+    """Figures as bench pfd_cp's measure returns them: unequal on every pair, so that a swap shows."""
+    figures = {"static_vlo": -4e-12, "static_vmid": -12e-12, "static_vhi": -17e-12, "gain": 440e-6, "slope": 380e-6,
+               "pa_step": 40.0, "na_step": 25.0, "window_up": 47e-12, "window_dn": 31e-12, "gain_up": 455e-6,
+               "gain_dn": 418e-6}
+    figures.update(changes)
+    return figures
+
+
+def test_pump_params_known_answer_both_orders():
+    p = ch.pump_params(pump_line())
+    assert p == {"cp_iup_a": 455e-6, "cp_idn_a": 418e-6, "cp_zero_vlo_s": -4e-12, "cp_zero_vmid_s": -12e-12,
+                 "cp_zero_vhi_s": -17e-12, "lockdet_win_lead_s": 31e-12, "lockdet_win_lag_s": 47e-12}
+    # each pair the other way round follows its side
+    p = ch.pump_params(pump_line(gain_up=418e-6, gain_dn=455e-6, window_up=31e-12, window_dn=47e-12,
+                                 static_vlo=-17e-12, static_vhi=-4e-12))
+    assert (p["cp_iup_a"], p["cp_idn_a"]) == (418e-6, 455e-6)
+    assert (p["lockdet_win_lag_s"], p["lockdet_win_lead_s"]) == (31e-12, 47e-12)
+    assert (p["cp_zero_vlo_s"], p["cp_zero_vhi_s"]) == (-17e-12, -4e-12)
+    # a zero of either sign is kept with its sign
+    assert ch.pump_params(pump_line(static_vmid=6e-12))["cp_zero_vmid_s"] == 6e-12
+    assert set(p) <= set(ch.KEYS)
+
+
+@pytest.mark.parametrize("changes", [{"gain_up": None}, {"window_dn": None}, {"static_vhi": None},
+                                     {"gain_dn": "418u"}, {"static_vmid": float("nan")}, {"window_up": float("inf")},
+                                     {"gain_up": -455e-6}, {"window_dn": 0.0}, {"static_vlo": 150e-12}])
+def test_pump_params_refuse_missing_or_garbled_figures(changes):
+    figures = pump_line()
+    for name, value in changes.items():
+        if value is None:
+            del figures[name]
+        else:
+            figures[name] = value
+    with pytest.raises(CharError):
+        ch.pump_params(figures)
+
+
+def test_pump_zeros_lie_where_bench_pfd_cp_presets_vctrl():
+    assert tuple(ch.pfd_cp.PRESETS) == ch.ZERO_LEVELS
+    with open(os.path.join(ROOT, "model", "pll_cp.sv")) as handle:
+        text = handle.read()
+    assert "VLO_SHARE = 0.35, VHI_SHARE = 0.65" in text
+
+
+def sv_keys():
+    """The key list of the model's reader (model/pll_params.sv)."""
+    with open(os.path.join(ROOT, "model", "pll_params.sv")) as handle:
+        text = handle.read()
+    body = text[text.index("localparam string KEYS[NKEYS] = '{"):]
+    body = body[:body.index("};")]
+    return re.findall(r'"(\w+)"', body)
+
+
+def test_writer_and_readers_share_the_keys():
+    assert sv_keys() == list(ch.KEYS)
+    for name in ("model_typical.params", "model_hop.params", "loopcalc_tt.params"):
+        with open(os.path.join(CASES, name)) as handle:
+            keys = [line.split()[0] for line in handle if line.split() and not line.startswith("#")]
+        assert keys == list(ch.KEYS), name
 
 
 def test_echoed_values():
@@ -251,48 +340,6 @@ def test_write_params_needs_every_key(tmp_path):
         ch.write_params(tmp_path / "b.params", params, [])
 
 
-def test_sweep_offsets_take_the_buffers_difference():
-    lag = (10e-12, 4e-12)
-    planned = 6e-12 + 4e-12 * np.arange(17)
-    ref = 2e-9 + ch.TREF * np.arange(17)
-    noise = np.tile([1.5e-12, -1e-12, 0.5e-12, -1.5e-12], 5)[:17]
-    div = ref + planned - 7e-12 + noise
-    assert ch.sweep_offsets(ref, div, lag, 17) == pytest.approx(planned - 7e-12, abs=0.6e-12)
-    # leading: the same sweep with both signs turned
-    div = ref - planned - 7e-12 + noise
-    assert ch.sweep_offsets(ref, div, (-10e-12, -4e-12), 17) == pytest.approx(-planned - 7e-12, abs=0.6e-12)
-    # a DIV edge that jumps off the plan is refused
-    div = ref + planned
-    div[8] += 10e-12
-    with pytest.raises(CharError):
-        ch.sweep_offsets(ref, div, lag, 17)
-    with pytest.raises(CharError):
-        ch.sweep_offsets(ref[:10], div[:10], lag, 17)
-
-
-def test_lockdet_sweep_reads_the_window():
-    """A synthetic detector: INWIN falls for good one reference edge after the first cycle beyond 45 ps."""
-    cycles, step = 17, 1e-12
-    lag = (10e-12, 4e-12)
-    t = np.arange(0, 2e-9 + cycles * ch.TREF, step)
-    ref = 2e-9 + ch.TREF * np.arange(cycles)
-    offsets = 6e-12 + 4e-12 * np.arange(cycles)
-    div = ref + offsets
-    inwin = np.full_like(t, 1.2)
-    first_out = int(np.nonzero(offsets > 45e-12)[0][0])
-    inwin[t >= ref[first_out] + ch.TREF / 2] = 0.0   # sampled at the REF fall after that cycle
-
-    def square(edges):
-        v = np.zeros_like(t)
-        for a in edges:
-            v[(t >= a) & (t < a + ch.TREF / 2)] = 1.2
-        return v
-    wave = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(ref)": square(ref), "v(div)": square(div),
-            "v(inwin)": inwin}
-    offs, inside = ch.lockdet_figures(wave, lag, cycles)
-    assert ch.window_edge(offs, inside) == pytest.approx(44e-12, abs=0.6e-12)   # mid-way between 42 and 46 ps
-
-
 def test_slew_10_90_known_answer_both_edges():
     t = np.arange(0, 40e-6, 20e-9)
     tau = 2.8e-6
@@ -303,36 +350,6 @@ def test_slew_10_90_known_answer_both_edges():
     assert ch.slew_10_90(t, v, 1.2, "rise", 20.5e-6) == pytest.approx(2 * tau * math.log(9), rel=0.01)
     with pytest.raises(CharError):
         ch.slew_10_90(t, np.full_like(t, 1.2), 1.2, "fall", 0.5e-6)
-
-
-def test_charge_line_known_answer():
-    offsets = np.arange(-60e-12, 61e-12, 4e-12)
-    charges = 450e-6 * (offsets + 10e-12)          # 450 uA a ps of error, zero net charge at -10 ps
-    charges[np.abs(offsets) > 40e-12] += 1e-12     # far points are not in the line
-    gain, zero = ch.charge_line(offsets, charges)
-    assert gain == pytest.approx(450e-6, rel=1e-6)
-    assert zero == pytest.approx(-10e-12, abs=1e-16)
-
-
-def test_charge_line_order_and_sign():
-    offsets = np.array([30e-12, -30e-12, 10e-12, -10e-12, 20e-12, -20e-12])
-    gain, zero = ch.charge_line(offsets, 400e-6 * (offsets - 5e-12))
-    assert gain == pytest.approx(400e-6) and zero == pytest.approx(5e-12)
-    with pytest.raises(ch.CharError):                 # a pump that takes charge away as DIV lags
-        ch.charge_line(offsets, -400e-6 * offsets)
-    with pytest.raises(ch.CharError):                 # one sign only
-        ch.charge_line(np.array([5e-12, 10e-12, 15e-12, 20e-12]), np.ones(4))
-
-
-def test_pump_split_gives_gain_and_zero_in_the_models_pair():
-    gain, zero, reset = 450e-6, -10e-12, 200e-12
-    iup, idn = ch.pump_split(gain, zero, reset)
-    assert iup > idn                                  # zero below 0: UP's charge wins at zero error
-    q0 = (iup - idn) * reset
-    assert q0 == pytest.approx(-gain * zero)
-    assert 0.5 * (iup + idn) == pytest.approx(gain)
-    with pytest.raises(ch.CharError):
-        ch.pump_split(gain, -300e-12, reset)
 
 
 def test_band_run_by_the_coarse_msbs():

@@ -194,6 +194,41 @@ def test_settle_figures_short_run_fails(tmp_path):
         loop.settle_figures(path, trel)
 
 
+def test_model_static_known_answer_both_orders():
+    # the run settles at -15 ps over its last 32 edges, the model at -13 ps: the model 2 ps above the run
+    run = np.concatenate([[120e-12], np.linspace(-40e-12, -20e-12, 137), np.full(32, -15e-12)])
+    model = np.concatenate([[120e-12], np.linspace(-30e-12, -10e-12, 137), np.full(32, -13e-12)])
+    mean, diff = loop.model_static(run, model)
+    assert mean == pytest.approx(-13e-12, abs=1e-18)
+    assert diff == pytest.approx(2e-12, abs=1e-18)
+    # the other way round: the model below the run
+    mean, diff = loop.model_static(model, run)
+    assert (mean, diff) == (pytest.approx(-15e-12, abs=1e-18), pytest.approx(-2e-12, abs=1e-18))
+    # the run's mean is the one bench loop prints (pllmeas.lock_figures: the last 32 paired edges)
+    assert np.mean(run[-32:]) == pytest.approx(-15e-12)
+    # a model with more edges is read at the run's edges, not its own last ones
+    longer = np.concatenate([model, np.full(5, 40e-12)])
+    assert loop.model_static(run, longer) == (pytest.approx(-13e-12, abs=1e-18), pytest.approx(2e-12, abs=1e-18))
+    # the window is the last 32 edges: a 33rd edge from the end does not count
+    shifted = model.copy()
+    shifted[-33] = 1e-9
+    assert loop.model_static(run, shifted)[0] == pytest.approx(-13e-12, abs=1e-18)
+    shifted[-32] = 33e-12                  # one edge of the window moved by +46 ps: the mean by 46 / 32 ps
+    assert loop.model_static(run, shifted)[0] == pytest.approx(-13e-12 + 46e-12 / 32, abs=1e-18)
+
+
+def test_model_static_refuses_short_or_garbled_errors():
+    run = np.full(170, -15e-12)
+    with pytest.raises(loop.pllmeas.MeasureError):
+        loop.model_static(run, np.full(169, -13e-12))
+    with pytest.raises(loop.pllmeas.MeasureError):
+        loop.model_static(run[:20], run[:20])
+    model = np.full(170, -13e-12)
+    model[-3] = np.nan
+    with pytest.raises(loop.pllmeas.MeasureError):
+        loop.model_static(run, model)
+
+
 def test_lpf_from_known_filter(tmp_path):
     freq = 10 ** np.arange(3, 10.01, 0.1)
     w = 2 * np.pi * freq

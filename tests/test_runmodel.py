@@ -159,6 +159,14 @@ def test_model_unit_checks(binary):
     assert abs(figures["unit_vco_ramp_error_fs"]) < 10.0
     assert figures["unit_rail_entries"] == 1
     assert abs(figures["unit_rail_v1_error_uv"]) < 20.0
+    # the pump's line at 0.575 vdd, its zero -14 ps (half-way between VMID's -10 and VHI's -18 ps), ICP code 5:
+    # 20 ps above it 1.5 x 430 uA x 20 ps, 20 ps below -1.5 x 400 uA x 20 ps, and at -7 ps (DIV first, but above
+    # the zero) 1.5 x 430 uA x 7 ps
+    assert figures["unit_pump_zero_ok"] == 1
+    for n, error_ps, charge_fc in ((0, 6.0, 12.9), (1, -34.0, -12.0), (2, -7.0, 4.515)):
+        assert figures[f"unit_pair{n}_error_ps"] == pytest.approx(error_ps, abs=0.01)
+        assert figures[f"unit_pair{n}_charge_fc"] == pytest.approx(charge_fc, rel=1e-4)
+        assert abs(figures[f"unit_pair{n}_charge_error_fc"]) < 1e-5
 
 
 def test_model_step(binary):
@@ -179,6 +187,24 @@ def test_unoptimised_build_gives_the_same_figures(binary, tmp_path):
     assert np.array_equal(unoptimised["edges"]["err"], optimised["edges"]["err"])
 
 
+def test_model_settles_at_the_pumps_zero(binary):
+    """A long step settles near the zero at its VCTRL (-10.67 ps at 0.615 V between VMID's -10 and VHI's -18 ps),
+    not at no error: with the zeros turned to +10 / +18 ps the mean turns too."""
+    result = runmodel.run(binary, case("model_typical.params"), "step", start_ps=120.0, cycles=400)
+    mean = result["figures"]["settle_mean_error_ps"]
+    assert mean == pytest.approx(-10.67, abs=1.0)
+    assert result["figures"]["drift_ps"] < 1.0
+
+
+def test_model_settles_at_a_zero_of_the_other_sign(binary, tmp_path):
+    flipped = re.sub(r"(?m)^(cp_zero_\w+\s+)-", r"\g<1>", text("model_typical.params"))
+    assert flipped.count("cp_zero_") == 3 and "cp_zero_vmid_s      10e-12" in flipped
+    path = tmp_path / "flipped.params"
+    path.write_text(flipped)
+    result = runmodel.run(binary, str(path), "step", start_ps=120.0, cycles=400)
+    assert result["figures"]["settle_mean_error_ps"] == pytest.approx(10.67, abs=1.0)
+
+
 def test_model_missing_params_fails(binary, tmp_path):
     bad = tmp_path / "bad.params"
     bad.write_text("".join(line for line in text("model_typical.params").splitlines(keepends=True)
@@ -192,5 +218,21 @@ def test_model_missing_params_fails(binary, tmp_path):
         runmodel.run(binary, str(bad), "step")
     unknown = text("model_typical.params") + "cp_extra_a 1e-6\n"
     bad.write_text(unknown)
+    with pytest.raises(ModelError):
+        runmodel.run(binary, str(bad), "step")
+
+
+@pytest.mark.parametrize("key,value", [("cp_zero_vhi_s", None), ("cp_zero_vmid_s", "-1Oe-12"),
+                                       ("cp_zero_vlo_s", "95e-12"), ("cp_zero_vhi_s", "-95e-12"),
+                                       ("pfd_skew_s", "2e-12")])
+def test_model_refuses_a_missing_garbled_or_too_large_zero(binary, tmp_path, key, value):
+    """The pump's zeros are required; one of 95 ps lies inside their range but not against the 180 ps reset pulse
+    (pll_pfd delays an output's rise by it); the skew is no key any more."""
+    lines = [line for line in text("model_typical.params").splitlines(keepends=True)
+             if not line.startswith(key + " ")]
+    if value is not None:
+        lines.append(f"{key} {value}\n")
+    bad = tmp_path / "bad.params"
+    bad.write_text("".join(lines))
     with pytest.raises(ModelError):
         runmodel.run(binary, str(bad), "step")

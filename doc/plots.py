@@ -1,6 +1,6 @@
-"""Writes the datasheet's plots from a signoff run's folder (the generator of docs/*.png).
+"""Writes the datasheet's plots from a signoff run's folder (the generator of doc/*.png).
 
-    python3 docs/plots.py build/signoff/horizonclock "LABEL NAMING THE RUN"
+    python3 doc/plots.py build/signoff/horizonclock "LABEL NAMING THE RUN"
 
 lock_tt.png    PFD error at each reference edge and VCTRL against time, from bench lock_tt's waveforms (the whole
                loop on transistors at typical; schematic with wire loads)
@@ -69,7 +69,7 @@ def band_plot(run, label):
 
 def main():
     if len(sys.argv) != 3:
-        print("usage: python3 docs/plots.py SIGNOFF_RUN_FOLDER LABEL", file=sys.stderr)
+        print("usage: python3 doc/plots.py SIGNOFF_RUN_FOLDER LABEL", file=sys.stderr)
         return 2
     try:
         lock_plot(sys.argv[1], sys.argv[2])

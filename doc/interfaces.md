@@ -87,8 +87,8 @@ written by hand for the logic bench and labelled as such. Every key is required.
 | vdd_v | supply |
 | refbuf_delay_s | REFIN edge to REFCK edge |
 | pfd_reset_s | width of the PFD's reset pulse (UP and DN both high) |
-| pfd_skew_s | DN path delay less UP path delay |
-| cp_iup_a, cp_idn_a | UP and DN currents at the default code that give the pump's measured charge per ps of PFD error within ±40 ps of lock and its error of zero net charge (model/characterise.py, from the PFD, pump and filter of the lock-detector sweeps); the pump's DC currents at VMID are only in the file's notes |
+| cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s | the phase path's error of zero net charge (DIV less REF at the PFD's inputs) with VCTRL at VLO, VMID and VHI, measured with the loop's own edges (bench pfd_cp's measurement, REF through the reference buffer and DIV through the divider's output stage); the model interpolates it over VCTRL and holds the end values beyond |
+| cp_iup_a, cp_idn_a | the pump's charge per second of error at the default code above the zero (DIV lagging more, UP's side) and below it (DN's side), each from a block 50 ps out from VMID's zero; the pump's DC currents at VMID are only in the file's notes |
 | cp_slope_per_v | relative change of the pump's charge per ps of error per volt of VCTRL away from VMID |
 | cp_leak_a | current into VCTRL with CPEN = 0 (positive charges VCTRL up) |
 | lpf_r_ohm, lpf_c1_f, lpf_c2_f | the filter |
@@ -103,7 +103,7 @@ written by hand for the logic bench and labelled as such. Every key is required.
 | div_first_cycles | VCO cycles from the DIVRST release to the first DIV edge (32 less the preload) |
 | div_latency_s | delay of the first DIV edge beyond those cycles |
 | cmp_vlo_v, cmp_vhi_v | the window comparators' thresholds, offsets included |
-| lockdet_win_lead_s, lockdet_win_lag_s | the lock detector's window with DIV leading (error < 0) and with DIV lagging (error > 0) |
+| lockdet_win_lead_s, lockdet_win_lag_s | the lock detector's window with DIV leading (error < 0) and with DIV lagging (error > 0), both as errors at the PFD's inputs, from the same measurement's window sweep |
 | bias_start_s | ENA to settled bias |
 
 The tank frequency is f = 1 / (2π·sqrt(vco_l_h · C)), C = vco_c0_f + vco_ccb_lsb_f·CB<2:0> +

@@ -458,6 +458,42 @@ row's recorded attempts):
    far more than their current mismatch over the pulse predicts. The kit's mismatch model also gives each instance
    a fixed 2 nm L and 4 nm W spread that m and ng do not reduce.
 
+The phase path with the loop's own edges (bench pfd_cp, REF through the reference buffer and DIV through the
+divider's output stage):
+- **The static-error bench read 5–8 ps less than the loop settles at.** pfd_cp gave −7.3 ps at tt while the
+  settling run settled at −13.6 ps. Cause: REF and DIV reached the PFD through matched kit buffers, while in the
+  loop REFCK comes from the reference buffer's inv_8 and DIV from the divider's output stage, whose edge was about
+  twice as slow; the PFD's flip-flops fire later on the slower DIV edge. Fix: pfd_cp (and the model's
+  characterisation) drive the PFD from the reference buffer and the divider's own output stage (now the unit cell
+  div16_out). With that drive it read −12.1 ps at VMID (tt), against −13.6 ps in the settling run.
+- **The pump's charge in a cycle depends on the cycles before it.** After a 45 ps change of offset the next three
+  cycles' charges were 7, 3.6 and 0.8 fC off their settled value: the step kicks VCTRL through C2, and the idle
+  branch's buffer follows it over about 1.5 reference periods, so the pump's source nodes share charge with VCTRL.
+  Single cycles at alternating offsets therefore misread the zero. Fix: blocks of three cycles at one offset, read
+  at each block's last cycle.
+- **The disabled oscillator made every static run twice as costly.** Its idle tank rang at each VCTRL kick and
+  forced small steps. Fix: an RC network fitted to its control input from an AC run in the same bench (within
+  0.15 %), as the spur bench does.
+- **The lock detector's decisions flipped back and forth near a window edge.** At trtol = 7 they changed over 6–8
+  ps, and with DIV leading and lagging in alternate cycles the PFD's delay after a cycle of the other sign moved by
+  up to 12 ps at slow. Fix: the window sweep runs each side outwards in a row, at trtol = 1, in a run of the edges
+  alone.
+- **The DIV-lagging window closed at 28 ps at slow whatever RU was.** The arbiter's NAND2_1 latch took 180 ps to
+  resolve a 14 ps lead at slow, so its OK came after the error pulses had ended and the SR latch was never set.
+  Fix: NAND2_2 arbiters and NOR2_2 latches; RU then sets the window again.
+- **The two sides of the window spread 14 ps over the corners.** With the loop's edges DN reached the PFD up to
+  10 ps late at slow (DIV's edge 3/1.5 µm, REFCK's an inv_8), and the DIV-leading window ran 36 ps (fast) to
+  50.5 ps (slow). Fix: matched input buffers in the PFD and a 6/3 µm DIV driver; the skew is then about 4 ps at every
+  corner, and RU = 4.8 µm, RD = 3.8 µm centre both sides. The behavioural divider's edge follows (35 ps).
+- **Two of 20 mismatch samples gave no margin.** In one, a static run at trtol = 7 stalled on its time step; in the
+  other, the window sweep began outside the window, because the probe that places DIV's source ran at trtol = 7,
+  whose edges sat 6–8 ps off the sweep's at trtol = 1. Fix: the probe runs at the sweep's tolerances (the static
+  runs measure their own errors), and a run whose start KLU cannot find ("trouble with node refin", also at
+  trtol = 1) is made again with the default sparse solver at trtol = 1.
+- **A delay trim in the PFD's UP driver broke the pump.** A weak pull-down on UP's first inverter (0.3–0.42 µm),
+  tried to shorten UP's pulse by the static error, removed most of UP's pulse and left 40–80 fC of DN charge a
+  cycle. Not used.
+
 ## Reference buffer, comparators, bias (refbuf, cmpwin, bias)
 
 - **Comparator hysteresis.** ABOVE held 1 at VHI − 8 mV: the SR latch loaded the two comparator outputs unequally.
