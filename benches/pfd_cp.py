@@ -39,6 +39,7 @@ SLOPE_PS = 100.0
 SIDE_PS = 50.0         # the charge per ps of UP and of DN apart: a block this far either side of VMID's zero, the
                        # lock definition's span. The charge per ps falls from about 520 uA near the zero to 350 at
                        # 100 ps, and the model's pump, with gains taken 20 ps out, answered a 118 ps step 24 % off
+LOWER_PRIORITY = 5     # niceness of this bench's process and its ngspice runs
 BASE_GUESS = 0.2e-9    # DIV's source against the reference source before the probe
 OPTIONS = ("method=trap klu trtol=7", "300p")   # the static runs: the zero lies within 1.4 ps of trtol = 1's (tt)
 FALLBACK_OPTIONS = ("method=trap trtol=1", "100p")
@@ -298,6 +299,8 @@ def dc_current(folder, vdd):
 
 
 def main():
+    # below lock_tt's priority, as bench loop runs: lock_tt is CI's longest bench
+    os.nice(LOWER_PRIORITY)
     window = "--window" in sys.argv[1:]
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))

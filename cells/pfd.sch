@@ -235,7 +235,7 @@ C {lab_pin.sym} 440 1500 0 0 {name=l140 lab=REFN}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 800 1500 0 0 {name=xir2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 760 1500 0 0 {name=l141 lab=REFN}
 C {lab_pin.sym} 840 1500 0 0 {name=l142 lab=REFI}
-T {input buffers, the same on REF and DIV: the flip-flops then see the same edge whatever drives the pin (REFCK from the reference buffer is about twice as steep as DIV from the divider, which left DN 5 ps late and the loop's static error 3-5 ps further from zero)} 340 1570 0 0 0.2 0.2 {}
+T {input buffers, the same on REF and DIV: the flip-flops then see the same edge whatever drives the pin (REFCK from the reference buffer is about twice as steep as DIV from the divider, which left DN about 5 ps late and the static error 1.4-5.3 ps further from zero over the corners)} 340 1570 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1500 0 0 {name=xid1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1160 1500 0 0 {name=l143 lab=DIV}
 C {lab_pin.sym} 1240 1500 0 0 {name=l144 lab=DIVN}

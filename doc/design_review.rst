@@ -229,7 +229,7 @@ its key in ``signoff/pending`` where one exists.
      - pfd_cp drives the PFD from the reference buffer and the divider's own output stage (unit cell div16_out),
        loads VCTRL as the loop does, and presets VCTRL at VLO, VMID and VHI. It now reads −12.1 ps at VMID (tt)
        against the settling run's −13.6 ps. The PFD's inputs are then buffered alike and DIV's driver is twice as
-       strong, which moves the settled error towards zero (−0.9 to −12.6 ps over the window and the corners).
+       strong, which moves the settled error towards zero (−12.6 to +1.8 ps over the window and the corners).
      - static_phase_error, static_phase_error_mismatch, pump_window_static (bench pfd_cp)
    * - T21
      - CI does not fit a small machine

@@ -52,6 +52,23 @@ bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs 
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 70; 0 | – | – | RTL, logic, logic_reset | met |
 | integrated jitter; logic flow; bring-up | see specification | | | | noise, flow, bringup | not built (pending) |
 
+The phase path was repaired after that run. A CI run of its first commit on a clean clone of this machine
+(2026-12-24, 3752 s for the rows) ended **SIGNOFF FAIL**: lock_tt's lock run and bench loop's runs passed their
+time-outs while 20 loop-edge samples of the static-error bench ran beside them, so the static rows went back to the
+kit-buffer deck (pending pfd_cp_loop_edges). Its figures for the phase path, all **schematic** with the loop's own
+edges:
+
+| row | limit | tt | slow | fast | bench | status in that run |
+|---|---|---|---|---|---|---|
+| static phase error, worst of VLO / VMID / VHI | ±30 ps | −9.4 ps | −16.0 ps | −6.5 ps | pfd_cp (now pfd_margin) | met |
+| static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −40.2…+17.1 ps | – | – | pfd_cp | **missed** (pending) |
+| lock detector's window, DIV lagging / leading | 35–50 ps | 42.6 / 40.6 | 43.9 / 46.4 | 39.9 / 37.4 | pfd_margin | met |
+| lock detector's margin at the settled point | ≥ 18 ps | 31.2 ps | 30.4 ps | 31.0 ps | pfd_margin | met |
+
+The model's settled error against the settling run (row model_static_error, ±5 ps) was not measured in that run;
+development runs of bench loop gave −2.3 / −5.8 / +2.4 ps (tt / slow / fast, pending at slow) with the model's
+agreement 12.1 / 13.9 / 9.1 %.
+
 The oscillator and its load from the same run (schematic, block budgets of the architecture):
 
 | row | limit | tt | slow | fast | status |
@@ -96,6 +113,14 @@ the benches read early is the one the loop locks to.
 
 Every varactor gate, in the coarse slices and in the fine cells, is AC-coupled and biased. No DC current flows
 from the tank into VCTRL.
+
+The PFD buffers REF and DIV alike (an inv_1 then an inv_2 on each input), and the divider's DIV stage (unit cell
+div16_out, 6/3 µm) gives DIV an edge close to REFCK's, so the phase path's UP/DN skew is about 4 ps at every corner.
+The lock detector's two RC delays (RU 4.6 µm, RD 3.8 µm of rppd) take that skew out, and its arbiters (NAND2_2) and
+latches (NOR2_2) decide within the error pulse at slow. With the loop's own edges the static error lies between
+−12.6 and +1.8 ps over VLO…VHI and the three corners, and the detector's window is 37.8–47.2 ps on either side
+(development runs of bench pfd_margin). The static error, the detector's window and the model's pump are all
+measured with REF through the reference buffer and DIV through the divider's output stage (`tools/phasefront.py`).
 
 The divide-by-2 is a static CML divider. The output buffer's CKDIV branch clocks it through an AC coupling, and it
 divides from 4.2 to 6.0 GHz at every corner and at the four crossing corners. The specification names a TSPC
