@@ -490,6 +490,12 @@ divider's output stage):
   whose edges sat 6–8 ps off the sweep's at trtol = 1. Fix: the probe runs at the sweep's tolerances (the static
   runs measure their own errors), and a run whose start KLU cannot find ("trouble with node refin", also at
   trtol = 1) is made again with the default sparse solver at trtol = 1.
+- **CI starved lock_tt and bench loop.** With the static rows judged by the loop-edge bench, its 20 mismatch
+  samples (about 75 s each, started early because they carry locked rows) ran beside lock_tt and bench loop; the
+  load stayed at 14–17 on 8 cores, lock_tt's lock run passed its 2820 s time-out and bench loop's runs theirs, and
+  CI ended SIGNOFF FAIL. Fix for now: the static rows are judged on the kit-buffer deck again, and bench pfd_margin
+  (the loop's edges, three corners) runs below lock_tt's priority. The static runs must cost about 20 s a sample
+  before the samples can use the loop's edges.
 - **A delay trim in the PFD's UP driver broke the pump.** A weak pull-down on UP's first inverter (0.3–0.42 µm),
   tried to shorten UP's pulse by the static error, removed most of UP's pulse and left 40–80 fC of DN charge a
   cycle. Not used.
