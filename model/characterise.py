@@ -6,7 +6,7 @@ written to $SIGNOFF_DIR/model.params. Nothing is cached: every figure comes from
 
 What is run (all transistor cells; kit buffers stand for the logic's outputs, bench sources only at the edges):
   refbuf  the reference buffer alone, a 156.25 MHz square wave from 50 ohm: REFIN edge to REFCK edge.
-  pfd_cp  bench pfd_cp's measure (benches/pfd_cp.py, tools/phasefront.py) in the folder pfd_cp, its runs one at a
+  pfd_cp  bench pfd_cp's measure (benches/pfd_margin.py, tools/phasefront.py) in the folder pfd_cp, its runs one at a
           time: the PFD, lock detector, pump with the bias cell and filter driven by the loop's own edges (REF
           through the reference buffer, DIV through the divider's output stage). The error of zero net charge at
           VCTRL = VLO, VMID and VHI (cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s), the charge per second of error
@@ -62,7 +62,7 @@ sys.path.insert(0, ROOT)
 from tools import phasefront, pllmeas  # noqa: E402
 
 # bench pfd_cp's measure of the phase path with the loop's own edges
-_SPEC = importlib.util.spec_from_file_location("pfd_cp_bench", os.path.join(ROOT, "benches", "pfd_cp.py"))
+_SPEC = importlib.util.spec_from_file_location("pfd_cp_bench", os.path.join(ROOT, "benches", "pfd_margin.py"))
 pfd_cp = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(pfd_cp)
 

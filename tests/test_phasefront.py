@@ -8,7 +8,7 @@ from tools import phasefront, pllmeas
 from tools.phasefront import TDEL, TREF, PhaseError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("pfd_cp", os.path.join(ROOT, "benches", "pfd_cp.py"))
+SPEC = importlib.util.spec_from_file_location("pfd_cp", os.path.join(ROOT, "benches", "pfd_margin.py"))
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 

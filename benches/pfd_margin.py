@@ -1,20 +1,21 @@
-"""Bench pfd_cp (command; cells refbuf pfd lockdet cp lpf cmpwin bias vco div16): the static phase error of the phase
-path as the loop drives it, at VLO, VMID and VHI, the lock detector's margin at that error, and the pump's charge
-slope and source-node steps.
+"""Bench pfd_margin (command; cells bias refbuf pfd lockdet cp lpf cmpwin vco div16): the phase path as the loop
+drives it, its static error at VLO, VMID and VHI and the lock detector's margin at that error. Its measure() also
+gives the model's characterisation the pump's offset, gains and the detector's window.
 
-Runs (tools/phasefront.py builds the netlist; one ngspice run at a time):
-  probe   three cycles at VMID: REFCK's and DIV's edges at the PFD, which place DIV's source so that the planned
-          offsets are the errors at the PFD.
-  static  at each of VLO, VMID and VHI (C1 and VCTRL preset at 0.35, 0.5 and 0.65 vdd) a block of DIV lagging by
-          LAG_PS, then one leading by LEAD_PS: the error of zero net charge on the line through the two blocks' last
-          cycles. The VMID run goes on with the window sweep (DIV lagging and leading in turn, outwards from
-          WINDOW_FROM_PS), read cycle by cycle from the detector's own flip-flop, and one cycle each at +-100 ps for
-          the charge slope.
+Runs (tools/phasefront.py builds the netlists; one ngspice run at a time):
+  probe   three cycles of the edges alone at VMID, which place DIV's source so that the planned offsets are the
+          errors at the PFD.
+  port    AC run of the disabled oscillator's control input, fitted by an RC network that loads VCTRL in the runs.
+  vmid    a block of DIV lagging by LAG_PS, then one leading by LEAD_PS (the error of zero net charge on the line
+          through the blocks' last cycles), then one cycle each at +-100 ps for the charge slope.
+  window  the edges alone, each side swept outwards from WINDOW_FROM_PS, read cycle by cycle from the detector's own
+          flip-flop.
+  vlo/vhi one block at VMID's zero, corrected by VMID's charge per ps.
   copy    the pump alone with the bias cell, UP and then DN held on, VCTRL held at VMID: its DC current.
 Prints static_error_ps (the value of largest magnitude of the three), static_error_vlo/vmid/vhi_ps, window_up_ps,
-window_dn_ps, lockdet_margin_ps (the least over the three presets), gain_vlo/vmid/vhi_ua and gain_dev_pct (the
-charge per ps of error near lock), slope_ua and slope_err_pct (+-100 ps against the DC current), pa_step_mv and
-na_step_mv. Exits non-zero, printing no figure, when a run or a measurement fails.
+window_dn_ps, lockdet_margin_ps (the least over the three presets), gain_ua, slope_ua and slope_err_pct (+-100 ps
+against the DC current), pa_step_mv and na_step_mv. Exits non-zero, printing no figure, when a run or a measurement
+fails.
 """
 import os
 import subprocess
@@ -301,10 +302,9 @@ def dc_current(folder, vdd):
 def main():
     # below lock_tt's priority, as bench loop runs: lock_tt is CI's longest bench
     os.nice(LOWER_PRIORITY)
-    window = "--window" in sys.argv[1:]
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    f = measure(folder, vdd, window)
+    f = measure(folder, vdd, window=True)
     iup, idn = dc_current(folder, vdd)
     icp = 0.5 * (iup + idn)
     statics = {name: f[f"static_{name}"] for name, _ in PRESETS}
@@ -317,13 +317,12 @@ def main():
     figures["slope_err_pct"] = 100 * (f["slope"] / icp - 1)
     figures["pa_step_mv"] = f["pa_step"]
     figures["na_step_mv"] = f["na_step"]
-    if window:
-        margins = {name: phasefront.margin(value, f["window_up"], f["window_dn"]) for name, value in statics.items()}
-        for name, value in margins.items():
-            print(f"info: {name}: margin {value * 1e12:.2f} ps")
-        figures["window_up_ps"] = f["window_up"] * 1e12
-        figures["window_dn_ps"] = f["window_dn"] * 1e12
-        figures["lockdet_margin_ps"] = min(margins.values()) * 1e12
+    margins = {name: phasefront.margin(value, f["window_up"], f["window_dn"]) for name, value in statics.items()}
+    for name, value in margins.items():
+        print(f"info: {name}: margin {value * 1e12:.2f} ps")
+    figures["window_up_ps"] = f["window_up"] * 1e12
+    figures["window_dn_ps"] = f["window_dn"] * 1e12
+    figures["lockdet_margin_ps"] = min(margins.values()) * 1e12
     for key, value in figures.items():
         print(pllmeas.figure(key, value))
 
