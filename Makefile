@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings margin-mismatch lock-long plots
+.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings margin-mismatch lock-long loop-lead plots
 
 all: netlist
 
@@ -114,6 +114,12 @@ margin-mismatch: netlist venv
 lock-long: netlist venv
 	LOCK_TT_CYCLES=170 signoff sim benches/extra/extra.toml lock_tt --corner tt --out build/lock-long \
 	  > build/lock-long.txt 2>&1; status=$$?; cat build/lock-long.txt; exit $$status
+
+# Bench loop with DIV leading by 120 ps at the start, at the three corners, once outside CI: the model's agreement
+# and settled error on the other sign, recorded in the README.
+loop-lead: netlist venv
+	LOOP_START_PS=-120 signoff sim signoff/horizonclock.toml loop --corner tt,slow,fast -j 3 --out build/loop-lead \
+	  > build/loop-lead.txt 2>&1; status=$$?; grep -E '^(row|loop)' build/loop-lead.txt; exit $$status
 
 # The plots in doc/ from a signoff run's folder: make plots RUN=build/signoff/horizonclock LABEL="what made it".
 # Matplotlib goes into the virtual environment only for this target.

@@ -291,10 +291,7 @@ def main():
         cb, v0, kvco, div_first, delay, probes = run_probes(folder, vdd, pool, vrest)
         r_ohm, c1_f, _ = loop.lpf_from(lpf_future.result())
     tshift = lock_shift(div_first, delay)
-    # the run takes most of the bench's time; at 60 cycles the time-out stays inside the bench's limit, and it grows
-    # with the count for the long run
-    result = lock_figures(loop.run_deck(folder, "lock", lock_deck(cb, v0, vrest, tshift),
-                                        timeout=int(2820 * max(1.0, CYCLES / 60)), preset=(f"v({C1_NODE})", v0)),
+    result = lock_figures(loop.run_deck(folder, "lock", lock_deck(cb, v0, vrest, tshift), preset=(f"v({C1_NODE})", v0)),
                           r_ohm, c1_f, v0)
     fig = result["fig"]
     lines = [

@@ -11,7 +11,9 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
      release to the first DIV rise, less 32 VCO periods) is measured in the same runs; each run's tank must have
      settled its amplitude before the release.
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
-     behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, from C1 and VCTRL preset at the
+     behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, behind the divider's own output
+     stage (its delay, measured by a short run of the stage behind the behavioural divider, comes off the fitted
+     latency), from C1 and VCTRL preset at the
      fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES
      reference cycles: long enough to settle (architecture, section 6); its steps follow the truncation error,
      with time points at the reference's edges. The filter cell alone, AC, gives R and C1 for the drift:
@@ -34,7 +36,7 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its row has no
   value and fails, and the reason goes to standard error; the transistor figures still stand.
 Prints: settle_error_ps settle_drift_ps start_error_ps settle_mean_error_ps (B), count sign_ok (C), agreement_pct
-model_mean_error_ps model_error_diff_ps (D), and band, fit, filter, latency and model figures.
+model_mean_error_ps model_error_diff_ps (D), and band, fit, filter, latency, output stage and model figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
@@ -49,12 +51,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 sys.path.insert(0, ROOT)
-from tools import pllmeas  # noqa: E402
+from tools import phasefront, pllmeas  # noqa: E402
 
 FNOM = 5.0e9          # target oscillator frequency
 TREF = 6.4e-9         # reference period, 156.25 MHz
 TDEL = 1e-9           # the reference's first rising edge
-START_PS = 120.0      # start error of the settling run (DIV lagging), >= 100 ps as the row asks, as in lock_tt
+START_PS = 120.0      # start error of the settling run (DIV lagging), >= 100 ps as the row asks, as in lock_tt.
+                      # LOOP_START_PS replaces it (make loop-lead: DIV leading, outside CI)
 SIGN_PS = 40.0        # imposed lead and lag of the ten-cycle runs, inside the +-50 ps of lock
 MID_CODE = 15         # first guess of the 5.000 GHz band
 FB_MID = (0, 0, 0, 0, 1, 1, 1)   # FB6..FB0 at mid-code
@@ -125,14 +128,15 @@ OP_FALLBACKS = (
 )
 
 
-def run_once(folder, name, text, timeout):
-    """Run one deck; return (exit code, log text, fatal marks)."""
+def run_once(folder, name, text):
+    """Run one deck; return (exit code, log text, fatal marks). No wall-clock limit: a transient ends at its stop
+    time or where ngspice gives up on a step, and signoff's own limit on the bench bounds the rest."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=timeout)
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text_log = open(log, errors="replace").read() if os.path.exists(log) else ""
     return result.returncode, text_log, [mark for mark in FATAL if mark in text_log]
 
@@ -147,7 +151,7 @@ def first_value(path, column):
     return float(row[names.index(column)])
 
 
-def run_deck(folder, name, text, timeout=1800, preset=None):
+def run_deck(folder, name, text, preset=None):
     """Write and run one deck with ngspice (one thread); return the path of its wrdata file.
 
     A deck whose transient operating point fails is run again with the next of OP_FALLBACKS, and so is one whose
@@ -160,7 +164,7 @@ def run_deck(folder, name, text, timeout=1800, preset=None):
         try_text = change(text)
         if k and try_text == text:
             continue                      # this fallback is the deck as written
-        code, text_log, fatal = run_once(folder, name, try_text, timeout)
+        code, text_log, fatal = run_once(folder, name, try_text)
         failed = (code != 0 or fatal) and not stuck_at_the_end(try_text, text_log)
         lost = False
         op_failed = bool(OP_FAILED.search(text_log))
@@ -423,9 +427,61 @@ def reference_corners(tdel, tsw, tshift, tstop):
     return f"* time points at the reference's edges\nVCORNER corner 0 pwl(0 0\n{lines}+ )\nRCORNER corner 0 1k\n"
 
 
-def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop):
+CHAIN_TREL = 1e-9      # the divider chain's run: release of the behavioural divider
+
+
+def edge_factor(t1090, fnom=FNOM):
+    """vcodiv_behav's kedge for a 10-90 % edge of t1090: near the count's crossing tanh(kedge sin(2 pi c / 32))
+    has the slope kedge 2 pi fnom / 32 per second, and tanh spans 10-90 % of the swing over 2 atanh(0.8)."""
+    if not t1090 > 0:
+        raise BenchError(f"a 10-90 % edge of {t1090:.3e} s")
+    return 2 * math.atanh(0.8) / (2 * math.pi / 32 * fnom * t1090)
+
+
+# the retimer's drive, as the phase-path runs that characterise the model have it: a ramp of DIV_EDGE (0-100 %)
+DIVB_KEDGE = edge_factor(0.8 * phasefront.DIV_EDGE)
+
+DIV_STAGE = """* the divider's output stage from the behavioural divider's DIVB: the retimer's driver, then div16_out
+xdr r1 divb vdd 0 sg13g2_inv_1
+xdo vdd 0 r1 div div16_out
+"""
+
+
+def chain_deck(vdd):
+    """The behavioural divider at exactly 5.000 GHz into the divider's output stage and the PFD, for the delay that
+    the stage adds to the count's crossing."""
+    tstop = CHAIN_TREL + 32 / FNOM + 0.5e-9
+    text = head("loop A: the divider's output stage behind the behavioural divider")
+    text += f".include {os.path.join(ROOT, 'spice', 'vcodiv_behav.spice')}\n"
+    text += f"""VDD vdd 0 {{vdd}}
+VCTRL vctrl 0 0.6
+xosc vctrl divb vdd 0 vcodiv_behav f0={FNOM} k1=0 k2=0 v0=0.6 fnom={FNOM} trel={CHAIN_TREL} tlat=0 kedge={DIVB_KEDGE}
+{DIV_STAGE}* DIV's load: the PFD, with REF low and the reset released
+VREFCK refck 0 0
+VRST rst 0 0
+xpfd vdd 0 refck div up upb dn dnb rst pfd
+"""
+    return text + control("divchain", ["v(div)", "v(divb)", "v(vdd)"], "5p").replace("%TSTOP%", f"{tstop}")
+
+
+def chain_delay(path, trel=CHAIN_TREL, fnom=FNOM):
+    """DIV's first rise after the behavioural count reached 32 (at trel + 32 / fnom), in seconds."""
+    wave = pllmeas.read_wrdata(path)
+    t = wave["time"]
+    vdd = float(np.median(wave["v(vdd)"]))
+    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    div = div[div > trel]
+    if len(div) < 1:
+        raise BenchError(f"{os.path.basename(path)}: DIV never rose after the release")
+    delay = float(div[0] - trel - 32 / fnom)
+    if not 0 < delay < 0.5e-9:
+        raise BenchError(f"{os.path.basename(path)}: the output stage's delay {delay * 1e12:.1f} ps is outside 0-500 ps")
+    return delay
+
+
+def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop, stage_delay, start=START_PS):
     f0, k1, k2, vfit = fit
-    tdel, trel, tsw, tshift = timing(ref_delay, latency, START_PS)
+    tdel, trel, tsw, tshift = timing(ref_delay, latency, start)
     text = head("loop B: settling run, pll_front on transistors, behavioural oscillator and dividers")
     text += f".include {os.path.join(ROOT, 'spice', 'vcodiv_behav.spice')}\n"
     text += stimuli_params(cb, tdel, trel, tsw, tshift, vrest)
@@ -434,8 +490,9 @@ def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop):
 + lvcoen lcpen lpre ldivrst lcmpck
 + cb4 cb3 cb2 cb1 cb0 fb6 fb5 fb4 fb3 fb2 fb1 fb0 vcoen divrst ibvco ibbuf
 + div refck clksys inwin above below up dn vctrl pll_front
-xosc vctrl div vdd 0 vcodiv_behav f0={f0} k1={k1} k2={k2} v0={vfit} fnom={FNOM} trel={trel} tlat={latency}
-* the oscillator's bias input, as the vco cell loads it: a diode-connected NMOS
+xosc vctrl divb vdd 0 vcodiv_behav f0={f0} k1={k1} k2={k2} v0={vfit} fnom={FNOM} trel={trel}
++ tlat={latency - stage_delay} kedge={DIVB_KEDGE}
+{DIV_STAGE}* the oscillator's bias input, as the vco cell loads it: a diode-connected NMOS
 xmb ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.26u
 xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
 .ic v(vctrl)={v0} v(xfront.xlpf.{LPF_C1_NODE})={v0}
@@ -557,12 +614,12 @@ def ten_figures(path, trel, vc1=None):
     return counts, dv, float(errors[0])
 
 
-def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest):
+def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay, start=START_PS):
     """B: the settling run and its figures."""
-    settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop())
+    settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop(), stage_delay, start)
     # the settling run of SETTLE_CYCLES took 585 CPU-seconds at tt (53,000 points; 621 at the former 12 ps cap)
-    settle_path = run_deck(folder, "settle", settle, timeout=3600, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0))
-    return settle_figures(settle_path, trel=timing(ref_delay, latency, START_PS)[1], v0=v0)
+    settle_path = run_deck(folder, "settle", settle, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0))
+    return settle_figures(settle_path, trel=timing(ref_delay, latency, start)[1], v0=v0)
 
 
 def ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_path, trel_c):
@@ -611,15 +668,31 @@ def model_static(run_errors, model_errors, last=32):
     return model_mean, model_mean - run_mean
 
 
+def start_ps():
+    """The settling run's start error: START_PS, or LOOP_START_PS where set (a number of magnitude 50-200 ps)."""
+    text = os.environ.get("LOOP_START_PS")
+    if text is None:
+        return START_PS
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"LOOP_START_PS is not a number: {text!r}") from None
+    if not 50 <= abs(value) <= 200:
+        raise BenchError(f"LOOP_START_PS {value} ps lies outside 50-200 ps either side")
+    return value
+
+
 def main():
     # below lock_tt's priority: lock_tt is CI's longest bench, and this bench's runs side by side would otherwise
     # take cores from it (the work and its results are the same)
     os.nice(LOWER_PRIORITY)
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
+    start = start_ps()
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         ref_future = pool.submit(run_deck, folder, "refdelay", refbuf_deck(vdd))
         lpf_future = pool.submit(run_deck, folder, "lpf_z", lpf_deck())
+        chain_future = pool.submit(run_deck, folder, "divchain", chain_deck(vdd))
         cb, fit, v0, latency, points = fit_oscillator(folder, vdd, pool)
         ref_delay, vrest = refbuf_settled(ref_future.result())
         r_ohm, c1_f, _ = lpf_from(lpf_future.result())
@@ -629,7 +702,9 @@ def main():
                                  tstop=timing(ref_delay, latency, 0.0, TEN_RELEASE_EDGE)[1] + TREF + latency + 0.6e-9)
         probe_future = pool.submit(run_deck, folder, "ten_probe", probe,
                                    preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0))
-        settle_future = pool.submit(settle_run, folder, cb, fit, v0, latency, ref_delay, vrest)
+        stage_delay = chain_delay(chain_future.result())
+        settle_future = pool.submit(settle_run, folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay,
+                                    start)
 
         def ten(label, start_ps):
             return ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_future.result(), trel_c)
@@ -684,6 +759,7 @@ def main():
         pllmeas.figure("vctrl_settled_v", settle_fig["vctrl_end"]),
         pllmeas.figure("c1_settled_v", settle_fig["c1_end"]),
         pllmeas.figure("divider_latency_ps", latency * 1e12),
+        pllmeas.figure("div_stage_delay_ps", stage_delay * 1e12),
         pllmeas.figure("refbuf_delay_ps", ref_delay * 1e12),
         pllmeas.figure("lpf_r_kohm", r_ohm / 1e3),
         pllmeas.figure("lpf_c1_pf", c1_f * 1e12),

@@ -81,7 +81,7 @@ def run(folder, name, text):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as f:
         f.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1200)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as f:
         f.write(log)
@@ -288,7 +288,7 @@ def dc_current(folder, vdd):
     deck = os.path.join(folder, "copy.sp")
     with open(deck, "w") as f:
         f.write(copy_deck(vdd))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
         for key in ("iup", "idn"):

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lockdet: INWIN=1 when the PFD error (UP xor DN) stayed inside an RC window in the last two reference cycles. For each sign the leading edge, delayed by an RC, races the lagging edge, undelayed, through the same cells to a NAND latch (an arbiter), so the gate delays cancel} 0 -400 0 0 0.4 0.4 {}
+T {lockdet: INWIN=1 when the PFD error (UP xor DN) stayed inside an RC window in the last two reference cycles. For each sign the leading edge, delayed by an RC, races the lagging edge, undelayed, to a NAND latch (an arbiter). The delayed copy's smaller receiver and its MIM load add a delay that follows the transistors, so the window follows the passives less} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=UP}
@@ -19,46 +19,50 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 400 0 0 0 {name=xdd VDD=VDD VSS=VSS prefix=
 C {lab_pin.sym} 360 0 0 0 {name=l3 lab=DN}
 C {lab_pin.sym} 440 0 0 0 {name=l4 lab=DNI}
 T {DN's driver, the same cell and loads} 340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RU w=1u l=4.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RU w=1u l=4.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=UPI}
 C {lab_pin.sym} 800 30 0 0 {name=l6 lab=YU}
-T {window R for REF leading: rppd 1 x 4.6 um; with CU and the receiver's gate it sets the DIV-lagging window at 38-46 ps over the corners with the loop's own REF and DIV edges} 740 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CU model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=YU}
-C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=VSS}
-T {window C: MIM 3.7 x 3.7 um (21 fF, at least 20 fF); the receiver's gate (an inv_8, some 20 fF, no MIM) is part of the node's C and narrows its spread over the MIM corners} 1140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD w=1u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {window R for REF leading, rppd 1 x 4.4 um. It centres the DIV-lagging window in 35-50 ps over the seven corners with the loop's own edges} 740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=CU l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l7 lab=YU}
+C {lab_pin.sym} 1220 -30 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 1220 30 0 1 {name=l82 lab=VSS}
+T {window C, an NMOS gate 2 x 0.8 um (about 20 fF), in inversion while YU falls to the receiver's threshold. A MOS gate rather than a MIM because the MIM's +-10 % on top of the rppd's +-10 % spread the window wider than 35-50 ps} 1140 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD w=1u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=DNI}
 C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=YD}
-T {window R for DIV leading: rppd 1 x 3.8 um, shorter than RU: the PFD and this cell see DN about 4 ps later than UP at every corner} 1540 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CD model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l11 lab=YD}
-C {lab_pin.sym} 2000 30 0 0 {name=l12 lab=VSS}
+T {window R for DIV leading, rppd 1 x 4.2 um. It is 0.2 um shorter than RU because a lagging DN reaches this cell about 1 ps later than a lagging UP} 1540 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=CD l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l11 lab=YD}
+C {lab_pin.sym} 2020 -30 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 2020 0 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2020 30 0 1 {name=l84 lab=VSS}
 T {the same C for DN} 1940 70 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 0 0 0 {name=xau VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 2400 0 0 0 {name=xau VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2360 0 0 0 {name=l13 lab=YU}
 C {lab_pin.sym} 2440 0 0 0 {name=l14 lab=AU}
-T {delayed copy of UP: rises when YU falls through half swing} 2340 70 0 0 0.2 0.2 {}
+T {delayed copy of UP, an inv_4 against the undelayed copy's inv_8. It loads YU less, and its delay into CBU follows the transistors, which evens the window between the hot and the cold corners} 2340 70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 300 0 0 {name=xbu VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 300 0 0 {name=l15 lab=UPI}
 C {lab_pin.sym} 40 300 0 0 {name=l16 lab=BU}
 T {undelayed copy of UP: the same cell, at the driver's output (no R, no C)} -60 370 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 400 300 0 0 {name=xad VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 400 300 0 0 {name=xad VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 360 300 0 0 {name=l17 lab=YD}
 C {lab_pin.sym} 440 300 0 0 {name=l18 lab=AD}
-T {delayed copy of DN} 340 370 0 0 0.2 0.2 {}
+T {delayed copy of DN, the same inv_4} 340 370 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 800 300 0 0 {name=xbd VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 760 300 0 0 {name=l19 lab=DNI}
 C {lab_pin.sym} 840 300 0 0 {name=l20 lab=BD}
 T {undelayed copy of DN} 740 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CBU model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l21 lab=BU}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CBU model=cap_cmim w=1.3u l=1.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l21 lab=AU}
 C {lab_pin.sym} 1200 330 0 0 {name=l22 lab=VSS}
-T {MIM 1.8 x 1.8 um (about 5 fF) on each undelayed copy: takes an estimated 4 ps off the window at tt (7 slow, 3 fast; scaled by area from a trial run with 2.2 x 2.2 um: 6.5/10.6/4.0 ps), tracking the gates, against the RC whose spread over the passive corners (0.80 to 1.23) is wider than 35-50 ps allows} 1140 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CBD model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 270 0 0 {name=l23 lab=BD}
+T {MIM 1.3 x 1.3 um (about 3 fF) on the delayed copy, to widen the window at slow transistors. On the undelayed copies it narrowed the window there, which with the fast passives of ss_bcs left 33 ps. At 1.8 x 1.8 um slow went above 48 ps} 1140 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CBD model=cap_cmim w=1.3u l=1.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l23 lab=AD}
 C {lab_pin.sym} 1600 330 0 0 {name=l24 lab=VSS}
-T {the same on BD} 1540 370 0 0 0.2 0.2 {}
+T {the same on AD} 1540 370 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2000 300 0 0 {name=xu1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1940 280 0 0 {name=l25 lab=AU}
 C {lab_pin.sym} 1940 320 0 0 {name=l26 lab=XU2}

@@ -337,8 +337,12 @@ its key in ``signoff/pending`` where one exists.
      - At ss, 1.14 V, 125 °C with bcs passives that side's window was 14.5 ps, so LOCK could never assert.
      - high
      - As T24. Bench pfd_margin prints the detector's margin at the settled point (the least of VLO, VMID and VHI),
-       held at no less than the ripple plus 3σ of the window's fixed-seed mismatch run (make margin-mismatch).
-     - lockdet_margin, lockdet_window_up, lockdet_window_dn, crossing_lockdet
+       held at no less than the ripple plus 3σ of the window's fixed-seed mismatch run (make margin-mismatch). The
+       window C is an NMOS gate, not the architecture's MIM, so the passive corners move the window less; the
+       window is 36.1–48.9 ps at every corner and crossing. The margin at ff_hot (15.9 ps) waits for the pump's
+       headroom at 1.14 V.
+     - lockdet_margin, lockdet_window_up, lockdet_window_dn, crossing_lockdet (pending), lockdet_margin_sigma
+       (pending)
    * - T38
      - One ten-cycle run cannot judge the lead's sign by C1's voltage
      - At slow the lead half's C1 change was +0.02 mV, so sign_ok read 0.

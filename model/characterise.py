@@ -384,7 +384,7 @@ def run_deck(folder, name, text, tstop=None):
     with open(deck, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=900)
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text_log = open(log, errors="replace").read() if os.path.exists(log) else ""
     fatal = [mark for mark in FATAL if mark in text_log]
     if result.returncode != 0 or fatal:

@@ -5,16 +5,18 @@
 * Its phase is kept as the deviation from the nominal fnom = 5.000 GHz, in VCO cycles, on a 1 nF integrator
 * that starts when the dividers are released at trel:
 *     phi(t) = integral from trel to t of (f(VCTRL) - fnom) dt                  [cycles, as volts]
-* The dividers count c(t) = fnom (t - trel - tlat) + phi(t) VCO cycles, tlat being the divider chain's latency
-* fitted to the div2/div16 transistor runs. DIV (the VCO divided by 32) rises each time c crosses a multiple of
-* 32, first at c = 32, and is high for half the count, as the transistor divider's is. Its edge is a tanh of
-* about 35 ps (10-90 %), as the divider's output stage gives at tt (30-56 ps fast to slow), centred on the count, so
-* the fitted latency is the whole delay from DIVRST to DIV.
-.subckt vcodiv_behav VCTRL DIV VDD VSS f0=5e9 k1=60e6 k2=0 v0=0.6 fnom=5e9 trel=20n tlat=0.5n
+* The dividers count c(t) = fnom (t - trel - tlat) + phi(t) VCO cycles. The divided clock (the VCO divided by 32)
+* rises each time c crosses a multiple of 32, first at c = 32, and is high for half the count, as the transistor
+* divider's is. The output DIVB is its complement, the drive of the retimer's output node: the bench places the
+* divider's own output stage (an inverter for the retimer's driver, then cell div16_out) between DIVB and the PFD,
+* so DIV has the transistor divider's edge and load. DIVB's edge is a tanh centred on the count, kedge setting its
+* slope:
+*     DIVB = vdd/2 (1 - tanh(kedge sin(2 pi c / 32)))
+.subckt vcodiv_behav VCTRL DIVB VDD VSS f0=5e9 k1=60e6 k2=0 v0=0.6 fnom=5e9 trel=20n tlat=0.5n kedge=90
 bphi VSS phi i = ((time > {trel}) ? (({f0} + {k1}*(v(VCTRL)-{v0}) + {k2}*(v(VCTRL)-{v0})*(v(VCTRL)-{v0})) - {fnom})*1e-9 : 0)
 cphi phi VSS 1n ic=0
 * a DC path for the operating point; its time constant (1000 s) does not disturb the run
 rphi phi VSS 1e12
-bdiv DIV VSS v = ({fnom}*(time-{trel}-{tlat}) + v(phi) > 31.5) ?
-+ (0.5*v(VDD,VSS)*(1 + tanh(64*sin(6.283185307179586*({fnom}*(time-{trel}-{tlat}) + v(phi))/32)))) : 0
+bdiv DIVB VSS v = ({fnom}*(time-{trel}-{tlat}) + v(phi) > 31.5) ?
++ (0.5*v(VDD,VSS)*(1 - tanh({kedge}*sin(6.283185307179586*({fnom}*(time-{trel}-{tlat}) + v(phi))/32)))) : v(VDD,VSS)
 .ends vcodiv_behav

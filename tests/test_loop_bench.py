@@ -371,9 +371,65 @@ def test_reference_corners_bracket_every_edge(start_ps):
 def test_settle_deck_runs_on_the_truncation_error_with_klu(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    deck = loop.settle_deck(14, (5.0e9, 76e6, 0.0, 0.6), 0.585, -440e-12, 268e-12, 0.61, loop.settle_stop())
+    deck = loop.settle_deck(14, (5.0e9, 76e6, 0.0, 0.6), 0.585, -440e-12, 268e-12, 0.61, loop.settle_stop(), 45e-12)
     assert f".options method=trap klu {loop.SETTLE_TOLERANCES}\n" in deck
     assert f"tran 1p {loop.settle_stop()} 0 {loop.SETTLE_TMAX}\n" in deck
     tdel, trel, tsw, tshift = loop.timing(268e-12, -440e-12, loop.START_PS)
     rise, fall = reference_edges(tdel, tsw, tshift, loop.settle_stop(), resolution=1e-12)
     assert len(corner_times(deck)) == 2 * (len(rise) + len(fall))
+
+    # the behavioural divider's latency less the output stage's delay, and the stage between it and the PFD
+    assert f"tlat={-440e-12 - 45e-12} kedge={loop.DIVB_KEDGE}" in deck
+    assert "xdr r1 divb vdd 0 sg13g2_inv_1\nxdo vdd 0 r1 div div16_out\n" in deck
+
+
+def test_edge_factor_gives_the_asked_edge():
+    for t1090 in (24e-12, 48e-12):
+        kedge = loop.edge_factor(t1090)
+        t = np.arange(-200e-12, 200e-12, 0.01e-12)
+        wave = 0.5 * (1 + np.tanh(kedge * np.sin(2 * np.pi * loop.FNOM * t / 32)))
+        rise = t[np.argmax(wave > 0.9)] - t[np.argmax(wave > 0.1)]
+        assert rise == pytest.approx(t1090, rel=0.01)
+    with pytest.raises(loop.BenchError):
+        loop.edge_factor(0.0)
+
+
+def test_chain_delay_known_answer(tmp_path):
+    t = np.arange(0, loop.CHAIN_TREL + 32 / loop.FNOM + 0.5e-9, 1e-12)
+    crossing = loop.CHAIN_TREL + 32 / loop.FNOM
+    # DIV falls 20 ps after the count's crossing in the second case: only its rise 60 ps after is read
+    for falls_first in (False, True):
+        v = np.where(t > crossing + 60e-12, VDD, 0.0)
+        if falls_first:
+            v = np.where(t < crossing + 20e-12, VDD, v)
+        path = tmp_path / f"chain{int(falls_first)}.txt"
+        write(path, {"time": t, "v(div)": v, "v(vdd)": np.full_like(t, VDD)})
+        assert loop.chain_delay(str(path)) == pytest.approx(60e-12, abs=1.5e-12)
+
+
+def test_chain_delay_refuses_no_rise_or_a_garbled_file(tmp_path):
+    t = np.arange(0, loop.CHAIN_TREL + 32 / loop.FNOM + 0.5e-9, 1e-12)
+    path = tmp_path / "flat.txt"
+    write(path, {"time": t, "v(div)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)})
+    with pytest.raises(loop.BenchError):
+        loop.chain_delay(str(path))
+    early = tmp_path / "early.txt"
+    write(early, {"time": t, "v(div)": np.where(t > loop.CHAIN_TREL + 32 / loop.FNOM - 100e-12, VDD, 0.0),
+                  "v(vdd)": np.full_like(t, VDD)})
+    with pytest.raises(loop.BenchError):
+        loop.chain_delay(str(early))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(div) v(vdd)\n0 0.0\n")
+    with pytest.raises(Exception):
+        loop.chain_delay(str(garbled))
+
+
+def test_start_ps_default_set_and_refused(monkeypatch):
+    monkeypatch.delenv("LOOP_START_PS", raising=False)
+    assert loop.start_ps() == loop.START_PS
+    monkeypatch.setenv("LOOP_START_PS", "-120")
+    assert loop.start_ps() == -120.0
+    for text in ("lead", "-20", "250", ""):
+        monkeypatch.setenv("LOOP_START_PS", text)
+        with pytest.raises(loop.BenchError):
+            loop.start_ps()

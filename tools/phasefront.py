@@ -94,7 +94,6 @@ xl2 yl2 clksys vddl 0 sg13g2_inv_1
 xl3 yl3 clksys vddl 0 sg13g2_inv_1
 xl4 yl4 refck vddl 0 sg13g2_inv_1
 xl5 yl5 inwin vddl 0 sg13g2_inv_1
-xl8 yl8 div vddl 0 sg13g2_inv_1
 """
     if not pump:
         return text + "* the pump's switch latches as UP's and DN's loads\n" + PUMP_INPUTS

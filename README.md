@@ -116,10 +116,13 @@ from the tank into VCTRL.
 
 The PFD buffers REF and DIV alike (an inv_1 then an inv_2 on each input), and the divider's DIV stage (unit cell
 div16_out, 6/3 µm) gives DIV an edge close to REFCK's, so the phase path's UP/DN skew is about 4 ps at every corner.
-The lock detector's two RC delays (RU 4.6 µm, RD 3.8 µm of rppd) take that skew out, and its arbiters (NAND2_2) and
-latches (NOR2_2) decide within the error pulse at slow. With the loop's own edges the static error lies between
-−12.6 and +1.8 ps over VLO…VHI and the three corners, and the detector's window is 37.8–47.2 ps on either side
-(development runs of bench pfd_margin). The static error, the detector's window and the model's pump are all
+The lock detector delays each error edge through rppd into an NMOS gate (RU 4.4 µm, RD 4.2 µm, about 20 fF) and a
+smaller receiver with a MIM load, so part of the window follows the transistors and part the passives. The
+architecture names an rppd·MIM delay; with a MIM the passive corners alone spread the window wider than 35–50 ps, so
+the MIM gave way to a gate (a recorded departure). Its arbiters (NAND2_2) and latches (NOR2_2) decide within the
+error pulse at slow. With the loop's own edges the static error lies between −14.6 and +3.5 ps over VLO…VHI and
+the three corners, and the detector's window is 39.7–48.1 ps on either side (development runs of bench
+pfd_margin). The static error, the detector's window and the model's pump are all
 measured with REF through the reference buffer and DIV through the divider's output stage (`tools/phasefront.py`).
 
 The divide-by-2 is a static CML divider. The output buffer's CKDIV branch clocks it through an AC coupling, and it

@@ -117,6 +117,19 @@ showed them; all are schematic runs (no layout exists yet).
   (the oscillator note on the spur bench's low Kvco), since replaced by a kick. What was kept: an RC network fitted to the disabled
   cell's control input in the same bench stands for the cell in the lock runs, and every run uses KLU.
 
+- **CI's runs passed their own time-outs on a loaded machine.** Each bench gave ngspice a wall-clock time-out
+  (lock_tt's lock run 2820 s, bench loop's runs 1800 and 3600 s). With every bench and its lanes started at once
+  the machine ran 15–25 processes on 8 cores, each run went 2–3 times slower, and lock_tt and bench loop failed at
+  every corner in two CI runs on this machine. Fix: no bench sets a wall-clock time-out. A transient ends at its stop
+  time or where ngspice gives up on a step, and signoff's own limit on each bench bounds the rest.
+- **The settling run's behavioural DIV edge was typed in.** The behavioural divider drove the PFD with a tanh edge
+  of 35 ps at every corner, while the divider's own output stage gives 30–56 ps and the model's characterisation
+  drives the PFD through that stage. At slow the model settled 5.8 ps below the settling run. Fix: the behavioural
+  divider drives the divider's own output stage (an inverter for the retimer, then div16_out), and a short run of the
+  stage behind the behavioural divider gives its delay (147 ps at slow), which comes off the fitted latency. The
+  settling run's mean at slow moved from −11.5 to −20.0 ps and the model's difference to +5.2 ps, so the stage was not
+  the whole cause (see the pending row model_static_error).
+
 ## Oscillator (vco, coil)
 
 - **First sizing ran at 10 GHz.** The tank's capacitance was only 0.25 pF. Fix: a fixed 0.61 pF MIM across the
@@ -485,6 +498,14 @@ divider's output stage):
   10 ps late at slow (DIV's edge 3/1.5 µm, REFCK's an inv_8), and the DIV-leading window ran 36 ps (fast) to
   50.5 ps (slow). Fix: matched input buffers in the PFD and a 6/3 µm DIV driver; the skew is then about 4 ps at every
   corner, and RU = 4.8 µm, RD = 3.8 µm centre both sides. The behavioural divider's edge follows (35 ps).
+- **The window followed the passives at the crossings.** With rppd for R and a MIM for C, the wcs and bcs
+  corners move the RC together by about ±22 %, more than 35–50 ps allows, and the MIM loads on the undelayed copies
+  took a share that follows the transistors off the window, so slow transistors and fast passives stacked: the
+  DIV-lagging window read 33.1 ps at ss_bcs and 55.3 ps at ff_wcs (window sweep of bench pfd_margin, development
+  runs). Fix: the window C is an NMOS gate (2 × 0.8 µm, about 20 fF) in place of the MIM, the delayed copies are
+  inv_4 into a 1.3 × 1.3 µm MIM, which adds a share that follows the transistors, and RU/RD are 4.4/4.2 µm. The
+  window is 36.1–48.9 ps on both sides over the three corners and the four crossings. This departs from the
+  architecture's rppd·cap_cmim delay, because the MIM's corner on top of the rppd's leaves no room in 35–50 ps.
 - **Two of 20 mismatch samples gave no margin.** In one, a static run at trtol = 7 stalled on its time step; in the
   other, the window sweep began outside the window, because the probe that places DIV's source ran at trtol = 7,
   whose edges sat 6–8 ps off the sweep's at trtol = 1. Fix: the probe runs at the sweep's tolerances (the static
