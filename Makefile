@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings margin-mismatch lock-long loop-lead plots
+.PHONY: all tools venv netlist run unit test clean logic-lint logic-unit logic-bench logic-reset logic-sweep model-typical crossings margin-mismatch lock-long loop-lead loop-plain plots
 
 all: netlist
 
@@ -120,6 +120,12 @@ lock-long: netlist venv
 loop-lead: netlist venv
 	LOOP_START_PS=-120 signoff sim signoff/horizonclock.toml loop --corner tt,slow,fast -j 3 --out build/loop-lead \
 	  > build/loop-lead.txt 2>&1; status=$$?; grep -E '^(row|loop)' build/loop-lead.txt; exit $$status
+
+# Bench loop's plain step from the lock voltage (no fast-mode preset, 170 reference cycles), at the three corners,
+# once outside CI; its figures are recorded in the README.
+loop-plain: netlist venv
+	LOOP_PLAIN_STEP=1 signoff sim signoff/horizonclock.toml loop --corner tt,slow,fast -j 3 --out build/loop-plain \
+	  > build/loop-plain.txt 2>&1; status=$$?; grep -E '^(row|loop)' build/loop-plain.txt; exit $$status
 
 # The plots in doc/ from a signoff run's folder: make plots RUN=build/signoff/horizonclock LABEL="what made it".
 # Matplotlib goes into the virtual environment only for this target.

@@ -13,30 +13,31 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
      behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, behind the divider's own output
      stage (its delay, measured by a short run of the stage behind the behavioural divider, comes off the fitted
-     latency), from C1 and VCTRL preset at the
-     fit's 5.000 GHz, with the reference edge delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES
-     reference cycles: long enough to settle (architecture, section 6); its steps follow the truncation error,
-     with time points at the reference's edges. The filter cell alone, AC, gives R and C1 for the drift:
-     |least-squares slope of the error over the last 32 cycles| x R x C1.
+     latency). C1 and VCTRL start below the fit's 5.000 GHz point by the fast-mode preset: the sampled linear loop
+     (R, C1 and C2 of the filter cell's AC run, A's Kvco, the pump's charge per ps and its zero from D's
+     characterisation) gives the charge that the step's own correction leaves on C1, so the step excites no slow
+     tail. The reference edge is delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES reference cycles;
+     its steps follow the truncation error, with time points at the reference's edges. Drift: |least-squares slope
+     of the error over the last 32 cycles| x R x C1.
   C. ten reference cycles on transistors alone (pll_core), started in lock from A's fit (C1 = VCTRL at its
-     5.000 GHz point; B's end still carries the settling's slow tail, and C does not wait for B). A short
-     probe run finds the first DIV edge after the release (it depends on the oscillator's phase then); the two runs
-     that follow move the reference so that DIV lags by SIGN_PS, and then leads by SIGN_PS, inside the lock window:
-     the count of VCO cycles between successive DIV edges, and the sign of the pump's net charge (C1's voltage
-     change), which must oppose each imposed error.
+     5.000 GHz point). A short probe run finds the first DIV edge after the release (it depends on the oscillator's
+     phase then); the two runs that follow move the reference so that DIV lags by SIGN_PS, and then leads by
+     SIGN_PS, inside the lock window: the count of VCO cycles between successive DIV edges, and the sign of the
+     pump's net charge (C1's voltage change), which must oppose each imposed error.
   D. the real-number model at the same corner: model/characterise.py measures the blocks (its own transistor runs,
      made here), the model is built (model/runmodel.py) and its step scenario runs from the settling run's start
-     error for as many cycles. agreement_pct is the largest difference between the model's and the settling run's
-     PFD errors at the same reference edges, as a percentage of the settling run's start error;
+     error and preset for as many cycles. agreement_pct is the largest difference between the model's and the
+     settling run's PFD errors at the same reference edges, as a percentage of the settling run's start error;
      model_mean_error_ps the model's mean error over the settling run's judged window (the same 32 reference
      edges), and model_error_diff_ps that less the settling run's mean (settle_mean_error_ps).
-  Three lanes of one ngspice run each (A's second round runs its three points at once): B; C's probe, then its
-  lag run, then D's characterisation; C's lead run once the probe has ended. B and C are on the bench's critical
-  path, and the bench runs below lock_tt's priority, so that a third lane takes CPU only where the machine has it.
-  Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its row has no
-  value and fails, and the reason goes to standard error; the transistor figures still stand.
+  Three lanes of one ngspice run each (A's second round runs its three points at once): D's characterisation,
+  then B; C's probe, then its lag run; C's lead run once the probe has ended. The bench runs below lock_tt's
+  priority. Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its
+  row has no value and fails, and the reason goes to standard error; B then takes its preset from the pump's
+  current at code 2 and a zero at no error, and the transistor figures still stand. LOOP_PLAIN_STEP=1 runs the
+  plain step from the 5.000 GHz point for PLAIN_CYCLES instead (make loop-plain).
 Prints: settle_error_ps settle_drift_ps start_error_ps settle_mean_error_ps (B), count sign_ok (C), agreement_pct
-model_mean_error_ps model_error_diff_ps (D), and band, fit, filter, latency, output stage and model figures.
+model_mean_error_ps model_error_diff_ps (D), and band, fit, preset, filter, latency, output stage and model figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
@@ -76,10 +77,13 @@ SETTLE_TOLERANCES = "chgtol=1e-16 trtol=3"   # the default chgtol (1e-14 C) lies
                       # cap put REFCK 1.1 ps late and the start error 1.3 ps short of a 6 ps cap's at tt, where these
                       # tolerances stay within 0.4 ps of it over 45 cycles (development runs of the settling run)
 REF_CORNER = 50e-12   # a time point this long before and after every reference edge (reference_corners)
-SETTLE_CYCLES = 170   # reference edges of the settling run from the first after the release; the last 32 judged.
-                      # The step's charge on C1 leaves an undershoot of about 11 ps (tt) that decays with about
-                      # R*C1; 60 edges left 10.4 ps of drift at tt (the architecture's linear estimate was 58 edges),
-                      # and the tail's amplitude at cycle 28 and R*C1 put 5 ps near edge 100 and 2.5 ps near 170
+SETTLE_CYCLES = 80    # reference edges of the settling run from the first after the release; the last 32 judged.
+                      # C1 and VCTRL start below the lock voltage by the charge of the step's own correction
+                      # (pllmeas.fast_mode_preset), so the step excites no slow tail. At slow the fast mode's
+                      # undershoot still rang at cycle 40, and 66 cycles read 5.3 ps of drift
+PLAIN_CYCLES = 170    # the plain step from the lock voltage (LOOP_PLAIN_STEP=1, make loop-plain): its undershoot of
+                      # about 11 ps (tt) decays with about R*C1, and 170 edges leave under 2.5 ps of drift
+ICP_A = 375e-6        # the pump's current at ICP code 2, for the preset
 
 
 # ngspice log lines that void a run even where it exits 0
@@ -479,7 +483,7 @@ def chain_delay(path, trel=CHAIN_TREL, fnom=FNOM):
     return delay
 
 
-def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop, stage_delay, start=START_PS):
+def settle_deck(cb, fit, v0, latency, ref_delay, vrest, tstop, stage_delay, start=START_PS, preset=0.0):
     f0, k1, k2, vfit = fit
     tdel, trel, tsw, tshift = timing(ref_delay, latency, start)
     text = head("loop B: settling run, pll_front on transistors, behavioural oscillator and dividers")
@@ -495,7 +499,7 @@ xosc vctrl divb vdd 0 vcodiv_behav f0={f0} k1={k1} k2={k2} v0={vfit} fnom={FNOM}
 {DIV_STAGE}* the oscillator's bias input, as the vco cell loads it: a diode-connected NMOS
 xmb ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.26u
 xmo ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.26u
-.ic v(vctrl)={v0} v(xfront.xlpf.{LPF_C1_NODE})={v0}
+.ic v(vctrl)={v0 - preset} v(xfront.xlpf.{LPF_C1_NODE})={v0 - preset}
 """
     text += reference_corners(tdel, tsw, tshift, tstop)
     vectors = ["v(refck)", "v(div)", "v(up)", "v(dn)", "v(vctrl)", f"v(xfront.xlpf.{LPF_C1_NODE})", "v(vdd)"]
@@ -513,14 +517,27 @@ def check_preset(value, preset, tol=2e-3):
                          "lost the initial conditions")
 
 
+def settle_cycles():
+    """The settling run's reference edges: SETTLE_CYCLES from the fast-mode start, PLAIN_CYCLES for the plain step."""
+    return PLAIN_CYCLES if plain_step() else SETTLE_CYCLES
+
+
+def plain_step():
+    """True where LOOP_PLAIN_STEP=1 asks for the plain step from the lock voltage."""
+    text = os.environ.get("LOOP_PLAIN_STEP", "0")
+    if text not in ("0", "1"):
+        raise BenchError(f"LOOP_PLAIN_STEP must be 0 or 1, not {text!r}")
+    return text == "1"
+
+
 def settle_stop():
-    """The settling run's end: SETTLE_CYCLES reference edges from edge 4 (the first after the release), and half a
+    """The settling run's end: settle_cycles() reference edges from edge 4 (the first after the release), and half a
     period for the last DIV edge."""
-    return TDEL + (4 + SETTLE_CYCLES - 0.5) * TREF
+    return TDEL + (4 + settle_cycles() - 0.5) * TREF
 
 
 def settle_figures(path, trel, v0=None):
-    """lock_figures of the settling run (all SETTLE_CYCLES edges paired, the last 32 judged), with the end voltages."""
+    """lock_figures of the settling run (all settle_cycles() edges paired, the last 32 judged), with the end voltages."""
     wave = pllmeas.read_wrdata(path)
     t = wave["time"]
     if t[-1] < settle_stop() * (1 - 1e-6):
@@ -530,8 +547,8 @@ def settle_figures(path, trel, v0=None):
     ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
     div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
     fig = pllmeas.lock_figures(ref[ref > trel], div[div > trel], last=32)
-    if fig["paired"] != SETTLE_CYCLES:
-        raise BenchError(f"{fig['paired']} paired reference edges in the settling run where it has {SETTLE_CYCLES}")
+    if fig["paired"] != settle_cycles():
+        raise BenchError(f"{fig['paired']} paired reference edges in the settling run where it has {settle_cycles()}")
     fig["vctrl_end"] = float(wave["v(vctrl)"][-1])
     fig["c1_end"] = float(wave[f"v(xfront.xlpf.{LPF_C1_NODE.lower()})"][-1])
     return fig
@@ -614,12 +631,12 @@ def ten_figures(path, trel, vc1=None):
     return counts, dv, float(errors[0])
 
 
-def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay, start=START_PS):
+def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay, start=START_PS, preset=0.0):
     """B: the settling run and its figures."""
-    settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop(), stage_delay, start)
-    # the settling run of SETTLE_CYCLES took 585 CPU-seconds at tt (53,000 points; 621 at the former 12 ps cap)
-    settle_path = run_deck(folder, "settle", settle, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0))
-    return settle_figures(settle_path, trel=timing(ref_delay, latency, start)[1], v0=v0)
+    settle = settle_deck(cb, fit, v0, latency, ref_delay, vrest, settle_stop(), stage_delay, start, preset)
+    # about 330 time points a reference period at about 28 ms each (tt, 532 transistors)
+    settle_path = run_deck(folder, "settle", settle, preset=(f"v(xfront.xlpf.{LPF_C1_NODE})", v0 - preset))
+    return settle_figures(settle_path, trel=timing(ref_delay, latency, start)[1], v0=v0 - preset)
 
 
 def ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_path, trel_c):
@@ -645,11 +662,30 @@ def model_lane(folder, vdd):
     return binary, os.path.join(char_folder, "model.params")
 
 
-def model_step(binary, params, start_ps, cycles):
-    """D's second part: the model's step scenario from the settling run's start error; its PFD errors with the pump
-    on, one a reference edge from the first after the release."""
+def read_params(path):
+    """The model's parameter file (model/loopcalc.py reads it)."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loopcalc
+    return loopcalc.read_params(path)
+
+
+def settle_preset(start_s, params, v0, vdd, r_ohm, c1_f, c2_f, kvco):
+    """(the fast-mode preset, the pump's zero at v0) for a start of start_s. The loop settles at the pump's zero
+    (the error of no net charge, interpolated at v0 between VLO, VMID and VHI), so the step it works off runs from
+    the start to that zero, at the pump's charge per ps on that side of it."""
+    zeros = [params[key] for key in ("cp_zero_vlo_s", "cp_zero_vmid_s", "cp_zero_vhi_s")]
+    zero = float(np.interp(v0, [0.35 * vdd, 0.5 * vdd, 0.65 * vdd], zeros))
+    step = start_s - zero
+    gain = params["cp_iup_a"] if step > 0 else params["cp_idn_a"]
+    return pllmeas.fast_mode_preset(step, gain, r_ohm, c1_f, c2_f, kvco, TREF, FNOM), zero
+
+
+def model_step(binary, params, start_ps, cycles, preset_mv):
+    """D's second part: the model's step scenario from the settling run's start error and preset; its PFD errors
+    with the pump on, one a reference edge from the first after the release."""
     import runmodel
-    result = runmodel.run(binary, params, "step", start_ps=start_ps, cycles=cycles, icp=4 * ICP[0] + 2 * ICP[1] + ICP[2])
+    result = runmodel.run(binary, params, "step", start_ps=start_ps, cycles=cycles,
+                          icp=4 * ICP[0] + 2 * ICP[1] + ICP[2], preset_mv=preset_mv)
     edges = result["edges"]
     return edges["err"][edges["closed"] == 1]
 
@@ -695,41 +731,48 @@ def main():
         chain_future = pool.submit(run_deck, folder, "divchain", chain_deck(vdd))
         cb, fit, v0, latency, points = fit_oscillator(folder, vdd, pool)
         ref_delay, vrest = refbuf_settled(ref_future.result())
-        r_ohm, c1_f, _ = lpf_from(lpf_future.result())
-        # C starts in lock from A's fit (C1 = VCTRL = V0, not B's end, which still carries the settling's slow
-        # tail), so it needs only its probe; the lag and lead runs wait for it, D's characterisation for the lag run
+        r_ohm, c1_f, c2_f = lpf_from(lpf_future.result())
+        kvco = fit[1] + 2 * fit[2] * (v0 - fit[3])
+        # C starts in lock from A's fit (C1 = VCTRL = V0), so it needs only its probe; the lag and lead runs wait
+        # for it. D's characterisation comes before B, whose preset takes the pump's zero and gain from it
         probe, trel_c = ten_deck("ten_probe", cb, v0, v0, latency, ref_delay, vrest, 0.0,
                                  tstop=timing(ref_delay, latency, 0.0, TEN_RELEASE_EDGE)[1] + TREF + latency + 0.6e-9)
         probe_future = pool.submit(run_deck, folder, "ten_probe", probe,
                                    preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0))
         stage_delay = chain_delay(chain_future.result())
-        settle_future = pool.submit(settle_run, folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay,
-                                    start)
 
         def ten(label, start_ps):
             return ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_future.result(), trel_c)
 
-        def lag_then_model():
-            lag = ten("lag", SIGN_PS)
+        def model_then_settle():
+            built, failure, zero = None, None, 0.0
             try:
-                return lag, model_lane(folder, vdd), None
+                built = model_lane(folder, vdd)
             except Exception as error:       # CharError, ModelError: D fails alone (below)
                 if type(error).__name__ not in ("CharError", "ModelError", "MeasureError"):
                     raise
-                return lag, None, error
+                failure = error
+            if plain_step():
+                preset = 0.0
+            elif built is None:
+                # no pump figures: the preset from the code's current and a zero at no error
+                preset = pllmeas.fast_mode_preset(start * 1e-12, ICP_A, r_ohm, c1_f, c2_f, kvco, TREF, FNOM)
+            else:
+                preset, zero = settle_preset(start * 1e-12, read_params(built[1]), v0, vdd, r_ohm, c1_f, c2_f, kvco)
+            fig = settle_run(folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay, start, preset)
+            return fig, built, failure, preset, zero
 
-        second = pool.submit(lag_then_model)
+        first = pool.submit(model_then_settle)
+        lag_future = pool.submit(ten, "lag", SIGN_PS)
         lead_future = pool.submit(ten, "lead", -SIGN_PS)
-        settle_fig = settle_future.result()
-        lead = lead_future.result()
-        lag, built, model_failure = second.result()
-        results = {"lag": lag, "lead": lead}
+        settle_fig, built, model_failure, preset, zero = first.result()
+        results = {"lag": lag_future.result(), "lead": lead_future.result()}
         # the model's failure leaves agreement_pct unprinted (its row then has no value and fails) and the
         # transistor figures standing; a failed transistor run fails the whole bench
         model_errors = None
         try:
             if built is not None:
-                model_errors = model_step(*built, settle_fig["errors"][0] * 1e12, SETTLE_CYCLES)
+                model_errors = model_step(*built, settle_fig["errors"][0] * 1e12, settle_cycles(), preset * 1e3)
                 agreement = pllmeas.agreement_pct(settle_fig["errors"], model_errors)
                 model_mean, model_diff = model_static(settle_fig["errors"], model_errors)
         except Exception as error:       # CharError, ModelError and the model's measures
@@ -756,6 +799,8 @@ def main():
         pllmeas.figure("band_code", cb),
         pllmeas.figure("kvco_mhz_per_v", fit[1] / 1e6),
         pllmeas.figure("vctrl_5ghz_v", v0),
+        pllmeas.figure("settle_preset_mv", preset * 1e3),
+        pllmeas.figure("settle_zero_ps", zero * 1e12),
         pllmeas.figure("vctrl_settled_v", settle_fig["vctrl_end"]),
         pllmeas.figure("c1_settled_v", settle_fig["c1_end"]),
         pllmeas.figure("divider_latency_ps", latency * 1e12),
@@ -771,7 +816,7 @@ def main():
             pllmeas.figure("model_error_diff_ps", model_diff * 1e12),
             pllmeas.figure("model_start_error_ps", model_errors[0] * 1e12),
             pllmeas.figure("model_settle_error_ps",
-                           np.max(np.abs(model_errors[SETTLE_CYCLES - 32:SETTLE_CYCLES])) * 1e12),
+                           np.max(np.abs(model_errors[settle_cycles() - 32:settle_cycles()])) * 1e12),
         ]
     else:
         print(f"loop: no agreement_pct: the model failed: {model_failure}", file=sys.stderr)

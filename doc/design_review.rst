@@ -208,7 +208,8 @@ its key in ``signoff/pending`` where one exists.
      - lock_tt's start excites the slow mode, so 60 cycles cannot settle
      - At cycle 60 the error was still moving, with a drift of 17.9 ps against 5 ps.
      - medium
-     - Planned: a start on the fast mode, with C1 about 16 mV low, a start of about 110 ps and 66 cycles.
+     - Planned: a start on the fast mode, with C1 about 16 mV low, a start of about 110 ps and 66 cycles. The
+       preset (pllmeas.fast_mode_preset) is built and runs in bench loop's settling run.
      - lock_tt_drift (pending lock_tt_drift, which waits for ci_time)
    * - T18
      - The divider path fails at a legal corner
@@ -318,8 +319,9 @@ its key in ``signoff/pending`` where one exists.
      - The loop bench costs three lock_tt runs
      - Its ten-cycle runs took 118 000 time points over three corners against lock_tt's 103 500.
      - low
-     - Planned: one ten-cycle run a corner with both signs, and the settling run from lock_tt's fast-mode start.
-     - lock_count, lock_sign (pending ci_time)
+     - The settling run starts on the fast mode (80 cycles), its preset from the pump's zero and gain measured in
+       the same bench; the plain 170-cycle step is make loop-plain. The ten-cycle runs stay two a corner.
+     - lock_settle_drift, model_agreement, lock_count, lock_sign (pending ci_time)
    * - T35
      - div2 departs from the specification's TSPC divider
      - A TSPC stage divides at 6 GHz at ss/125 °C only with clock edges of about 15 ps.

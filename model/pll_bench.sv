@@ -10,10 +10,10 @@
 //                         reference moves by -div_offset_s once the dividers are released with the pump on).
 //                         Prints relock_us.
 //   +scenario=step        no logic (+nologic): codes preset at the band of 5.000 GHz (FB mid-code, ICP +icp=2),
-//                         C1 and VCTRL preset at the tank equation's 5.000 GHz point, DIVRST released 100 ps
-//                         after a REFCK edge and the reference moved so that the first DIV edge lags its
-//                         reference edge by +start_ps (120; negative: DIV leads); runs +cycles (90) reference
-//                         cycles.
+//                         C1 and VCTRL preset +preset_mv (0) below the tank equation's 5.000 GHz point, DIVRST
+//                         released 100 ps after a REFCK edge and the reference moved so that the first DIV edge
+//                         lags its reference edge by +start_ps (120; negative: DIV leads); runs +cycles (90)
+//                         reference cycles.
 //   +scenario=unit        (+nologic) checks of the blocks against independent answers: the filter's exact step
 //                         against Runge-Kutta, the charge of known UP and DN pulses, the first DIV edge at a fixed
 //                         and at a ramping VCTRL against a trapezoid integration, the rail against a clamped
@@ -266,11 +266,12 @@ module pll_bench;
   endtask
 
   task automatic scenario_step();
-    real start_ps = 120.0, v0, best = 1e30, t_rel, t_div1, t_ref_k, t_goal, shift;
+    real start_ps = 120.0, preset_mv = 0.0, v0, best = 1e30, t_rel, t_div1, t_ref_k, t_goal, shift;
     int  ncyc = 90, icp_code = 2, cb0 = -1, k;
     real e_tail[$];
     real mean = 0.0, worst = 0.0, sx = 0, sy = 0, sxx = 0, sxy = 0, slope;
     void'($value$plusargs("start_ps=%f", start_ps));
+    void'($value$plusargs("preset_mv=%f", preset_mv));
     void'($value$plusargs("cycles=%d", ncyc));
     void'($value$plusargs("icp=%d", icp_code));
     if (!dut.nologic) fail("the step scenario needs +nologic (codes from the preset path)");
@@ -289,7 +290,8 @@ module pll_bench;
     // wait for the bias and the oscillator's start, then preset C1 and VCTRL
     wait (dut.bias_ok);
     cycles(int'($ceil(vco_start_s / tref_s)) + 2);
-    dut.u_lpf.preset(v0, v0);
+    // C1 and VCTRL below the lock voltage by the fast-mode preset, as the settling run starts
+    dut.u_lpf.preset(v0 - preset_mv * 1e-3, v0 - preset_mv * 1e-3);
     cycles(2);
     // release 100 ps after a REFCK edge; the first DIV edge comes div_first_cycles later plus the latency
     @(posedge dut.refck);
@@ -297,7 +299,8 @@ module pll_bench;
     #100;
     dut.np_divrst = 0;
     t_rel = now_s();
-    t_div1 = t_rel + div_first_cycles / F_TARGET + div_latency_s;
+    // the oscillator runs at the preset's frequency until the first DIV edge
+    t_div1 = t_rel + div_first_cycles / f_tank(5'(cb0), 7'b0000111, v0 - preset_mv * 1e-3) + div_latency_s;
     // move the reference so that its edge nearest the first DIV edge comes start_ps before it
     k = int'($floor((t_div1 - start_ps * 1e-12 - t_ref_k) / tref_s + 0.5));
     if (k < 1) k = 1;

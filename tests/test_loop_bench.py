@@ -433,3 +433,38 @@ def test_start_ps_default_set_and_refused(monkeypatch):
         monkeypatch.setenv("LOOP_START_PS", text)
         with pytest.raises(loop.BenchError):
             loop.start_ps()
+
+
+def test_plain_step_and_settle_cycles(monkeypatch):
+    monkeypatch.delenv("LOOP_PLAIN_STEP", raising=False)
+    assert not loop.plain_step() and loop.settle_cycles() == loop.SETTLE_CYCLES
+    monkeypatch.setenv("LOOP_PLAIN_STEP", "1")
+    assert loop.plain_step() and loop.settle_cycles() == loop.PLAIN_CYCLES
+    assert loop.settle_stop() == pytest.approx(loop.TDEL + (4 + loop.PLAIN_CYCLES - 0.5) * loop.TREF)
+    monkeypatch.setenv("LOOP_PLAIN_STEP", "yes")
+    with pytest.raises(loop.BenchError):
+        loop.plain_step()
+
+
+def test_settle_deck_starts_below_the_lock_voltage_by_the_preset(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = loop.settle_deck(14, (5.0e9, 76e6, 0.0, 0.6), 0.585, -440e-12, 268e-12, 0.61, loop.settle_stop(), 45e-12,
+                            preset=0.016)
+    assert f".ic v(vctrl)={0.585 - 0.016} v(xfront.xlpf.{loop.LPF_C1_NODE})={0.585 - 0.016}\n" in deck
+
+
+def test_settle_preset_takes_the_pump_zero_and_the_gain_of_its_side():
+    params = {"cp_zero_vlo_s": -10e-12, "cp_zero_vmid_s": -6e-12, "cp_zero_vhi_s": 2e-12,
+              "cp_iup_a": 480e-6, "cp_idn_a": 380e-6}
+    filt = (18e3, 30e-12, 0.9e-12, 77e6)
+    # VCTRL halfway from VLO to VMID at 1.2 V: the zero lies halfway, -8 ps
+    preset, zero = loop.settle_preset(120e-12, params, 0.51, 1.2, *filt)
+    assert zero == pytest.approx(-8e-12)
+    assert preset == pytest.approx(loop.pllmeas.fast_mode_preset(128e-12, 480e-6, *filt[:3], 77e6, loop.TREF, loop.FNOM))
+    # DIV leading: the step runs the other way at DN's gain
+    preset, zero = loop.settle_preset(-120e-12, params, 0.6, 1.2, *filt)
+    assert zero == pytest.approx(-6e-12)
+    assert preset == pytest.approx(loop.pllmeas.fast_mode_preset(-114e-12, 380e-6, *filt[:3], 77e6, loop.TREF, loop.FNOM))
+    with pytest.raises(KeyError):
+        loop.settle_preset(120e-12, {"cp_iup_a": 480e-6}, 0.6, 1.2, *filt)

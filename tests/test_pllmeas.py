@@ -379,3 +379,46 @@ def test_time_average_weights_by_time():
     assert pllmeas.time_average(t, v, 0, 10e-9) == pytest.approx(0.1, abs=0.01)
     with pytest.raises(MeasureError):
         pllmeas.time_average(t, v, 0, 11e-9)
+
+
+LOOP_VALUES = (375e-6, 20e3, 32e-12, 2.5e-12, 65e6, 6.4e-9, 5e9)   # Icp, R, C1, C2, Kvco, Tref, fnom
+
+
+def test_sampled_loop_slow_oscillator_lags_by_its_phase():
+    # a 1 mV preset below lock with the pump all but off: DIV lags more each period by Tref Kvco 1 mV / fnom
+    values = (1e-15,) + LOOP_VALUES[1:]
+    errors, _, _ = pllmeas.sampled_loop(0.0, 1e-3, 3, *values)
+    step = 6.4e-9 * 65e6 * 1e-3 / 5e9
+    assert errors[1] == pytest.approx(step, rel=1e-3)
+    assert errors[2] == pytest.approx(2 * step, rel=1e-3)
+
+
+def test_sampled_loop_shares_the_pump_charge_over_both_capacitors():
+    # the oscillator all but deaf and R at 20 ohm: one edge's charge ends on C1 and C2 alike after a period
+    values = (375e-6, 20.0) + LOOP_VALUES[2:4] + (1e-3,) + LOOP_VALUES[5:]
+    _, vc1, vctrl = pllmeas.sampled_loop(100e-12, 0.0, 1, *values)
+    share = 375e-6 * 100e-12 / (32e-12 + 2.5e-12)
+    assert vc1 == pytest.approx(share, rel=1e-3)
+    assert vctrl == pytest.approx(share, rel=1e-3)
+
+
+def test_fast_mode_preset_removes_the_slow_tail_for_either_sign():
+    for start in (120e-12, -90e-12):
+        preset = pllmeas.fast_mode_preset(start, *LOOP_VALUES)
+        assert preset * start > 0
+        plain, _, _ = pllmeas.sampled_loop(start, 0.0, 170, *LOOP_VALUES)
+        fast, _, _ = pllmeas.sampled_loop(start, preset, 170, *LOOP_VALUES)
+        assert np.max(np.abs(plain[100:])) > 0.015 * abs(start)
+        assert np.max(np.abs(fast[100:])) < 0.001 * abs(start)
+    # a larger step needs the larger preset, in proportion
+    assert pllmeas.fast_mode_preset(120e-12, *LOOP_VALUES) == pytest.approx(
+        2 * pllmeas.fast_mode_preset(60e-12, *LOOP_VALUES), rel=1e-9)
+
+
+def test_sampled_loop_refuses_bad_values():
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.sampled_loop(1e-12, 0.0, 10, 375e-6, 0.0, 32e-12, 2.5e-12, 65e6, 6.4e-9, 5e9)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.fast_mode_preset(1e-12, 375e-6, 20e3, 32e-12, 2.5e-12, 65e12, 6.4e-9, 5e9)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.fast_mode_preset(1e-12, 375e-6, 20e3, float("nan"), 2.5e-12, 65e6, 6.4e-9, 5e9)

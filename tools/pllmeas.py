@@ -202,6 +202,71 @@ def drift(ref_times, errors, r_ohm, c1_f, last=32):
     return abs(lsq_slope(ref_times[-last:], errors[-last:])) * r_ohm * c1_f
 
 
+def _expm(a):
+    """Matrix exponential of a small matrix: a Taylor series after scaling, then squaring."""
+    a = np.asarray(a, dtype=float)
+    norm = float(np.max(np.sum(np.abs(a), axis=1)))
+    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
+    scaled = a / 2.0 ** squarings
+    term = np.eye(len(a))
+    total = np.eye(len(a))
+    for k in range(1, 24):
+        term = term @ scaled / k
+        total = total + term
+    for _ in range(squarings):
+        total = total @ total
+    return total
+
+
+def sampled_loop_matrix(icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, tref, fnom):
+    """The linear loop sampled at each reference edge, as the matrix that takes (VCTRL, C1, error) at one edge to the
+    next. The edge's error e (DIV lagging positive) puts the charge icp * e on C2 at once; the filter (C2 at VCTRL, R
+    in series with C1) and the oscillator's phase then run exactly for a period, and the next error is
+    e - kvco * integral(VCTRL) / fnom. Voltages are deviations from the lock voltage."""
+    values = (icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, tref, fnom)
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise MeasureError(f"the sampled loop needs positive values: {values}")
+    a = np.array([[-1 / (r_ohm * c2_f), 1 / (r_ohm * c2_f), 0.0],
+                  [1 / (r_ohm * c1_f), -1 / (r_ohm * c1_f), 0.0],
+                  [1.0, 0.0, 0.0]])
+    step = _expm(a * tref)
+    pump = np.array([[1.0, 0.0, icp_a / c2_f], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0]])
+    period = np.array([[step[0, 0], step[0, 1], 0.0], [step[1, 0], step[1, 1], 0.0],
+                       [-kvco_hz_v / fnom * step[2, 0], -kvco_hz_v / fnom * step[2, 1], 1.0]])
+    cycle = period @ pump
+    if np.max(np.abs(np.linalg.eigvals(cycle))) >= 1.0:
+        raise MeasureError("the sampled loop is not stable with these values")
+    return cycle
+
+
+def sampled_loop(start_s, preset_v, cycles, *values):
+    """PFD errors of the sampled loop (sampled_loop_matrix(*values)) from a start error and C1 and VCTRL preset_v
+    below the lock voltage, with C1's and VCTRL's deviations at the end."""
+    cycle = sampled_loop_matrix(*values)
+    state = np.array([-preset_v, -preset_v, start_s])
+    errors = []
+    for _ in range(int(cycles)):
+        errors.append(state[2])
+        state = cycle @ state
+    return np.array(errors), float(state[1]), float(state[0])
+
+
+def fast_mode_preset(start_s, *values):
+    """How far below the lock voltage C1 and VCTRL start so that a step of start_s excites none of the loop's slow
+    mode. A step from the lock voltage leaves C1 holding the charge of its own correction, which the loop then
+    removes through an undershoot that decays with about R C1. The slow mode is the sampled loop's real eigenvalue
+    nearest 1; the preset makes the start's component along it zero."""
+    cycle = sampled_loop_matrix(*values)
+    roots, vectors = np.linalg.eig(cycle.T)
+    slow = int(np.argmin(np.abs(roots - 1.0)))
+    if abs(roots[slow].imag) > 0 or not 0 < roots[slow].real < 1:
+        raise MeasureError(f"the sampled loop has no real slow mode: {roots}")
+    left = vectors[:, slow].real
+    if left[0] + left[1] == 0:
+        raise MeasureError("the preset cannot reach the slow mode")
+    return float(left[2] * start_s / (left[0] + left[1]))
+
+
 def sample_at(t, v, times):
     """Values of the waveform v(t) at the given times, by linear interpolation; a time outside the run fails."""
     t, v = _check_wave(t, v)

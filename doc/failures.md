@@ -130,6 +130,14 @@ showed them; all are schematic runs (no layout exists yet).
   settling run's mean at slow moved from −11.5 to −20.0 ps and the model's difference to +5.2 ps, so the stage was not
   the whole cause (see the pending row model_static_error).
 
+- **The settling run cost 27 CPU-minutes a corner.** Its 170 cycles from the lock voltage took about 57,900
+  time points at about 28 ms each. Fix: C1 and VCTRL start below the lock voltage by the fast-mode preset, so the
+  step excites no slow tail, and 80 cycles settle. A first cut took the preset for the planned 120 ps step at the
+  code's 375 µA and left 5.8 ps of drift at slow, because the loop settles at the pump's zero (−14.2 ps there, so
+  the step it works off is 136 ps) and the pump gives about 490 µA a ps on that side. The preset now takes the zero
+  and the gain from the model's characterisation in the same bench, which runs before the settling run. With 66
+  cycles the fast mode's undershoot still rang in the judged window at slow (5.3 ps of drift), so the run has 80.
+
 ## Oscillator (vco, coil)
 
 - **First sizing ran at 10 GHz.** The tank's capacitance was only 0.25 pF. Fix: a fixed 0.61 pF MIM across the
