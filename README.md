@@ -52,22 +52,30 @@ bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs 
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 70; 0 | – | – | RTL, logic, logic_reset | met |
 | integrated jitter; logic flow; bring-up | see specification | | | | noise, flow, bringup | not built (pending) |
 
-The phase path was repaired after that run. A CI run of its first commit on a clean clone of this machine
-(2026-12-24, 3752 s for the rows) ended **SIGNOFF FAIL**: lock_tt's lock run and bench loop's runs passed their
-time-outs while 20 loop-edge samples of the static-error bench ran beside them, so the static rows went back to the
-kit-buffer deck (pending pfd_cp_loop_edges). Its figures for the phase path, all **schematic** with the loop's own
-edges:
+The phase path, the lock detector and the settling run were reworked after that run. CI's run of commit 41f82dc
+on a clean clone of this machine (2026-12-24, `bash .ci/run` with an empty HOME) ended `signoff run` with
+**SIGNOFF OPEN** (97 of 115 items met, every other item on the pending list). `doc/results.md` lists every row at
+each corner from that run. The rows this work moved, all **schematic** (the model rows: **model**):
 
-| row | limit | tt | slow | fast | bench | status in that run |
+| row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| static phase error, worst of VLO / VMID / VHI | ±30 ps | −9.4 ps | −16.0 ps | −6.5 ps | pfd_cp (now pfd_margin) | met |
-| static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −40.2…+17.1 ps | – | – | pfd_cp | **missed** (pending) |
-| lock detector's window, DIV lagging / leading | 35–50 ps | 42.6 / 40.6 | 43.9 / 46.4 | 39.9 / 37.4 | pfd_margin | met |
-| lock detector's margin at the settled point | ≥ 18 ps | 31.2 ps | 30.4 ps | 31.0 ps | pfd_margin | met |
+| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 8.6 / 122.3 / 0.65 | 18.0 / 122.5 / 0.00 | 5.8 / 122.8 / 0.22 | loop | met |
+| settling run: mean error (the loop's static error) | ±30 ps | −8.3 ps | −17.7 ps | −5.6 ps | loop | met |
+| model against the settling run | ≤ 20 % | 10.3 % | 16.0 % | 10.6 % | loop | met |
+| model's settled error less the settling run's | ±5 ps | +2.1 ps | +5.6 ps | +3.1 ps | loop | **missed** at slow (pending) |
+| static phase error with the loop's edges, worst of VLO / VMID / VHI | ±30 ps | −8.3 ps | −14.6 ps | −4.3 ps | pfd_margin | – (judged on pfd_cp) |
+| lock detector's window, DIV lagging / leading | 35–50 ps | 45.7 / 43.7 | 47.0 / 48.1 | 40.2 / 39.7 | pfd_margin | met |
+| lock detector's margin at the settled point | ≥ 18 ps | 35.5 ps | 33.5 ps | 35.4 ps | pfd_margin | met |
+| whole loop: worst error / start / INWIN / power | ≤ 50 ps / ≥ 100 ps / 32 / ≤ 30 mW | 21.0 / 118.8 / 32 / 18.49 | – | – | lock_tt | met |
+| whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 17.2 ps | – | – | lock_tt | **missed** (pending) |
 
-The model's settled error against the settling run (row model_static_error, ±5 ps) was not measured in that run;
-development runs of bench loop gave −2.3 / −5.8 / +2.4 ps (tt / slow / fast, pending at slow) with the model's
-agreement 12.1 / 13.9 / 9.1 %.
+At the four crossing corners the detector's window is 36.1–48.9 ps on both sides (development runs of bench
+pfd_margin); its margin at ff_hot is 15.9 ps, because the static error reaches +21.5 ps at VHI there (pending
+crossing_lockdet). lock_tt from the same fast-mode preset as the settling run (110 ps start, 66 cycles) met every
+lock_tt row with 3.6 ps of drift in a development run, but its lock run took over 60 CPU-minutes, so CI keeps the
+plain start. CI took 4739 s (79 minutes) and 481 CPU-minutes of its children on 8 cores, against this release's 45 minutes
+and 250 CPU-minutes (pending ci_time). Development runs shared the machine for the first 20 minutes, and lock_tt's
+lock run alone took about 55 CPU-minutes.
 
 The oscillator and its load from the same run (schematic, block budgets of the architecture):
 
