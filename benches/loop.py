@@ -341,19 +341,24 @@ IKICK xosc.outn xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
         "%TSTOP%", f"{tstop}")
 
 
+def div_rises(path, after):
+    """(waveforms, time, the supply's level, DIV's rising edges after `after`) of one run's wrdata file."""
+    wave = pllmeas.read_wrdata(path)
+    t = wave["time"]
+    vdd = float(np.median(wave["v(vdd)"]))
+    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    return wave, t, vdd, div[div > after]
+
+
 def osc_figures(path, trel=OSC_TREL):
     """(frequency, divider latency) from one oscillator run: the frequency from the release on, which must come
     after the tank's amplitude has settled (pllmeas.settled_amplitude), since the latency counts 32 periods from it."""
-    wave = pllmeas.read_wrdata(path)
-    vdd = float(np.median(wave["v(vdd)"]))
-    t = wave["time"]
+    wave, t, vdd, div = div_rises(path, trel)
     t_settled, _ = pllmeas.settled_amplitude(t, wave["v(xosc.outp)"], wave["v(xosc.outn)"])
     if t_settled > trel:
         raise BenchError(f"{os.path.basename(path)}: the tank's amplitude settled at {t_settled * 1e9:.2f} ns, after "
                          f"the dividers' release at {trel * 1e9:.2f} ns")
     freq = pllmeas.frequency(t, wave["v(ckp)"], vdd / 2, t0=trel)
-    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    div = div[div > trel]
     if len(div) < 1:
         raise BenchError(f"{os.path.basename(path)}: DIV never rose after DIVRST was released")
     latency = div[0] - trel - 32.0 / freq
@@ -470,11 +475,7 @@ xpfd vdd 0 refck div up upb dn dnb rst pfd
 
 def chain_delay(path, trel=CHAIN_TREL, fnom=FNOM):
     """DIV's first rise after the behavioural count reached 32 (at trel + 32 / fnom), in seconds."""
-    wave = pllmeas.read_wrdata(path)
-    t = wave["time"]
-    vdd = float(np.median(wave["v(vdd)"]))
-    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    div = div[div > trel]
+    _, _, _, div = div_rises(path, trel)
     if len(div) < 1:
         raise BenchError(f"{os.path.basename(path)}: DIV never rose after the release")
     delay = float(div[0] - trel - 32 / fnom)
@@ -596,11 +597,7 @@ def probe_shift(path, trel, start_ps, tdel=None, edge=TEN_RELEASE_EDGE + 1):
     deterministic, so the ten-cycle runs that follow have the same first DIV edge.
     """
     tdel = TDEL if tdel is None else tdel
-    wave = pllmeas.read_wrdata(path)
-    t = wave["time"]
-    vdd = float(np.median(wave["v(vdd)"]))
-    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    div = div[div > trel]
+    wave, t, vdd, div = div_rises(path, trel)
     ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
     ref = ref[(ref > tdel) & (ref < trel)]
     if len(div) < 1 or len(ref) < 1:
@@ -614,11 +611,7 @@ def probe_shift(path, trel, start_ps, tdel=None, edge=TEN_RELEASE_EDGE + 1):
 
 def ten_figures(path, trel, vc1=None):
     """(VCO cycles between successive DIV edges, C1's voltage change over those ten cycles, first error)."""
-    wave = pllmeas.read_wrdata(path)
-    t = wave["time"]
-    vdd = float(np.median(wave["v(vdd)"]))
-    div = pllmeas.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    div = div[div > trel]
+    wave, t, vdd, div = div_rises(path, trel)
     if len(div) < 11:
         raise BenchError(f"{os.path.basename(path)}: {len(div)} DIV edges after release; ten cycles need 11")
     ckp = pllmeas.crossings(t, wave["v(ckp)"], vdd / 2, "rise")
@@ -673,8 +666,11 @@ def settle_preset(start_s, params, v0, vdd, r_ohm, c1_f, c2_f, kvco):
     """(the fast-mode preset, the pump's zero at v0) for a start of start_s. The loop settles at the pump's zero
     (the error of no net charge, interpolated at v0 between VLO, VMID and VHI), so the step it works off runs from
     the start to that zero, at the pump's charge per ps on that side of it."""
-    zeros = [params[key] for key in ("cp_zero_vlo_s", "cp_zero_vmid_s", "cp_zero_vhi_s")]
-    zero = float(np.interp(v0, [0.35 * vdd, 0.5 * vdd, 0.65 * vdd], zeros))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import characterise
+    presets = characterise.pfd_cp.PRESETS
+    zeros = [params[f"cp_zero_{name}_s"] for name, _ in presets]
+    zero = float(np.interp(v0, [share * vdd for _, share in presets], zeros))
     step = start_s - zero
     gain = params["cp_iup_a"] if step > 0 else params["cp_idn_a"]
     return pllmeas.fast_mode_preset(step, gain, r_ohm, c1_f, c2_f, kvco, TREF, FNOM), zero
