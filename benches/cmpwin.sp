@@ -60,7 +60,9 @@ XL10 nl10 brh vdd 0 sg13g2_inv_1
 XL11 nl11 arl vdd 0 sg13g2_inv_1
 XL12 nl12 brl vdd 0 sg13g2_inv_1
 .options method=trap
-.tran 1n 8u
+* max step 4 ns: the solver takes its own short steps at each CMPCK edge; between them only the ramps and the
+* filters' slow drift move
+.tran 1n 8u 0 4n
 .control
 run
 let vd = v(vdd)[0]

@@ -61,8 +61,9 @@ foreach fq 4.9e9 5.0e9 5.1e9
     let pw = 0.5/$fq - 2e-11
     let td = $ph/$fq
     alter @vck[pulse] = [ 0 $vsv $&td 2e-11 2e-11 $&pw $&per ]
-    * max step 4 ps: 50 steps a VCO cycle; the first DIV edge is due near 7.5 ns
-    tran 1p 9.8n 0 4p
+    * max step 5 ps: 40 steps a VCO cycle, within 0.1 ps of 4 ps on every first DIV edge; that edge is due near
+    * 7.5 ns (8.1 ns at slow)
+    tran 1p 8.6n 0 5p
     let trel = -1e3
     meas tran trel when v(rst)=$halfv fall=1 > /dev/null
     let trels = trel
@@ -76,7 +77,7 @@ foreach fq 4.9e9 5.0e9 5.1e9
     let dvpre = -1e3
     meas tran dvpre max v(div) from=0.2n to=$&trels > /dev/null
     let tend = time[length(time)-1]
-    if trel lt -999 or tcs lt -999 or tref lt -999 or tdv lt -999 or dvpre lt -999 or tend lt 9.79e-9
+    if trel lt -999 or tcs lt -999 or tref lt -999 or tdv lt -999 or dvpre lt -999 or tend lt 8.59e-9
       echo "error: a release or DIV edge is missing, or the run stopped early, at $fq Hz, phase $ph"
       set bad = 1
     else

@@ -13,30 +13,32 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   B. the settling run: pll_front (bias, refbuf, pfd, lockdet, cp, lpf, cmpwin on transistors) with the
      behavioural oscillator and dividers of spice/vcodiv_behav.spice fitted in A, behind the divider's own output
      stage (its delay, measured by a short run of the stage behind the behavioural divider, comes off the fitted
-     latency). C1 and VCTRL start below the fit's 5.000 GHz point by the fast-mode preset: the sampled linear loop
-     (R, C1 and C2 of the filter cell's AC run, A's Kvco, the pump's charge per ps and its zero from D's
+     latency). C1 and VCTRL start below the fit's 5.000 GHz point by the fast-mode preset: the sampled
+     linear loop (R, C1 and C2 of the filter cell's AC run, A's Kvco, the pump's charge per ps and its zero from D's
      characterisation) gives the charge that the step's own correction leaves on C1, so the step excites no slow
      tail. The reference edge is delayed so the first DIV edge lags by START_PS, for SETTLE_CYCLES reference cycles;
      its steps follow the truncation error, with time points at the reference's edges. Drift: |least-squares slope
      of the error over the last 32 cycles| x R x C1.
   C. ten reference cycles on transistors alone (pll_core), started in lock from A's fit (C1 = VCTRL at its
      5.000 GHz point). A short probe run finds the first DIV edge after the release (it depends on the oscillator's
-     phase then); the two runs that follow move the reference so that DIV lags by SIGN_PS, and then leads by
-     SIGN_PS, inside the lock window: the count of VCO cycles between successive DIV edges, and the sign of the
-     pump's net charge (C1's voltage change), which must oppose each imposed error.
+     phase then); one run follows that moves the reference so that DIV lags by SIGN_PS for five cycles, then stops,
+     reads its own last lag pair and moves the reference so that DIV leads by LEAD_PS for five more: the count of
+     VCO cycles between successive DIV edges, and for each half the sign of the pump's net charge (C1 dV(C1) +
+     C2 dV(VCTRL) between instants when the pump idles), which must oppose the half's error.
   D. the real-number model at the same corner: model/characterise.py measures the blocks (its own transistor runs,
      made here), the model is built (model/runmodel.py) and its step scenario runs from the settling run's start
      error and preset for as many cycles. agreement_pct is the largest difference between the model's and the
      settling run's PFD errors at the same reference edges, as a percentage of the settling run's start error;
      model_mean_error_ps the model's mean error over the settling run's judged window (the same 32 reference
      edges), and model_error_diff_ps that less the settling run's mean (settle_mean_error_ps).
-  Three lanes of one ngspice run each (A's second round runs its three points at once): D's characterisation,
-  then B; C's probe, then its lag run; C's lead run once the probe has ended. The bench runs below lock_tt's
+  Two lanes of one ngspice run each after A (whose second round runs its three points at once): D's
+  characterisation, then B; C's probe, then its run. The bench runs below lock_tt's
   priority. Where D fails (the characterisation, the model's build or run), agreement_pct is not printed, so its
   row has no value and fails, and the reason goes to standard error; B then takes its preset from the pump's
   current at code 2 and a zero at no error, and the transistor figures still stand. LOOP_PLAIN_STEP=1 runs the
   plain step from the 5.000 GHz point for PLAIN_CYCLES instead (make loop-plain).
-Prints: settle_error_ps settle_drift_ps start_error_ps settle_mean_error_ps (B), count sign_ok (C), agreement_pct
+Prints: settle_error_ps settle_drift_ps start_error_ps settle_mean_error_ps (B), count sign_ok q_lag_fc q_lead_fc (C),
+agreement_pct
 model_mean_error_ps model_error_diff_ps (D), and band, fit, preset, filter, latency, output stage and model figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """
@@ -60,6 +62,8 @@ TDEL = 1e-9           # the reference's first rising edge
 START_PS = 120.0      # start error of the settling run (DIV lagging), >= 100 ps as the row asks, as in lock_tt.
                       # LOOP_START_PS replaces it (make loop-lead: DIV leading, outside CI)
 SIGN_PS = 40.0        # imposed lead and lag of the ten-cycle runs, inside the +-50 ps of lock
+LEAD_PS = 35.0        # the lead half's first error: the lag half leaves VCTRL high, so the lead grows by about 4 ps
+                      # over the next cycles (to -48 ps at slow from -44); 5 ps less keeps the half inside +-50 ps
 MID_CODE = 15         # first guess of the 5.000 GHz band
 FB_MID = (0, 0, 0, 0, 1, 1, 1)   # FB6..FB0 at mid-code
 ICP = (0, 1, 0)       # ICP2..ICP0: code 2, 375 uA (the default)
@@ -561,16 +565,44 @@ TEN_RELEASE_EDGE = 1  # the ten-cycle runs release DIVRST after REFCK's edge 1, 
                       # three runs measured nothing (the tank starts from its kick and the dividers are held)
 
 
-def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, vrest, start_ps, tshift=None, tstop=None):
-    """A whole-loop run from trel's release; tshift, when given, replaces the planned move of the reference."""
+LEAD_EDGE = TEN_RELEASE_EDGE + 6   # the one ten-cycle run moves the reference again before this edge: five lag
+                                   # cycles, then five with DIV leading
+
+
+def lead_move_time():
+    """When the run stops to move the reference for the lead half: a quarter period before LEAD_EDGE, in its low
+    half (a move of up to a quarter period keeps it there)."""
+    return TDEL + (LEAD_EDGE - 0.25) * TREF
+
+
+def lead_control(lead_ps):
+    """The run stops at lead_move_time(), reads the last REFCK and DIV rises so far (the lag half's last pair) and
+    moves the reference so the next DIV edge leads by lead_ps, then resumes. A measure that fails leaves its
+    vector unset, and the move's line then fails the run."""
+    return (f"stop when time = {lead_move_time()}\n", f"""let half = 0.5*v(vdd)[0]
+meas tran ref_last when v(refck)=$&half rise=LAST
+meas tran div_last when v(div)=$&half rise=LAST
+let lag_last = div_last - ref_last
+let move_ns = (lag_last + {abs(lead_ps) * 1e-12}) * 1e9
+echo "lead move: last lag $&lag_last s, reference moved $&move_ns ns"
+alter vmove dc = $&move_ns
+resume
+""")
+
+
+def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, vrest, start_ps, tshift=None, tstop=None, lead_ps=None):
+    """A whole-loop run from trel's release; tshift, when given, replaces the planned move of the reference, and
+    lead_ps, when given, moves it again before LEAD_EDGE so DIV then leads by lead_ps."""
     tdel, trel, tsw, planned = timing(ref_delay, latency, start_ps, TEN_RELEASE_EDGE)
     if tshift is not None:
         tsw = move_time(tshift, TEN_RELEASE_EDGE + 1)
     else:
         tshift = planned
     if tstop is None:
-        tstop = trel + 11 * TREF + latency + 0.5e-9
-    text = head(f"loop C: ten reference cycles on transistors, start error {start_ps:+.0f} ps")
+        # the pump idles from about 0.5 ns after the last pair, where the lead half's charge is read
+        tstop = trel + 11 * TREF + latency + 1.0e-9
+    title = f"start error {start_ps:+.0f} ps" + (f", then {-abs(lead_ps):+.0f} ps" if lead_ps is not None else "")
+    text = head(f"loop C: ten reference cycles on transistors, {title}")
     text += stimuli_params(cb, tdel, trel, tsw, tshift, vrest)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
     text += f"""xpll vdd 0 refin ena porb lcb4 lcb3 lcb2 lcb1 lcb0 lfb6 lfb5 lfb4 lfb3 lfb2 lfb1 lfb0 licp2 licp1 licp0
@@ -584,8 +616,13 @@ xl9 yl9 cntck vddl 0 sg13g2_inv_1
 IKICK xpll.xosc.outn xpll.xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
 .ic v(vctrl)={vctrl} v(xpll.xfront.xlpf.{LPF_C1_NODE})={vc1}
 """
-    vectors = ["v(refck)", "v(div)", "v(ckp)", f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", "v(vdd)"]
-    return text + control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}"), trel
+    vectors = ["v(refck)", "v(div)", "v(ckp)", f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", "v(vctrl)", "v(vdd)"]
+    deck = control(name, vectors, "4p").replace("%TSTOP%", f"{tstop}")
+    if lead_ps is not None:
+        before, after = lead_control(lead_ps)
+        deck = deck.replace("tran 1p", before + "tran 1p", 1)
+        deck = deck.replace(f"wrdata {name}.txt", after + f"wrdata {name}.txt", 1)
+    return text + deck, trel
 
 
 def probe_shift(path, trel, start_ps, tdel=None, edge=TEN_RELEASE_EDGE + 1):
@@ -609,19 +646,32 @@ def probe_shift(path, trel, start_ps, tdel=None, edge=TEN_RELEASE_EDGE + 1):
     return float(div[0] - start_ps * 1e-12 - delay - (tdel + k * TREF))
 
 
-def ten_figures(path, trel, vc1=None):
-    """(VCO cycles between successive DIV edges, C1's voltage change over those ten cycles, first error)."""
+def ten_halves(path, trel, c1_f, c2_f, vc1=None):
+    """The one ten-cycle run's figures: (VCO cycles between successive DIV edges, the pump's net charge in the lag
+    half and in the lead half, the first error of each half).
+
+    The lag half runs from the first move (before DIV's first edge) to the second (lead_move_time()), the lead
+    half from there to the run's end; the pump idles at all three instants."""
     wave, t, vdd, div = div_rises(path, trel)
     if len(div) < 11:
         raise BenchError(f"{os.path.basename(path)}: {len(div)} DIV edges after release; ten cycles need 11")
     ckp = pllmeas.crossings(t, wave["v(ckp)"], vdd / 2, "rise")
     counts = pllmeas.counts_between(ckp, div[:11])
     ref = pllmeas.crossings(t, wave["v(refck)"], vdd / 2, "rise")
-    _, errors = pllmeas.pfd_errors(ref[ref > trel], div)
+    ref_times, errors = pllmeas.pfd_errors(ref[ref > trel], div[:11])
+    t_move = lead_move_time()
+    lag = errors[ref_times < t_move]
+    lead = errors[ref_times > t_move]
+    if len(lag) < 4 or len(lead) < 4:
+        raise BenchError(f"{os.path.basename(path)}: {len(lag)} lag and {len(lead)} lead pairs; the halves need 4 each")
     c1 = wave[f"v(xpll.xfront.xlpf.{LPF_C1_NODE.lower()})"]
     check_preset(c1[0], vc1)
-    dv = float(np.interp(div[10], t, c1) - np.interp(div[0], t, c1))
-    return counts, dv, float(errors[0])
+    t_start = div[0] - TREF / 2
+    if t_start <= trel:
+        raise BenchError(f"{os.path.basename(path)}: DIV's first edge comes less than half a period after release")
+    q_lag = pllmeas.net_charge(t, c1, wave["v(vctrl)"], c1_f, c2_f, t_start, t_move)
+    q_lead = pllmeas.net_charge(t, c1, wave["v(vctrl)"], c1_f, c2_f, t_move, t[-1])
+    return counts, q_lag, q_lead, float(lag[0]), float(lead[0])
 
 
 def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay, start=START_PS, preset=0.0):
@@ -632,12 +682,13 @@ def settle_run(folder, cb, fit, v0, latency, ref_delay, vrest, stage_delay, star
     return settle_figures(settle_path, trel=timing(ref_delay, latency, start)[1], v0=v0 - preset)
 
 
-def ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_path, trel_c):
-    """One ten-cycle run from C1 = VCTRL = v0, the reference moved from the probe so DIV lags by start_ps."""
-    shift = probe_shift(probe_path, trel_c, start_ps)
-    deck, trel_c = ten_deck(f"ten_{label}", cb, v0, v0, latency, ref_delay, vrest, start_ps, tshift=shift)
-    return ten_figures(run_deck(folder, f"ten_{label}", deck, preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0)),
-                       trel_c, v0)
+def ten_run(folder, cb, v0, latency, ref_delay, vrest, probe_path, trel_c, c1_f, c2_f):
+    """C: ten cycles from C1 = VCTRL = v0, the reference moved from the probe so DIV lags by SIGN_PS, then moved in
+    the run from its own last lag pair so DIV leads by LEAD_PS."""
+    shift = probe_shift(probe_path, trel_c, SIGN_PS)
+    deck, trel_c = ten_deck("ten", cb, v0, v0, latency, ref_delay, vrest, SIGN_PS, tshift=shift, lead_ps=LEAD_PS)
+    return ten_halves(run_deck(folder, "ten", deck, preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0)),
+                      trel_c, c1_f, c2_f, v0)
 
 
 def model_lane(folder, vdd):
@@ -737,8 +788,6 @@ def main():
                                    preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0))
         stage_delay = chain_delay(chain_future.result())
 
-        def ten(label, start_ps):
-            return ten_run(folder, label, start_ps, cb, v0, latency, ref_delay, vrest, probe_future.result(), trel_c)
 
         def model_then_settle():
             built, failure, zero = None, None, 0.0
@@ -759,10 +808,10 @@ def main():
             return fig, built, failure, preset, zero
 
         first = pool.submit(model_then_settle)
-        lag_future = pool.submit(ten, "lag", SIGN_PS)
-        lead_future = pool.submit(ten, "lead", -SIGN_PS)
+        ten_future = pool.submit(lambda: ten_run(folder, cb, v0, latency, ref_delay, vrest, probe_future.result(),
+                                                 trel_c, c1_f, c2_f))
         settle_fig, built, model_failure, preset, zero = first.result()
-        results = {"lag": lag_future.result(), "lead": lead_future.result()}
+        counts, q_lag, q_lead, first_lag, first_lead = ten_future.result()
         # the model's failure leaves agreement_pct unprinted (its row then has no value and fails) and the
         # transistor figures standing; a failed transistor run fails the whole bench
         model_errors = None
@@ -776,11 +825,12 @@ def main():
                 raise
             model_errors, model_failure = None, error
     settle_drift = pllmeas.drift(settle_fig["times"], settle_fig["errors"], r_ohm, c1_f, last=32)
-    counts = np.concatenate([results[label][0] for label in results])
     count = int(counts[np.argmax(np.abs(counts - 32))])
-    # DIV lagging (positive error): the oscillator is slow, so the pump must charge C1 up; leading: down. Each
-    # imposed error must also have come out with its sign, or the run shows nothing.
-    sign_ok = int(results["lag"][2] > 0 and results["lag"][1] > 0 and results["lead"][2] < 0 and results["lead"][1] < 0)
+    # DIV lagging (positive error): the oscillator is slow, so the pump must charge the filter up; leading: down.
+    # Each half must also have started with its sign, inside the lock window
+    lag_ok = 0 < first_lag <= 50e-12 and q_lag > 0
+    lead_ok = -50e-12 <= first_lead < 0 and q_lead < 0
+    sign_ok = int(lag_ok and lead_ok)
     lines = [
         pllmeas.figure("settle_error_ps", settle_fig["worst_error"] * 1e12),
         pllmeas.figure("settle_drift_ps", settle_drift * 1e12),
@@ -788,10 +838,10 @@ def main():
         pllmeas.figure("count", count),
         pllmeas.figure("sign_ok", sign_ok),
         pllmeas.figure("settle_mean_error_ps", settle_fig["mean_error"] * 1e12),
-        pllmeas.figure("dv_c1_lag_mv", results["lag"][1] * 1e3),
-        pllmeas.figure("dv_c1_lead_mv", results["lead"][1] * 1e3),
-        pllmeas.figure("ten_start_lag_ps", results["lag"][2] * 1e12),
-        pllmeas.figure("ten_start_lead_ps", results["lead"][2] * 1e12),
+        pllmeas.figure("q_lag_fc", q_lag * 1e15),
+        pllmeas.figure("q_lead_fc", q_lead * 1e15),
+        pllmeas.figure("ten_start_lag_ps", first_lag * 1e12),
+        pllmeas.figure("ten_start_lead_ps", first_lead * 1e12),
         pllmeas.figure("band_code", cb),
         pllmeas.figure("kvco_mhz_per_v", fit[1] / 1e6),
         pllmeas.figure("vctrl_5ghz_v", v0),

@@ -5,9 +5,10 @@ What it runs, at the corner that signoff sets (transistor cells: bias, pfd, lock
      buffer's input budget (30 fF a side), the fine bank at mid-code, VCTRL held by the bench. First at VMID at
      bands 15 and 16 (a first guess; their difference is the coarse step here), which gives the band of
      5.000 GHz; then at that band at VCTRL = V1 and V2, KVCO_DV either side of the 5.000 GHz point, which is first
-     taken as the bias cell's VMID and, when the interpolated point lies outside V1..V2, again around it; when it lies
-     outside the lock window, the same at the next band (at most GAIN_PAIRS pairs). Every frequency is
-     read only once the tank's amplitude has settled (tools/pllmeas.settled_amplitude), from then to the run's end.
+     placed from the first two runs (their band step and a typical gain, KVCO_GUESS) and, when the interpolated point
+     lies outside V1..V2, again around it; when it lies outside the lock window, the same at the next band, a band
+     step away through the pair's gain (at most GAIN_PAIRS pairs). Every frequency is read only once the tank's
+     amplitude has settled (tools/pllmeas.settled_amplitude), from then to the run's end.
      Kvco = (f2 - f1) / (V2 - V1); the control voltage of 5.000 GHz is interpolated between them and must lie in
      the lock window (the bias cell's VLO..VHI). A static offset beyond +-50 ps (not lock) fails.
   B. the oscillator's control input as the filter sees it: the vco cell at A's band, disabled (its tank resting at
@@ -48,20 +49,23 @@ GUESS_CB = 15          # first guess of the band of 5.000 GHz (mid-range)
 FB_MID = "0000111"     # fine bank FB6..FB0 at mid-code
 ICP = "010"            # pump code ICP2..ICP0: 2, 375 uA, the default
 KVCO_DV = 0.06         # the gain's two runs lie this far either side of the 5.000 GHz point (V)
-OSC_STOP = 9e-9        # oscillator runs: the tank grows from a 20 mV start and its amplitude is within 2 % of its
-                       # final value by about 2.1 ns at tt and 4.3 ns at slow; settled_amplitude needs 16 settled
-                       # cycles (3.4 ns at slow's 4.8 GHz), so this leaves about 22 at slow
+KVCO_GUESS = 75e6      # places the gain's first pair only (Hz/V); the gain is the pair's own
+OSC_STOP = 7e-9        # oscillator runs: the tank grows from a 20 mV start and its amplitude is within 2 % of its
+                       # final value by 1.8 ns at tt and 2.1 ns at slow (bands 3 to 24); settled_amplitude needs 16
+                       # settled cycles (3.4 ns at slow's 4.8 GHz), so this leaves about 23 at slow. Against runs of
+                       # 9 ns the frequency reads within 0.04 MHz
 OFFSET_PS = 10.0       # the two runs that find the static offset
 PAIR_CYCLES = 4        # reference cycles of the two runs at +-OFFSET_PS: their drift (C1's slope over the last 3
                        # cycles) only places the first secant run and scales its residual. Started from reset, the
                        # filter's R C2 settling (about 3 cycles) is still in that slope, 37 % low at tt, but alike at
                        # both offsets: the zero drift they give lies 0.1 ps from the one of runs of 20 cycles, and the
                        # low slope reads the residual larger, never smaller
-LOCK_CYCLES = 12       # reference cycles of each secant run: started from reset near the static offset, VCTRL's
+LOCK_CYCLES = 8        # reference cycles of each secant run: started from reset near the static offset, VCTRL's
                        # ripple per cycle is within 5 % of its settled value from the first cycle and within 0.3 %
-                       # from the sixth (tt, slow, fast), so the two DFT windows (cycles 0-6 and 6-12) agree within
-                       # about 1.3 % and the last gives the settled ripple; C1's ramp is straight from the start
-DFT_CYCLES = 6         # whole reference cycles of each ripple DFT
+                       # from the sixth (tt, slow, fast), so the two DFT windows (cycles 0-4 and 4-8) agree within
+                       # about 2 % and the last reads the ripple 0.3 % above a run of 12 cycles (tt); C1's ramp is
+                       # straight from the start
+DFT_CYCLES = 4         # whole reference cycles of each ripple DFT
 SETTLED_PCT = 5.0      # the last two DFT windows must agree this well (settled ripple)
 RESIDUAL_PS = 2.0      # the run at the static offset: its drift, as an offset, must be under this
 REFINE = 3             # secant runs at most towards the static offset
@@ -178,7 +182,10 @@ def oscillator(folder, vdd, pool):
         raise BenchError(f"band {GUESS_CB + 1} is not below band {GUESS_CB}: {f_a:.5e} Hz, {f_b:.5e} Hz")
     cb = int(min(31, max(0, GUESS_CB + round((f_a - FNOM) / step))))
     runs = [(vmid_guess, f_a, amp_a), (vmid_guess, f_b, amp_b)]
-    centre, seen = vmid, set()
+    # the band's frequency at the guess, from the band step, brought to 5.000 GHz by a typical gain; a pair that does
+    # not bracket the point is placed again from its own gain
+    f_guess = f_a - (cb - GUESS_CB) * step
+    centre, seen = min(vhi, max(vlo, vmid_guess - (f_guess - FNOM) / KVCO_GUESS)), set()
     for attempt in range(GAIN_PAIRS):
         volts = (centre - KVCO_DV, centre + KVCO_DV)
         futures = [pool.submit(osc_run, folder, f"osc_cb{cb}_{attempt}{k}", cb, v) for k, v in enumerate(volts)]
@@ -189,12 +196,13 @@ def oscillator(folder, vdd, pool):
         seen.add(cb)
         if not vlo <= v0 <= vhi:
             # 5 GHz lies outside this band's lock window: the next band (a larger code is slower), as the logic's
-            # settling step does
-            cb = cb + 1 if v0 < vlo else cb - 1
+            # settling step does, its pair placed a band step away through this pair's gain
+            slower = v0 < vlo
+            cb = cb + 1 if slower else cb - 1
             if cb in seen or not 0 <= cb <= 31:
                 raise BenchError(f"no band reaches 5 GHz inside the lock window {vlo:.3f}..{vhi:.3f} V "
                                  f"(last: {v0:.3f} V)")
-            centre = vmid
+            centre = min(vhi, max(vlo, v0 + (step if slower else -step) / kvco))
         elif volts[0] - 0.02 <= v0 <= volts[1] + 0.02:
             break
         else:

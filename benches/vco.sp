@@ -38,9 +38,7 @@ XL outp outn ct 0 coil
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f
 
-.options method=trap
-* max step 4 ps: 1/50 of a 5 GHz cycle
-.tran 4p 32n 0 4p
+.options method=trap klu
 .csparam vddc={vdd}
 
 .control
@@ -111,7 +109,14 @@ alter @veni[pulse] = [ 0 $&vddc 2n 50p 50p 1 2 ]
 * TRANSIENT RUNS
 * k = 0..6 at CB 15: VCTRL 0.3 V, 0.35 vdd (VLO), 0.425, 0.5 (VMID), 0.575, 0.65 vdd (VHI), vdd - 0.3 V;
 * k = 7, 8: CB 0 and CB 31 at VCTRL 0.3 V, for their start-up times
+* each frequency kept as whole MHz and the rest in Hz: a string holds six digits, and 10 kHz steps moved the Kvco
+* spread by tenths of a %
 foreach k 0 1 2 3 4 5 6 7 8
+  * 15 ns: the amplitude and frequency have settled by 9 ns; the VMID run goes on to 32 ns for VCTRL's current
+  let tstop = 15n
+  if $k = 3
+    let tstop = 32n
+  end
   let vcnow = 0.3
   if $k = 1
     let vcnow = 0.35*vddc
@@ -146,14 +151,15 @@ foreach k 0 1 2 3 4 5 6 7 8
   alter vcb2 dc = $&cblo
   alter vcb1 dc = $&cblo
   alter vcb0 dc = $&cblo
-  run
+  * max step 4 ps: 1/50 of a 5 GHz cycle
+  tran 4p $&tstop 0 4p
   let vd = v(outp)-v(outn)
 
-  * settled: the amplitude over 20..26 ns within 2 % of that over 26..32 ns
+  * settled: the amplitude over 9..12 ns within 2 % of that over 12..15 ns
   let pp1 = -1
-  meas tran pp1 pp vd from=20n to=26n
+  meas tran pp1 pp vd from=9n to=12n
   let pp2 = -1
-  meas tran pp2 pp vd from=26n to=32n
+  meas tran pp2 pp vd from=12n to=15n
   if pp1 <= 0 or pp2 <= 0
     set ok = 0
     set fail = "$fail amp$k"
@@ -165,17 +171,20 @@ foreach k 0 1 2 3 4 5 6 7 8
     end
   end
 
-  * frequency over 24 cycles from 20 ns
+  * frequency over 24 cycles from 9 ns
   let ta = -1
-  meas tran ta when vd=0 rise=1 from=20n
+  meas tran ta when vd=0 rise=1 from=9n
   let tb = -1
-  meas tran tb when vd=0 rise=25 from=20n
+  meas tran tb when vd=0 rise=25 from=9n
   if ta < 0 or tb < 0
     set ok = 0
     set fail = "$fail freq$k"
   else
     let fnow = 24/(tb-ta)
-    set f$k = "$&fnow"
+    let fmhz = floor(fnow/1e6)
+    let frest = fnow - fmhz*1e6
+    set f$k = "$&fmhz"
+    set r$k = "$&frest"
   end
 
   * start-up: VCOEN's edge to 90 % of the settled amplitude
@@ -286,20 +295,30 @@ foreach k 0 1 2 3 4 5 6 7 8
 end
 
 if $ok = 1
-  let f03 = $f0/1e9
-  let flo = $f1/1e9
-  let fmid = $f3/1e9
-  let fhi = $f5/1e9
-  let ftop = $f6/1e9
-  let kvco = ($f5 - $f1)/($v5 - $v1)/1e6
+  let freq = vector(9)
+  let freq[0] = $f0*1e6 + $r0
+  let freq[1] = $f1*1e6 + $r1
+  let freq[2] = $f2*1e6 + $r2
+  let freq[3] = $f3*1e6 + $r3
+  let freq[4] = $f4*1e6 + $r4
+  let freq[5] = $f5*1e6 + $r5
+  let freq[6] = $f6*1e6 + $r6
+  let freq[7] = $f7*1e6 + $r7
+  let freq[8] = $f8*1e6 + $r8
+  let f03 = freq[0]/1e9
+  let flo = freq[1]/1e9
+  let fmid = freq[3]/1e9
+  let fhi = freq[5]/1e9
+  let ftop = freq[6]/1e9
+  let kvco = (freq[5] - freq[1])/($v5 - $v1)/1e6
   let kseg = vector(4)
-  let kseg[0] = ($f2 - $f1)/($v2 - $v1)/1e6
-  let kseg[1] = ($f3 - $f2)/($v3 - $v2)/1e6
-  let kseg[2] = ($f4 - $f3)/($v4 - $v3)/1e6
-  let kseg[3] = ($f5 - $f4)/($v5 - $v4)/1e6
+  let kseg[0] = (freq[2] - freq[1])/($v2 - $v1)/1e6
+  let kseg[1] = (freq[3] - freq[2])/($v3 - $v2)/1e6
+  let kseg[2] = (freq[4] - freq[3])/($v4 - $v3)/1e6
+  let kseg[3] = (freq[5] - freq[4])/($v5 - $v4)/1e6
   let kdev = vecmax(abs(kseg-kvco))/kvco*100
-  let fcb0 = $f7/1e9
-  let fcb31 = $f8/1e9
+  let fcb0 = freq[7]/1e9
+  let fcb31 = freq[8]/1e9
   echo "Kvco over the four segments of the lock window (MHz/V): $&kseg"
   echo "largest device voltage across $vdevpair; apart from a tank node to the substrate: $&vdevrest V across $restpair"
   echo "CB 0 and CB 31 at VCTRL 0.3 V: $&fcb0 and $&fcb31 GHz"

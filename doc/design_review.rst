@@ -320,7 +320,8 @@ its key in ``signoff/pending`` where one exists.
      - Its ten-cycle runs took 118 000 time points over three corners against lock_tt's 103 500.
      - low
      - The settling run starts on the fast mode (80 cycles), its preset from the pump's zero and gain measured in
-       the same bench; the plain 170-cycle step is make loop-plain. The ten-cycle runs stay two a corner.
+       the same bench; the plain 170-cycle step is make loop-plain. One ten-cycle run a corner shows both signs:
+       it stops after five lag cycles and moves the reference from its own last lag pair.
      - lock_settle_drift, model_agreement, lock_count, lock_sign (pending ci_time)
    * - T35
      - div2 departs from the specification's TSPC divider
@@ -349,8 +350,9 @@ its key in ``signoff/pending`` where one exists.
      - One ten-cycle run cannot judge the lead's sign by C1's voltage
      - At slow the lead half's C1 change was +0.02 mV, so sign_ok read 0.
      - medium
-     - Planned: each half judged by the pump's net charge, with a known-answer test that carries C2's charge over.
-     - lock_sign and a unit test (pending, with T34)
+     - Each half is judged by the pump's net charge (C1 ΔV(C1) + C2 ΔV(VCTRL) where the pump idles), with a
+       known-answer test that carries C2's charge over.
+     - lock_sign (bench loop), tests of net_charge and ten_halves
    * - T39
      - The CPU shares do not hold against the measured figures
      - The shares reach about 240–250 CPU-minutes at the end, with CI at 44.8–46.3 minutes against 45.

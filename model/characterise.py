@@ -771,10 +771,11 @@ SETTLE_HIGH = 6.0e-9   # kick to the window, CB<4:3> 2 or 3
 # Kvco 20 % low at fast.
 LEVEL_RUN = 8.5e-9     # each VCTRL level's run from the kick, measured over its last 1.5 ns
 DIV_RELEASE = 9.0e-9   # the dividers' release at VMID, once the tank swings fully
-# The start-up run (the lock band, no fine cell on) starts in 1.7 to 2.4 ns. Its last 2 ns give the final amplitude
-# and its last START_WINDOW the frequency, which still creeps after VCOEN's rise (about 0.03 MHz a ns at fast): against
-# a run of 32 ns, one of 20 ns moves vco_cfb_f by 0.7 % at fast and one of 10 ns by 1.3 %.
-START_RUN = 20e-9
+# The start-up run (the lock band, no fine cell on) starts in 1.7 to 2.3 ns. Its last 2 ns give the final amplitude
+# and its last START_WINDOW the frequency, which still creeps after VCOEN's rise (about 0.02 MHz a ns at slow). Against
+# a run of 20 ns, this one gives the same vco_start_s at tt, slow and fast and reads the frequency at most 0.23 MHz
+# higher (slow; 0.05 MHz at tt), which moves vco_cfb_f by 0.2 %.
+START_RUN = 8e-9
 START_WINDOW = 2.5e-9
 T_ENABLE = 0.5e-9      # VCOEN's rise in the start-up run
 DIV_AFTER = 7.5e-9     # the divider run ends at the first DIV rise after the release, at the latest so long after

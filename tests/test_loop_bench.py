@@ -90,30 +90,79 @@ def test_osc_figures_fail_without_div_or_before_the_amplitude_settles(tmp_path):
         loop.osc_figures(str(path))
 
 
-def ten_run(tmp_path, name, c1_slope, ratio=32):
-    trel = 20e-9
-    t = np.arange(0, trel + 12 * loop.TREF, 2e-12)
-    fdiv = 1 / loop.TREF
-    div = clock(t, fdiv, trel + loop.TREF + 1e-9)
-    ckp = clock(t, fdiv * ratio, 0.05e-9)
-    ref = clock(t, fdiv, trel + loop.TREF + 1e-9 - 100e-12)
-    c1 = 0.6 + c1_slope * t
+def pulses(t, edges, rise=20e-12, width=None):
+    """Rising edges at the given times (crossing half the supply there), each high for width."""
+    width = width or loop.TREF / 2
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = np.maximum(v, np.clip(np.minimum((t - edge) / rise + 0.5, (edge + width - t) / rise + 0.5), 0, 1))
+    return VDD * v
+
+
+def ten_wave(tmp_path, name, lag_ps, lead_ps, q, ratio=32, c1_f=30e-12, c2_f=2e-12):
+    """The one ten-cycle run: DIV's eleven edges from REFCK's edge 2, REFCK lag_ps ahead of them for five pairs
+    and lead_ps behind for six. Each pair puts +q (DIV late) or -q into C2, which then hands it to C1."""
+    trel = loop.TDEL + loop.TEN_RELEASE_EDGE * loop.TREF + 0.37e-9
+    t = np.arange(0, trel + 11 * loop.TREF + 1.3e-9, 2e-12)
+    div = np.array([loop.TDEL + (2 + k) * loop.TREF + 0.3e-9 for k in range(11)])
+    shift = np.array([-lag_ps if k < 5 else lead_ps for k in range(11)]) * 1e-12
+    ref = np.concatenate([[loop.TDEL + 0.3e-9, loop.TDEL + loop.TREF + 0.3e-9], div + shift])
+    c1 = np.full_like(t, 0.6)
+    vctrl = np.full_like(t, 0.6)
+    tau = 18e3 * c1_f * c2_f / (c1_f + c2_f)
+    for k, edge in enumerate(div):
+        sign = 1 if k < 5 else -1
+        after = t > edge + 0.1e-9
+        shared = np.where(after, 1 - np.exp(-(t - edge - 0.1e-9) / tau), 0.0)
+        final = sign * q / (c1_f + c2_f)
+        c1 += final * shared
+        vctrl += np.where(after, sign * q / c2_f - (sign * q / c2_f - final) * shared, 0.0)
+    ckp = clock(t, ratio / loop.TREF, 0.05e-9)
     path = tmp_path / name
-    write(path, {"time": t, "v(refck)": ref, "v(div)": div, "v(ckp)": ckp,
-                 f"v(xpll.xfront.xlpf.{loop.LPF_C1_NODE})": c1, "v(vdd)": np.full_like(t, VDD)})
+    write(path, {"time": t, "v(refck)": pulses(t, ref), "v(div)": pulses(t, div), "v(ckp)": ckp,
+                 f"v(xpll.xfront.xlpf.{loop.LPF_C1_NODE})": c1, "v(vctrl)": vctrl, "v(vdd)": np.full_like(t, VDD)})
     return str(path), trel
 
 
-def test_ten_figures_count_and_sign(tmp_path):
-    path, trel = ten_run(tmp_path, "up.txt", c1_slope=1e5)
-    counts, dv, first = loop.ten_figures(path, trel)
+def test_ten_halves_count_charge_and_first_errors(tmp_path):
+    q = 20e-15
+    path, trel = ten_wave(tmp_path, "ten.txt", 40, 35, q)
+    counts, q_lag, q_lead, first_lag, first_lead = loop.ten_halves(path, trel, 30e-12, 2e-12, 0.6)
     assert list(counts) == [32] * 10
-    assert dv == pytest.approx(1e5 * 10 * loop.TREF, rel=1e-3)
-    assert first == pytest.approx(100e-12, abs=1e-12)      # DIV lags REF by 100 ps
-    path, trel = ten_run(tmp_path, "down.txt", c1_slope=-2e5, ratio=16)
-    counts, dv, _ = loop.ten_figures(path, trel)
+    # five charges in the lag half, six out in the lead half, C2's share carried over at the move
+    assert q_lag == pytest.approx(5 * q, rel=1e-3)
+    assert q_lead == pytest.approx(-6 * q, rel=1e-3)
+    assert first_lag == pytest.approx(40e-12, abs=1e-12)
+    assert first_lead == pytest.approx(-35e-12, abs=1e-12)
+    path, trel = ten_wave(tmp_path, "ten16.txt", 30, 45, q, ratio=16)
+    counts, _, _, first_lag, first_lead = loop.ten_halves(path, trel, 30e-12, 2e-12, 0.6)
     assert list(counts) == [16] * 10
-    assert dv < 0
+    assert (first_lag, first_lead) == (pytest.approx(30e-12, abs=1e-12), pytest.approx(-45e-12, abs=1e-12))
+
+
+def test_ten_halves_fails_on_missing_or_wrong_input(tmp_path):
+    path, trel = ten_wave(tmp_path, "ten.txt", 40, 40, 20e-15)
+    with pytest.raises(loop.BenchError):
+        loop.ten_halves(path, trel, 30e-12, 2e-12, 0.65)        # C1 did not start at its preset
+    lines = open(path).read().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises((loop.BenchError, loop.pllmeas.MeasureError)):
+        loop.ten_halves(str(cut), trel, 30e-12, 2e-12, 0.6)
+    header = lines[0].replace("v(vctrl)", "v(other)")
+    renamed = tmp_path / "renamed.txt"
+    renamed.write_text("\n".join([header] + lines[1:]) + "\n")
+    with pytest.raises((KeyError, loop.BenchError)):
+        loop.ten_halves(str(renamed), trel, 30e-12, 2e-12, 0.6)
+
+
+def test_lead_control_moves_from_the_last_lag_pair():
+    before, after = loop.lead_control(40)
+    assert f"stop when time = {loop.lead_move_time()}" in before
+    assert "rise=LAST" in after and "resume" in after
+    assert "let move_ns = (lag_last + 4e-11) * 1e9" in after
+    share = ((loop.lead_move_time() - loop.TDEL) / loop.TREF) % 1.0
+    assert 0.5 < share < 1.0 and loop.LEAD_EDGE == loop.TEN_RELEASE_EDGE + 6
 
 
 def test_probe_shift_places_refck_ahead_of_div(tmp_path):

@@ -422,3 +422,46 @@ def test_sampled_loop_refuses_bad_values():
         pllmeas.fast_mode_preset(1e-12, 375e-6, 20e3, 32e-12, 2.5e-12, 65e12, 6.4e-9, 5e9)
     with pytest.raises(pllmeas.MeasureError):
         pllmeas.fast_mode_preset(1e-12, 375e-6, 20e3, float("nan"), 2.5e-12, 65e6, 6.4e-9, 5e9)
+
+
+def pump_then_share(q, c1_f, c2_f, r_ohm, t_pulse=1e-9, t_end=40e-9):
+    """C1 and VCTRL of a filter (C2 at VCTRL, R then C1) that takes charge q at t_pulse and shares it after."""
+    t = np.linspace(0.0, t_end, 40001)
+    tau = r_ohm * c1_f * c2_f / (c1_f + c2_f)
+    final = q / (c1_f + c2_f)
+    after = t > t_pulse
+    shared = np.where(after, 1 - np.exp(-(t - t_pulse) / tau), 0.0)
+    vctrl = 0.6 + np.where(after, q / c2_f - (q / c2_f - final) * shared, 0.0)
+    c1 = 0.6 + final * shared
+    return t, c1, vctrl
+
+
+def test_net_charge_carries_c2_charge_over():
+    q, c1_f, c2_f = 30e-15, 30e-12, 2e-12
+    t, c1, vctrl = pump_then_share(q, c1_f, c2_f, 18e3)
+    # just after the kick nearly all the charge sits on C2, then moves to C1: the sum stays q at every instant
+    for t1 in (1.2e-9, 5e-9, 39e-9):
+        assert pllmeas.net_charge(t, c1, vctrl, c1_f, c2_f, 0.5e-9, t1) == pytest.approx(q, rel=1e-3, abs=0)
+    # C1 alone reads a fraction shortly after the kick; C1 and C2 swapped read the wrong total
+    assert c1_f * (np.interp(5e-9, t, c1) - 0.6) < 0.5 * q
+    assert abs(pllmeas.net_charge(t, c1, vctrl, c2_f, c1_f, 0.5e-9, 5e-9) - q) > 0.2 * q
+    # charge taken out reads negative; an interval with no pulse reads nothing
+    t, c1, vctrl = pump_then_share(-q, c1_f, c2_f, 18e3)
+    assert pllmeas.net_charge(t, c1, vctrl, c1_f, c2_f, 0.5e-9, 39e-9) == pytest.approx(-q, rel=1e-3, abs=0)
+    assert pllmeas.net_charge(t, c1, vctrl, c1_f, c2_f, 5e-9, 39e-9) == pytest.approx(0.0, abs=1e-3 * q)
+
+
+def test_net_charge_refuses_bad_input():
+    t, c1, vctrl = pump_then_share(30e-15, 30e-12, 2e-12, 18e3)
+    with pytest.raises(MeasureError):
+        pllmeas.net_charge(t, c1, vctrl, 30e-12, 2e-12, 5e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        pllmeas.net_charge(t, c1, vctrl, 30e-12, 2e-12, 0.0, 50e-9)
+    with pytest.raises(MeasureError):
+        pllmeas.net_charge(t, c1, vctrl[:-1], 30e-12, 2e-12, 0.0, 5e-9)
+    bad = vctrl.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        pllmeas.net_charge(t, c1, bad, 30e-12, 2e-12, 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        pllmeas.net_charge(t, c1, vctrl, 0.0, 2e-12, 0.0, 5e-9)

@@ -267,6 +267,22 @@ def fast_mode_preset(start_s, *values):
     return float(left[2] * start_s / (left[0] + left[1]))
 
 
+def net_charge(t, c1, vctrl, c1_f, c2_f, t0, t1):
+    """Charge the pump put into the filter between t0 and t1, both times with the pump idle.
+
+    C2 hands charge to C1 through R while the pump is idle, so C1's voltage alone misreads the charge until they
+    meet; C1 dV(C1) + C2 dV(VCTRL) holds at any idle instant."""
+    t, c1 = _check_wave(t, c1)
+    _, vctrl = _check_wave(t, vctrl)
+    if not (c1_f > 0 and c2_f > 0):
+        raise MeasureError("C1 and C2 must be positive")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"the interval {t0:.4e}..{t1:.4e} s is empty or outside the run")
+    dc1 = np.interp(t1, t, c1) - np.interp(t0, t, c1)
+    dvc = np.interp(t1, t, vctrl) - np.interp(t0, t, vctrl)
+    return float(c1_f * dc1 + c2_f * dvc)
+
+
 def sample_at(t, v, times):
     """Values of the waveform v(t) at the given times, by linear interpolation; a time outside the run fails."""
     t, v = _check_wave(t, v)

@@ -7,6 +7,7 @@
 *   tsw     when the reference edges move: in a low half of the reference both before and after the move, so
 *           no edge is added or lost (at phase 0.75 + tshift/(2 tref) periods after an edge)
 *   tshift  how far the reference edges move at tsw (the delayed reference edge that sets the start error)
+*   (and VMOVE's node refmove, in ns, moves them further: 0 V unless a run alters it while stopped)
 *   cb4..cb0, fb6..fb0, icp2..icp0   code bits (0 or 1)
 *   cpen    the pump's enable (1: on; 0: tri-stated, C1 holds VCTRL: the probes of lock_tt)
 *   vrest   the reference source's level at the operating point (time 0): it sets the charge on the reference
@@ -17,8 +18,9 @@ VDD vdd 0 {vdd}
 * reference: a square wave of about 75 ps edges (tanh of a sine) from a 50 ohm source; its rising edges lie at
 * tdel + k tref, and at tdel + tshift + k tref after tsw. At the operating point it stands at vrest (above), and
 * from time 0 until a quarter period before tdel (when tdel is that late) at its own mean, vdd/2.
-BREF refsrc 0 v = (time > 0) ? 0.5*{vdd}*(1 + ((time > {tdel - tref/4}) ? tanh(30*sin(6.283185307179586*(time - {tdel} - ((time > {tsw}) ? {tshift} : 0))/{tref})) : 0)) : {vrest}
+BREF refsrc 0 v = (time > 0) ? 0.5*{vdd}*(1 + ((time > {tdel - tref/4}) ? tanh(30*sin(6.283185307179586*(time - {tdel} - ((time > {tsw}) ? {tshift} : 0) - 1e-9*v(refmove))/{tref})) : 0)) : {vrest}
 RREF refsrc refin 50
+VMOVE refmove 0 0
 VENA ena 0 {vdd}
 VPORB porb 0 pulse(0 {vdd} 2n 50p 50p 1 2)
 VCB4 lcb4 0 {cb4*vdd}

@@ -137,6 +137,18 @@ showed them; all are schematic runs (no layout exists yet).
   the step it works off is 136 ps) and the pump gives about 490 µA a ps on that side. The preset now takes the zero
   and the gain from the model's characterisation in the same bench, which runs before the settling run. With 66
   cycles the fast mode's undershoot still rang in the judged window at slow (5.3 ps of drift), so the run has 80.
+- **The oscillator's control input on the settling run's VCTRL did not close the model's gap.** The settling run's
+  VCTRL carried no load for the oscillator's control input, while the characterisation's pump runs carry its fitted
+  RC network, so that load was the first suspect for the model's +5.6 ps at slow. With the network (fitted from an
+  AC run of the cell at the lock voltage) on VCTRL, the settling run's mean at slow moved from −17.7 to −17.3 ps and
+  the model's difference from +5.6 to +5.2 ps, while the agreement went from 16.0 to 19.7 % against 20 %, because
+  the model's filter carries no such network. Reverted (bench loop at slow, a development run).
+- **Two ten-cycle runs a corner cost as much as the settling run.** Each took about 19,600 whole-transistor time
+  points. Fix: one run of ten cycles lags by 40 ps for five, then stops, reads its own last lag pair (27.8 ps at tt,
+  29.2 ps at slow) and moves the reference so the next DIV edge leads by 35 ps. Each half is judged by the pump's
+  net charge, C1 ΔV(C1) + C2 ΔV(VCTRL) between instants where the pump idles, since C2 still hands its charge to
+  C1 at the move. With a 40 ps lead the lead half's error grew to −48 ps at slow before the pump turned it, which
+  is why the move aims at 35 ps.
 
 ## Oscillator (vco, coil)
 
