@@ -52,30 +52,38 @@ bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs 
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 70; 0 | – | – | RTL, logic, logic_reset | met |
 | integrated jitter; logic flow; bring-up | see specification | | | | noise, flow, bringup | not built (pending) |
 
-The phase path, the lock detector and the settling run were reworked after that run. CI's run of commit 41f82dc
+The phase path, the lock detector and the settling run were reworked after that run. CI's run of commit 33523c6
 on a clean clone of this machine (2026-12-24, `bash .ci/run` with an empty HOME) ended `signoff run` with
-**SIGNOFF OPEN** (97 of 115 items met, every other item on the pending list). `doc/results.md` lists every row at
-each corner from that run. The rows this work moved, all **schematic** (the model rows: **model**):
+**SIGNOFF OPEN** (97 of 115 items met, every other item on the pending list). `doc/results.md` lists every row at each corner
+from that run. The rows this work moved, all **schematic** (the model rows: **model**):
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 8.6 / 122.3 / 0.65 | 18.0 / 122.5 / 0.00 | 5.8 / 122.8 / 0.22 | loop | met |
+| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 8.6 / 122.3 / 0.01 | 17.8 / 122.3 / 0.05 | 5.8 / 122.8 / 0.10 | loop | met |
 | settling run: mean error (the loop's static error) | ±30 ps | −8.3 ps | −17.7 ps | −5.6 ps | loop | met |
-| model against the settling run | ≤ 20 % | 10.3 % | 16.0 % | 10.6 % | loop | met |
-| model's settled error less the settling run's | ±5 ps | +2.1 ps | +5.6 ps | +3.1 ps | loop | **missed** at slow (pending) |
-| static phase error with the loop's edges, worst of VLO / VMID / VHI | ±30 ps | −8.3 ps | −14.6 ps | −4.3 ps | pfd_margin | – (judged on pfd_cp) |
+| ten cycles on transistors, one run: first error lag / lead | inside ±50 ps | +39.1 / −38.9 | +39.2 / −38.9 | +38.4 / −38.3 | loop | met |
+| ten cycles: pump's net charge, lag / lead half | > 0 / < 0 | +80.4 / −58.4 fC | +94.3 / −35.5 fC | +77.8 / −63.0 fC | loop | met (sign 1) |
+| model against the settling run | ≤ 20 % | 10.3 % | 16.2 % | 10.6 % | loop | met |
+| model's settled error less the settling run's | ±5 ps | +2.0 ps | +5.6 ps | +3.1 ps | loop | **missed** at slow (pending) |
 | lock detector's window, DIV lagging / leading | 35–50 ps | 45.7 / 43.7 | 47.0 / 48.1 | 40.2 / 39.7 | pfd_margin | met |
 | lock detector's margin at the settled point | ≥ 18 ps | 35.5 ps | 33.5 ps | 35.4 ps | pfd_margin | met |
 | whole loop: worst error / start / INWIN / power | ≤ 50 ps / ≥ 100 ps / 32 / ≤ 30 mW | 21.0 / 118.8 / 32 / 18.49 | – | – | lock_tt | met |
 | whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 17.2 ps | – | – | lock_tt | **missed** (pending) |
 
-At the four crossing corners the detector's window is 36.1–48.9 ps on both sides (development runs of bench
-pfd_margin); its margin at ff_hot is 15.9 ps, because the static error reaches +21.5 ps at VHI there (pending
-crossing_lockdet). lock_tt from the same fast-mode preset as the settling run (110 ps start, 66 cycles) met every
-lock_tt row with 3.6 ps of drift in a development run, but its lock run took over 60 CPU-minutes, so CI keeps the
-plain start. CI took 4739 s (79 minutes) and 481 CPU-minutes of its children on 8 cores, against this release's 45 minutes
-and 250 CPU-minutes (pending ci_time). Development runs shared the machine for the first 20 minutes, and lock_tt's
-lock run alone took about 55 CPU-minutes.
+The ten-cycle check is one run a corner: it lags by 40 ps for five cycles, stops, reads its own last lag pair and
+moves the reference so that DIV leads for five more. Each half is judged by the pump's net charge (C1 ΔV(C1) +
+C2 ΔV(VCTRL) between instants where the pump idles). At the four crossing corners the detector's window is
+36.1–48.9 ps on both sides (development runs of bench pfd_margin). Its margin at ff_hot is 15.9 ps, because the
+static error reaches +21.5 ps at VHI there (pending crossing_lockdet). lock_tt from the same fast-mode preset as the
+settling run (110 ps start, 66 cycles) met every lock_tt row with 3.6 ps of drift in a development run, but its
+lock run took over 60 CPU-minutes, so CI keeps the plain start.
+
+CI took 4854 s (81 minutes) and 426 CPU-minutes of its children on 8 cores, against this release's 45 minutes and 250
+CPU-minutes (pending ci_time). Another session's bench runs shared the machine for its first 35 minutes. lock_tt's
+lock run, about 103,500 whole-transistor time points at about 35 ms each on this machine, sets the wall time by
+itself. Wall time a bench and corner in that run, under that load: lock_tt 72 min (its lock run 62), loop 51–53 (two lanes),
+model 10–16, vco_range 15–16, vco 6.2–6.3, spur 4.7–5.8, div16_first 3.9–4.3, refbuf 3.9–4.2, pfd_margin
+3.6–4.1, div16 2.0–2.5, pfd_cp_window 1.7–1.9, pfd 1.6, vco_fine 1.6–1.9, the rest under 1.
 
 The oscillator and its load from the same run (schematic, block budgets of the architecture):
 
