@@ -38,8 +38,7 @@ What it runs, at the corner that signoff sets (all from transistor cells unless 
   current at code 2 and a zero at no error, and the transistor figures still stand. LOOP_PLAIN_STEP=1 runs the
   plain step from the 5.000 GHz point for PLAIN_CYCLES instead (make loop-plain).
 Prints: settle_error_ps settle_drift_ps start_error_ps settle_mean_error_ps (B), count sign_ok q_lag_fc q_lead_fc (C),
-agreement_pct
-model_mean_error_ps model_error_diff_ps (D), and band, fit, preset, filter, latency, output stage and model figures.
+agreement_pct model_mean_error_ps model_error_diff_ps (D), and band, fit, preset, filter, latency, output stage and model figures.
 Exits non-zero, printing no figure, when a run or a measurement fails.
 """
 import concurrent.futures
@@ -583,7 +582,7 @@ def lead_control(lead_ps):
 meas tran ref_last when v(refck)=$&half rise=LAST
 meas tran div_last when v(div)=$&half rise=LAST
 let lag_last = div_last - ref_last
-let move_ns = (lag_last + {abs(lead_ps) * 1e-12}) * 1e9
+let move_ns = (lag_last + {lead_ps * 1e-12}) * 1e9
 echo "lead move: last lag $&lag_last s, reference moved $&move_ns ns"
 alter vmove dc = $&move_ns
 resume
@@ -601,7 +600,7 @@ def ten_deck(name, cb, vctrl, vc1, latency, ref_delay, vrest, start_ps, tshift=N
     if tstop is None:
         # the pump idles from about 0.5 ns after the last pair, where the lead half's charge is read
         tstop = trel + 11 * TREF + latency + 1.0e-9
-    title = f"start error {start_ps:+.0f} ps" + (f", then {-abs(lead_ps):+.0f} ps" if lead_ps is not None else "")
+    title = f"start error {start_ps:+.0f} ps" + (f", then {-lead_ps:+.0f} ps" if lead_ps is not None else "")
     text = head(f"loop C: ten reference cycles on transistors, {title}")
     text += stimuli_params(cb, tdel, trel, tsw, tshift, vrest)
     text += f".include {os.path.join(ROOT, 'benches', 'common', 'loop_stimuli.spice')}\n"
@@ -650,7 +649,7 @@ def ten_halves(path, trel, c1_f, c2_f, vc1=None):
     """The one ten-cycle run's figures: (VCO cycles between successive DIV edges, the pump's net charge in the lag
     half and in the lead half, the first error of each half).
 
-    The lag half runs from the first move (before DIV's first edge) to the second (lead_move_time()), the lead
+    The lag half runs from half a period before DIV's first edge to the second move (lead_move_time()), the lead
     half from there to the run's end; the pump idles at all three instants."""
     wave, t, vdd, div = div_rises(path, trel)
     if len(div) < 11:
@@ -787,7 +786,6 @@ def main():
         probe_future = pool.submit(run_deck, folder, "ten_probe", probe,
                                    preset=(f"v(xpll.xfront.xlpf.{LPF_C1_NODE})", v0))
         stage_delay = chain_delay(chain_future.result())
-
 
         def model_then_settle():
             built, failure, zero = None, None, 0.0

@@ -276,11 +276,11 @@ def net_charge(t, c1, vctrl, c1_f, c2_f, t0, t1):
     _, vctrl = _check_wave(t, vctrl)
     if not (c1_f > 0 and c2_f > 0):
         raise MeasureError("C1 and C2 must be positive")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(f"the interval {t0:.4e}..{t1:.4e} s is empty or outside the run")
-    dc1 = np.interp(t1, t, c1) - np.interp(t0, t, c1)
-    dvc = np.interp(t1, t, vctrl) - np.interp(t0, t, vctrl)
-    return float(c1_f * dc1 + c2_f * dvc)
+    if not t0 < t1:
+        raise MeasureError(f"the interval {t0:.4e}..{t1:.4e} s is empty")
+    c1_ends = sample_at(t, c1, [t0, t1])
+    vctrl_ends = sample_at(t, vctrl, [t0, t1])
+    return float(c1_f * (c1_ends[1] - c1_ends[0]) + c2_f * (vctrl_ends[1] - vctrl_ends[0]))
 
 
 def sample_at(t, v, times):

@@ -412,6 +412,13 @@ showed them; all are schematic runs (no layout exists yet).
   offset: the reading lies 8–32 % above the target at every corner and crossing, so the search clamps a dead
   oscillator at CB 31 and ends in CALFAIL. The bench prints that reading (row div2_dead_read).
 
+- **One chain in bench div16 moved its first DIV edge by a VCO cycle.** With one div2 and div16 on the kit buffer
+  in place of three, DIVRST's release edge grew steeper and the first DIV edge at 5.0 GHz came one VCO cycle earlier
+  (latency 1010 to 840 ps). The bench now hangs two copies of the cells' reset gates on DIVRST, which keeps the
+  former three-chain load and its figures. That load is the former bench's, not the loop's (pll_core's buffer also
+  drives the PFD's reset), and the copies must follow the cells by hand: the bench's load should come from the
+  cells themselves in a later release.
+
 ## Phase detector, lock detector, pump (pfd, lockdet, cp)
 
 - **A 100 µm single finger carried a tenth of its current.** Fix: devices wider than 5 µm are split into fingers.
