@@ -175,7 +175,8 @@ def window_edges(folder, vdd, base):
     _, errors = pllmeas.pfd_errors(ref[ref > phasefront.TDEL - 0.5e-9], div)
     if len(errors) < len(offsets):
         raise BenchError(f"window: {len(errors)} paired edges where the sweep has {len(offsets)}")
-    inside = phasefront.decisions(t, wave["v(refck)"], wave["v(xld.q2)"], vdd, len(offsets))
+    # the last cycle, in step, only closes the sweep: the run ends before its own decision
+    inside = phasefront.decisions(t, wave["v(refck)"], wave["v(xld.q2)"], vdd, len(offsets) - 1)
     sweep = slice(2, 2 + 2 * WINDOW_STEPS)
     errors, inside = errors[:len(offsets)][sweep], inside[sweep]
     return (phasefront.window_edge(errors[errors > 0], inside[errors > 0]),

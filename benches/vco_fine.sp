@@ -16,18 +16,18 @@ XL outp outn ct 0 coil
 XLP outp 0 cparasitic C=30f
 XLN outn 0 cparasitic C=30f
 * part 1: one fine cell alone, its tank ports at VDD, FB from a kit buffer
-VFBI fbin 0 PULSE(0 {vdd} 1u 1n 1n 20u 60u)
+VFBI fbin 0 PULSE(0 {vdd} 1u 1n 1n 14u 60u)
 XBF fbt fbin vdd 0 sg13g2_buf_1
 XFT vdd 0 vdd vdd fbt vco_fine
 .options method=trap
 .csparam vddc={vdd}
 .control
 set ok = 1
-* part 1: slew, 20 ns steps (the slowest node moves over microseconds). The truncation-error control is relaxed
-* for this run only: the idle oscillator's varactors, whose gates sit on 84 kohm, otherwise held the step at 0.2 ns
-* and the run at about 20 minutes
+* part 1: slew, 100 ns steps (the slowest node moves over microseconds; 20 ns steps gave the same slews within
+* 0.01 %). The truncation-error control is relaxed for this run only: the idle oscillator's varactors, whose gates
+* sit on 84 kohm, otherwise held the step at 0.2 ns and the run at about 20 minutes
 option trtol=1000
-tran 20n 42u 0 20n
+tran 100n 28u 0 100n
 option trtol=7
 let v90 = 0.9*vddc
 let v10 = 0.1*vddc
@@ -53,22 +53,23 @@ else
   set r_min = "$&slew_min"
 
 end
-* part 2: the fine step at VMID; max step 4 ps (1/50 of a 5 GHz cycle); 24 cycles from 12 ns, read only once
-* the amplitude over 12..15 ns is within 2 % of that over 15..18 ns
+* part 2: the fine step at VMID; max step 4 ps (1/50 of a 5 GHz cycle); 12 cycles from 5 ns, read only once
+* the amplitude over 5..6.5 ns is within 2 % of that over 6.5..8 ns (24 cycles from 12 ns gave a step 0.01 MHz
+* larger at each corner)
 alter ven dc = $&vddc
 foreach k 0 1
   let lvl = $k*vddc
   alter vfb3 dc = $&lvl
-  tran 4p 18n 0 4p
+  tran 4p 8n 0 4p
   let vd = v(outp)-v(outn)
   let pp1 = -1
-  meas tran pp1 pp vd from=12n to=15n
+  meas tran pp1 pp vd from=5n to=6.5n
   let pp2 = -1
-  meas tran pp2 pp vd from=15n to=18n
+  meas tran pp2 pp vd from=6.5n to=8n
   let ta = -1
-  meas tran ta when vd=0 rise=1 from=12n
+  meas tran ta when vd=0 rise=1 from=5n
   let tb = -1
-  meas tran tb when vd=0 rise=25 from=12n
+  meas tran tb when vd=0 rise=13 from=5n
   if ta < 0 or tb < 0 or pp1 <= 0 or pp2 <= 0
     set ok = 0
   else
@@ -76,7 +77,7 @@ foreach k 0 1
     if drift > 0.02
       set ok = 0
     end
-    let fnow = 24/(tb-ta)
+    let fnow = 12/(tb-ta)
     set f$k = "$&fnow"
   end
 end

@@ -143,7 +143,7 @@ def test_drive_deck_reference_edges_and_swing():
     rises = pllmeas.crossings(times, levels, 0.54, "rise")
     assert rises == pytest.approx(TDEL + TREF * np.arange(4), abs=0.1 * PS)
     assert levels.max() == pytest.approx(1.08)
-    assert phasefront.stop_time([0.0] * 3) == pytest.approx(rises[-1] + TREF / 2, abs=0.1 * PS)
+    assert phasefront.stop_time([0.0] * 3) == pytest.approx(rises[-2] + phasefront.END_S, abs=0.1 * PS)
 
 
 def test_drive_deck_initial_conditions_carry_vpre():
@@ -207,9 +207,11 @@ def test_load_lines_without_branches():
     assert phasefront.load_lines((7.5e-15, [], 0.1)).splitlines() == ["CLOAD vf 0 7.500000000e-15"]
 
 
-def test_stop_time_half_a_period_after_the_last_edge():
-    assert phasefront.stop_time([0.0] * 3) == pytest.approx(TDEL + 3.5 * TREF)
-    assert phasefront.stop_time([0.0] * 10) == pytest.approx(TDEL + 10.5 * TREF)
+def test_stop_time_after_the_last_scheduled_edges():
+    assert phasefront.stop_time([0.0] * 3) == pytest.approx(TDEL + 2 * TREF + phasefront.END_S)
+    assert phasefront.stop_time([0.0] * 10) == pytest.approx(TDEL + 9 * TREF + phasefront.END_S)
+    assert phasefront.stop_time([0.0, 40 * PS]) == pytest.approx(TDEL + TREF + 40 * PS + phasefront.END_S)
+    assert phasefront.stop_time([0.0, -40 * PS]) == pytest.approx(TDEL + TREF + phasefront.END_S)
 
 
 # ---- cycles --------------------------------------------------------------------------------------------------
@@ -235,7 +237,7 @@ def test_cycles_div_leading_and_lagging():
 def test_cycles_ignores_a_startup_edge():
     time, ref, div, total = run(OFFSETS, STEPS)
     ref = ref + clock(time, [0.3e-9], edge=20e-12) * (time < 0.5e-9)
-    assert len(pllmeas.crossings(time, ref, VDD / 2, "rise")) == len(OFFSETS) + 2
+    assert len(pllmeas.crossings(time, ref, VDD / 2, "rise")) == len(OFFSETS) + 1
     errors, charges = phasefront.cycles(time, ref, div, total, VDD, OFFSETS)
     np.testing.assert_allclose(errors, OFFSETS[:-1], atol=0.1 * PS, rtol=0)
     np.testing.assert_allclose(charges, STEPS[:-1], atol=0.01 * FC, rtol=0)

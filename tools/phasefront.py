@@ -23,6 +23,7 @@ UNSURE_S = 4e-12       # the widest band of errors near a window edge that the d
 DECISION = 0.8         # the lock detector's result of a cycle is read this share of a period after its REF edge
 REF_EDGE = 75e-12      # the reference source's edges (0-100 %), as the loop benches' source gives
 DIV_EDGE = 30e-12      # the retimer's drive
+END_S = 1.5e-9         # a run's end after its last edges at the sources: REF reaches the PFD about 0.27 ns later (tt)
 CODE_BAND = (0, 1, 1, 1, 1)        # CB4..CB0 of the oscillator's load: band 15, mid-range
 CODE_FINE = (0, 0, 0, 0, 1, 1, 1)  # FB6..FB0 at mid-code
 
@@ -152,8 +153,9 @@ def load_lines(network, node="vf"):
 
 
 def stop_time(offsets):
-    """The run's end: half a period after the last cycle's REF edge, so its charge is complete."""
-    return TDEL + (len(offsets) + 0.5) * TREF
+    """The run's end: END_S after the last scheduled cycle's source edges (later by its offset when DIV lags), so
+    both its edges have reached the PFD; that cycle only closes the charge of the one before it."""
+    return TDEL + (len(offsets) - 1) * TREF + max(float(offsets[-1]), 0.0) + END_S
 
 
 # ---- measurements -------------------------------------------------------------------------------------------
