@@ -272,7 +272,7 @@ its key in ``signoff/pending`` where one exists.
      - high
      - model/characterise.py measures the phase path's offset and the charge per ps of UP and of DN apart with the
        loop's edges.
-     - model_static_error, model_agreement (bench loop)
+     - model_static_error, model_agreement (bench loop); make loop-lead (DIV leading: agreement 6.2 / 17.4 / 8.1 %)
    * - T27
      - Kvco ≈ 60 MHz/V cannot cover the range
      - At 60 MHz/V the 31 steps reached only 5.08 GHz at slow, where 5.12 GHz is needed.

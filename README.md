@@ -188,6 +188,22 @@ was 17.5 ps then and is 28.9 ps with this release's cells (row lock_tt_drift, pe
 near cycle 15, an undershoot to −26.7 ps near cycle 24, then a smooth approach to the static error (−15.0 ps at
 cycle 168) while C1 returns from 627 mV to 614 mV.
 
+**Bench loop with DIV leading** (`make loop-lead`: the settling run and the model's step from a start with DIV
+leading by 120 ps, at tt, slow and fast; a development run of commit 51c66ce, the waveforms read: every corner's
+error rises from about −120 ps to within 2 ps of its static value by cycle 27 / 28 / 34, overshooting it by
+under 1 ps):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| start error (magnitude) / worst error of the last 32 cycles / drift | 119.4 / 8.9 / 0.42 ps | 118.6 / 18.0 / 0.13 ps | 120.4 / 6.4 / 0.75 ps |
+| settling run's mean error (the static error) | −8.7 ps | −17.9 ps | −6.0 ps |
+| model against the settling run (row model_agreement, ≤ 20 %) | 6.2 % | 17.4 % | 8.1 % |
+| model's settled error less the settling run's (row model_static_error, ±5 ps) | +2.7 ps | +6.0 ps | +3.5 ps |
+
+With DIV leading the agreement is met at every corner (it was 22.0 % at slow before the model took the pump's
+offset and the charge per ps of UP and of DN apart); the model's settled error misses at slow as it does with DIV
+lagging (pending model_static_error).
+
 **Crossing corners** (`make crossings`: each block's shortest bench at four corners beyond the specification's,
 defined in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C,
 bcs passives), ss_bcs (ss, 1.14 V, 125 °C, bcs passives), ff_wcs (ff, 1.26 V, −40 °C, wcs passives). The PFD,
