@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp: V-to-I (VMID over an rppd replica of the filter R) setting Icp = 250 uA + 62.5 uA x ICP<2:0>, cascoded current-steering charge pump with make-before-break switch drivers, idle-branch buffer, precharge switch} 0 -400 0 0 0.4 0.4 {}
+T {cp: V-to-I (VMID over an rppd replica of the filter R) setting Icp = 250 uA + 62.5 uA x ICP<2:0>, cascoded current-steering charge pump (DN cascode regulated to the reference sinks' drain voltage) with make-before-break switch drivers, idle-branch buffer, precharge switch} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=UP}
@@ -73,12 +73,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l34 lab=VBPC}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VDD}
 T {diode 3u/1u: VBPC puts the source units about 0.19 V below VDD, in saturation, so they copy the master to within 0.1 % (at 0.05 V, in triode, UP read 1.6 % low)} -60 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MB9 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MB9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=VBNC}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=VBNC}
 C {lab_pin.sym} 420 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l40 lab=VSS}
-T {weak diode 1u/1.5u: VBNC puts the sink units at about 0.17 V (0.13 V left them at the edge of triode: DN 2 % high)} 340 370 0 0 0.2 0.2 {}
+T {diode 0.5u/0.5u, the cascode length: VBNC follows the cascode threshold over corners and sets RN, the reference sinks' drain, which the DN amplifier copies to NS} 340 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MA1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=AD}
 C {lab_pin.sym} 780 300 0 0 {name=l42 lab=X}
@@ -103,18 +103,18 @@ C {lab_pin.sym} 1980 300 0 0 {name=l54 lab=AD}
 C {lab_pin.sym} 2020 270 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 300 0 0 {name=l56 lab=VDD}
 T {mirror load, output VBP (dominant pole on the pump's gates)} 1940 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MV0 l=1u w=20u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MV0 l=1u w=40u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 330 0 0 {name=l57 lab=XS}
 C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 2420 270 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 2420 300 0 0 {name=l60 lab=VDD}
-T {V-to-I master: 2 units of 12.5 uA = I' = 25 uA (a unit: w 20u l 1u, 20 um2 for matching, W/L 20 for a Vdsat of about 0.1 V)} 2340 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MV1 l=0.5u w=10u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {V-to-I master: 2 units of 12.5 uA = I' = 25 uA (a unit: w 40u l 1u, W/L 40 for a low Vdsat: the pump sources keep their current with little drop left at VCTRL = vdd - 0.3 V)} 2340 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MV1 l=0.3u w=20u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 330 0 0 {name=l61 lab=X}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBPC}
 C {lab_pin.sym} 2820 270 0 0 {name=l63 lab=XS}
 C {lab_pin.sym} 2820 300 0 0 {name=l64 lab=VDD}
-T {master cascode: same drain voltage on the master as on the pump sources (a unit: w 10u l 0.5u)} 2740 370 0 0 0.2 0.2 {}
+T {master cascode: same drain voltage on the master as on the pump sources (a unit: w 20u l 0.3u)} 2740 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RR1 w=1u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l65 lab=X}
 C {lab_pin.sym} 0 630 0 0 {name=l66 lab=XR1}
@@ -129,13 +129,13 @@ C {lab_pin.sym} 800 630 0 0 {name=l70 lab=XR3}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RR4 w=1u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l71 lab=XR3}
 C {lab_pin.sym} 1200 630 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MR0 l=1u w=20u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MR0 l=1u w=40u ng=8 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 630 0 0 {name=l73 lab=RS}
 C {lab_pin.sym} 1580 600 0 0 {name=l74 lab=VBP}
 C {lab_pin.sym} 1620 570 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 1620 600 0 0 {name=l76 lab=VDD}
 T {NMOS reference current: 4 source units, 50 uA (four units lower the mismatch of this copy, which sets DN against UP)} 1540 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MR1 l=0.5u w=10u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MR1 l=0.3u w=20u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 0 {name=l77 lab=VBN}
 C {lab_pin.sym} 1980 600 0 0 {name=l78 lab=VBPC}
 C {lab_pin.sym} 2020 570 0 0 {name=l79 lab=RS}
@@ -324,100 +324,100 @@ C {lab_pin.sym} 2780 1800 0 0 {name=l201 lab=E2B}
 C {lab_pin.sym} 2820 1830 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 2820 1800 0 0 {name=l203 lab=VSS}
 T {off: gate to VSS} 2740 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MP0 l=1u w=20u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MP0 l=1u w=40u ng=8 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l204 lab=PS0}
 C {lab_pin.sym} -20 2100 0 0 {name=l205 lab=GP3}
 C {lab_pin.sym} 20 2070 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 20 2100 0 0 {name=l207 lab=VDD}
-T {UP source, base: 20 units, 250 uA (code 0) (unit w 20u l 1u, as the master)} -60 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MPC0 l=0.5u w=10u ng=2 m=20 model=sg13_lv_pmos spiceprefix=X}
+T {UP source, base: 20 units, 250 uA (code 0) (unit w 40u l 1u, as the master)} -60 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MPC0 l=0.3u w=20u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2130 0 0 {name=l208 lab=PA}
 C {lab_pin.sym} 380 2100 0 0 {name=l209 lab=VBPC}
 C {lab_pin.sym} 420 2070 0 0 {name=l210 lab=PS0}
 C {lab_pin.sym} 420 2100 0 0 {name=l211 lab=VDD}
-T {UP cascodes, one a unit (w 10u l 0.5u: little capacitance on PA)} 340 2170 0 0 0.2 0.2 {}
+T {UP cascodes, one a unit (w 20u l 0.3u: low overdrive for headroom at VCTRL = vdd - 0.3 V, where 10u/0.5u left UP 4 % low at ff_hot)} 340 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MN0 l=1u w=8u ng=2 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2070 0 0 {name=l212 lab=NS0}
+C {lab_pin.sym} 820 2070 0 0 {name=l212 lab=NS}
 C {lab_pin.sym} 780 2100 0 0 {name=l213 lab=GN3}
 C {lab_pin.sym} 820 2130 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 820 2100 0 0 {name=l215 lab=VSS}
 T {DN sink, base: 20 units, 250 uA (code 0) (unit w 8u l 1u, long for matching)} 740 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MNC0 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l216 lab=NA}
-C {lab_pin.sym} 1180 2100 0 0 {name=l217 lab=VBNC}
-C {lab_pin.sym} 1220 2130 0 0 {name=l218 lab=NS0}
+C {lab_pin.sym} 1180 2100 0 0 {name=l217 lab=VBNR}
+C {lab_pin.sym} 1220 2130 0 0 {name=l218 lab=NS}
 C {lab_pin.sym} 1220 2100 0 0 {name=l219 lab=VSS}
 T {DN cascodes, one a unit (w 4u l 0.5u: 8u/1u doubled the capacitance on NA and the DN charge error)} 1140 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MP1 l=1u w=20u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MP1 l=1u w=40u ng=8 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2130 0 0 {name=l220 lab=PS1}
 C {lab_pin.sym} 1580 2100 0 0 {name=l221 lab=GP0}
 C {lab_pin.sym} 1620 2070 0 0 {name=l222 lab=VDD}
 C {lab_pin.sym} 1620 2100 0 0 {name=l223 lab=VDD}
-T {UP source, ICP0 segment: 5 units, 62.5 uA (unit w 20u l 1u, as the master)} 1540 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=MPC1 l=0.5u w=10u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {UP source, ICP0 segment: 5 units, 62.5 uA (unit w 40u l 1u, as the master)} 1540 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=MPC1 l=0.3u w=20u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2130 0 0 {name=l224 lab=PA}
 C {lab_pin.sym} 1980 2100 0 0 {name=l225 lab=VBPC}
 C {lab_pin.sym} 2020 2070 0 0 {name=l226 lab=PS1}
 C {lab_pin.sym} 2020 2100 0 0 {name=l227 lab=VDD}
-T {UP cascodes, one a unit (w 10u l 0.5u: little capacitance on PA)} 1940 2170 0 0 0.2 0.2 {}
+T {UP cascodes, one a unit (w 20u l 0.3u: low overdrive for headroom at VCTRL = vdd - 0.3 V, where 10u/0.5u left UP 4 % low at ff_hot)} 1940 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=MN1 l=1u w=8u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 2070 0 0 {name=l228 lab=NS1}
+C {lab_pin.sym} 2420 2070 0 0 {name=l228 lab=NS}
 C {lab_pin.sym} 2380 2100 0 0 {name=l229 lab=GN0}
 C {lab_pin.sym} 2420 2130 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 2420 2100 0 0 {name=l231 lab=VSS}
 T {DN sink, ICP0 segment: 5 units, 62.5 uA (unit w 8u l 1u, long for matching)} 2340 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2100 0 0 {name=MNC1 l=0.5u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 2070 0 0 {name=l232 lab=NA}
-C {lab_pin.sym} 2780 2100 0 0 {name=l233 lab=VBNC}
-C {lab_pin.sym} 2820 2130 0 0 {name=l234 lab=NS1}
+C {lab_pin.sym} 2780 2100 0 0 {name=l233 lab=VBNR}
+C {lab_pin.sym} 2820 2130 0 0 {name=l234 lab=NS}
 C {lab_pin.sym} 2820 2100 0 0 {name=l235 lab=VSS}
 T {DN cascodes, one a unit (w 4u l 0.5u: 8u/1u doubled the capacitance on NA and the DN charge error)} 2740 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP2 l=1u w=20u ng=4 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP2 l=1u w=40u ng=8 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l236 lab=PS2}
 C {lab_pin.sym} -20 2400 0 0 {name=l237 lab=GP1}
 C {lab_pin.sym} 20 2370 0 0 {name=l238 lab=VDD}
 C {lab_pin.sym} 20 2400 0 0 {name=l239 lab=VDD}
-T {UP source, ICP1 segment: 10 units, 125 uA (unit w 20u l 1u, as the master)} -60 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MPC2 l=0.5u w=10u ng=2 m=10 model=sg13_lv_pmos spiceprefix=X}
+T {UP source, ICP1 segment: 10 units, 125 uA (unit w 40u l 1u, as the master)} -60 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MPC2 l=0.3u w=20u ng=4 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2430 0 0 {name=l240 lab=PA}
 C {lab_pin.sym} 380 2400 0 0 {name=l241 lab=VBPC}
 C {lab_pin.sym} 420 2370 0 0 {name=l242 lab=PS2}
 C {lab_pin.sym} 420 2400 0 0 {name=l243 lab=VDD}
-T {UP cascodes, one a unit (w 10u l 0.5u: little capacitance on PA)} 340 2470 0 0 0.2 0.2 {}
+T {UP cascodes, one a unit (w 20u l 0.3u: low overdrive for headroom at VCTRL = vdd - 0.3 V, where 10u/0.5u left UP 4 % low at ff_hot)} 340 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MN2 l=1u w=8u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 0 {name=l244 lab=NS2}
+C {lab_pin.sym} 820 2370 0 0 {name=l244 lab=NS}
 C {lab_pin.sym} 780 2400 0 0 {name=l245 lab=GN1}
 C {lab_pin.sym} 820 2430 0 0 {name=l246 lab=VSS}
 C {lab_pin.sym} 820 2400 0 0 {name=l247 lab=VSS}
 T {DN sink, ICP1 segment: 10 units, 125 uA (unit w 8u l 1u, long for matching)} 740 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNC2 l=0.5u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l248 lab=NA}
-C {lab_pin.sym} 1180 2400 0 0 {name=l249 lab=VBNC}
-C {lab_pin.sym} 1220 2430 0 0 {name=l250 lab=NS2}
+C {lab_pin.sym} 1180 2400 0 0 {name=l249 lab=VBNR}
+C {lab_pin.sym} 1220 2430 0 0 {name=l250 lab=NS}
 C {lab_pin.sym} 1220 2400 0 0 {name=l251 lab=VSS}
 T {DN cascodes, one a unit (w 4u l 0.5u: 8u/1u doubled the capacitance on NA and the DN charge error)} 1140 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MP3 l=1u w=20u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MP3 l=1u w=40u ng=8 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2430 0 0 {name=l252 lab=PS3}
 C {lab_pin.sym} 1580 2400 0 0 {name=l253 lab=GP2}
 C {lab_pin.sym} 1620 2370 0 0 {name=l254 lab=VDD}
 C {lab_pin.sym} 1620 2400 0 0 {name=l255 lab=VDD}
-T {UP source, ICP2 segment: 20 units, 250 uA (unit w 20u l 1u, as the master)} 1540 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=MPC3 l=0.5u w=10u ng=2 m=20 model=sg13_lv_pmos spiceprefix=X}
+T {UP source, ICP2 segment: 20 units, 250 uA (unit w 40u l 1u, as the master)} 1540 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=MPC3 l=0.3u w=20u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2430 0 0 {name=l256 lab=PA}
 C {lab_pin.sym} 1980 2400 0 0 {name=l257 lab=VBPC}
 C {lab_pin.sym} 2020 2370 0 0 {name=l258 lab=PS3}
 C {lab_pin.sym} 2020 2400 0 0 {name=l259 lab=VDD}
-T {UP cascodes, one a unit (w 10u l 0.5u: little capacitance on PA)} 1940 2470 0 0 0.2 0.2 {}
+T {UP cascodes, one a unit (w 20u l 0.3u: low overdrive for headroom at VCTRL = vdd - 0.3 V, where 10u/0.5u left UP 4 % low at ff_hot)} 1940 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MN3 l=1u w=8u ng=2 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 2370 0 0 {name=l260 lab=NS3}
+C {lab_pin.sym} 2420 2370 0 0 {name=l260 lab=NS}
 C {lab_pin.sym} 2380 2400 0 0 {name=l261 lab=GN2}
 C {lab_pin.sym} 2420 2430 0 0 {name=l262 lab=VSS}
 C {lab_pin.sym} 2420 2400 0 0 {name=l263 lab=VSS}
 T {DN sink, ICP2 segment: 20 units, 250 uA (unit w 8u l 1u, long for matching)} 2340 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2400 0 0 {name=MNC3 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 2370 0 0 {name=l264 lab=NA}
-C {lab_pin.sym} 2780 2400 0 0 {name=l265 lab=VBNC}
-C {lab_pin.sym} 2820 2430 0 0 {name=l266 lab=NS3}
+C {lab_pin.sym} 2780 2400 0 0 {name=l265 lab=VBNR}
+C {lab_pin.sym} 2820 2430 0 0 {name=l266 lab=NS}
 C {lab_pin.sym} 2820 2400 0 0 {name=l267 lab=VSS}
 T {DN cascodes, one a unit (w 4u l 0.5u: 8u/1u doubled the capacitance on NA and the DN charge error)} 2740 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MNL1UA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -594,25 +594,25 @@ C {lab_pin.sym} 2820 3630 0 0 {name=l392 lab=GDD}
 C {lab_pin.sym} 2780 3600 0 0 {name=l393 lab=VSS}
 C {lab_pin.sym} 2820 3570 0 0 {name=l394 lab=TGDD}
 C {lab_pin.sym} 2820 3600 0 0 {name=l395 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MSU l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MSU l=0.13u w=15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3930 0 0 {name=l396 lab=VCTRL}
 C {lab_pin.sym} -20 3900 0 0 {name=l397 lab=GU}
 C {lab_pin.sym} 20 3870 0 0 {name=l398 lab=PA}
 C {lab_pin.sym} 20 3900 0 0 {name=l399 lab=PA}
-T {UP switch 12u (small: little gate charge and capacitance for the drivers); its n-well on PA, no body effect} -60 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3900 0 0 {name=MSUD l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {UP switch 15u, its n-well on PA, no body effect. 12u dropped 80 mV at VCTRL = vdd - 0.3 V, and 24u raised the charge slope error at slow by 3 %} -60 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3900 0 0 {name=MSUD l=0.13u w=15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3930 0 0 {name=l400 lab=VBUF}
 C {lab_pin.sym} 380 3900 0 0 {name=l401 lab=GUD}
 C {lab_pin.sym} 420 3870 0 0 {name=l402 lab=PA}
 C {lab_pin.sym} 420 3900 0 0 {name=l403 lab=PA}
 T {UP idle branch to the buffer, same size} 340 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3900 0 0 {name=MXU l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3900 0 0 {name=MXU l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 3930 0 0 {name=l404 lab=VCTRL}
 C {lab_pin.sym} 780 3900 0 0 {name=l405 lab=GUD}
 C {lab_pin.sym} 820 3870 0 0 {name=l406 lab=VCTRL}
 C {lab_pin.sym} 820 3900 0 0 {name=l407 lab=PA}
 T {dummy, half the UP switch, driven in antiphase: cancels its gate feedthrough and channel charge on VCTRL} 740 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MYU l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MYU l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3930 0 0 {name=l408 lab=VBUF}
 C {lab_pin.sym} 1180 3900 0 0 {name=l409 lab=GU}
 C {lab_pin.sym} 1220 3870 0 0 {name=l410 lab=VBUF}
@@ -705,3 +705,31 @@ C {sg13g2_pr/cap_cpara.sym} 1200 4500 0 0 {name=CW model=cparasitic C=10f spicep
 C {lab_pin.sym} 1200 4470 0 0 {name=l470 lab=VCTRL}
 C {lab_pin.sym} 1200 4530 0 0 {name=l471 lab=VSS}
 T {wire load: route to the filter and varactors} 1140 4570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 4500 0 0 {name=MRT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 4530 0 0 {name=l472 lab=TR}
+C {lab_pin.sym} 1580 4500 0 0 {name=l473 lab=VBPB}
+C {lab_pin.sym} 1620 4470 0 0 {name=l474 lab=VDD}
+C {lab_pin.sym} 1620 4500 0 0 {name=l475 lab=VDD}
+T {10 uA tail of the DN cascode amplifier} 1540 4570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4500 0 0 {name=MRI1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 4530 0 0 {name=l476 lab=DL}
+C {lab_pin.sym} 1980 4500 0 0 {name=l477 lab=RN}
+C {lab_pin.sym} 2020 4470 0 0 {name=l478 lab=TR}
+C {lab_pin.sym} 2020 4500 0 0 {name=l479 lab=VDD}
+T {regulated DN cascode: a PMOS pair holds NS, the pump sinks' drain, at RN, the reference sinks' drain, at every VCTRL (the bare cascode left NS 75 mV above RN at ff_hot, DN 6 % high); 10u/1u for a small offset, inputs at 0.12 to 0.22 V} 1940 4570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 4500 0 0 {name=MRI2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 4530 0 0 {name=l480 lab=VBNR}
+C {lab_pin.sym} 2380 4500 0 0 {name=l481 lab=NS}
+C {lab_pin.sym} 2420 4470 0 0 {name=l482 lab=TR}
+C {lab_pin.sym} 2420 4500 0 0 {name=l483 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 4500 0 0 {name=MRL1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 4470 0 0 {name=l484 lab=DL}
+C {lab_pin.sym} 2780 4500 0 0 {name=l485 lab=DL}
+C {lab_pin.sym} 2820 4530 0 0 {name=l486 lab=VSS}
+C {lab_pin.sym} 2820 4500 0 0 {name=l487 lab=VSS}
+T {mirror load 2u/4u, long so that its drains 0.05 to 0.1 V apart leave NS within 3 mV of RN at tt, slow and fast (2u/1u left it 7 to 9 mV low, DN 0.5 % low); its output VBNR drives the DN cascode gates, whose capacitance sets the dominant pole} 2740 4570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=MRL2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 0 {name=l488 lab=VBNR}
+C {lab_pin.sym} -20 4800 0 0 {name=l489 lab=DL}
+C {lab_pin.sym} 20 4830 0 0 {name=l490 lab=VSS}
+C {lab_pin.sym} 20 4800 0 0 {name=l491 lab=VSS}

@@ -342,10 +342,10 @@ its key in ``signoff/pending`` where one exists.
      - As T24. Bench pfd_margin prints the detector's margin at the settled point (the least of VLO, VMID and VHI),
        held at no less than the ripple plus 3σ of the window's fixed-seed mismatch run (make margin-mismatch). The
        window C is an NMOS gate, not the architecture's MIM, so the passive corners move the window less; the
-       window is 36.1–48.9 ps at every corner and crossing. The margin at ff_hot (15.9 ps) waits for the pump's
-       headroom at 1.14 V.
-     - lockdet_margin, lockdet_window_up, lockdet_window_dn, crossing_lockdet (pending), lockdet_margin_sigma
-       (pending)
+       window is 36.1–48.9 ps at every corner and crossing. A regulated DN cascode holds DN's copy at the hot,
+       fast, low-supply crossing, where DN had run 6 % high: the margin is 22.9–35.2 ps at the four crossings.
+     - lockdet_margin, lockdet_window_up, lockdet_window_dn, make crossings (pfd_margin), make margin-mismatch
+       (20 samples: σ 3.8 / 3.6 ps)
    * - T38
      - One ten-cycle run cannot judge the lead's sign by C1's voltage
      - At slow the lead half's C1 change was +0.02 mV, so sign_ok read 0.
@@ -358,7 +358,7 @@ its key in ``signoff/pending`` where one exists.
      - The shares reach about 240–250 CPU-minutes at the end, with CI at 44.8–46.3 minutes against 45.
      - low
      - Planned: shares from measured CPU with every lane counted, at most 220 in all.
-     - CI's CPU time in the README (pending ci_time), the comparators' samples (pending cmpwin_offset_3sigma)
+     - CI's CPU time in the README (pending ci_time), bench cmpwin_offset's 20 samples (cmpwin_offset_3sigma)
    * - T40
      - The varactors' bias ladder, not the tail, sets the supply pushing
      - The rppd ladder on VDD gave about −60 MHz/V at VMID against the 20 MHz/V budget.

@@ -207,8 +207,8 @@ lagging (pending model_static_error).
 **Crossing corners** (`make crossings`: each block's shortest bench at four corners beyond the specification's,
 defined in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C,
 bcs passives), ss_bcs (ss, 1.14 V, 125 °C, bcs passives), ff_wcs (ff, 1.26 V, −40 °C, wcs passives). The PFD,
-the pump and the lock detector were run again with the phase path's repairs (development runs of benches pfd, cp and
-pfd_margin, the last also at tt, slow and fast); the oscillator, the output buffer, div2 and div16 come from the
+the pump and the lock detector were run again with the pump's regulated DN cascode (development runs of benches cp
+and pfd_margin; pfd from the phase path's repairs); the oscillator, the output buffer, div2 and div16 come from the
 oscillator's repairs (development runs of benches vco, vco_fine, outbuf, outbuf_6g, div2 and div16); the other
 blocks' figures are from an earlier run of the same target, whose cells have not changed since.
 
@@ -218,8 +218,8 @@ blocks' figures are from an earlier run of the same target, whose cells have not
 | refbuf | edges 23–38 ps, power, CLKSYS duty | – |
 | cmpwin | decisions, offsets ≤ 0.22 mV, kickback | – |
 | pfd | reset pulse 145–243 ps, skew within ±2.8 ps (with the matched input buffers) | – |
-| cp | Icp·R −5.2…+5.5 %, leakage, power, NA step | mismatch 9.81 / 10.30 / 2.01 % (ff_hot / ss_bcs / ff_wcs); charge slope +11.0 / +20.5 % (ss_cold / ss_bcs); PA step 54.7 / 54.8 mV (ss_cold / ss_bcs) |
-| lockdet (bench pfd_margin, the loop's edges) | the two sides within 2 ps of each other; window 48.2–48.9 ps (ss_cold), 35.2–36.4 ps (ff_hot); margin at the settled point 32.2 / 15.4 / 41.8 ps (ss_cold / ss_bcs / ff_wcs) | window up 32.8 / 51.7 ps (ss_bcs / ff_wcs), window down 33.0 ps (ss_bcs); margin 10.9 ps at ff_hot, where the static error reaches +25.5 ps at VHI |
+| cp | Icp·R −4.9…+5.3 %, leakage, power ≤ 0.78 mW, PA and NA steps ≤ 41.9 mV, mismatch 0.34 / 0.37 % (ss_cold / ff_wcs) | mismatch 2.47 / 2.29 % (ff_hot / ss_bcs); charge slope +10.2 / +20.0 % (ss_cold / ss_bcs) |
+| lockdet (bench pfd_margin, the loop's edges) | window 36.1–48.9 ps on both sides; margin at the settled point 28.1 / 31.3 / 22.9 / 35.2 ps (ss_cold / ff_hot / ss_bcs / ff_wcs; static error −18.2…+0.9 ps) | – |
 | lpf | R, C1, C2 within their ranges | – |
 | vco_fine | slew 5.58 µs or more, step 6.87–7.46 MHz | – |
 | vco | device voltage 1.28–1.42 V, start margin 2.45–3.36, start 2.2–2.8 ns, amplitude 0.73–0.81 V, VCTRL current 2.8–8.3 nA | Kvco spread 8.48 % at ss_cold; power 6.30 mW at ff_wcs (a row judged at tt) |
@@ -227,8 +227,7 @@ blocks' figures are from an earlier run of the same target, whose cells have not
 | div16 | every row (count 16 at 4.2 and 6.0 GHz, first DIV 29.1–31.1 VCO cycles after the release, edges ≤ 57.3 ps, retiming margins ≥ 174 ps), with the CML div2 ahead of it | – |
 | outbuf | duty 49.0–52.0 %, edges ≤ 35.8 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 34.0 % of the supply) | power 8.65 / 10.30 / 8.34 / 13.03 mW |
 
-These misses stand in `signoff/pending` under the keys crossing_cp, crossing_lockdet, crossing_vco and
-crossing_outbuf.
+These misses stand in `signoff/pending` under the keys crossing_cp, crossing_vco and crossing_outbuf.
 
 **Cold starts at every band** (`make logic-sweep`, the logic around the model on the hand-written typical
 parameter set) and the model's scenarios on that set (`make model-typical`) are make targets as well.

@@ -544,6 +544,24 @@ divider's output stage):
   CI ended SIGNOFF FAIL. Fix for now: the static rows are judged on the kit-buffer deck again, and bench pfd_margin
   (the loop's edges, three corners) runs below lock_tt's priority. The static runs must cost about 20 s a sample
   before the samples can use the loop's edges.
+- **A lean loop-edge deck for the mismatch samples misread the zero at slow.** One cycle lagging and one leading
+  at each preset, the zero on the line through them, cost 30 CPU-s a sample (20 s allowed): the pump's operating
+  point alone takes 640–840 iterations (187 without the pump cell) and a cycle about 100 points. It read
+  −7.5 / −2.7 / +5.5 ps at slow (VLO / VMID / VHI) where pfd_margin's blocks read −14.6 / −4.0 / −2.4 ps: near the
+  zero the charge is far from linear in the error (0.43 fC a ps at the zero, about 1.5 fC a ps 6 ps from it).
+  Not used; the static rows stay on the kit-buffer deck, and pfd_margin keeps the loop-edge figures.
+- **DN's current copy ran 6–7 % high at the hot, fast, low-supply crossing.** At ff_hot with DN on, the pump sinks'
+  shared drain (NS) sat 75 mV above the reference sinks' drain (RN), 0.264 V against 0.189 V, while the reference's
+  cascode was in triode: DN 420 µA against UP's 394 at VMID, the static error +19.8 ps at VHI and the detector's
+  margin 17.6 ps against 18 (with UP's sources, cascodes and switches already widened for headroom; 15.9 ps
+  before). Fix: a regulated DN cascode, a PMOS pair (inputs at 0.12–0.22 V) with a long NMOS mirror load that holds
+  NS at RN at every VCTRL: margin 31.3 ps at ff_hot, cp_mismatch 0.63 / 1.56 / 0.48 % at tt / slow / fast (was
+  3.24 / 6.61 / 2.88). The old DN's excess of 0.2–1.5 % at tt and slow had cancelled part of the pump's switching
+  offset, so the settled error moved from −8.3 to −13.2 ps at tt and from −17.7 to −21.8 ps at slow (bench loop,
+  development runs), and bench pfd_cp's 20 samples at tt from −43.2…+23.8 to −54.4…+21.8 ps (mean −16.3 ps, σ 12.7 ps). The pump's slope at VHI in 200 ps pulses also fell (pump_window_slope 13.7 % at tt, was 9.2 %). Kept for the
+  detector's margin at every crossing and the DC match; centring the error with DN's current would break
+  cp_mismatch, so it waits for the switches.
+
 - **A delay trim in the PFD's UP driver broke the pump.** A weak pull-down on UP's first inverter (0.3–0.42 µm),
   tried to shorten UP's pulse by the static error, removed most of UP's pulse and left 40–80 fC of DN charge a
   cycle. Not used.
@@ -555,6 +573,13 @@ divider's output stage):
 - **ABOVE inverted.** The NOR latch's set and reset were swapped. Fixed.
 - **Kickback near its limit** (0.45 mV at fast). Fix: a 500 kΩ + 2 pF section before each comparator input.
 - **60 ps REFCK edges.** The class-A receiver's output edge was 280 ps. Fix: a four-stage taper (28 ps at tt).
+- **The comparators' offset with mismatch is about 5 mV a sigma**, against the Pelgrom estimate of about 3 mV
+  (bench cmpwin_offset, 20 fixed-seed samples at tt: mean ± 3σ −18.0…+13.0 mV for ABOVE and −13.5…+15.8 mV for
+  BELOW, against ±15 mV). Tried: 1. input pairs 8/2 µm (ABOVE) and 16/2 µm (BELOW) with 4/1 µm latches:
+  −10.3…+7.2 and −9.6…+10.7 mV, but the larger gates kicked VCTRL by 0.75 mV at tt (bench cmpwin, 0.5 mV allowed);
+  2. the same with 4 pF holding capacitors in place of 2 pF: kickback 0.44 mV at tt but 0.72 mV at fast, and the
+  2 µs section lags the ramp by 20 mV. Both reverted; the offset needs a kick that does not grow with the pair
+  (an isolating stage before the pair, or offset storage).
 - **A wrong net in the bias cell** (the K = 4 device's drain), found by reading the netlist. Fixed.
 
 ## Logic (rtl/pll_ctrl.sv)
@@ -572,6 +597,17 @@ divider's output stage):
   the reference stopped. Fix: 9 cycles (24–34 ns), which leaves 42 mV.
 - **An unbounded wait in the logic bench** hung a run for 10 minutes under the planted fault. Fix: every wait is
   bounded (2 µs for CMPCK).
+- **The wait after a fine step was untested, and TWAIT = 0 removed it.** With LOCKED's wait removed, all 70
+  checks passed: case drift's 1.8 MHz/µs let all three cells go (3 → 0), yet VCTRL came back inside the window
+  before the saturated bank's eight samples ran out, and the error peaked at 34 ps. TWAIT took any
+  value, 0 included. Fix: case slew drifts 22 MHz in 8 µs, faster than a cell slews (7.5 MHz over 6.7 µs), and
+  checks LOCK and the ±50 ps bound on every clk cycle through it. With the wait removed (a copy of the logic) it
+  steps every 0.41 µs, saturates, starts a new search and fails three checks: LOCK low on 371 of 1875 cycles,
+  error to 3839 ps. TWAIT now clamps writes below 12 (9.83 µs) to 12, and the case runs at that floor.
+- **HOLD during the wait after a fine step stopped the pump while the cell still slewed.** Relock then started
+  a step off frequency: with HOLD 1 µs after the step, 0.86 µs on the typical set (0.99 µs with DIV 200 ps late),
+  against 0.33 µs (0.40 µs) once the logic holds after the wait. Fix: HOLD is entered from LOCKED or LOCKWAIT only
+  once the wait has run out, and the wait is no longer cleared when LOCKWAIT locks again after a loss of lock.
 
 ## Model (model/)
 
