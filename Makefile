@@ -92,7 +92,8 @@ MODEL_OUT := build/model
 
 model-typical: venv
 	$(PYTHON) model/runmodel.py $(MODEL_OUT) tests/cases/model_typical.params unit step cold relock \
-	  relock:relock_case=vlo relock:relock_case=vhi relock:div_offset_s=-200e-12 relock:div_offset_s=200e-12
+	  relock:relock_case=vlo relock:relock_case=vhi relock:div_offset_s=-200e-12 relock:div_offset_s=200e-12 \
+	  relock:relock_case=fine
 
 # The crossing corners, once outside CI: each block's shortest bench at ss_cold, ff_hot, ss_bcs and ff_wcs
 # (benches/extra/extra.toml); each bench's rows are printed and recorded in the README.

@@ -8,8 +8,9 @@
    each end of the fine bank (no cell, all seven) at the VCTRL where that band runs at 5.000 GHz, held to the
    window. Five lines each of bw_mhz and peaking_db, each judged.
 3. The model, with those parameters: cold_lock_us from ENA (bias, band search, settling, lock), and relock_us
-   after a 10 us hold with the pump's measured leakage, for VCTRL held near VLO and near VHI, each with DIV's
-   first edge early and late by RELOCK_DIV_OFFSET_S; the worst (longest) relock is printed.
+   after a 10 us hold with the pump's measured leakage, for VCTRL held near VLO and near VHI and for HOLD written
+   1 us after a fine step (the logic holds once the wait after the step has run out), each with DIV's first edge
+   early and late by RELOCK_DIV_OFFSET_S; the worst (longest) relock is printed.
 Exits non-zero, printing no figure of a part that failed, when a run or a measurement fails.
 """
 import concurrent.futures
@@ -25,7 +26,7 @@ from tools import pllmeas  # noqa: E402
 F_TARGET = 5.0e9
 LOWER_PRIORITY = 5   # niceness of this bench's process and its ngspice runs
 RELOCK_DIV_OFFSET_S = 200e-12    # the dividers' first DIV edge within +-200 ps of the reference (architecture, 2)
-RELOCK_CASES = [(side, sign * RELOCK_DIV_OFFSET_S) for side in ("vlo", "vhi") for sign in (-1, 1)]
+RELOCK_CASES = [(side, sign * RELOCK_DIV_OFFSET_S) for side in ("vlo", "vhi", "fine") for sign in (-1, 1)]
 
 
 def case_name(case):
@@ -63,13 +64,14 @@ def model_lines(binary, params_path, folder):
                   for case in RELOCK_CASES}
         cold_fig = cold.result()["figures"]
         relock_us = {case: job.result()["figures"]["relock_us"] for case, job in relock.items()}
-    worst, case = worst_relock(relock_us)
+    worst, worst_case = worst_relock(relock_us)
     lines.append(pllmeas.figure("cold_lock_us", cold_fig["cold_lock_us"]))
     lines.append(pllmeas.figure("relock_us", worst))
     for case, value in relock_us.items():
         lines.append(pllmeas.figure(f"relock_{case_name(case)}_us", value))
-    lines.append(f"# worst relock: VCTRL near {case[0].upper()}, DIV {'late' if case[1] > 0 else 'early'} by "
-                 f"{abs(case[1]) * 1e12:.0f} ps")
+    side, offset = worst_case
+    where = "HOLD 1 us after a fine step" if side == "fine" else f"VCTRL near {side.upper()}"
+    lines.append(f"# worst relock: {where}, DIV {'late' if offset > 0 else 'early'} by {abs(offset) * 1e12:.0f} ps")
     for name in ("band_code", "fb_cells", "icp_code", "calfail"):
         if name in cold_fig:
             lines.append(pllmeas.figure(f"cold_{name}", cold_fig[name]))

@@ -264,8 +264,10 @@ its key in ``signoff/pending`` where one exists.
      - The logic bench does not test the wait after a fine step
      - With LOCKED's wait after a fine step removed, all 70 checks still passed.
      - medium
-     - Planned: a drift case whose comparators ask again while a cell slews, with the ±50 ps bound checked.
-     - logic bench case drift (pending)
+     - A drift case (22 MHz in 8 µs at the TWAIT floor) whose comparators ask 41 times while a cell slews, with the
+       ±50 ps bound and LOCK checked every clk cycle. On a copy of the logic without LOCKED's wait it fails three
+       checks (worst error 3839 ps, LOCK low on 371 of 1875 cycles).
+     - logic bench case slew
    * - T26
      - The model agrees with the transistors for one sign of step only
      - With DIV leading by 122 ps the agreement was 22.0 % at slow against 20 %.
@@ -295,8 +297,9 @@ its key in ``signoff/pending`` where one exists.
      - Relock misses 1 µs when HOLD comes while a fine cell slews
      - Relock started a step off frequency and took about 1.1 µs at tt and 1.3 µs at fast.
      - high
-     - Planned: LOCKED enters HOLD only once the wait after the last fine step has run out.
-     - a relock case of bench model and a logic-bench case (pending)
+     - LOCKED and LOCKWAIT enter HOLD only once the wait after the last fine step has run out; the wait runs on
+       through a loss of lock.
+     - relock cases fine_early and fine_late of bench model (row relock), logic bench case slew
    * - T31
      - The frequency moves with nodes that the noise plan does not name
      - At tt and fixed VCTRL, VDD moved the frequency by −70.5 MHz/V.
@@ -313,8 +316,9 @@ its key in ``signoff/pending`` where one exists.
      - TWAIT accepts a value under the fine cells' slew
      - With TWAIT = 0 the logic steps again every 205 ns while a cell slews for 5.4–8.2 µs, and lock drops.
      - high
-     - Planned: TWAIT refuses or clamps any value under the slowest slew plus settling.
-     - a logic-bench case (pending), the bring-up's out-of-range write (not built yet, pending bringup)
+     - TWAIT clamps a write below 12 units (9.83 µs: the slowest cell's 8.21 µs slew plus 1.3 µs of settling).
+     - logic bench case slew (writes 0 and 11, reads 12), the bring-up's out-of-range write (not built yet,
+       pending bringup)
    * - T34
      - The loop bench costs three lock_tt runs
      - Its ten-cycle runs took 118 000 time points over three corners against lock_tt's 103 500.

@@ -4,11 +4,14 @@
 //   +params=FILE          the parameter file (required, read by pll_model)
 //   +scenario=cold        ENA rises at time 0; the logic searches and locks. Prints cold_lock_us.
 //   +scenario=relock      cold start to lock, settle, optionally move VCTRL near a window edge (+relock_case=vlo
-//                         or vhi, by a slow ramp of vco_df_hz), then HOLD for +hold_us (10) through the register
-//                         bus with the pump's leakage, release HOLD; with +div_offset_s the first DIV edge after
-//                         the release comes that much early (< 0) or late (> 0) against its reference edge (the
-//                         reference moves by -div_offset_s once the dividers are released with the pump on).
-//                         Prints relock_us.
+//                         or vhi, by a slow ramp of vco_df_hz) or past VHI until the logic steps a fine cell
+//                         (+relock_case=fine; HOLD is written +step_hold_us (1) after the step, and the logic
+//                         holds once the wait after the step has run out), then HOLD for +hold_us (10) through
+//                         the register bus with the pump's leakage, release HOLD; with +div_offset_s the first
+//                         DIV edge after the release comes that much early (< 0) or late (> 0) against its
+//                         reference edge (the reference moves by -div_offset_s once the dividers are released
+//                         with the pump on).
+//                         Prints relock_us (fine: also step_to_hold_write_us and hold_write_to_hold_us).
 //   +scenario=step        no logic (+nologic): codes preset at the band of 5.000 GHz (FB mid-code, ICP +icp=2),
 //                         C1 and VCTRL preset +preset_mv (0) below the tank equation's 5.000 GHz point, DIVRST
 //                         released 100 ps after a REFCK edge and the reference moved so that the first DIV edge
@@ -100,6 +103,15 @@ module pll_bench;
     $display("trace: %.4f us state %0d cb %0d fb %b cpen %b pre %b divrst %b vctrl %.4f f %.6e", now_s() * 1e6,
              dut.u_ctrl.state, dut.cb, dut.fb, dut.cpen, dut.pre, dut.divrst, vctrl_v, fvco_hz);
 `endif
+
+  // the last change of the fine code: seen on CLKSYS's falling edge, made on the rising edge one reference period
+  // (half a CLKSYS period) before; an event control on dut.fb never woke in this Verilator build
+  real fb_change_t = -1.0;
+  logic [6:0] fb_seen = 7'b0000111;
+  always @(negedge dut.clksys) if (dut.fb != fb_seen) begin
+    fb_seen = dut.fb;
+    fb_change_t = now_s() - tref_s;
+  end
 
   // ---- helpers ----------------------------------------------------------------------------------------------
   task automatic cycles(int n);
@@ -193,9 +205,11 @@ module pll_bench;
   task automatic scenario_relock();
     string rcase = "plain";
     real hold_us = 10.0, div_offset_s = 0.0, margin_v = 0.03, v_target = -1.0, v_lock, df, t_rel;
+    real step_hold_us = 1.0, t_step = -1.0;
     int  max_cycles = 3125, relock_max = 1000, settle_cycles = 300, ramp_steps = 200;
     bit  ok;
     void'($value$plusargs("relock_case=%s", rcase));
+    void'($value$plusargs("step_hold_us=%f", step_hold_us));
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("div_offset_s=%f", div_offset_s));
     void'($value$plusargs("edge_margin_v=%f", margin_v));
@@ -204,7 +218,7 @@ module pll_bench;
     wait_lock(max_cycles, ok);
     if (!ok) fail("the cold start before the hold did not lock");
     cycles(settle_cycles);
-    if (rcase == "vlo" || rcase == "vhi") begin
+    if (rcase == "vlo" || rcase == "vhi" || rcase == "fine") begin
       // a lock outside the comparators' window is followed by a fine step, and the fine cell slews for several us:
       // let VCTRL come to rest before the ramp's offset is worked out from the codes
       for (int n = 0; n < 2000 && (vctrl_v > cmp_vhi_v || vctrl_v < cmp_vlo_v); n++) cycles(1);
@@ -222,23 +236,41 @@ module pll_bench;
       // move the locked VCTRL to just inside the comparators' window edge by a slow ramp of the oscillator's
       // offset (about 1 ps of PFD error a step), then let the loop settle
       v_lock = vctrl_v;
-      v_target = rcase == "vlo" ? cmp_vlo_v + margin_v : cmp_vhi_v - margin_v;
+      v_target = rcase == "vlo" ? cmp_vlo_v + margin_v : rcase == "vhi" ? cmp_vhi_v - margin_v : cmp_vhi_v + margin_v;
       df = f_tank(dut.cb, dut.fb, v_lock) - f_tank(dut.cb, dut.fb, v_target);
-      for (int k = 1; k <= ramp_steps; k++) begin
-        vco_df_hz = df * k / ramp_steps;
-        cycles(4);
+      if (rcase == "fine") begin
+        // past VHI until the logic removes a cell; the ramp stops there and HOLD comes step_hold_us later
+        logic [6:0] fb_was;
+        fb_was = dut.fb;
+        for (int k = 1; k <= 2 * ramp_steps && dut.fb == fb_was; k++) begin
+          if (k <= ramp_steps) vco_df_hz = df * k / ramp_steps;
+          cycles(4);
+        end
+        if (dut.fb == fb_was) fail("the logic stepped no fine cell with VCTRL past VHI");
+        t_step = fb_change_t;
+        while (now_s() < t_step + step_hold_us * 1e-6) cycles(1);
+      end else begin
+        for (int k = 1; k <= ramp_steps; k++) begin
+          vco_df_hz = df * k / ramp_steps;
+          cycles(4);
+        end
+        cycles(settle_cycles);
+        if (vctrl_v - v_target > 0.01 || v_target - vctrl_v > 0.01)
+          fail($sformatf("VCTRL %.3f V did not settle at %.3f V before the hold", vctrl_v, v_target));
       end
-      cycles(settle_cycles);
-      if (vctrl_v - v_target > 0.01 || v_target - vctrl_v > 0.01)
-        fail($sformatf("VCTRL %.3f V did not settle at %.3f V before the hold", vctrl_v, v_target));
       if (!lock) fail("the logic lost lock while VCTRL moved to the window edge");
     end else if (rcase != "plain") fail($sformatf("unknown relock_case '%s'", rcase));
     fig("vctrl_before_hold_v", vctrl_v);
     fig("vc1_before_hold_v", vc1_now());
     // HOLD: CTRL = EN | HOLD | TRACK
+    // the logic enters HOLD once the wait after its last fine step has run out (TWAIT x 64 CLKSYS cycles)
     reg_write(4'h0, 8'h13);
-    for (int n = 0; n < 16 && !dut.divrst; n++) cycles(1);
+    for (int n = 0; n < 16 + 128 * dut.u_ctrl.r_twait && !dut.divrst; n++) cycles(1);
     if (!dut.divrst) fail("the logic did not hold the dividers in reset after the HOLD write");
+    if (rcase == "fine") begin
+      fig("step_to_hold_write_us", (t_write - t_step) * 1e6);
+      fig("hold_write_to_hold_us", (now_s() - t_write) * 1e6);
+    end
     cycles(int'($ceil(hold_us * 1e-6 / tref_s)));
     if (dut.cpen || dut.vcoen) fail("the logic did not enter HOLD (CPEN or VCOEN still high)");
     fig("vc1_after_hold_v", vc1_now());

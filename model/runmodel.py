@@ -12,8 +12,9 @@ API (what model/characterise.py and the benches call):
         (edges_path: where the per-pair file goes; by default a new file beside the binary, so that runs in
         parallel threads do not share one)
         Runs one scenario ("cold", "relock", "step" or "unit") with the parameter file `params_path`. Keyword
-        arguments become plusargs (+name=value; True gives a bare +name): relock_case="vlo", div_offset_s=-200e-12,
-        hold_us=10, start_ps=120, cycles=90, icp=2, max_cycles=3125. "step" and "unit" add +nologic.
+        arguments become plusargs (+name=value; True gives a bare +name): relock_case="vlo" ("vhi"; "fine": HOLD
+        written step_hold_us=1 after a fine step), div_offset_s=-200e-12, hold_us=10, start_ps=120, cycles=90,
+        icp=2, max_cycles=3125. "step" and "unit" add +nologic.
         Returns a dict:
             figures   {name: float}, every `name = value` line the scenario printed
             edges     {"t": array of reference-edge times (s), "err": PFD errors (s, DIV minus REF),
@@ -31,7 +32,8 @@ Figures of a scenario (all from the model; times from ENA or from the HOLD relea
             on the run that is unbroken when the logic has held LOCK for 64 cycles), logic_lock_us, lock_runs,
             post_lock_worst_ps, band_code, fb_cells, icp_code, vctrl_v, vctrl_rail_events, calfail
     relock: relock_us (same criterion, from the CLKSYS edge that takes the write releasing HOLD), logic_relock_us,
-            relock_start_error_ps, vctrl_before_hold_v, vc1_before_hold_v, vc1_after_hold_v, div_offset_ps, ...
+            relock_start_error_ps, vctrl_before_hold_v, vc1_before_hold_v, vc1_after_hold_v, div_offset_ps, ...;
+            with relock_case="fine" also step_to_hold_write_us and hold_write_to_hold_us (the logic's wait)
     step:   start_error_ps, settle_error_ps (worst |error| of the last 32 pairs), settle_mean_error_ps,
             drift_ps (least-squares slope over the last 32 pairs times R*C1), pairs, vctrl_5ghz_v, ...
     unit:   checks of the blocks against independent answers (edges is None): unit_lpf_rk4_error_uv,

@@ -3,7 +3,8 @@
 //
 // Sequencer:  OFF -> BIAS (1.02 us) -> SEARCH -> SETTLE -> LOCKWAIT -> LOCKED
 //             LOCKWAIT/LOCKED -> HOLD (VCOEN, CPEN low, DIVRST high, codes kept) -> RELOCK (VCO start, no
-//             precharge, DIVRST released on a clk edge, 8 clk cycles) -> LOCKWAIT
+//             precharge, DIVRST released on a clk edge, 8 clk cycles) -> LOCKWAIT; a HOLD request waits until
+//             the wait after the last fine step has run out
 //             CALFAIL on a target that no band brackets, a step or time limit in SETTLE or LOCKWAIT, or a
 //             count that stays implausible. EN low (pin or register) returns to OFF from every state.
 //
@@ -23,8 +24,10 @@
 // alternate: the target between two bands' windows) keeps the present band and goes on to LOCKWAIT (the hop
 // case); the fine bank then centres VCTRL once LOCKED.
 // LOCKED: ABOVE (BELOW) on two consecutive samples removes (adds) one fine cell, then ABOVE and BELOW are
-// ignored for TWAIT x 64 clk cycles while the cell slews and the loop settles. With FB saturated, the same
-// request on eight consecutive samples is loss of lock and a new search.
+// ignored for TWAIT x 64 clk cycles while the cell slews and the loop settles (pll_regs keeps TWAIT at or above
+// that time). The wait runs on through a loss of lock, and HOLD is entered only once it has run out: a cell
+// that finished its slew with the pump off would leave the held loop a step off frequency. With FB saturated,
+// the same request on eight consecutive samples is loss of lock and a new search.
 // Lock: INWIN (two reference cycles per clk cycle) on 16 consecutive clk cycles = 32 reference cycles;
 // loss of lock: INWIN low on 2 consecutive clk cycles (the 4 reference cycles they cover).
 // Reference monitor (cnt_clk domain): when CLKSYS stops for 9 CNTCK cycles it forces CPEN low and LOCK low;
@@ -378,13 +381,13 @@ module pll_ctrl (
             iwcnt <= (iw_s && ttot >= 10'd3) ? iwcnt + 5'd1 : 5'd0;
             if (r_recal) begin
               state <= S_SEARCH;  ph <= P_PRE;  tmr <= 10'd0;  pass <= 2'd0;  retries <= 2'd0;
-            end else if (r_hold) begin
+            end else if (r_hold && twcnt == 14'd0) begin
               state <= S_HOLD;
             end else if (lost_s || r_relock) begin
               if (lost_s) events[2] <= 1'b1;
               state <= S_RELOCK;  ph <= P_A;  tmr <= 10'd0;
             end else if (iw_s && iwcnt == 5'(LOCK_CYC - 1)) begin
-              state <= S_LOCKED;  miss <= 2'd0;  twcnt <= 14'd0;  abrun <= 2'd0;  blrun <= 2'd0;  satcnt <= 3'd0;
+              state <= S_LOCKED;  miss <= 2'd0;  abrun <= 2'd0;  blrun <= 2'd0;  satcnt <= 3'd0;
             end else if (ttot == 10'(LOCKWAIT_MAX)) begin
               state <= S_CALFAIL;
             end
@@ -394,7 +397,7 @@ module pll_ctrl (
             miss <= iw_s ? 2'd0 : miss + 2'd1;
             if (r_recal) begin
               state <= S_SEARCH;  ph <= P_PRE;  tmr <= 10'd0;  pass <= 2'd0;  retries <= 2'd0;
-            end else if (r_hold) begin
+            end else if (r_hold && twcnt == 14'd0) begin
               state <= S_HOLD;
             end else if (lost_s || r_relock) begin
               if (lost_s) events[2] <= 1'b1;

@@ -4,7 +4,8 @@
 //
 // Register map (reset values in brackets):
 //   0x0 CTRL    RW  [0] EN (1): sequencer runs while the ENA pin and EN are both 1
-//                   [1] HOLD (0): 1 enters HOLD from LOCKWAIT or LOCKED; 0 leaves it through RELOCK
+//                   [1] HOLD (0): 1 enters HOLD from LOCKWAIT or LOCKED once the wait after the last fine step
+//                   has run out; 0 leaves it through RELOCK
 //                   [2] CB_OVR (0): CB<4:0> comes from register CB; no coarse step, no search
 //                   [3] FB_OVR (0): FB comes from register FB; no recentring
 //                   [4] TRACK (1): recentring of the fine bank while LOCKED
@@ -21,8 +22,9 @@
 //   0x4 FB      R: the fine count driven now (cells on, 0..7; FB<6:0> is its thermometer code). W: override
 //                   count, following the live count while FB_OVR is 0, as CB.
 //   0x5 ICP     RW  [2:0] pump current code (2): Icp = 250 uA + 62.5 uA x code
-//   0x6 TWAIT   RW  recentring wait after a fine step, in units of 64 clk cycles (819.2 ns) (13: 10.65 us,
-//                   longer than the slowest fine cell's 8.2 us slew plus the loop's settling); 0: no wait
+//   0x6 TWAIT   RW  recentring wait after a fine step, in units of 64 clk cycles (819.2 ns) (13: 10.65 us);
+//                   a write below 12 (9.83 us, the slowest fine cell's slew plus the loop's settling) is
+//                   clamped to 12
 //   0x7 COUNT_L RO  last band-search count [7:0] (CNTCK edges in the window)
 //   0x8 COUNT_H RO  [1:0] last band-search count [9:8]
 //   0x9 FBCODE  RO  [6:0] FB<6:0> as driven
@@ -62,6 +64,10 @@ module pll_regs (
                          A_ICP = 4'h5, A_TWAIT = 4'h6, A_CNTL = 4'h7, A_CNTH = 4'h8, A_FBCODE = 4'h9,
                          A_ID = 4'hF;
   localparam logic [7:0] ID = 8'hC5;
+  // TWAIT's floor: the slowest cell's slew (8.21 us, slow corner) and the loop's settling (the 7 mV that the
+  // slew holds across R decays on the slow pole, R*C1 = 0.65 us at slow, to 1 mV in 1.3 us) take 743 clk
+  // cycles; the first sample read after the wait was latched 8 cycles before its end: 751, so 12 units of 64
+  localparam logic [7:0] TWAIT_MIN = 8'd12;
 
   logic [4:0] flags;
 
@@ -86,7 +92,7 @@ module pll_regs (
           A_CB:    cb_ovr_val <= wdata[4:0];
           A_FB:    fb_ovr_val <= wdata[2:0];
           A_ICP:   icp <= wdata[2:0];
-          A_TWAIT: twait <= wdata;
+          A_TWAIT: twait <= (wdata < TWAIT_MIN) ? TWAIT_MIN : wdata;
           default: ;
         endcase
       end

@@ -102,6 +102,9 @@ module ctrl_unit_tb;
   logic [7:0] d;
   real t;
   int cb0;
+  logic [6:0] fb0;
+  real t_fb = 0.0;
+  always @(fb) t_fb = now_s();
   initial begin
     // 1: power-up: lock at CB 15 (5.000 GHz at 0.615 V)
     power_up(0.0);
@@ -145,8 +148,22 @@ module ctrl_unit_tb;
     rd(4'h2, d);
     check(lock && $countones(fb) > 3 && !d[1] && lost_cnt == 0,
           $sformatf("drift +40 MHz: fine count %0d, lock never lost (flags %b)", $countones(fb), d));
-    // 6: hold and relock
+    // 6: TWAIT clamped at its floor; HOLD written 1 us after a fine step waits for the wait after it (10.65 us)
+    wr(4'h6, 8'h00);
+    rd(4'h6, d);
+    check(d == 12, $sformatf("TWAIT 0 written reads %0d (the floor, 12)", d));
+    wr(4'h6, 8'd13);
+    fb0 = fb;
+    for (int i = 0; i < 400 && fb == fb0; i++) begin #100000; df = df - 1e6 / 10.0; end
+    check(fb != fb0, $sformatf("drift down: a fine step (%0d -> %0d cells)", $countones(fb0), $countones(fb)));
+    t = t_fb;
+    #(1000000 - (now_s() - t) * 1e12);
     wr(4'h0, 8'h13);  // EN, HOLD, TRACK
+    #3000000;
+    check(lock && dut.state == 5, "HOLD 1 us after a fine step: still LOCKED 3 us later");
+    while (dut.state != 6 && now_s() - t < 12e-6) #10000;
+    check(dut.state == 6 && now_s() - t >= 10.65e-6 && now_s() - t < 10.7e-6,
+          $sformatf("  ... HOLD %0.2f us after the step (the wait, 10.65 us)", (now_s() - t) * 1e6));
     #2000000;
     check(!lock && !vcoen && dut.state == 6, "HOLD: VCO off, lock low");
     wr(4'h0, 8'h11);

@@ -11,6 +11,8 @@
 //                 overrides while locked (ICP, FB, CB), CMPCK's period, LOCKWAIT's time limit (CALFAIL)
 //   +case=drift   recentring both ways: the oscillator drifts down, then up, the fine bank follows
 //   +case=sat     a drift beyond the fine bank: FB saturated, then loss of lock and a new search
+//   +case=slew    TWAIT written 0 while locked (clamped) and a write outside the map; a drift faster than a
+//                 cell slews, so the comparators ask again while it slews; HOLD written 1 us after a fine step
 //   +case=hop     the SETTLE hop case (a parameter set whose comparator window is narrower than a coarse step,
 //                 as at the slow corner)
 //   +case=sweep   targets at every band and halfway between bands, a cold start each (make logic-sweep; a
@@ -32,6 +34,8 @@ module logic_tb;
                          A_ICP = 4'h5, A_TWAIT = 4'h6, A_CNTL = 4'h7, A_CNTH = 4'h8, A_ID = 4'hF;
   localparam logic [7:0] CTRL_RUN = 8'h11;   // EN, TRACK
   localparam logic [3:0] ST_OFF = 4'd0, ST_SEARCH = 4'd2, ST_LOCKED = 4'd5, ST_HOLD = 4'd6, ST_CALFAIL = 4'd8;
+  localparam logic [7:0] TWAIT_FLOOR = 8'd12;
+  localparam real CLK_US = 0.0128;
 
   logic       ena = 0, porb = 0, ref_run = 1, cnt_drop = 0, we = 0;
   logic [3:0] addr = 0;
@@ -70,6 +74,30 @@ module logic_tb;
       if (absr(pfd_err_s) > worst_locked) worst_locked = absr(pfd_err_s);
     end
   end
+
+  // ---- through a recentring: every clk cycle locked and within +-50 ps, fine steps, comparator requests -----
+  bit  watch = 0;
+  int  watch_cycles = 0, watch_bad = 0, watch_unlocked = 0, asks_in_slew = 0;
+  real watch_worst = 0.0, t_fb = -1.0;
+  real steps_us[$];
+  always @(posedge dut.clksys) if (watch) begin
+    watch_cycles++;
+    if (!lock) watch_unlocked++;
+    if (absr(pfd_err_s) > LOCK_ERR_S) watch_bad++;
+    if (absr(pfd_err_s) > watch_worst) watch_worst = absr(pfd_err_s);
+  end
+  always @(dut.fb) begin
+    t_fb = now_us();
+    if (watch) steps_us.push_back(t_fb);
+  end
+  // ABOVE and BELOW change on CMPCK's rising edge: read them on its falling edge
+  always @(negedge dut.cmpck)
+    if (watch && t_fb >= 0.0 && now_us() < t_fb + vco_fb_slew_s * 1e6 && (dut.above || dut.below)) asks_in_slew++;
+  task automatic watch_start();
+    watch_cycles = 0; watch_bad = 0; watch_unlocked = 0; asks_in_slew = 0; watch_worst = 0.0;
+    steps_us.delete();
+    watch = 1;
+  endtask
 
   // FB_SAT as the status register reports it (read through the model's instance of the logic)
   bit saw_sat = 0;
@@ -361,6 +389,98 @@ module logic_tb;
     check(vctrl_v > cmp_vlo_v && vctrl_v < cmp_vhi_v, "drift up: VCTRL back inside the window");
   endtask
 
+  // ---- a fine cell's slew: TWAIT's floor, a drift that outruns the slew, HOLD during the wait ----------------------
+  task automatic case_slew();
+    real gap, t_hold, t_write, wait_us_twait;
+    logic [7:0] ctrl, icp_was, cb_now, fb_now;
+    cold_lock("power-up", 0.0, 14, 16);
+
+    wr(A_TWAIT, 8'd0);            // TWAIT 0 while locked: clamped to the floor
+    rd(A_TWAIT, d);
+    check(d == TWAIT_FLOOR, $sformatf("TWAIT 0 written while locked reads %0d (the floor, %0d)", d, TWAIT_FLOOR));
+    wr(A_TWAIT, TWAIT_FLOOR - 1);
+    rd(A_TWAIT, d);
+    wr(A_TWAIT, 8'd200);
+    rd(A_TWAIT, d2);
+    check(d == TWAIT_FLOOR && d2 == 200,
+          $sformatf("TWAIT %0d written reads %0d, 200 reads %0d", TWAIT_FLOOR - 1, d, d2));
+    rd(A_CTRL, ctrl);  rd(A_ICP, icp_was);  rd(A_CB, cb_now);  rd(A_FB, fb_now);
+    wr(4'hB, 8'hFF);              // writes outside the map, and to read-only registers
+    wr(4'hE, 8'h00);
+    wr(A_STATUS, 8'h00);
+    wr(A_CNTL, 8'h00);
+    rd(A_CTRL, d);
+    check(d == ctrl && dut.u_ctrl.r_twait == 200 && dut.icp == icp_was[2:0] && dut.cb == cb_now[4:0]
+          && dut.u_ctrl.fb_cnt == fb_now[2:0] && lock,
+          $sformatf("writes outside the map change nothing (CTRL %h, TWAIT %0d, locked)", d, dut.u_ctrl.r_twait));
+    wr(A_TWAIT, 8'd0);            // the drift below runs at the floor
+    rd(A_TWAIT, d);
+    wait_us_twait = d * 64 * CLK_US;
+
+    // 22 MHz down over 8 us: faster than one cell slews (7.5 MHz over 6.7 us), so VCTRL stays above VHI and the
+    // comparators ask again while the cell slews; the wait lets two cells go, the second a wait after the first
+    rd(A_FB, d);  fbc_was = d;
+    wr(A_FLAGS, 8'hFF);
+    watch_start();
+    drift(-22e6, 8.0);
+    wait_us(16.0);
+    watch = 0;
+    rd(A_FB, d);
+    rd(A_FLAGS, d2);
+    gap = 1e9;
+    for (int i = 1; i < steps_us.size(); i++)
+      if (steps_us[i] - steps_us[i - 1] < gap) gap = steps_us[i] - steps_us[i - 1];
+    check(asks_in_slew >= 2, $sformatf("drift 22 MHz in 8 us: the comparators asked %0d times while a cell slewed",
+                                       asks_in_slew));
+    check(d == fbc_was - 2 && steps_us.size() == 2 && gap >= wait_us_twait,
+          $sformatf("  ... fine count %0d -> %0d in %0d steps, %0.2f us apart (TWAIT %0.2f us)", fbc_was, d,
+                    steps_us.size(), steps_us.size() > 1 ? gap : 0.0, wait_us_twait));
+    check(watch_unlocked == 0 && !d2[1] && !d2[4],
+          $sformatf("  ... LOCK high on every clk cycle: %0d of %0d low (flags %b)", watch_unlocked, watch_cycles, d2));
+    check(watch_bad == 0, $sformatf("  ... PFD error within +-50 ps: %0d of %0d clk cycles beyond, worst %0.1f ps",
+                                    watch_bad, watch_cycles, watch_worst * 1e12));
+
+    // HOLD written 1 us after a fine step: LOCKED until the wait after the step has run out, then HOLD
+    wr(A_TWAIT, 8'd13);
+    rd(A_TWAIT, d);
+    wait_us_twait = d * 64 * CLK_US;
+    rd(A_FB, d);  fbc_was = d;
+    rd(A_CB, d);  cb_was = d;
+    begin
+      real start = vco_df_hz, t0 = t_fb;
+      for (int i = 1; i <= 40 && t_fb == t0; i++) begin   // 30 MHz up over 20 us, stopped at the first step
+        vco_df_hz = start + 30e6 * i / 40;
+        #500000;
+      end
+    end
+    rd(A_FB, d);
+    check(d == fbc_was + 1, $sformatf("drift up: one cell added (%0d -> %0d) at %0.2f us", fbc_was, d, t_fb));
+    fbc_was = d;
+    wait_us(t_fb + 1.0 - now_us());
+    t_write = now_us();
+    wr(A_CTRL, CTRL_RUN | 8'h02);
+    t_write = t_write - t_fb;
+    t_hold = -1.0;
+    for (int i = 0; i < 1500 && t_hold < 0.0; i++) begin
+      #10000;
+      if (dut.u_ctrl.state == ST_HOLD) t_hold = now_us() - t_fb;
+      if (t_hold < 0.0 && !lock) break;
+    end
+    disturb = 1;
+    check(t_hold >= wait_us_twait && t_hold <= wait_us_twait + 0.05,
+          $sformatf("HOLD %0.2f us after a fine step: LOCKED until %0.2f us after it (the wait, %0.2f us)", t_write,
+                    t_hold, wait_us_twait));
+    wait_us(10.0);
+    wr(A_CTRL, CTRL_RUN);
+    wait_lock(10.0, t);
+    rd(A_CB, d); rd(A_FB, d2);
+    check(lock && t <= 1.0 && d == cb_was && d2 == fbc_was,
+          $sformatf("  ... RELOCK after 10 us of HOLD in %0.2f us (<= 1 us), codes kept (CB %0d, fine %0d)", t, d, d2));
+    wait_us(2.0);
+    disturb = 0;
+    wait_us(2.0);
+  endtask
+
   // ---- a drift beyond the fine bank: 60 MHz up ----------------------------------------------------------------------
   task automatic case_sat();
     cold_lock("power-up", 0.0, 14, 16);
@@ -419,7 +539,7 @@ module logic_tb;
 
   initial begin
     wait (loaded);
-    if (!$value$plusargs("case=%s", which)) $fatal(1, "logic_tb: give +case=start|locked|drift|sat|hop|sweep");
+    if (!$value$plusargs("case=%s", which)) $fatal(1, "logic_tb: give +case=start|locked|drift|sat|slew|hop|sweep");
     $display("logic bench: case %s, bands from the parameter set: CB 0 %0.4f GHz, CB 15 %0.4f GHz, CB 31 %0.4f GHz",
              which, band_f(0) * 1e-9, band_f(15) * 1e-9, band_f(31) * 1e-9);
     case (which)
@@ -427,6 +547,7 @@ module logic_tb;
       "locked": case_locked();
       "drift":  case_drift();
       "sat":    case_sat();
+      "slew":   case_slew();
       "hop":    case_hop();
       "sweep":  case_sweep();
       default:  $fatal(1, "logic_tb: unknown case %s", which);

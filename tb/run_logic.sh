@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The logic bench: builds tb/logic_tb.sv with the real-number model (model/) and the logic (rtl/) in Verilator,
 # into $SIGNOFF_DIR/logic_build (a temporary folder when run by hand; never into the tree), and runs its cases
-# (start, locked, drift, sat on the typical parameter set tests/cases/model_typical.params; hop on the same set
+# (start, locked, drift, slew, sat on the typical parameter set tests/cases/model_typical.params; hop on the same set
 # with a narrow comparator window, tests/cases/model_hop.params), each its own simulation, two at a time.
 # Prints each case's checks, then the sums: failures = N and checks = N. A build or a case that fails to run,
 # or a case that prints no count, exits non-zero and prints no figure. With --build-only it stops after the build.
@@ -27,7 +27,7 @@ fi
 [ "${1:-}" = "--build-only" ] && exit 0
 
 # the cases, each its own simulation, two at a time (the longest first)
-runs="drift:tests/cases/model_typical.params sat:tests/cases/model_typical.params \
+runs="drift:tests/cases/model_typical.params slew:tests/cases/model_typical.params sat:tests/cases/model_typical.params \
 locked:tests/cases/model_typical.params start:tests/cases/model_typical.params hop:tests/cases/model_hop.params"
 run_case() {
   local name=${1%%:*} params=${1#*:}

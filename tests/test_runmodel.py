@@ -187,6 +187,17 @@ def test_unoptimised_build_gives_the_same_figures(binary, tmp_path):
     assert np.array_equal(unoptimised["edges"]["err"], optimised["edges"]["err"])
 
 
+def test_model_hold_after_a_fine_step_waits_and_relocks(binary):
+    """HOLD written 1 us after a fine step takes effect once the wait after the step (TWAIT 13, 10.65 us) has run
+    out, so the cell has finished its slew before the pump stops, and the relock stays within 1 us."""
+    result = runmodel.run(binary, case("model_typical.params"), "relock", relock_case="fine")
+    figures = result["figures"]
+    assert figures["step_to_hold_write_us"] == pytest.approx(1.0, abs=0.05)
+    assert figures["step_to_hold_write_us"] + figures["hold_write_to_hold_us"] == pytest.approx(10.65, abs=0.05)
+    assert figures["fb_cells"] == 2
+    assert figures["relock_us"] <= 1.0
+
+
 def test_model_settles_at_the_pumps_zero(binary):
     """A long step settles near the zero at its VCTRL (-10.67 ps at 0.615 V between VMID's -10 and VHI's -18 ps),
     not at no error: with the zeros turned to +10 / +18 ps the mean turns too."""
