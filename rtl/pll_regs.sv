@@ -1,35 +1,5 @@
 // horizonclock: register block of the PLL logic.
-// An 8-bit synchronous bus at CLKSYS: a write takes effect on the clk edge with we = 1; rdata is registered
-// and shows the register at addr one clk cycle later.
-//
-// Register map (reset values in brackets):
-//   0x0 CTRL    RW  [0] EN (1): sequencer runs while the ENA pin and EN are both 1
-//                   [1] HOLD (0): 1 enters HOLD from LOCKWAIT or LOCKED once the wait after the last fine step
-//                   has run out; 0 leaves it through RELOCK
-//                   [2] CB_OVR (0): CB<4:0> comes from register CB; no coarse step, no search
-//                   [3] FB_OVR (0): FB comes from register FB; no recentring
-//                   [4] TRACK (1): recentring of the fine bank while LOCKED
-//                   [6] RELOCK: write 1 to go through RELOCK from LOCKWAIT or LOCKED (reads 0)
-//                   [7] RECAL: write 1 for a new band search from any running state or CALFAIL (reads 0)
-//   0x1 STATUS  RO  [3:0] state (0 OFF, 1 BIAS, 2 SEARCH, 3 SETTLE, 4 LOCKWAIT, 5 LOCKED, 6 HOLD, 7 RELOCK,
-//                   8 CALFAIL), [4] LOCK, [5] CALFAIL, [6] FB_SAT (fine count at 0 or 7), [7] FAULT (= FLAGS[0])
-//   0x2 FLAGS   R/W1C sticky events, a written 1 clears: [0] FAULT (implausibly low or high count, or no count:
-//                   a dropped count), [1] LOL (loss of lock), [2] REFLOSS (the reference monitor fired),
-//                   [3] HOP (SETTLE kept the band when ABOVE and BELOW alternated), [4] RESEARCH (FB saturated
-//                   while VCTRL stayed outside the window: a new search)
-//   0x3 CB      R: the CB<4:0> driven now. W: the override value. While CB_OVR is 0 the override value follows
-//                   the live code, so setting CB_OVR first freezes the band, and a write then moves it.
-//   0x4 FB      R: the fine count driven now (cells on, 0..7; FB<6:0> is its thermometer code). W: override
-//                   count, following the live count while FB_OVR is 0, as CB.
-//   0x5 ICP     RW  [2:0] pump current code (2): Icp = 250 uA + 62.5 uA x code
-//   0x6 TWAIT   RW  recentring wait after a fine step, in units of 64 clk cycles (819.2 ns) (13: 10.65 us);
-//                   a write below 12 (9.83 us, the slowest fine cell's slew plus the loop's settling) is
-//                   clamped to 12
-//   0x7 COUNT_L RO  last band-search count [7:0] (CNTCK edges in the window)
-//   0x8 COUNT_H RO  [1:0] last band-search count [9:8]
-//   0x9 FBCODE  RO  [6:0] FB<6:0> as driven
-//   0xF ID      RO  0xC5
-//   others read 0.
+// The bus and its register map are in the interfaces document, section 3.
 module pll_regs (
   input  logic       clk,
   input  logic       rst_n,       // active low: asynchronous assert, released on a clk edge

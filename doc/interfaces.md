@@ -60,18 +60,18 @@ the target means the oscillator is fast: step CB up. The logic bench and the mod
 
 An 8-bit synchronous bus at CLKSYS (`rtl/pll_regs.sv`): a write takes effect on the clk edge with we = 1, and
 rdata shows the register at addr one clk cycle later. Reset values in brackets. A write to an address outside
-the map, or to a read-only register, changes nothing; those addresses read 0.
+the map, or to a read-only register, changes nothing; an address outside the map reads 0.
 
 | addr | name | access | contents |
 |---|---|---|---|
-| 0x0 | CTRL | RW | [0] EN (1); [1] HOLD (0): 1 enters HOLD from LOCKWAIT or LOCKED once the wait after the last fine step has run out, 0 leaves it through RELOCK; [2] CB_OVR (0); [3] FB_OVR (0); [4] TRACK (1); [6] RELOCK, [7] RECAL: write 1, read 0 |
-| 0x1 | STATUS | RO | [3:0] state, [4] LOCK, [5] CALFAIL, [6] FB_SAT, [7] FAULT |
-| 0x2 | FLAGS | R/W1C | sticky: [0] FAULT, [1] LOL, [2] REFLOSS, [3] HOP, [4] RESEARCH |
-| 0x3 | CB | RW | read: the CB driven now; write: the override value (follows the live code while CB_OVR is 0) |
-| 0x4 | FB | RW | read: the fine count driven now (0–7); write: the override count, as CB |
-| 0x5 | ICP | RW | [2:0] pump current code (2) |
-| 0x6 | TWAIT | RW | wait after a fine step, in units of 64 clk cycles (819.2 ns) (13: 10.65 µs). **Clamped**: a write below 12 (9.83 µs, the slowest cell's 8.21 µs slew plus 1.3 µs of the loop's settling at every corner) sets 12 and reads back 12, so no value removes the wait |
-| 0x7 | COUNT_L | RO | last band-search count [7:0] |
+| 0x0 | CTRL | RW | [0] EN (1): the sequencer runs while the ENA pin and EN are both 1; [1] HOLD (0): 1 enters HOLD from LOCKWAIT or LOCKED once the wait after the last fine step has run out, 0 leaves it through RELOCK; [2] CB_OVR (0): CB<4:0> comes from register CB, no coarse step, no search; [3] FB_OVR (0): FB comes from register FB, no recentring; [4] TRACK (1): recentring of the fine bank while LOCKED; [6] RELOCK: write 1 to go through RELOCK from LOCKWAIT or LOCKED; [7] RECAL: write 1 for a new band search from any running state or CALFAIL (both read 0) |
+| 0x1 | STATUS | RO | [3:0] state (0 OFF, 1 BIAS, 2 SEARCH, 3 SETTLE, 4 LOCKWAIT, 5 LOCKED, 6 HOLD, 7 RELOCK, 8 CALFAIL), [4] LOCK, [5] CALFAIL, [6] FB_SAT (fine count at 0 or 7), [7] FAULT (= FLAGS[0]) |
+| 0x2 | FLAGS | R/W1C | sticky events, a written 1 clears: [0] FAULT (an implausibly low or high count, or no count), [1] LOL (loss of lock), [2] REFLOSS (the reference monitor fired), [3] HOP (SETTLE kept the band when ABOVE and BELOW alternated), [4] RESEARCH (FB saturated while VCTRL stayed outside the window: a new search) |
+| 0x3 | CB | RW | read: the CB<4:0> driven now; write: the override value. While CB_OVR is 0 the override value follows the live code, so setting CB_OVR first freezes the band, and a write then moves it |
+| 0x4 | FB | RW | read: the fine count driven now (cells on, 0–7; FB<6:0> is its thermometer code); write: the override count, following the live count while FB_OVR is 0, as CB |
+| 0x5 | ICP | RW | [2:0] pump current code (2): Icp = 250 µA + 62.5 µA × code |
+| 0x6 | TWAIT | RW | recentring wait after a fine step, in units of 64 clk cycles (819.2 ns) (13: 10.65 µs). **Clamped**: a write below 12 (9.83 µs, the slowest cell's 8.21 µs slew plus 1.3 µs of the loop's settling at every corner) sets 12 and reads back 12, so no value removes the wait |
+| 0x7 | COUNT_L | RO | last band-search count [7:0] (CNTCK edges in the window) |
 | 0x8 | COUNT_H | RO | [1:0] last band-search count [9:8] |
 | 0x9 | FBCODE | RO | [6:0] FB<6:0> as driven |
 | 0xF | ID | RO | 0xC5 |
