@@ -14,10 +14,12 @@ VINN sn 0 dc {vdd} ac 1 180 sin({vdd} 0.32 5e9 0 0 180)
 RSP sp inp 200
 RSN sn inn 200
 
-* IBBUF stand-in for the bias cell: a bench current source into a PMOS mirror (the bias cell sources it the same way)
-IREF pd 0 50u
-XMPD pd pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XMPM ibm pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+* bias: the bias cell's own IBBUF; its other outputs into the diode loads of the blocks they feed
+VENA ena 0 {vdd}
+XBIAS vdd 0 ena ibcp ibvco ibm ibcmp vlo vmid vhi bias
+XLCP ibcp ibcp 0 0 sg13_lv_nmos w=2u l=1u m=2
+XLVCO ibvco ibvco 0 0 sg13_lv_nmos w=2u l=1u m=10
+XLCMP ibcmp ibcmp 0 0 sg13_lv_nmos w=2u l=1u m=1
 Vmb ibm ibbuf 0
 
 * device under test on its own supply branch

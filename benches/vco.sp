@@ -8,11 +8,12 @@ VCT ctc ct 0
 VVP vdd vddv 0
 VGND vss 0 0
 
-* BIAS STAND-IN
-* a PMOS mirror fed from a bench current source sources IBVCO = 100 uA into the cell
-IREF nref 0 100u
-XMPD nref nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
-XMPO nib nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
+* BIAS
+VENA ena 0 {vdd}
+XBIAS vdd 0 ena ibcp nib ibbuf ibcmp vlo vmid vhi bias
+XLCP ibcp ibcp 0 0 sg13_lv_nmos w=2u l=1u m=2
+XLBUF ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=1u m=5
+XLCMP ibcmp ibcmp 0 0 sg13_lv_nmos w=2u l=1u m=1
 VIB nib ibvco 0
 
 * CONTROLS

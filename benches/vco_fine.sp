@@ -1,9 +1,11 @@
 * vco_fine: slew of one fine cell's control, and the fine step of the oscillator at VMID
 VDD vdd 0 {vdd}
-* bias stand-in: a PMOS mirror fed from a bench current source sources IBVCO = 100 uA
-IREF nref 0 100u
-XMPD nref nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
-XMPO ibvco nref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
+* bias: the bias cell's own ibvcoCO; its other outputs into the diode loads of the blocks they feed
+VENA ena 0 {vdd}
+XBIAS vdd 0 ena ibcp ibvco ibbuf ibcmp vlo vmid vhi bias
+XLCP ibcp ibcp 0 0 sg13_lv_nmos w=2u l=1u m=2
+XLBUF ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=1u m=5
+XLCMP ibcmp ibcmp 0 0 sg13_lv_nmos w=2u l=1u m=1
 * VCOEN a source level, high for part 2; the kick stands in for the noise that starts a real oscillator
 VEN vcoen 0 0
 IKICK 0 outp PULSE(0 2m 0.5n 20p 20p 100p 1)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta-multiplier (constant gm, rppd) with start-up, PMOS mirror outputs, rppd ladder; ENA=0 turns all off} -400 -400 0 0 0.4 0.4 {}
+T {bias: beta-multiplier (constant gm, rppd) with start-up, VGS-over-R loop for IBVCO and IBBUF, PMOS mirror outputs, rppd ladder; ENA=0 turns all off} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=ENA}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 2820 30 0 1 {name=l25 lab=IBCP}
 C {lab_pin.sym} 2780 0 0 0 {name=l26 lab=PG}
 C {lab_pin.sym} 2820 -30 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 2820 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP5 l=2u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-T {IBBUF 50 uA: 5 units} -40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP5 l=2u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+T {IBBUF, beta share: 3 units (30 uA)} -40 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 280 0 1 {name=l29 lab=IBBUF}
 C {lab_pin.sym} -20 250 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 20 220 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 20 250 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MP6 l=2u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-T {IBVCO 100 uA: 10 units} 360 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MP6 l=2u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {IBVCO, beta share: 5 units (50 uA)} 360 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 280 0 1 {name=l33 lab=IBVCO}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=PG}
 C {lab_pin.sym} 420 220 0 1 {name=l35 lab=VDD}
@@ -196,3 +196,80 @@ C {lab_pin.sym} 800 1280 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1250 0 0 {name=CWVHI model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 1220 0 0 {name=l117 lab=VHI}
 C {lab_pin.sym} 1200 1280 0 0 {name=l118 lab=VSS}
+T {VGS-over-R loop: its current falls with heat as the beta-multiplier's rises; IBVCO and IBBUF take both (0.84 to 1.23 of typical over the specification's ranges, against 0.63 to 1.75 from the beta-multiplier alone)} 0 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode of the loop, unit as MP2} -40 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1530 0 1 {name=l119 lab=PC}
+C {lab_pin.sym} -20 1500 0 0 {name=l120 lab=PC}
+C {lab_pin.sym} 20 1470 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=l122 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy into MNA} 360 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1530 0 1 {name=l123 lab=CY}
+C {lab_pin.sym} 380 1500 0 0 {name=l124 lab=PC}
+C {lab_pin.sym} 420 1470 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 420 1500 0 1 {name=l126 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNA l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide: VGS near threshold, the falling term} 760 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1470 0 1 {name=l127 lab=CY}
+C {lab_pin.sym} 780 1500 0 0 {name=l128 lab=CX}
+C {lab_pin.sym} 820 1530 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 820 1500 0 1 {name=l130 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower that closes the loop on RC} 1160 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1470 0 1 {name=l131 lab=PC}
+C {lab_pin.sym} 1180 1500 0 0 {name=l132 lab=CY}
+C {lab_pin.sym} 1220 1530 0 1 {name=l133 lab=CX}
+C {lab_pin.sym} 1220 1500 0 1 {name=l134 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RC w=0.5e-6 l=54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {108 squares, about 28 kOhm: VGS(MNA)/RC = 9.6 uA a unit, IBVCO 98 uA at typical} 1560 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1470 0 0 {name=l135 lab=CX}
+C {lab_pin.sym} 1600 1530 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MP10 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {IBBUF, loop share: 2 units (19 uA)} 1960 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1530 0 1 {name=l137 lab=IBBUF}
+C {lab_pin.sym} 1980 1500 0 0 {name=l138 lab=PC}
+C {lab_pin.sym} 2020 1470 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 2020 1500 0 1 {name=l140 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=MP11 l=2u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {IBVCO, loop share: 5 units (48 uA)} 2360 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1530 0 1 {name=l141 lab=IBVCO}
+C {lab_pin.sym} 2380 1500 0 0 {name=l142 lab=PC}
+C {lab_pin.sym} 2420 1470 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 2420 1500 0 1 {name=l144 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ENA=0: PC to VDD, loop off} 2760 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1530 0 1 {name=l145 lab=PC}
+C {lab_pin.sym} 2780 1500 0 0 {name=l146 lab=ENA}
+C {lab_pin.sym} 2820 1470 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 2820 1500 0 1 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ENA=0: CY low, MNB off} -40 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1720 0 1 {name=l149 lab=CY}
+C {lab_pin.sym} -20 1750 0 0 {name=l150 lab=ENB}
+C {lab_pin.sym} 20 1780 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 20 1750 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1750 0 0 {name=MP13 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up (sub-uA) of SX} 360 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1780 0 1 {name=l153 lab=SX}
+C {lab_pin.sym} 380 1750 0 0 {name=l154 lab=ENB}
+C {lab_pin.sym} 420 1720 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 420 1750 0 1 {name=l156 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1750 0 0 {name=MN8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {loop running (CX up): SX low} 760 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1720 0 1 {name=l157 lab=SX}
+C {lab_pin.sym} 780 1750 0 0 {name=l158 lab=CX}
+C {lab_pin.sym} 820 1780 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 820 1750 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1750 0 0 {name=MN9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up kick from PC into CX} 1160 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1720 0 1 {name=l161 lab=PC}
+C {lab_pin.sym} 1180 1750 0 0 {name=l162 lab=SX}
+C {lab_pin.sym} 1220 1780 0 1 {name=l163 lab=CX}
+C {lab_pin.sym} 1220 1750 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1750 0 0 {name=MN10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ENA=0: SX low, no kick} 1560 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1720 0 1 {name=l165 lab=SX}
+C {lab_pin.sym} 1580 1750 0 0 {name=l166 lab=ENB}
+C {lab_pin.sym} 1620 1780 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1620 1750 0 1 {name=l168 lab=VSS}
