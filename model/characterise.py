@@ -360,8 +360,9 @@ def env(name):
     return value
 
 
-def head(title):
-    return (f"* {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+def head(title, header=None):
+    """A deck's title and includes; header: a copy of signoff's header in its place (another temperature)."""
+    return (f"* {title}\n.include {header or env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
             f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}\n")
 
 
@@ -699,18 +700,20 @@ def cmp_threshold(wave, out, own, ref):
     return level + offset
 
 
-def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None, vdd=None):
+def osc_deck(name, cb, cells, vctrl, kick, tstop, dividers=False, t_enable=None, t_release=None, vdd=None,
+             header=None, bias=BIAS, probes="", extra_vectors=()):
     """Oscillator, coil and output buffer with the bias cell. dividers: pll_osc with DIVRST released at
     t_release (the run ends at the first DIV rise after it, or at tstop; vdd, the supply, sets the levels); else div2
     held in reset as CKDIV's load. t_enable: VCOEN rises then (else high from the start). vctrl: a level. The kick is
-    a 100 ps current pulse into OUTP at the enable."""
+    a 100 ps current pulse into OUTP at the enable. header: head()'s; bias: the bias cell's lines (BIAS or a copy
+    with an ammeter); probes: more lines, whose extra_vectors are written too."""
     t_on = 0.1e-9 if t_enable is None else t_enable
-    text = head(f"characterise: oscillator at band {cb}, {cells} fine cells on")
+    text = head(f"characterise: oscillator at band {cb}, {cells} fine cells on", header)
     source = f"{vctrl:.6g}"
     en = "{vdd}" if t_enable is None else f"pulse(0 {{vdd}} {t_enable} 20p 20p 1 2)"
     rel = "{vdd}" if t_release is None else f"pulse({{vdd}} 0 {t_release} 50p 50p 1 2)"
     text += f"""VDD vdd 0 {{vdd}}
-{BIAS}* the control voltage is this characterisation's input, held by a bench source
+{bias}* the control voltage is this characterisation's input, held by a bench source
 VCTRL vctrl 0 {source}
 {levels('c', code_bits(cb, cells))}VEN lvcoen 0 {en}
 xbe vcoen lvcoen vdd 0 sg13g2_buf_1
@@ -747,8 +750,8 @@ xdiv2 vdd 0 ckdiv d2 divrst div2
     text += """* the serializer's clock pins
 xlp ckp 0 cparasitic C=50f
 xln ckn 0 cparasitic C=50f
-"""
-    return text + tran(name, tstop, vectors, stop=stop), tstop
+""" + probes
+    return text + tran(name, tstop, vectors + list(extra_vectors), stop=stop), tstop
 
 
 def vdiff(wave):
