@@ -22,10 +22,10 @@ TARGET = 5.0e9
 START_BAND = 14        # the search's first pair, CB 14 and 15, brackets 5 GHz cold at tt
 BANDS = 32
 FB_NONE, FB_MID, FB_ALL = 0, 3, 7   # fine cells on: 0000000, 0000111, 1111111
-# Each run starts from its own operating point with the big kick and settles within 2 % in about 1.3 ns. Against
-# a 12 ns run, 7 ns reads the frequency 0.24 MHz lower cold at tt, where the amplitude still creeps by 0.1 % a ns,
-# and 0.05 MHz higher hot: the margins read about 0.3 MHz high.
-RUN = 7e-9
+# Each run starts from its own operating point with the big kick and settles within 2 % in 1.1 to 1.8 ns at the
+# three corners. Against a 12 ns run, 6 ns reads the frequency 0.30 MHz lower cold at tt, where the amplitude still
+# creeps by 0.1 % a ns, and 0.06 MHz higher hot: the margins read about 0.36 MHz high.
+RUN = 6e-9
 KICK = characterise.KICK_BIG
 WORKERS = 2
 LOWER_PRIORITY = 5     # niceness of this bench's process and its ngspice runs

@@ -75,7 +75,7 @@ def test_deck_holds_the_ammeter_the_header_and_the_probes(monkeypatch, tmp_path)
     assert "xvco vdd 0 outp outn vctrl cb4 cb3 cb2 cb1 cb0 fb6 fb5 fb4 fb3 fb2 fb1 fb0 ibvco vcoen ct vco" in lines
     assert "BTEMP tprobe 0 V=temper" in lines
     assert "wrdata run.txt v(outp) v(outn) v(vdd) i(vibvco) v(tprobe) v(qprobe) v(tsense)" in lines
-    assert "tran 1p 7e-09 0 4p" in lines
+    assert "tran 1p 6e-09 0 4p" in lines
 
 
 # ---- BAND SEARCH ----------------------------------------------------------------------------------------
