@@ -465,3 +465,75 @@ def test_net_charge_refuses_bad_input():
         pllmeas.net_charge(t, c1, bad, 30e-12, 2e-12, 0.0, 5e-9)
     with pytest.raises(MeasureError):
         pllmeas.net_charge(t, c1, vctrl, 0.0, 2e-12, 0.0, 5e-9)
+
+
+# ---- the clock at the pins, the band nearest a target ------------------------------------------------------------
+def test_cycle_window_is_the_last_whole_cycles():
+    t = np.arange(0, 4e-9, 1e-12)
+    v = np.sin(2 * np.pi * 5e9 * (t - 0.05e-9))
+    t0, t1 = pllmeas.cycle_window(t, v, 8)
+    # rising zero crossings at 0.05 ns + k 0.2 ns: the last inside 4 ns is 3.85 ns
+    assert t1 == pytest.approx(3.85e-9, abs=0.5e-12)
+    assert t1 - t0 == pytest.approx(8 * 0.2e-9, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        pllmeas.cycle_window(t, v, 20)
+    with pytest.raises(MeasureError):
+        pllmeas.cycle_window(t, v, 0)
+
+
+def test_swing_pct_known_answer_inside_its_window():
+    t = np.arange(0, 4e-9, 1e-12)
+    # 1.2 V peak-to-peak for the first 2 ns, then 0.3 V around 1.05 V: the window sees only the second
+    v = np.where(t < 2e-9, 0.6 + 0.6 * np.sin(2 * np.pi * 5e9 * t), 1.05 + 0.15 * np.sin(2 * np.pi * 5e9 * t))
+    assert pllmeas.swing_pct(t, v, 1.2, 2.2e-9, 3.8e-9) == pytest.approx(25.0, abs=0.01)
+    assert pllmeas.swing_pct(t, v, 1.2, 0.2e-9, 1.8e-9) == pytest.approx(100.0, abs=0.01)
+    assert pllmeas.swing_pct(t, v, 0.6, 2.2e-9, 3.8e-9) == pytest.approx(50.0, abs=0.01)
+
+
+def test_swing_pct_bad_input_fails():
+    t = np.arange(0, 4e-9, 1e-12)
+    v = 0.6 + 0.6 * np.sin(2 * np.pi * 5e9 * t)
+    with pytest.raises(MeasureError):
+        pllmeas.swing_pct(t, v, 1.2, 3e-9, 5e-9)          # past the run's end
+    with pytest.raises(MeasureError):
+        pllmeas.swing_pct(t, v, 1.2, 3e-9, 2e-9)          # empty window
+    with pytest.raises(MeasureError):
+        pllmeas.swing_pct(t, v, 0.0, 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        pllmeas.swing_pct(t, v[:-1], 1.2, 1e-9, 2e-9)
+
+
+def _tank_freq(code, c0=0.9e-12, lsb=0.01e-12, ind=1e-9):
+    return 1 / (2 * np.pi * np.sqrt(ind * (c0 + lsb * code)))
+
+
+def test_nearest_band_from_a_bracket_in_either_order():
+    freqs = {code: _tank_freq(code) for code in range(32)}
+    truth = min(range(32), key=lambda code: abs(freqs[code] - 5.0e9))
+    for pair in ((6, 23), (23, 6)):
+        band, freq = pllmeas.nearest_band({code: freqs[code] for code in pair}, 5.0e9)
+        assert band == truth
+        assert freq == pytest.approx(freqs[truth], rel=1e-9)
+    # beyond the measured bands the capacitance's line is extrapolated
+    band, _ = pllmeas.nearest_band({0: freqs[0], 3: freqs[3]}, freqs[20] + 1e6)
+    assert band == 20
+
+
+def test_nearest_band_reads_a_measured_band_as_measured():
+    freqs = {code: _tank_freq(code) for code in (6, 13, 23)}
+    # band 13 measured 30 MHz high: 5.000 GHz moves to a higher code, its neighbour interpolated from 13's reading
+    high = {**freqs, 13: freqs[13] + 30e6}
+    band, freq = pllmeas.nearest_band(high, freqs[13])
+    assert band > 13
+    assert freq < high[13]
+    assert pllmeas.nearest_band(high, high[13])[0] == 13
+    assert pllmeas.nearest_band(high, high[13])[1] == high[13]
+
+
+def test_nearest_band_bad_input_fails():
+    with pytest.raises(MeasureError):
+        pllmeas.nearest_band({6: 5.1e9}, 5.0e9)
+    with pytest.raises(MeasureError):
+        pllmeas.nearest_band({6: 4.9e9, 23: 5.1e9}, 5.0e9)     # the frequency rises with the code
+    with pytest.raises(MeasureError):
+        pllmeas.nearest_band({6: 5.1e9, 23: 0.0}, 5.0e9)

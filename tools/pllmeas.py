@@ -412,3 +412,59 @@ def time_average(t, v, t0, t1):
         raise MeasureError("fewer than two samples in the averaging window")
     ts = t[inside]
     return float(np.trapezoid(v[inside], ts) / (ts[-1] - ts[0]))
+
+
+def cycle_window(t, v, cycles, level=0.0):
+    """(start, end) of the last `cycles` whole cycles of v, from one rising crossing of level to another."""
+    if cycles < 1:
+        raise MeasureError(f"a window of {cycles} cycles")
+    edges = crossings(t, v, level, "rise")
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising edges: too few for a window of {cycles} cycles")
+    return float(edges[-cycles - 1]), float(edges[-1])
+
+
+def swing_pct(t, v, vdd, t0, t1):
+    """Peak-to-peak of v over [t0, t1] as a percentage of the supply vdd."""
+    t, v = _check_wave(t, v)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"a supply of {vdd} V")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError("the swing's window lies outside the waveform")
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("fewer than four samples in the swing's window")
+    return float((v[inside].max() - v[inside].min()) / vdd * 100)
+
+
+def nearest_band(points, target, codes=range(32)):
+    """(band, its frequency) nearest target, from bands measured at one VCTRL: points {code: frequency}.
+
+    The tank's capacitance, 1 / f^2 up to a constant, is near-linear in the coarse code: it is interpolated between
+    the measured bands around a code and extrapolated from the two nearest beyond them. A measured band reads its
+    own frequency. The frequency must fall as the code rises."""
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} measured bands: two are needed")
+    known = sorted(points.items())
+    xs = np.array([code for code, _ in known], dtype=float)
+    freqs = np.array([freq for _, freq in known], dtype=float)
+    if not (np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise MeasureError(f"a measured frequency is not positive: {points}")
+    if np.any(np.diff(freqs) >= 0):
+        raise MeasureError(f"the frequency does not fall as the band code rises: {points}")
+    ys = 1.0 / freqs ** 2
+    best = None
+    for code in codes:
+        if code in points:
+            freq = float(points[code])
+        else:
+            k = int(np.clip(np.searchsorted(xs, code), 1, len(xs) - 1))
+            y = ys[k - 1] + (code - xs[k - 1]) * (ys[k] - ys[k - 1]) / (xs[k] - xs[k - 1])
+            if y <= 0:
+                continue
+            freq = float(1.0 / math.sqrt(y))
+        if best is None or abs(freq - target) < abs(best[1] - target):
+            best = (code, freq)
+    if best is None:
+        raise MeasureError("no band has a frequency")
+    return best
