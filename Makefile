@@ -97,7 +97,7 @@ model-typical: venv
 
 # The crossing corners, once outside CI: each block's shortest bench at ss_cold, ff_hot, ss_bcs and ff_wcs
 # (benches/extra/extra.toml); each bench's rows are printed and recorded in the README.
-CROSSING_BENCHES := bias refbuf cmpwin pfd cp pfd_margin lpf vco_fine vco div2 div16 outbuf outbuf_6g
+CROSSING_BENCHES := bias refbuf cmpwin pfd cp pfd_margin lpf vco_fine vco div2 div16 outbuf outbuf_6g osc_clock
 crossings: netlist venv
 	fail=0; for b in $(CROSSING_BENCHES); do signoff sim benches/extra/extra.toml $$b -j 2 \
 	  --corner ss_cold,ff_hot,ss_bcs,ff_wcs --out build/crossings/$$b > build/crossings-$$b.txt 2>&1 || fail=1; \
