@@ -20,12 +20,14 @@ BenchError = loop.BenchError
 FNOM = loop.FNOM
 BRACKET = (6, 23)       # 5.000 GHz lies near band 6 at slow, 14 at tt and 24 at fast (vco_range)
 MAX_RUNS = 3            # full runs: the chosen band and at most two neighbours
-TSTOP = 14e-9           # a full run: the output buffer's AC-coupled stages still drift at 10 ns at ss_cold_q10
+TSTOP = 14e-9           # a full run. At ss_cold_q10 the output buffer's self-biased stages move CKP and CKN for about
+                        # 12 ns, and a 40 ns development run's swings from 14 ns on lay within 0.5 % of vdd of these
 PROBE_STOP = 8e-9       # a bracket run, read only for its frequency: the tanks settled by 4 ns in development runs
                         # at every corner, and the frequency read at 8 ns lay within 1 MHz of 14 ns's
 STEP = "4p"
 T_RELEASE = 0.5e-9      # DIVRST falls after the operating point, so the dividers start from their reset state
 JUDGED = 16             # the last tank cycles, all inside the settled amplitude, that every figure reads
+SWING_TOL = 2.0         # CKP's and CKN's swings over the two halves of those cycles agree within this, in % of vdd
 LOWER_PRIORITY = 5      # below lock_tt's priority, as the loop benches
 TANK = ("v(xosc.outp)", "v(xosc.outn)")
 VECTORS = TANK + ("v(ckp)", "v(ckn)", "i(vibvco)", "i(vibbuf)", "v(div)", "v(vctrl)", "v(vmid)", "v(vdd)")
@@ -58,7 +60,8 @@ xlpf vctrl 0 lpf
 VDIVRST ldivrst 0 pulse({{vdd}} 0 {T_RELEASE} 50p 50p 1 2)
 xbdivrst divrst ldivrst vdd 0 sg13g2_buf_2
 
-xosc vdd 0 vctrl cb4 cb3 cb2 cb1 cb0 fb6 fb5 fb4 fb3 fb2 fb1 fb0 ibvco_osc vcoen ibbuf_osc divrst ckp ckn div cntck pll_osc
+xosc vdd 0 vctrl cb4 cb3 cb2 cb1 cb0 fb6 fb5 fb4 fb3 fb2 fb1 fb0 ibvco_osc vcoen ibbuf_osc divrst
++ ckp ckn div cntck pll_osc
 
 * loads
 xlp ckp 0 cparasitic C=50f
@@ -72,8 +75,9 @@ IKICK xosc.outn xosc.outp pulse(0 1m 10p 10p 10p 30p 1)
     return text + loop.control(name, list(VECTORS), STEP).replace("%TSTOP%", f"{tstop}")
 
 
-def measure(path, tstop=TSTOP):
-    """Figures of one run over its last JUDGED tank cycles, all inside the settled amplitude."""
+def measure(path, tstop=TSTOP, pins=True):
+    """Figures of one run over its last JUDGED tank cycles, all inside the settled amplitude; pins: with CKP's and
+    CKN's swings, which must agree over the two halves of those cycles."""
     wave = pllmeas.read_wrdata(path)
     missing = [name for name in ("time",) + VECTORS if name not in wave]
     if missing:
@@ -87,32 +91,40 @@ def measure(path, tstop=TSTOP):
     if t0 < t_settled:
         raise pllmeas.MeasureError(f"{os.path.basename(path)}: the judged cycles start at {t0 * 1e9:.3f} ns, before "
                                    f"the amplitude settled at {t_settled * 1e9:.3f} ns")
-    vdd = float(np.median(wave["v(vdd)"]))
-    ckp = pllmeas.swing_pct(t, wave["v(ckp)"], vdd, t0, t1)
-    ckn = pllmeas.swing_pct(t, wave["v(ckn)"], vdd, t0, t1)
-    return {
+    fig = {
         "freq_ghz": pllmeas.frequency(t, outp - outn, 0.0, t0=t0, t1=t1) / 1e9,
         "tank_v": amplitude,
         "ibvco_ua": pllmeas.time_average(t, wave["i(vibvco)"], t0, t1) * 1e6,
         "ibbuf_ua": pllmeas.time_average(t, wave["i(vibbuf)"], t0, t1) * 1e6,
-        "ckp_swing_pct": ckp,
-        "ckn_swing_pct": ckn,
-        "swing_pct": min(ckp, ckn),
         "vctrl_v": pllmeas.time_average(t, wave["v(vctrl)"], t0, t1),
         "vmid_v": pllmeas.time_average(t, wave["v(vmid)"], t0, t1),
         "settled_ns": t_settled * 1e9,
     }
+    if not pins:
+        return fig
+
+    vdd = float(np.median(wave["v(vdd)"]))
+    half = pllmeas.cycle_window(t, outp - outn, JUDGED // 2)[0]
+    for pin in ("ckp", "ckn"):
+        early, late = (pllmeas.swing_pct(t, wave[f"v({pin})"], vdd, a, b) for a, b in ((t0, half), (half, t1)))
+        if abs(late - early) > SWING_TOL:
+            raise pllmeas.MeasureError(f"{os.path.basename(path)}: {pin.upper()}'s swing is still moving "
+                                       f"({early:.1f} % then {late:.1f} % of the supply)")
+        fig[f"{pin}_swing_pct"] = pllmeas.swing_pct(t, wave[f"v({pin})"], vdd, t0, t1)
+    fig["swing_pct"] = min(fig["ckp_swing_pct"], fig["ckn_swing_pct"])
+    return fig
 
 
-def run_band(folder, cb, tstop=TSTOP):
-    name = f"osc_cb{cb}" if tstop == TSTOP else f"probe_cb{cb}"
-    return measure(loop.run_deck(folder, name, deck(name, cb, tstop)), tstop)
+def run_band(folder, cb, probe=False):
+    name, tstop = (f"probe_cb{cb}", PROBE_STOP) if probe else (f"osc_cb{cb}", TSTOP)
+    return measure(loop.run_deck(folder, name, deck(name, cb, tstop)), tstop, pins=not probe)
 
 
 def report(label, fig):
+    pins = f", CKP {fig['ckp_swing_pct']:.1f} %, CKN {fig['ckn_swing_pct']:.1f} %" if "swing_pct" in fig else ""
     print(f"{label}: {fig['freq_ghz']:.4f} GHz, tank {fig['tank_v']:.3f} V settled at {fig['settled_ns']:.2f} ns, "
-          f"IBVCO {fig['ibvco_ua']:.1f} uA, IBBUF {fig['ibbuf_ua']:.1f} uA, CKP {fig['ckp_swing_pct']:.1f} %, "
-          f"CKN {fig['ckn_swing_pct']:.1f} %, VCTRL {fig['vctrl_v']:.4f} V, VMID {fig['vmid_v']:.4f} V", flush=True)
+          f"IBVCO {fig['ibvco_ua']:.1f} uA, IBBUF {fig['ibbuf_ua']:.1f} uA{pins}, VCTRL {fig['vctrl_v']:.4f} V, "
+          f"VMID {fig['vmid_v']:.4f} V", flush=True)
 
 
 def main():
@@ -120,7 +132,7 @@ def main():
     folder = loop.env("SIGNOFF_DIR")
     freqs, runs = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(BRACKET)) as pool:
-        for cb, future in [(cb, pool.submit(run_band, folder, cb, PROBE_STOP)) for cb in BRACKET]:
+        for cb, future in [(cb, pool.submit(run_band, folder, cb, True)) for cb in BRACKET]:
             freqs[cb] = future.result()["freq_ghz"] * 1e9
             report(f"probe {cb}", future.result())
 

@@ -15,9 +15,11 @@ SPEC.loader.exec_module(osc_clock)
 VDD = 1.2
 
 
-def run_file(path, freq=5.0e9, amp=0.8, ckp=(0.0, 1.2), ckn=(0.0, 1.2), tau=0.5e-9, t_end=None, drop=None):
+def run_file(path, freq=5.0e9, amp=0.8, ckp=(0.0, 1.2), ckn=(0.0, 1.2), tau=0.5e-9, t_end=None, drop=None,
+             collapse=None):
     """A wrdata file of a run: the tank settling to amp (peak differential) at freq, CKP and CKN squares between
-    their (low, high), IBVCO 100 uA and IBBUF 50 uA, VCTRL and VMID at half the supply."""
+    their (low, high), IBVCO 100 uA and IBBUF 50 uA, VCTRL and VMID at half the supply. From `collapse` (a time) on,
+    CKP stays high."""
     t_end = osc_clock.TSTOP if t_end is None else t_end
     t = np.arange(0, t_end + 1e-13, 2e-12)
     vd = amp * (1 - 0.9 * np.exp(-t / tau)) * np.sin(2 * np.pi * freq * t)
@@ -25,7 +27,7 @@ def run_file(path, freq=5.0e9, amp=0.8, ckp=(0.0, 1.2), ckn=(0.0, 1.2), tau=0.5e
     columns = {
         "v(xosc.outp)": VDD + vd / 2,
         "v(xosc.outn)": VDD - vd / 2,
-        "v(ckp)": np.where(square, ckp[1], ckp[0]),
+        "v(ckp)": np.where(square | (t >= (t_end if collapse is None else collapse)), ckp[1], ckp[0]),
         "v(ckn)": np.where(square, ckn[0], ckn[1]),
         "i(vibvco)": np.full_like(t, 100e-6),
         "i(vibbuf)": np.full_like(t, 50e-6),
@@ -69,3 +71,16 @@ def test_measure_fails_on_a_missing_vector_a_short_run_or_no_settled_tank(tmp_pa
         osc_clock.measure(run_file(tmp_path / "c.txt", tau=8e-9))
     with pytest.raises(MeasureError):
         osc_clock.measure(str(tmp_path / "none.txt"))
+
+
+def test_measure_fails_on_a_swing_that_collapses_inside_the_judged_cycles(tmp_path):
+    with pytest.raises(MeasureError):
+        osc_clock.measure(run_file(tmp_path / "a.txt", collapse=osc_clock.TSTOP - 2e-9))
+    # a collapse before the judged cycles leaves CKP at its rail throughout them
+    fig = osc_clock.measure(run_file(tmp_path / "b.txt", collapse=osc_clock.TSTOP - 5e-9))
+    assert fig["ckp_swing_pct"] == pytest.approx(0.0)
+    assert fig["swing_pct"] == pytest.approx(0.0)
+    # a probe reads the tank alone
+    fig = osc_clock.measure(run_file(tmp_path / "c.txt", collapse=osc_clock.TSTOP - 2e-9), pins=False)
+    assert fig["freq_ghz"] == pytest.approx(5.0, abs=1e-4)
+    assert "swing_pct" not in fig
