@@ -6,7 +6,9 @@
 2. model/loopcalc.py gives the linear loop's closed-loop -3 dB bandwidth and peaking at the band nearest
    5.000 GHz: fine bank at mid-code with VCTRL at VLO, VMID and VHI (the comparators' measured thresholds), and
    each end of the fine bank (no cell, all seven) at the VCTRL where that band runs at 5.000 GHz, held to the
-   window. Five lines each of bw_mhz and peaking_db, each judged.
+   window. Kvco at each point is the local slope of that band's tuning curve, measured in the characterisation
+   with levels in pairs about VLO, VMID and VHI, not the model's quadratic. Five lines each of bw_mhz and
+   peaking_db, each judged, and a comment line a point with its Kvco, the levels it came from and the quadratic's.
 3. The model, with those parameters: cold_lock_us from ENA (bias, band search, settling, lock), and relock_us
    after a 10 us hold with the pump's measured leakage, for VCTRL held near VLO and near VHI and for HOLD written
    1 us after a fine step (the logic holds once the wait after the step has run out), each with DIV's first edge
@@ -42,14 +44,23 @@ def worst_relock(results):
     return results[case], case
 
 
-def loop_lines(params):
+def loop_lines(params, tuning):
+    """The judged points' figures, Kvco from tuning = (band, levels, frequencies) as measured at mid-code."""
     lines = []
     for label, cb, cells, volts in loopcalc.judged_points(params, F_TARGET):
-        bw, peak, kvco, icp = loopcalc.point(params, cb, cells, volts)
+        kvco, (low, high) = loopcalc.tuned_kvco(params, tuning, cb, cells, volts)
+        bw, peak, _, icp = loopcalc.point(params, cb, cells, volts, kvco)
+        source = f"slope of the levels {low:.3f}..{high:.3f} V"
+        if cells != loopcalc.MID_CELLS:
+            source += f" at mid-code, scaled to {cells} fine cells"
+        try:
+            quadratic = f"{loopcalc.kvco(params, cb, cells, volts) / 1e6:.2f}"
+        except loopcalc.LoopError:
+            quadratic = "not rising"
         lines.append(pllmeas.figure("bw_mhz", bw / 1e6))
         lines.append(pllmeas.figure("peaking_db", peak))
-        lines.append(f"# {label}: CB {cb}, {cells} fine cells, VCTRL {volts:.3f} V, Kvco {kvco / 1e6:.2f} MHz/V, "
-                     f"Icp {icp * 1e6:.1f} uA")
+        lines.append(f"# {label}: CB {cb}, {cells} fine cells, VCTRL {volts:.3f} V, Kvco {kvco / 1e6:.2f} MHz/V "
+                     f"({source}; quadratic {quadratic}), Icp {icp * 1e6:.1f} uA")
     return lines
 
 
@@ -91,9 +102,9 @@ def main():
             build = builder.submit(runmodel.build, os.path.join(folder, "model_build"), jobs=1, optimise=False)
         except ImportError as error:
             print(f"model: the real-number model cannot be built: {error}", file=sys.stderr)
-        params, extra = characterise.characterise(folder)
+        params, extra = characterise.characterise(folder, slopes=True)
         params = loopcalc.read_params(os.path.join(folder, "model.params"))
-        lines = loop_lines(params)
+        lines = loop_lines(params, extra["vco_tuning"])
         for name in ("vco_fit_err_mhz", "vco_fit_resid_mhz", "vco_kvco_mid_mhz_per_v", "vco_band"):
             lines.append(pllmeas.figure(name, extra[name]))
         print("\n".join(lines), flush=True)

@@ -32,8 +32,10 @@ What is run (all transistor cells; kit buffers stand for the logic's outputs, be
           fitted to the tank equation f = 1 / (2 pi sqrt(L C)) with the coil's inductance L (read from the
           coil's model), C linear in CB<2:0> and CB<4:3>. The band nearest 5.000 GHz is then run at VCTRL = VMID,
           VLO and VHI (a run each from its operating point, 8.5 ns from the kick, measured over its last 1.5 ns),
-          which gives C(VCTRL) to second order over the lock window. That band is held back from the band fit: its frequency
-          at VMID before the dividers' release, against the fit's, is printed (vco_fit_err_mhz). The same band with
+          which gives C(VCTRL) to second order over the lock window. For the model bench the same band also runs a
+          step (SLOPE_STEP) either side of each of those levels: the tuning curve whose local slope is the loop's
+          Kvco (model/loopcalc.py). That band is held back from the band fit: its frequency at VMID before the
+          dividers' release, against the fit's, is printed (vco_fit_err_mhz). The same band with
           all seven fine cells on, and with none (the start-up run), gives one fine cell's capacitance. The
           start-up run enables VCOEN with a small kick (a stand-in for noise): VCOEN to the last cycle whose
           amplitude is more than 5 % from its final value.
@@ -771,6 +773,11 @@ SETTLE_HIGH = 6.0e-9   # kick to the window, CB<4:3> 2 or 3
 # Kvco 20 % low at fast.
 LEVEL_RUN = 8.5e-9     # each VCTRL level's run from the kick, measured over its last 1.5 ns
 DIV_RELEASE = 9.0e-9   # the dividers' release at VMID, once the tank swings fully
+# The loop's Kvco is the tuning curve's local slope, not the quadratic's: at ff, 1.26 V and 125 C, with the tank
+# swinging hard, the slope at VLO came out 49 MHz/V where the quadratic through the three levels gives 54. Each step
+# is its own run of LEVEL_RUN, read at the same time from the kick as the levels. A run's reading scatters by about
+# 0.04 MHz, about 2 % of a central difference over two steps of 25 mV.
+SLOPE_STEP = 25e-3
 # The start-up run (the lock band, no fine cell on) starts in 1.7 to 2.3 ns. Its last 2 ns give the final amplitude
 # and its last START_WINDOW the frequency, which still creeps after VCOEN's rise (about 0.02 MHz a ns at slow). Against
 # a run of 20 ns, this one gives the same vco_start_s at tt, slow and fast and reads the frequency at most 0.23 MHz
@@ -792,9 +799,14 @@ def window_levels(vdd):
     return [f * vdd for f in (0.5, 0.35, 0.65)]
 
 
+def slope_levels(vdd, step=SLOPE_STEP):
+    """The levels a step either side of VMID, VLO and VHI, which give the tuning curve's local slope there."""
+    return [volt + sign * step for volt in window_levels(vdd) for sign in (-1, 1)]
+
+
 class Characterisation:
-    def __init__(self, folder, vdd, pool, log):
-        self.folder, self.vdd, self.pool, self.log = folder, vdd, pool, log
+    def __init__(self, folder, vdd, pool, log, slopes=False):
+        self.folder, self.vdd, self.pool, self.log, self.slopes = folder, vdd, pool, log, slopes
 
     def submit(self, name, text, tstop=None):
         return self.pool.submit(run_deck, self.folder, name, text, tstop)
@@ -854,6 +866,11 @@ class Characterisation:
                    for side, volt in zip(("lo", "hi"), volts[1:])]
         ends = {FB_CELLS: self.submit(f"fine{FB_CELLS}", *osc_deck(f"fine{FB_CELLS}", band, FB_CELLS, vdd / 2,
                                                                    KICK_BIG, band_run(band)))}
+        steps = {}
+        if self.slopes:
+            for number, volt in enumerate(slope_levels(vdd)):
+                steps[volt] = self.submit(f"slope_{number}", *osc_deck(f"slope_{number}", band, FB_MID, volt,
+                                                                       KICK_BIG, LEVEL_RUN))
 
         jobs["cmpwin"] = self.submit("cmpwin", *cmpwin_deck(vdd))
         jobs["refbuf"] = self.submit("refbuf", *refbuf_deck())
@@ -911,6 +928,13 @@ class Characterisation:
             freqs.append(f)
             self.log(f"band {band}: {f / 1e9:.5f} GHz at VCTRL {volt:.3f} V")
         c_mid, cv1, cv2, _ = fit_cv(volts, freqs, vdd / 2, ind)
+        tuning = sorted(zip(volts, freqs))
+        for volt, job in steps.items():
+            wave = job.result()
+            f, _ = settled_frequency(wave["time"], vdiff(wave), LEVEL_RUN - BAND_WINDOW, LEVEL_RUN)
+            tuning.append((volt, f))
+            self.log(f"band {band}: {f / 1e9:.5f} GHz at VCTRL {volt:.3f} V (local slope)")
+        tuning.sort()
         w = start.result()
         fine = {0: settled_frequency(w["time"], vdiff(w), START_RUN - START_WINDOW, START_RUN)[0]}
         self.log(f"band {band}: {fine[0] / 1e9:.5f} GHz with no fine cell on, VMID (the start-up run)")
@@ -946,17 +970,23 @@ class Characterisation:
                      "of VLO, VMID, VHI with CPEN low")
         extra = {"vco_fit_err_mhz": fit_err / 1e6, "vco_band": band, "vco_fit_resid_mhz": resid / 1e6,
                  "vco_kvco_mid_mhz_per_v": -freqs[0] / (2 * c_mid) * cv1 / 1e6}
+        if steps:
+            notes.append(f"tuning of band {band} at mid-code (VCTRL V, GHz): "
+                         + ", ".join(f"{volt:.4f} {f / 1e9:.6f}" for volt, f in tuning))
+            extra["vco_tuning"] = (band, [volt for volt, _ in tuning], [f for _, f in tuning])
         return params, notes, extra
 
 
-def characterise(folder=None, vdd=None, log=None):
-    """Measure every block at signoff's corner and write FOLDER/model.params. Returns (params, extra figures)."""
+def characterise(folder=None, vdd=None, log=None, slopes=False):
+    """Measure every block at signoff's corner and write FOLDER/model.params. Returns (params, extra figures).
+    slopes: the lock band's levels a step either side of VMID, VLO and VHI are run too, and extra's vco_tuning holds
+    (band, levels, frequencies) of all its levels at mid-code."""
     folder = folder or env("SIGNOFF_DIR")
     vdd = float(vdd if vdd is not None else env("SIGNOFF_VDD"))
     log = log or (lambda text: print(f"characterise: {text}", file=sys.stderr))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            params, notes, extra = Characterisation(folder, vdd, pool, log).run()
+            params, notes, extra = Characterisation(folder, vdd, pool, log, slopes).run()
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise

@@ -6,8 +6,15 @@ Phase domain, in the PFD's units (seconds of error, or radians: the 2 pi of the 
     filter      Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
     pump        Icp(V) = (Iup + Idn) / 2 * (1 + slope (V - VMID))
     oscillator  f = 1 / (2 pi sqrt(L C)),  C = C(CB, FB, V)  (interfaces, section 5)
-                Kvco = df/dV = -f / (2 C) * dC/dV,  dC/dV = cv1 + 2 cv2 (V - VMID)
+                Kvco = df/dV = -f / (2 C) * dC/dV
     closed loop H(s) = G(s) / (1 + G(s))   (output phase over reference phase, divided by N)
+
+The judged points take Kvco from the band's tuning curve as measured at the corner (fine bank at mid-code, levels
+in pairs about VLO, VMID and VHI), not from the quadratic C(V) of the model's parameters: where the tank swings hard
+the varactors' slope falls towards VLO in a way that a quadratic through three levels follows only roughly. The
+local slope is the secants of neighbouring levels, each taken at its pair's middle and interpolated in VCTRL.
+Another fine code adds a capacitance that does not move with VCTRL, so dC/dV stays and its Kvco is the measured
+slope times (f / f_mid)^3, f from the tank equation.
 
 The PFD samples once a reference period: that is taken as a delay of half a period. The bandwidth is the
 lowest frequency above the peak where |H| falls to 1/sqrt(2) of |H(0)| = 1; the peaking is the largest |H| in dB.
@@ -17,6 +24,7 @@ import math
 import numpy as np
 
 NDIV = 32
+MID_CELLS = 3   # fine cells on at mid-code, where the tuning curve is measured
 
 
 class LoopError(Exception):
@@ -94,10 +102,57 @@ def response(i_cp, k_vco, r, c1, c2, tref, n=NDIV, f_lo=1e3, f_hi=1e9):
     return math.sqrt(lo * hi), 20 * math.log10(mag[top])
 
 
-def point(p, cb, cells, v):
-    """(bandwidth Hz, peaking dB, Kvco Hz/V, Icp A) of the loop at band cb, fine cells on, VCTRL v."""
+def tuning_slopes(volts, freqs):
+    """The secants of a measured tuning curve in order of VCTRL: (middle of each pair of neighbouring levels, df/dV,
+    the levels sorted). Needs three or more distinct levels, each with one positive frequency, and a frequency that
+    rises with VCTRL."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.shape != freqs.shape:
+        raise LoopError("the tuning curve needs one frequency for each level")
+    if len(volts) < 3:
+        raise LoopError(f"{len(volts)} levels: a local slope needs at least three")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
+        raise LoopError("a level or a frequency of the tuning curve is not a finite, positive number")
+    order = np.argsort(volts, kind="stable")
+    volts, freqs = volts[order], freqs[order]
+    steps = np.diff(volts)
+    if np.any(steps <= 0):
+        raise LoopError(f"the level {volts[1:][steps <= 0][0]:.4f} V is given twice")
+    slopes = np.diff(freqs) / steps
+    if np.any(slopes <= 0):
+        k = int(np.nonzero(slopes <= 0)[0][0])
+        raise LoopError(f"the frequency does not rise from {volts[k]:.3f} to {volts[k + 1]:.3f} V")
+    return 0.5 * (volts[1:] + volts[:-1]), slopes, volts
+
+
+def local_slope(volts, freqs, v):
+    """df/dVCTRL at v from the measured levels nearest it: the secants interpolated linearly between their middles,
+    the outermost secant held between the outermost level and its middle. At a level midway between two neighbours
+    this is the central difference. Returns (slope, (lowest, highest) level used); v outside the levels fails."""
+    middles, slopes, levels = tuning_slopes(volts, freqs)
+    if not levels[0] <= v <= levels[-1]:
+        raise LoopError(f"VCTRL {v:.4f} V lies outside the measured levels {levels[0]:.4f}..{levels[-1]:.4f} V")
+    k = int(np.searchsorted(middles, v))
+    used = levels[max(k - 1, 0):min(k + 2, len(levels))]
+    return float(np.interp(v, middles, slopes)), (float(used[0]), float(used[-1]))
+
+
+def tuned_kvco(p, tuning, cb, cells, v):
+    """Kvco at band cb, fine cells on, VCTRL v from tuning = (band, levels, frequencies), that band's curve measured
+    at mid-code: the local slope there, times (f / f_mid)^3 for another fine code. Returns (Kvco, levels used)."""
+    band, volts, freqs = tuning
+    if band != cb:
+        raise LoopError(f"the tuning curve was measured on band {band}, the point is on band {cb}")
+    slope, used = local_slope(volts, freqs, v)
+    return slope * (vco_freq(p, cb, cells, v) / vco_freq(p, cb, MID_CELLS, v)) ** 3, used
+
+
+def point(p, cb, cells, v, k_vco=None):
+    """(bandwidth Hz, peaking dB, Kvco Hz/V, Icp A) of the loop at band cb, fine cells on, VCTRL v; Kvco from the
+    tank equation's quadratic unless k_vco is given."""
     i_cp = icp(p, v)
-    k = kvco(p, cb, cells, v)
+    k = kvco(p, cb, cells, v) if k_vco is None else k_vco
     bw, pk = response(i_cp, k, p["lpf_r_ohm"], p["lpf_c1_f"], p["lpf_c2_f"], p["tref_s"])
     return bw, pk, k, i_cp
 
@@ -118,7 +173,7 @@ def lock_voltage(p, cb, cells, f_target, v_lo, v_hi):
     return 0.5 * (lo + hi)
 
 
-def lock_band(p, f_target, cells=3):
+def lock_band(p, f_target, cells=MID_CELLS):
     """The band whose frequency at VMID (fine bank at mid-code) is nearest f_target."""
     vmid = 0.5 * p["vdd_v"]
     return min(range(32), key=lambda cb: abs(vco_freq(p, cb, cells, vmid) - f_target))
@@ -130,7 +185,7 @@ def judged_points(p, f_target=5.0e9):
     all seven) at the VCTRL where that band runs at f_target, held inside the window. [(label, cb, cells, v)]"""
     cb = lock_band(p, f_target)
     vlo, vhi = p["cmp_vlo_v"], p["cmp_vhi_v"]
-    pts = [("vlo", cb, 3, vlo), ("vmid", cb, 3, 0.5 * p["vdd_v"]), ("vhi", cb, 3, vhi)]
+    pts = [("vlo", cb, MID_CELLS, vlo), ("vmid", cb, MID_CELLS, 0.5 * p["vdd_v"]), ("vhi", cb, MID_CELLS, vhi)]
     for label, cells in (("fine_none", 0), ("fine_all", 7)):
         pts.append((label, cb, cells, lock_voltage(p, cb, cells, f_target, vlo, vhi)))
     return pts

@@ -366,6 +366,7 @@ def test_band_run_by_the_coarse_msbs():
 def test_window_levels():
     assert ch.window_levels(1.2) == pytest.approx([0.6, 0.42, 0.78])          # VMID, VLO, VHI
     assert ch.window_levels(1.14) == pytest.approx([0.57, 0.399, 0.741])
+    assert ch.slope_levels(1.2) == pytest.approx([0.575, 0.625, 0.395, 0.445, 0.755, 0.805])
 
 
 def test_settled_frequency_reads_the_level_run_once_settled():

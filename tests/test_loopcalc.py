@@ -120,6 +120,67 @@ def test_judged_points():
         assert 1e6 < bw < 20e6 and 0 < pk < 6
 
 
+def test_local_slope_known_answers():
+    # f = 5 GHz + 50 MHz/V (v - 0.42): 50 MHz/V wherever it is read, not twice or half that
+    volts = [0.395, 0.42, 0.445]
+    line = [5e9 + 50e6 * (v - 0.42) for v in volts]
+    assert lc.local_slope(volts, line, 0.42) == (pytest.approx(50e6), (0.395, 0.445))
+    # a parabola on unequal steps: each secant is the slope at its middle, so the interpolation is exact between
+    # the outermost middles (df/dV = 40 MHz/V + 2 x 60 MHz/V^2 (v - 0.6)) and holds the last secant beyond them
+    volts = [0.395, 0.42, 0.445, 0.575, 0.6, 0.625]
+    curve = [5e9 + 40e6 * (v - 0.6) + 60e6 * (v - 0.6) ** 2 for v in volts]
+    for v in (0.42, 0.4173, 0.51, 0.6, 0.61):
+        assert lc.local_slope(volts, curve, v)[0] == pytest.approx(40e6 + 120e6 * (v - 0.6), rel=1e-9)
+    assert lc.local_slope(volts, curve, 0.62)[0] == pytest.approx(40e6 + 120e6 * (0.6125 - 0.6), rel=1e-9)
+    assert lc.local_slope(volts, curve, 0.51)[1] == (0.42, 0.575)
+
+
+def test_local_slope_picks_the_flat_end_in_either_order():
+    # the curve flattens below 0.45 V (30 MHz/V) and is steep above (70 MHz/V)
+    volts = [0.395, 0.42, 0.445, 0.575, 0.6, 0.625, 0.755, 0.78, 0.805]
+    freqs = [5e9 + (30e6 * (v - 0.45) if v < 0.45 else 70e6 * (v - 0.45)) for v in volts]
+    for order in (1, -1):
+        assert lc.local_slope(volts[::order], freqs[::order], 0.42)[0] == pytest.approx(30e6)
+        assert lc.local_slope(volts[::order], freqs[::order], 0.78)[0] == pytest.approx(70e6)
+        assert lc.local_slope(volts[::order], freqs[::order], 0.6)[0] == pytest.approx(70e6)
+
+
+@pytest.mark.parametrize("volts,freqs,v", [
+    ([0.42, 0.445], [5.0e9, 5.001e9], 0.43),                    # two levels
+    ([0.42, 0.445, 0.47], [5.0e9, 5.001e9], 0.43),              # a frequency missing
+    ([0.42, 0.445, 0.445], [5.0e9, 5.001e9, 5.002e9], 0.43),    # a level twice
+    ([0.42, 0.445, 0.47], [5.0e9, float("nan"), 5.002e9], 0.43),
+    ([0.42, 0.445, 0.47], [5.0e9, -5.001e9, 5.002e9], 0.43),
+    ([0.42, 0.445, 0.47], [5.002e9, 5.001e9, 5.0e9], 0.43),     # falling with VCTRL
+    ([0.42, 0.445, 0.47], [5.0e9, 5.001e9, 5.002e9], 0.48),     # outside the levels
+])
+def test_local_slope_refuses_garbled_or_too_few_levels(volts, freqs, v):
+    with pytest.raises(LoopError):
+        lc.local_slope(volts, freqs, v)
+
+
+def model_tuning(p, cb=None):
+    """Band cb's curve (the band of 5 GHz unless given) at mid-code from the tank equation, at the levels that the
+    characterisation runs."""
+    from model import characterise
+    cb = lc.lock_band(p, 5e9) if cb is None else cb
+    volts = sorted(characterise.window_levels(p["vdd_v"]) + characterise.slope_levels(p["vdd_v"]))
+    return cb, volts, [lc.vco_freq(p, cb, lc.MID_CELLS, v) for v in volts]
+
+
+def test_tuned_kvco_follows_the_tank_equation_at_every_fine_code():
+    # three fine cells move f by 0.45 % here, so a square for the cube leaves Kvco 0.45 % off, the first power 0.9 %
+    # and no scaling 1.4 %: all well outside the 0.01 % asked
+    p = params()
+    tuning = model_tuning(p)
+    for label, cb, cells, v in lc.judged_points(p):
+        k, used = lc.tuned_kvco(p, tuning, cb, cells, v)
+        assert k == pytest.approx(lc.kvco(p, cb, cells, v), rel=1e-4), label
+        assert used[0] <= v <= used[1]
+    with pytest.raises(LoopError):
+        lc.tuned_kvco(p, model_tuning(p, 14), 13, 3, 0.6)
+
+
 def test_read_params_refuses_garbled_files(tmp_path):
     with pytest.raises(FileNotFoundError):
         lc.read_params(str(tmp_path / "missing.params"))
@@ -159,6 +220,8 @@ def test_bench_picks_the_longest_relock_in_any_order():
 
 def test_bench_prints_five_judged_pairs():
     bench = bench_module()
-    lines = bench.loop_lines(params())
+    p = params()
+    lines = bench.loop_lines(p, model_tuning(p))
     assert sum(line.startswith("bw_mhz = ") for line in lines) == 5
     assert sum(line.startswith("peaking_db = ") for line in lines) == 5
+    assert sum("scaled to" in line for line in lines) == 2
