@@ -95,13 +95,17 @@ model-typical: venv
 	  relock:relock_case=vlo relock:relock_case=vhi relock:div_offset_s=-200e-12 relock:div_offset_s=200e-12 \
 	  relock:relock_case=fine
 
-# The crossing corners, once outside CI: each block's shortest bench at ss_cold, ff_hot, ss_bcs and ff_wcs
-# (benches/extra/extra.toml); each bench's rows are printed and recorded in the README.
-CROSSING_BENCHES := bias refbuf cmpwin pfd cp pfd_margin lpf vco_fine vco div2 div16 outbuf outbuf_6g osc_clock
+# The crossing corners, once outside CI: each block's shortest bench at ss_cold, ff_hot, ss_bcs, ff_wcs and
+# ss_cold_q10, and bench model at ff_hot_hv (benches/extra/extra.toml); each bench's rows are printed and recorded
+# in the README.
+CROSSING_BENCHES := bias refbuf cmpwin pfd cp pfd_margin lpf vco_fine vco vco_drift div2 div16 outbuf outbuf_6g osc_clock
+CROSSING_CORNERS := ss_cold,ff_hot,ss_bcs,ff_wcs,ss_cold_q10
 crossings: netlist venv
 	fail=0; for b in $(CROSSING_BENCHES); do signoff sim benches/extra/extra.toml $$b -j 2 \
-	  --corner ss_cold,ff_hot,ss_bcs,ff_wcs --out build/crossings/$$b > build/crossings-$$b.txt 2>&1 || fail=1; \
+	  --corner $(CROSSING_CORNERS) --out build/crossings/$$b > build/crossings-$$b.txt 2>&1 || fail=1; \
 	  grep -E '^row' build/crossings-$$b.txt; done; \
+	signoff sim benches/extra/extra.toml model --corner ff_hot_hv --out build/crossings/model \
+	  > build/crossings-model.txt 2>&1 || fail=1; grep -E '^row' build/crossings-model.txt; \
 	if [ $$fail -ne 0 ]; then echo "crossings: a bench missed a row or gave no figure (build/crossings-*.txt)"; exit 1; fi
 
 # The lock detector's margin with mismatch: bench pfd_margin on 20 fixed-seed samples at tt (about 50 CPU-minutes;

@@ -196,7 +196,7 @@ C {lab_pin.sym} 800 1280 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1250 0 0 {name=CWVHI model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 1220 0 0 {name=l117 lab=VHI}
 C {lab_pin.sym} 1200 1280 0 0 {name=l118 lab=VSS}
-T {VGS-over-R loop: its current falls with heat as the beta-multiplier's rises; IBVCO and IBBUF take both (0.84 to 1.23 of typical over the specification's ranges, against 0.63 to 1.75 from the beta-multiplier alone)} 0 1420 0 0 0.3 0.3 {}
+T {VGS-over-R loop: its current falls with heat as the beta-multiplier's rises; IBVCO and IBBUF take both (IBVCO 0.83 to 1.23 of typical over the specification's ranges, against 0.63 to 1.75 from the beta-multiplier alone)} 0 1420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {diode of the loop, unit as MP2} -40 1560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1530 0 1 {name=l119 lab=PC}
@@ -221,18 +221,18 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l131 lab=PC}
 C {lab_pin.sym} 1180 1500 0 0 {name=l132 lab=CY}
 C {lab_pin.sym} 1220 1530 0 1 {name=l133 lab=CX}
 C {lab_pin.sym} 1220 1500 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RC w=0.5e-6 l=54u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {108 squares, about 28 kOhm: VGS(MNA)/RC = 9.6 uA a unit, IBVCO 98 uA at typical} 1560 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RC w=0.5e-6 l=56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {112 squares, about 29 kOhm: VGS(MNA)/RC = 9.2 uA a unit, IBVCO 96 uA at typical, so the tail stays under 5 mA where the beta-multiplier runs high (ss_bcs)} 1560 1560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1470 0 0 {name=l135 lab=CX}
 C {lab_pin.sym} 1600 1530 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MP10 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-T {IBBUF, loop share: 2 units (19 uA)} 1960 1560 0 0 0.2 0.2 {}
+T {IBBUF, loop share: 2 units (18 uA)} 1960 1560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1530 0 1 {name=l137 lab=IBBUF}
 C {lab_pin.sym} 1980 1500 0 0 {name=l138 lab=PC}
 C {lab_pin.sym} 2020 1470 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 2020 1500 0 1 {name=l140 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=MP11 l=2u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-T {IBVCO, loop share: 5 units (48 uA)} 2360 1560 0 0 0.2 0.2 {}
+T {IBVCO, loop share: 5 units (46 uA)} 2360 1560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 1530 0 1 {name=l141 lab=IBVCO}
 C {lab_pin.sym} 2380 1500 0 0 {name=l142 lab=PC}
 C {lab_pin.sym} 2420 1470 0 1 {name=l143 lab=VDD}

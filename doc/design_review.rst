@@ -11,6 +11,7 @@ and on the waveforms and figures of CI runs. The findings come from these review
 - "Cases from a second review of the plan" (C1–C5), taken along with the first transistor loop.
 - The reading of the clock path's revision (the CML divide-by-2 and the CKDIV branch) against the specification
   and the revised plan before it was adopted (D1–D3).
+- Runs of the oscillator and the output buffer with the bias cell in place (B1).
 
 The severities are assigned in this record. A finding is high where the product fails a binding row or cannot
 lock or calibrate, medium where a block budget or a test's power to catch a fault fails, and low where it concerns
@@ -388,3 +389,9 @@ its key in ``signoff/pending`` where one exists.
      - low
      - Recorded here and in the README, since a TSPC stage cannot divide at 6.0 GHz at slow with the tank's edges.
      - benches div2, outbuf and outbuf_6g driven by the real CKDIV
+   * - B1
+     - IBVCO and IBBUF follow the beta-multiplier's 0.63–1.75 spread
+     - ss, wcs, 1.14 V, −40 °C, Q 10: no CKP. A held band drifts 83 MHz at tt, past its reach.
+     - high
+     - A VGS-over-R loop shares both currents (IBVCO 0.83–1.23 of typical).
+     - osc_clock_swing, vco_drift_margin, bias_ibvco, bias_ibbuf

@@ -34,7 +34,7 @@ own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, 
 | row (specification) | limit | tt | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
 | oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.679 / 5.256 | 4.539 / 5.159 | 4.809 / 5.345 | schematic, vco_range | met |
-| least overlap of adjacent bands | ≥ 30 % | 54.0 % | 45.6 % | 61.8 % | schematic, vco_range | met |
+| least overlap of adjacent bands (each band's span over VCTRL 0.3 V to vdd − 0.3 V, fine bank at mid-code) | ≥ 30 % | 54.0 % | 45.6 % | 61.8 % | schematic, vco_range | met |
 | closed-loop bandwidth (5 points a corner) | 2.5–5.5 MHz | 4.06–4.37 | 4.71–4.94 | 3.10–3.52 | model, model | met |
 | peaking (5 points a corner) | ≤ 1.5 dB | 0.74–0.78 | 0.60–0.62 | 0.99–1.08 | model, model | met |
 | cold-start lock from ENA, band search included | ≤ 12 µs | 4.32 | 6.31 | 6.16 | model, model | met |
@@ -112,6 +112,16 @@ whole transistor loop at tt) and `doc/vco_bands.png` (the 32 bands at each corne
 
 The coil is a pi model outside the drawn VCO cell. The cell feeds the coil's centre tap from VDD through RCT
 (about 55 ohm), so the tank sits about 0.26 V below VDD and no device sees more than 1.5 V.
+
+The oscillator's tail copies IBVCO and the output buffer's CML tail copies IBBUF, so the tank's swing, and with it
+the frequency of a held band and the clock at CKP and CKN, follow those two currents. A beta-multiplier's current
+goes as 1/(µR²) and spans 0.63 to 1.75 of typical over the specification's ranges. The bias cell therefore adds a
+second loop, which holds a wide NMOS's gate-source voltage across an rppd resistor. Its current falls with heat
+while the beta-multiplier's rises. IBVCO takes five units of each and IBBUF three of the beta-multiplier and two of
+the loop. IBVCO then stays within 0.83 to 1.23 of typical at every corner and crossing, and IBBUF within 0.81 to
+1.28. The specification names a beta-multiplier for the bias, and the cell keeps it and adds the loop for these two
+currents. The pump's and the comparators'
+currents stay with the beta-multiplier.
 
 The VCO's tail always conducts. VCOEN steers its current between the cross-coupled pair and a dummy branch, and
 the enable leaves the tail's bias undisturbed. The pair gives at least twice the tank's loss at the slow corner's

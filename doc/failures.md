@@ -581,6 +581,35 @@ divider's output stage):
   2 µs section lags the ramp by 20 mV. Both reverted; the offset needs a kick that does not grow with the pair
   (an isolating stage before the pair, or offset storage).
 - **A wrong net in the bias cell** (the K = 4 device's drain), found by reading the netlist. Fixed.
+- **The oscillator and the output buffer followed the beta-multiplier's spread.** IBVCO and IBBUF were copies
+  of the beta-multiplier's current, about 1/(µR²), which spans 0.63 to 1.75 of typical over the specification's
+  ranges. The tank's amplitude follows IBVCO and the frequency follows the amplitude. The vco, vco_range and
+  outbuf benches fed both currents from bench sources, so none of them saw it. New benches with the bias cell in
+  place showed three faults on the former cell.
+  1. At ss, wcs, 1.14 V, −40 °C with a coil of Q 10 the serializer got no clock. The bias cell gave 63.3 and
+     31.7 µA, the tank swung 0.515 V, and CKP and CKN stayed near VDD (3.2 % swing; bench osc_clock at corner
+     ss_cold_q10).
+  2. A held band's drift over −40…125 °C ran past what the three fine cells and the window can follow. The
+     margin was −49.0 / −20.3 / −50.5 MHz at tt / slow / fast, with a drift of 83.2 MHz at tt (bench vco_drift).
+  3. At ff, bcs, 1.26 V, 125 °C with Q 12 (IBVCO 176 µA, tank about 1.02 V) the band flattens near VLO. The model
+     bench's quadratic read Kvco 53.8 MHz/V there and a bandwidth of 2.95 MHz. The local slope reads 49.1 MHz/V
+     and 2.67 MHz, which is met but close to the 2.5 MHz limit. The 45 MHz/V and 2.44 MHz found in an earlier
+     reading were not reproduced by the bench's nine points on that band.
+
+  Fix: a VGS-over-R loop in the bias cell (MNA's gate-source voltage across RC, with its own start-up) gives a
+  current that falls with heat while the beta-multiplier's rises. IBVCO takes five units of each and IBBUF three
+  of the beta-multiplier and two of the loop. IBVCO stays within 0.83 to 1.23 of typical and IBBUF within 0.81
+  to 1.28 (bench bias at the specification's corners and the crossings). The share was set by the oscillator's rows. IBVCO must stay
+  above about 93 µA at slow, where the amplitude row needs 0.64 V with Q 10, and below about 105 µA at fast, where
+  the tail row allows 5 mA. Mixes of four beta units to six loop units and of eight to eleven half units were
+  flatter over temperature but put slow's IBVCO at 92.7–93.0 µA. A mix of nine to ten half units put fast's
+  at 106.1 µA (DC runs of the cell, with the amplitude and tail read off the vco bench's figures at 97.6 and
+  105.3 µA). The chosen mix rises by about 10 % from −40 to 125 °C at tt, which the drift margin absorbs. With RC at
+  54 µm the tail reached 5.04 mA at ff_hot and ss_bcs (bench vco at the crossings), so RC is 56 µm and IBVCO
+  96 µA at tt. The
+  vco, vco_fine, vco_range, outbuf and outbuf_6g benches now take their currents from the bias cell, and bench
+  model takes Kvco at each judged point from the band's local slope (runs 25 mV either side of VLO, VMID and
+  VHI) in place of the quadratic's derivative.
 
 ## Logic (rtl/pll_ctrl.sv)
 
