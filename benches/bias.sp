@@ -1,4 +1,4 @@
-bias bench: beta-multiplier currents into diode loads, ladder taps, start-up after ENA, power
+bias bench: output currents into diode loads, ladder taps, start-up after ENA, power
 * Loads: each output ends in a diode-connected NMOS to VSS as in the block that it feeds
 * (unit 2u/1u per 10 uA, the current density of the blocks' mirror inputs).
 * Ammeters (0 V) sit between the cell and each load. ENA comes from a kit inverter (real edge).

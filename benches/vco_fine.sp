@@ -1,6 +1,6 @@
 * vco_fine: slew of one fine cell's control, and the fine step of the oscillator at VMID
 VDD vdd 0 {vdd}
-* bias: the bias cell's own ibvcoCO; its other outputs into the diode loads of the blocks they feed
+* bias: the bias cell's own IBVCO; its other outputs into the diode loads of the blocks they feed
 VENA ena 0 {vdd}
 XBIAS vdd 0 ena ibcp ibvco ibbuf ibcmp vlo vmid vhi bias
 XLCP ibcp ibcp 0 0 sg13_lv_nmos w=2u l=1u m=2

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """vco_range: the coarse bank's bands at one corner (command bench, cell vco).
 
-Two ngspice sessions in pipe mode each hold the VCO with its coil and an output-buffer stand-in, CB driven from the
+Two ngspice sessions in pipe mode each hold the VCO with the bias cell, its coil and an output-buffer stand-in, CB from the
 bench's own sources. For every coarse code CB = 0..31 (fine bank at mid-code 0000111) a session runs the VCO at
 VCTRL = 0.3 V and then at VCTRL = vdd - 0.3 V, each point from its own operating point, and writes v(outp), v(outn)
 and the coil's currents of each run. VCOEN is high from the start: what is measured is the running oscillator, not
@@ -83,7 +83,7 @@ def circuit(vdd, lane):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 VDD vdd 0 {{vdd}}
-* bias: the bias cell's own ibvcoCO; its other outputs into the diode loads of the blocks they feed
+* bias: the bias cell's own IBVCO; its other outputs into the diode loads of the blocks they feed
 VENA ena 0 {{vdd}}
 XBIAS vdd 0 ena ibcp ibvco ibbuf ibcmp vlo vmid vhi bias
 XLCP ibcp ibcp 0 0 sg13_lv_nmos w=2u l=1u m=2

@@ -222,7 +222,7 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l132 lab=CY}
 C {lab_pin.sym} 1220 1530 0 1 {name=l133 lab=CX}
 C {lab_pin.sym} 1220 1500 0 1 {name=l134 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RC w=0.5e-6 l=56u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {112 squares, about 29 kOhm: VGS(MNA)/RC = 9.2 uA a unit, IBVCO 96 uA at typical, so the tail stays under 5 mA where the beta-multiplier runs high (ss_bcs)} 1560 1560 0 0 0.2 0.2 {}
+T {112 squares, about 29 kOhm: VGS(MNA)/RC = 9.2 uA a unit, IBVCO 96 uA at typical, so the tail stays within 5 mA at fast} 1560 1560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1470 0 0 {name=l135 lab=CX}
 C {lab_pin.sym} 1600 1530 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MP10 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}

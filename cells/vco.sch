@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 1020 0 0 {name=l33 lab=IBVCO}
 C {lab_pin.sym} -20 1050 0 0 {name=l34 lab=IBVCO}
 C {lab_pin.sym} 20 1080 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 1050 0 0 {name=l36 lab=VSS}
-T {diode that ends IBVCO (100 uA from the bias cell), same length as MT} 80 1030 0 0 0.2 0.2 {}
+T {diode that ends IBVCO (about 100 uA from the bias cell), same length as MT} 80 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=RF w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1090 0 0 {name=l35b lab=IBVCO}
 C {lab_pin.sym} 0 1150 0 0 {name=l36b lab=TG}

@@ -205,28 +205,37 @@ With DIV leading the agreement is met at every corner (it was 22.0 % at slow bef
 offset and the charge per ps of UP and of DN apart); the model's settled error misses at slow as it does with DIV
 lagging (pending model_static_error).
 
-**Crossing corners** (`make crossings`: each block's shortest bench at four corners beyond the specification's,
-defined in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives), ff_hot (ff, 1.14 V, 125 °C,
-bcs passives), ss_bcs (ss, 1.14 V, 125 °C, bcs passives), ff_wcs (ff, 1.26 V, −40 °C, wcs passives). The PFD,
-the pump and the lock detector were run again with the pump's regulated DN cascode (development runs of benches cp
-and pfd_margin; pfd from the phase path's repairs); the oscillator, the output buffer, div2 and div16 come from the
-oscillator's repairs (development runs of benches vco, vco_fine, outbuf, outbuf_6g, div2 and div16); the other
-blocks' figures are from an earlier run of the same target, whose cells have not changed since.
+**Crossing corners** (`make crossings`: each block's shortest bench at corners beyond the specification's, defined
+in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 12), ff_hot (ff, 1.14 V, 125 °C,
+bcs passives, Q 10), ss_bcs (ss, 1.14 V, 125 °C, bcs passives, Q 10), ff_wcs (ff, 1.26 V, −40 °C, wcs passives,
+Q 12) and ss_cold_q10 (as ss_cold with Q 10). The bias cell, the oscillator and the output buffer were run at all
+five with the bias cell's own IBVCO and IBBUF (development runs of benches bias, vco, vco_fine, vco_drift, outbuf,
+outbuf_6g and osc_clock with this release's bias cell). The PFD, the pump and the lock detector come from runs
+with the pump's regulated DN cascode (benches cp and pfd_margin; pfd from the phase path's repairs), div2 and div16
+from the oscillator's repairs, and the other blocks from an earlier run of the same target. Those ran at the first
+four crossings, and their cells have not changed since.
 
-| block | met at all four | missed (figure at the corner) |
+| block | met at every crossing run | missed (figure at the corner) |
 |---|---|---|
-| bias | start 284–360 ns, power ≤ 0.39 mW, VLO/VMID/VHI ratios | – |
+| bias | IBVCO 80.2–118.0 µA, IBBUF 39.1–62.0 µA, start 149–231 ns, power ≤ 0.32 mW, VLO/VMID/VHI ratios | – |
 | refbuf | edges 23–38 ps, power, CLKSYS duty | – |
 | cmpwin | decisions, offsets ≤ 0.22 mV, kickback | – |
 | pfd | reset pulse 145–243 ps, skew within ±2.8 ps (with the matched input buffers) | – |
 | cp | Icp·R −4.9…+5.3 %, leakage, power ≤ 0.78 mW, PA and NA steps ≤ 41.9 mV, mismatch 0.34 / 0.37 % (ss_cold / ff_wcs) | mismatch 2.47 / 2.29 % (ff_hot / ss_bcs); charge slope +10.2 / +20.0 % (ss_cold / ss_bcs) |
 | lockdet (bench pfd_margin, the loop's edges) | window 36.1–48.9 ps on both sides; margin at the settled point 28.1 / 31.3 / 22.9 / 35.2 ps (ss_cold / ff_hot / ss_bcs / ff_wcs; static error −18.2…+0.9 ps) | – |
 | lpf | R, C1, C2 within their ranges | – |
-| vco_fine | slew 5.58 µs or more, step 6.87–7.46 MHz | – |
-| vco | device voltage 1.28–1.42 V, start margin 2.45–3.36, start 2.2–2.8 ns, amplitude 0.73–0.81 V, VCTRL current 2.8–8.3 nA | Kvco spread 8.48 % at ss_cold; power 6.30 mW at ff_wcs (a row judged at tt) |
+| vco_fine | slew 5.58 µs or more, step 7.00–7.41 MHz | – |
+| vco | device voltage 1.28–1.40 V, start margin 2.48–2.92, start 2.3–3.0 ns, amplitude 0.654–0.825 V, VCTRL current 2.1–9.7 nA, Kvco spread 2.4–7.6 % at ff_hot, ss_bcs and ff_wcs | tail 5.01 mA at ff_hot; Kvco spread 8.84 / 8.81 % (ss_cold / ss_cold_q10) |
+| vco_drift (a held band from −40 to 125 °C at the corner's process, supply and passives) | margin 5.3–13.6 MHz, drift 21.7–29.6 MHz | – |
+| osc_clock (pll_osc with the bias cell, the band nearest 5 GHz) | CKP and CKN swing 109–119 % of the supply, tank 0.68–0.78 V (0.68 V at ss_cold_q10) | – |
 | div2 | divides by 2 at 4.2, 5.0 and 6.0 GHz, no D2 rise in reset, power 0.90–1.51 mW at 6 GHz, dead-oscillator reading 5.41–6.55 GHz (8–31 % from the target) | – |
 | div16 | every row (count 16 at 4.2 and 6.0 GHz, first DIV 29.1–31.1 VCO cycles after the release, edges ≤ 57.3 ps, retiming margins ≥ 174 ps), with the CML div2 ahead of it | – |
-| outbuf | duty 49.0–52.0 %, edges ≤ 35.8 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 34.0 % of the supply) | power 8.65 / 10.30 / 8.34 / 13.03 mW |
+| outbuf | duty 49.1–50.7 %, edges ≤ 35.6 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 33.2 % of the supply) | power 8.61 / 10.35 / 8.41 / 12.96 / 8.61 mW |
+
+The model bench at ff_hot_hv (ff, 1.26 V, 125 °C, bcs passives, Q 12), where the tank swings hardest, gives a
+bandwidth of 2.94–4.10 MHz, peaking 0.88–1.10 dB, cold lock 6.43 µs and relock 0.86 µs (development run). There the
+band's local slope is 53.7 MHz/V at VLO and 72.6 MHz/V at VMID. With the former bias cell the same bench read
+2.67 MHz at VLO.
 
 These misses stand in `signoff/pending` under the keys crossing_cp, crossing_vco and crossing_outbuf.
 
