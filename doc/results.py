@@ -70,8 +70,13 @@ def main():
         "| row | limit | tt | slow | fast | unit | bench | source | status |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
+    pending_notes = []
     for item in report["checks"]["spec"]["items"]:
         name, status, text = item["name"], item["status"], item["text"]
+        # signoff's own checks of the pending list are no row: they follow the table as notes
+        if name.startswith("pending/"):
+            pending_notes.append(f"- {name} ({status}): {text}")
+            continue
         if name not in bench_of:
             raise SystemExit(f"results: row {name} is in no configuration file")
         bench = bench_of[name]
@@ -89,6 +94,8 @@ def main():
         if not per and status != "pass":
             verdict = "no figure (pending)"
         lines.append(f"| {name} | {limit} | {' | '.join(cells)} | {unit} | {bench} | {source} | {verdict} |")
+    if pending_notes:
+        lines += ["", "signoff's checks of the pending list in the same run:", ""] + pending_notes
     with open(os.path.join(HERE, "results.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return 0

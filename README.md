@@ -23,9 +23,10 @@ latched UP pulse. div2 is a CML divide-by-2; div16 is a ripple of TSPC-class sta
 
 ## Results
 
-Figures from CI's run of commit 608fe40 on a clean clone of this machine (`bash .ci/run` with an empty HOME,
-2026-12-24; `signoff run signoff/horizonclock.toml` ended **SIGNOFF OPEN**: 99 of 117 items met, every other item on
-the pending list; the three faults caught). Source: **schematic** (xschem cells with estimated wire loads; nothing
+Figures from CI's run of commit 6dfe6ac on a clean clone of this machine (`bash .ci/run` with an empty HOME,
+2026-12-25; `signoff run signoff/horizonclock.toml`: 103 of 122 items met, the three faults caught). That run ended
+**SIGNOFF FAIL** on two items of the pending list alone: model_agreement at slow, newly missed, had no pending row,
+and model_static_error, now met, still had one. Commit f14b715 mends the list and changes nothing else that runs. Source: **schematic** (xschem cells with estimated wire loads; nothing
 is drawn or extracted yet), **model** (the real-number model, fitted at the corner to schematic block runs by its
 own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10), fast (ff,
 1.26 V, −40 °C, bcs passives, coil Q 12). `doc/results.md` lists every row at each corner from the same run
@@ -33,22 +34,22 @@ own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, 
 
 | row (specification) | limit | tt | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.679 / 5.256 | 4.539 / 5.159 | 4.809 / 5.345 | schematic, vco_range | met |
-| least overlap of adjacent bands (each band's span over VCTRL 0.3 V to vdd − 0.3 V, fine bank at mid-code) | ≥ 30 % | 54.0 % | 45.6 % | 61.8 % | schematic, vco_range | met |
-| closed-loop bandwidth (5 points a corner) | 2.5–5.5 MHz | 4.06–4.37 | 4.71–4.94 | 3.10–3.52 | model, model | met |
-| peaking (5 points a corner) | ≤ 1.5 dB | 0.74–0.78 | 0.60–0.62 | 0.99–1.08 | model, model | met |
-| cold-start lock from ENA, band search included | ≤ 12 µs | 4.32 | 6.31 | 6.16 | model, model | met |
+| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.682 / 5.261 | 4.540 / 5.164 | 4.809 / 5.345 | schematic, vco_range | met |
+| least overlap of adjacent bands (each band's span over VCTRL 0.3 V to vdd − 0.3 V, fine bank at mid-code) | ≥ 30 % | 54.1 % | 46.1 % | 61.9 % | schematic, vco_range | met |
+| closed-loop bandwidth (5 points a corner, Kvco from the band's local slope) | 2.5–5.5 MHz | 4.07–4.20 | 4.59–5.23 | 2.93–3.35 | model, model | met |
+| peaking (5 points a corner) | ≤ 1.5 dB | 0.76–0.78 | 0.58–0.63 | 1.02–1.12 | model, model | met |
+| cold-start lock from ENA, band search included | ≤ 12 µs | 4.36 | 6.29 | 4.56 | model, model | met |
 | relock after a 10 µs hold (VCTRL near VLO, near VHI, HOLD 1 µs after a fine step; DIV early and late) | ≤ 1 µs | 0.45 | 0.44 | 0.83 | model, model | met |
-| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 26.9 ps | – | – | schematic, lock_tt | met |
-| whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.8 ps / 32 / 32 / 18.51 mW | – | – | schematic, lock_tt | met |
-| whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 19.6 ps | – | – | schematic, lock_tt | **missed** (pending) |
-| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 13.3 / 122.4 / 0.15 | 22.3 / 122.3 / 0.83 | 10.6 / 122.8 / 0.06 | schematic, loop | met |
-| settling run: mean error (the loop's static error) | ±30 ps | −13.2 ps | −21.8 ps | −10.4 ps | schematic, loop | met |
-| ten cycles on transistors, one run: count; first error lag / lead | 32; inside ±50 ps | 32; +39.1 / −39.1 | 32; +39.2 / −39.3 | 32; +38.4 / −38.6 | schematic, loop | met |
-| ten cycles: pump's net charge, lag / lead half | > 0 / < 0 | +85.5 / −45.0 fC | +103.9 / −26.8 fC | +83.8 / −47.8 fC | schematic, loop | met (sign 1) |
-| model against the settling run | ≤ 20 % | 13.3 % | 19.4 % | 8.1 % | model and schematic, loop | met |
-| model's settled error less the settling run's | ±5 ps | +3.0 ps | +5.05 ps | +2.2 ps | model and schematic, loop | **missed** at slow (pending) |
-| reference spur | ≤ −40 dBc | −78.3 | −75.3 | −81.2 | schematic (the schematic oscillator's gain), spur | met |
+| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 28.4 ps | – | – | schematic, lock_tt | met |
+| whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.8 ps / 32 / 32 / 18.30 mW | – | – | schematic, lock_tt | met |
+| whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 20.3 ps | – | – | schematic, lock_tt | **missed** (pending) |
+| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 15.1 / 122.3 / 0.67 | 17.4 / 122.5 / 2.34 | 8.2 / 122.9 / 0.28 | schematic, loop | met |
+| settling run: mean error (the loop's static error) | ±30 ps | −14.7 ps | −17.1 ps | −8.1 ps | schematic, loop | met |
+| ten cycles on transistors, one run: count; first error lag / lead | 32; inside ±50 ps | 32; +39.1 / −39.3 | 32; +39.2 / −39.1 | 32; +38.3 / −38.5 | schematic, loop | met |
+| ten cycles: pump's net charge, lag / lead half | > 0 / < 0 | +88.4 / −42.0 fC | +92.3 / −37.9 fC | +76.2 / −52.3 fC | schematic, loop | met (sign 1) |
+| model against the settling run | ≤ 20 % | 12.3 % | 28.7 % | 10.1 % | model and schematic, loop | **missed** at slow (pending) |
+| model's settled error less the settling run's | ±5 ps | +3.7 ps | +4.2 ps | +3.0 ps | model and schematic, loop | met |
+| reference spur | ≤ −40 dBc | −78.7 | −75.3 | −80.7 | schematic (the schematic oscillator's gain), spur | met |
 | static phase error (REF and DIV through kit buffers) | ±30 ps | −13.5 ps | −18.3 ps | −9.7 ps | schematic, pfd_cp | met |
 | static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −54.4…+21.8 ps | – | – | schematic, pfd_cp | **missed** (pending) |
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 84; 0 | – | – | RTL, logic, logic_reset | met |
@@ -59,47 +60,51 @@ The phase path and its detector from the same run (block budgets of the architec
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
 | lock detector's window, DIV lagging / leading | 35–50 ps | 45.7 / 43.7 | 47.0 / 48.1 | 40.2 / 39.7 | pfd_margin | met |
-| lock detector's margin at the settled point (the loop's edges) | ≥ 18 ps | 27.3 ps | 29.0 ps | 28.7 ps | pfd_margin | met |
-| static error with the loop's edges, worst of VLO / VMID / VHI | – | −16.5 ps | −19.1 ps | −11.0 ps | pfd_margin | printed |
+| lock detector's margin at the settled point (the loop's edges) | ≥ 18 ps | 32.0 ps | 29.6 ps | 28.6 ps | pfd_margin | met |
+| static error with the loop's edges, worst of VLO / VMID / VHI | – | −11.8 ps | −18.5 ps | −11.1 ps | pfd_margin | printed |
 | pump's DC mismatch over VCTRL 0.3 V to vdd − 0.3 V | ≤ 2 % | 0.63 % | 1.56 % | 0.48 % | cp | met |
 | pump's charge per ps over ±100 ps against its DC current (the loop's edges) | ±5 % | −9.0 % | +18.7 % | −23.1 % | pfd_margin | **missed** (pending) |
 | static error over the window / its charge slope (kit buffers) | ±15 ps / ≤ 10 % | 22.1 / 13.7 | 25.4 / 13.8 | 17.8 / 15.1 | pfd_cp_window | **missed** (pending) |
 | comparators' offset with mismatch, ABOVE / BELOW, mean ± 3σ of 20 samples | ±15 mV | −18.0…+13.0 / −13.5…+15.8 mV | – | – | cmpwin_offset | **missed** (pending) |
 
-The pump's DN cascode is regulated to the reference sinks' drain in this release: the detector's margin at the
-four crossing corners is 22.9–35.2 ps (development runs of bench pfd_margin, `make crossings`) and the pump's DC
-mismatch is met at every corner, but the old DN's excess no longer cancels part of the pump's switching offset, so
-the settled error moved from −8.3 / −17.7 / −5.6 ps (CI's run of commit 33523c6) to the figures above, and the
-static error with mismatch widened. The ten-cycle check is one run a corner: it lags by 40 ps for five cycles,
+The pump's DN cascode is regulated to the reference sinks' drain. The detector's margin at the four crossing
+corners is 22.9–35.2 ps (development runs of bench pfd_margin, `make crossings`) and the pump's DC mismatch is met
+at every corner. With the bias cell's IBVCO at 94 µA at slow, where the beta-multiplier alone gave 121 µA, the slow
+corner's band 8 runs at 5 GHz near VMID and the settling run settles at VCTRL 0.627 V. There the model settles too
+fast (its pump is one line of charge per ps for each sign, taken 50 ps from the zero), so its agreement with the
+settling run is 28.7 % against 20 % (pending model_agreement). The ten-cycle check is one run a corner: it lags by 40 ps for five cycles,
 stops, reads its own last lag pair and moves the reference so that DIV leads for five more; each half is judged by
 the pump's net charge (C1 ΔV(C1) + C2 ΔV(VCTRL) between instants where the pump idles). lock_tt from the same
 fast-mode preset as the settling run (110 ps start, 66 cycles) met every lock_tt row with 3.6 ps of drift in a
 development run of the former pump, but its lock run took over 60 CPU-minutes, so CI keeps the plain start; the
-waveform of CI's run (`doc/lock_tt.png`) undershoots to −27 ps near 190 ns and still approaches its static value
+waveform of CI's run (`doc/lock_tt.png`) undershoots to −28 ps near 190 ns and still approaches its static value
 at the end.
 
-CI took 5151 s (86 minutes) and 461 CPU-minutes of its children on 8 cores, against 45 minutes and 250
-CPU-minutes (pending ci_time); nothing else ran on the machine. lock_tt's lock run, about 103,500 whole-transistor
-time points at about 35 ms each on this machine, sets the wall time by itself. Wall time a bench and corner in that
-run: lock_tt 76 min (its lock run 62), loop 53 (two lanes), vco_range 12.6–13.3, model 9.9–13.0, vco 7.4–8.1,
-spur 4.6–6.2, pfd_margin 4.8–5.5, div16_first 4.6–4.8, refbuf 4.0–4.4, div16 2.2–2.4, pfd_cp_window 2.0–2.1, the
-rest under 1.5 (pfd_cp's and cmpwin_offset's 20 samples each under a minute).
+CI's run of commit 6dfe6ac spent 5260 s on the rows and 1885 s on the faults, against 45 minutes in all (pending
+ci_time). It did not run alone. Development runs shared the machine for its first 7 minutes, and the next CI run
+(of commit f14b715) started while its faults ran, so both figures are high. lock_tt's lock run, about 103,500
+whole-transistor time points, ran from 14 to 90 minutes into the run and sets the rows' wall time by itself. The
+fault c1_decade_low reruns bench model at three corners, which now adds six oscillator runs a corner for the local
+slope. The previous release's CI, alone on this machine, took 5151 s and 461 CPU-minutes.
 
 The oscillator and its load from the same run (schematic, block budgets of the architecture):
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| Kvco over the lock window (printed) / its spread | – / ≤ 8 % | 74.8 / 0.9 % | 73.3 / 2.8 % | 77.3 / 1.9 % | met |
-| start-up margin at CB 31, VCTRL 0.3 V | ≥ 2 | 2.96 | 2.10 | 3.90 | met |
-| start-up from VCOEN at CB 0 / 15 / 31 | ≤ 50 ns | 2.0 / 2.3 / 2.7 | 2.8 / 3.2 / 3.8 | 1.6 / 1.9 / 2.0 | met |
-| amplitude, peak differential | 0.64–0.96 V | 0.791 | 0.678 | 0.863 | met |
-| VCTRL's current with the oscillator running | ≤ 20 nA | 5.7 | 7.0 | 5.5 | met |
-| largest voltage across two terminals of an lv device | ≤ 1.5 V | 1.360 | 1.277 | 1.455 | met |
+| Kvco over the lock window (printed) / its spread | – / ≤ 8 % | 75.3 / 1.6 % | 74.3 / 3.4 % | 77.3 / 1.9 % | met |
+| start-up margin at CB 31, VCTRL 0.3 V | ≥ 2 | 2.89 | 2.04 | 3.90 | met |
+| start-up from VCOEN at CB 0 / 15 / 31 | ≤ 50 ns | 2.2 / 2.3 / 2.7 | 2.8 / 3.4 / 3.8 | 1.6 / 1.9 / 2.0 | met |
+| amplitude, peak differential | 0.64–0.96 V | 0.777 | 0.659 | 0.863 | met |
+| VCTRL's current with the oscillator running | ≤ 20 nA | 3.1 | 6.4 | 6.1 | met |
+| largest voltage across two terminals of an lv device | ≤ 1.5 V | 1.357 | 1.272 | 1.455 | met |
 | worst adjacent pair's coarse step over its span | ≤ 0.65 | 0.46 | 0.55 | 0.39 | met |
-| tail current / power (power at tt) | ≤ 5 mA / ≤ 6 mW | 4.53 / 5.72 | 4.23 | 4.82 | met |
-| output buffer: CKP duty, worst edge | 47–53 %, ≤ 40 ps | 50.2 %, 27.0 ps | 52.0 %, 38.7 ps | 50.1 %, 19.2 ps | met |
+| tail current / power (power at tt) | ≤ 5 mA / ≤ 6 mW | 4.39 / 5.55 | 4.07 | 4.83 | met |
+| output buffer: CKP duty, worst edge | 47–53 %, ≤ 40 ps | 50.2 %, 27.0 ps | 52.2 %, 38.7 ps | 50.1 %, 19.2 ps | met |
 | CKDIV clocks div2 at 4.2 / 5.0 / 6.0 GHz (ratio) | 2 | 2 / 2 / 2 | 2 / 2 / 1.999 | 2 / 2 / 2 | met |
-| output buffer power | ≤ 4 mW | 10.93 | 8.56 | 12.81 | **missed** (pending: out of reach with these loads and edges) |
+| IBVCO / IBBUF from the bias cell | 75–130 / 37.5–65 µA | 96.2 / 48.6 | 94.1 / 49.7 | 101.3 / 49.8 | met |
+| serializer clock from pll_osc with the bias cell, CKP and CKN swing (bench osc_clock) | ≥ 90 % of vdd | 112.8 % | 111.7 % | 111.6 % | met |
+| held band over −40…125 °C, what the fine bank and window can still follow less its drift (bench vco_drift) | ≥ 0 MHz | 7.6 | 13.6 | 6.4 | met |
+| output buffer power | ≤ 4 mW | 10.92 | 8.57 | 12.81 | **missed** (pending: out of reach with these loads and edges) |
 | div2: power at 6 GHz / dead-oscillator reading from the target | ≤ 2 mW / ≥ 5 % | 1.29 / 19.8 % | 0.94 / 9.4 % | 1.74 / 32.3 % | met |
 
 The ICP default stays code 2 (375 µA): the model's bandwidth lies inside its row at every point of every corner.
