@@ -17,6 +17,7 @@ window_dn_ps, lockdet_margin_ps (the least over the three presets), gain_ua, slo
 against the DC current), pa_step_mv and na_step_mv. Exits non-zero, printing no figure, when a run or a measurement
 fails.
 """
+import math
 import os
 import subprocess
 import sys
@@ -38,8 +39,10 @@ WINDOW_STEP_PS = 3.0
 WINDOW_STEPS = 12
 SLOPE_PS = 100.0
 SIDE_PS = 50.0         # the charge per ps of UP and of DN apart: a block this far either side of VMID's zero, the
-                       # lock definition's span. The charge per ps falls from about 520 uA near the zero to 350 at
-                       # 100 ps, and the model's pump, with gains taken 20 ps out, answered a 118 ps step 24 % off
+                       # lock definition's span and the model's knee
+FAR_PS = 100.0         # and a block this far either side: the charge per ps beyond the knee, which falls with the
+                       # pulse's width (at slow about 520 uA near the zero on UP's side, 234 beyond the knee); the
+                       # settling run starts 120 ps out
 LOWER_PRIORITY = 5     # niceness of this bench's process and its ngspice runs
 BASE_GUESS = 0.2e-9    # DIV's source against the reference source before the probe
 OPTIONS = ("method=trap klu trtol=7", "300p")   # the static runs: the zero lies within 1.4 ps of trtol = 1's (tt)
@@ -198,12 +201,37 @@ def source_steps(wave, ref_edge):
     return steps
 
 
+def side_gains(offsets, charges, up, dn, up_far, dn_far, knee=SIDE_PS * 1e-12):
+    """The pump's two lines a side from the sides run's last cycles (offsets: errors less VMID's zero, s; charges,
+    C): gain_up and gain_dn, the charge per second of error at the blocks near the zero, and gain_up_far and
+    gain_dn_far, the charge per second beyond the knee that takes the line from gain * knee to the far block's
+    charge. Each near block must lie on its side within the knee's reach and each far block beyond the knee."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    out = {}
+    for name, near, far, sign in (("up", up, up_far, 1.0), ("dn", dn, dn_far, -1.0)):
+        d_near, d_far = sign * offsets[near], sign * offsets[far]
+        q_near, q_far = sign * charges[near], sign * charges[far]
+        if not (0.5 * knee < d_near < 1.5 * knee and d_far > 1.5 * knee):
+            raise BenchError(f"sides: the {name} blocks lie {d_near * 1e12:.1f} and {d_far * 1e12:.1f} ps from the "
+                             f"zero, not near and beyond the knee {knee * 1e12:.0f} ps")
+        gain = q_near / d_near
+        gain_far = (q_far - gain * knee) / (d_far - knee)
+        if not (gain > 0 and gain_far > 0 and math.isfinite(gain) and math.isfinite(gain_far)):
+            raise BenchError(f"sides: the charge on {name.upper()}'s side does not grow with the error "
+                             f"({q_near * 1e15:.2f} fC at {d_near * 1e12:.1f} ps, {q_far * 1e15:.2f} fC at "
+                             f"{d_far * 1e12:.1f} ps)")
+        out[f"gain_{name}"], out[f"gain_{name}_far"] = gain, gain_far
+    return out
+
+
 def measure(folder, vdd, window=False, sides=False, log=print):
     """Every figure of the phase path at this corner (seconds, amperes, coulombs): the static error at VLO, VMID and
     VHI (static_vlo, ...), VMID's charge per second of error between its two blocks (gain), the +-100 ps slope, the
     source-node steps; with window, the lock detector's window edges (window_up for DIV lagging, window_dn for DIV
-    leading, both magnitudes); with sides, the charge per second of error SIDE_PS either side of VMID's zero
-    (gain_up with DIV lagging more, gain_dn leading more) from a run of its own."""
+    leading, both magnitudes); with sides, from a run of its own, the charge per second of error SIDE_PS either side
+    of VMID's zero (gain_up with DIV lagging more, gain_dn leading more) and beyond SIDE_PS, from blocks FAR_PS out
+    (gain_up_far, gain_dn_far: the charge per second of error that the line from SIDE_PS at gain_up or gain_dn
+    needs to reach the far block's charge)."""
     base = probe_base(folder, vdd)
     network = port_load(folder, vdd, 0.5 * vdd)
     load = phasefront.load_lines(network)
@@ -227,15 +255,13 @@ def measure(folder, vdd, window=False, sides=False, log=print):
     figures["pa_step"], figures["na_step"] = source_steps(wave, ref[ref > phasefront.TDEL - 0.5e-9][lag])
 
     if sides:
-        blocks = [(zero + SIDE_PS * 1e-12, BLOCK_CYCLES), (zero - SIDE_PS * 1e-12, BLOCK_CYCLES), (zero, 1)]
+        blocks = [(zero + SIDE_PS * 1e-12, BLOCK_CYCLES), (zero - SIDE_PS * 1e-12, BLOCK_CYCLES),
+                  (zero + FAR_PS * 1e-12, BLOCK_CYCLES), (zero - FAR_PS * 1e-12, BLOCK_CYCLES), (zero, 1)]
         offsets = phasefront.schedule(blocks)
         wave = drive_run(folder, "sides", vdd, offsets, base, 0.5 * vdd, load)
         errors, charges = cycle_figures(wave, vdd, offsets)
-        up, dn = phasefront.block_ends(blocks)[:2]
-        figures["gain_up"] = charges[up] / (errors[up] - zero)
-        figures["gain_dn"] = charges[dn] / (errors[dn] - zero)
-        if min(figures["gain_up"], figures["gain_dn"]) <= 0:
-            raise BenchError("sides: the charge does not change sign across VMID's zero")
+        up, dn, up_far, dn_far = phasefront.block_ends(blocks)[:4]
+        figures.update(side_gains(errors - zero, charges, up, dn, up_far, dn_far))
 
     if window:
         figures["window_up"], figures["window_dn"] = window_edges(folder, vdd, base)

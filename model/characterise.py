@@ -11,8 +11,10 @@ What is run (all transistor cells; kit buffers stand for the logic's outputs, be
           through the reference buffer, DIV through the divider's output stage). The error of zero net charge at
           VCTRL = VLO, VMID and VHI (cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s), the charge per second of error
           50 ps above and below VMID's zero (cp_iup_a: DIV lagging more, UP alone in the model's pump; cp_idn_a:
-          leading more, DN alone), and the lock detector's window read cycle by cycle from its own flip-flop
-          (lockdet_win_lag_s: DIV lagging, lockdet_win_lead_s: leading). All are errors at the PFD's inputs.
+          leading more, DN alone; that 50 ps is the model's knee, cp_knee_s), the charge per second beyond the
+          knee that reaches the charge of blocks 100 ps out (cp_iup_far_a, cp_idn_far_a), and the lock detector's
+          window read cycle by cycle from its own flip-flop (lockdet_win_lag_s: DIV lagging, lockdet_win_lead_s:
+          leading). All are errors at the PFD's inputs.
   pfd     PFD with the lock detector and the pump's switch latches as its loads, REF and DIV through kit buffers,
           DIV lagging and leading in turn: the reset pulse is the later output's pulse (both high), the mean of
           DN's with DIV lagging and UP's with DIV leading, in the third and fourth cycles.
@@ -86,7 +88,8 @@ KEYS = ("tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s", "cp_iup_a", "cp_idn_
         "cp_zero_vmid_s", "cp_zero_vhi_s", "cp_slope_per_v", "cp_leak_a", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f",
         "vco_l_h", "vco_c0_f", "vco_ccb_lsb_f", "vco_ccb_msb_f", "vco_cfb_f", "vco_cv1_f_per_v",
         "vco_cv2_f_per_v2", "vco_start_s", "div_first_cycles", "div_latency_s", "cmp_vlo_v", "cmp_vhi_v",
-        "lockdet_win_lead_s", "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s")
+        "lockdet_win_lead_s", "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s", "cp_knee_s", "cp_iup_far_a",
+        "cp_idn_far_a")
 
 
 class CharError(Exception):
@@ -278,14 +281,16 @@ def pump_figures(ops, vlo, vmid, vhi):
 
 ZERO_LEVELS = (("vlo", 0.35), ("vmid", 0.5), ("vhi", 0.65))   # VCTRL of the pump's zeros, shares of vdd, as
                                                               # bench pfd_cp presets them and pll_cp reads them
-PUMP_FIGURES = ("static_vlo", "static_vmid", "static_vhi", "gain_up", "gain_dn", "window_up", "window_dn")
+PUMP_FIGURES = ("static_vlo", "static_vmid", "static_vhi", "gain_up", "gain_dn", "gain_up_far", "gain_dn_far",
+                "window_up", "window_dn")
 ZERO_LIMIT = 100e-12   # the model's plausible range of a zero (pll_params)
 
 
 def pump_params(figures):
     """The model's pump and lock-detector keys from bench pfd_cp's figures (its measure with window and sides):
     the zero at VLO, VMID and VHI, the charge per second of error above the zero (DIV lagging more: UP alone) and
-    below it (DN alone), and the window's edges with DIV leading (window_dn) and lagging (window_up)."""
+    below it (DN alone), near the zero and beyond the knee (bench pfd_cp's SIDE_PS), and the window's edges with
+    DIV leading (window_dn) and lagging (window_up)."""
     missing = [name for name in PUMP_FIGURES if name not in figures]
     if missing:
         raise CharError(f"pfd_cp gave no {', '.join(missing)}")
@@ -297,13 +302,14 @@ def pump_params(figures):
             raise CharError(f"pfd_cp: {name} = {figures[name]!r} is not a number") from None
         if not math.isfinite(values[name]):
             raise CharError(f"pfd_cp: {name} is not finite")
-    for name in ("gain_up", "gain_dn", "window_up", "window_dn"):
+    for name in ("gain_up", "gain_dn", "gain_up_far", "gain_dn_far", "window_up", "window_dn"):
         if values[name] <= 0:
             raise CharError(f"pfd_cp: {name} = {values[name]:.3e} is not positive")
     for name, _ in ZERO_LEVELS:
         if abs(values[f"static_{name}"]) >= ZERO_LIMIT:
             raise CharError(f"pfd_cp: the zero at {name.upper()} {values[f'static_{name}']:.3e} s is implausible")
-    return {"cp_iup_a": values["gain_up"], "cp_idn_a": values["gain_dn"],
+    return {"cp_iup_a": values["gain_up"], "cp_idn_a": values["gain_dn"], "cp_knee_s": pfd_cp.SIDE_PS * 1e-12,
+            "cp_iup_far_a": values["gain_up_far"], "cp_idn_far_a": values["gain_dn_far"],
             "cp_zero_vlo_s": values["static_vlo"], "cp_zero_vmid_s": values["static_vmid"],
             "cp_zero_vhi_s": values["static_vhi"],
             "lockdet_win_lead_s": values["window_dn"], "lockdet_win_lag_s": values["window_up"]}
@@ -901,7 +907,9 @@ class Characterisation:
         line = jobs["pump"].result()
         params.update(pump_params(line))
         notes.append(f"cp_iup_a, cp_idn_a: the charge per ps of PFD error {pfd_cp.SIDE_PS:.0f} ps above and below "
-                     f"VMID's zero; cp_zero_*: the error of zero net charge at VLO, VMID and VHI; lockdet_win_*: the "
+                     f"VMID's zero (the knee, cp_knee_s); cp_iup_far_a, cp_idn_far_a: the charge per ps beyond the "
+                     f"knee that reaches the charge of blocks {pfd_cp.FAR_PS:.0f} ps out; cp_zero_*: the error of "
+                     f"zero net charge at VLO, VMID and VHI; lockdet_win_*: the "
                      f"detector's window, cycle by cycle; all from bench pfd_cp's runs with the loop's edges, as "
                      f"errors at the PFD's inputs (charge per ps between its VMID blocks {line['gain'] * 1e6:.1f} uA, "
                      f"over +-100 ps {line['slope'] * 1e6:.1f} uA); DC currents at VMID {iup_dc * 1e6:.1f} / "

@@ -384,11 +384,22 @@ module pll_bench;
 
   // C1's voltage after a current i for t from V = V1 = v0, by Euler steps of h on the two equations with VCTRL
   // clamped at vdd once it gets there (independent of the filter's rail segments); also the time VCTRL reached vdd.
-  function automatic real rail_reference(real v0, real i, real t, real h, output real t_rail);
-    real v = v0, v1 = v0, dv, dv1;
+  // The pump's charge for a branch on alone for w seconds at scale s and gain 1: its near line up to the knee,
+  // its far line beyond (up: UP's side, positive; else DN's side, negative).
+  function automatic real lone_charge(bit up, real s, real w);
+    real near_w = w < cp_knee_s ? w : cp_knee_s;
+    real far_w = w > cp_knee_s ? w - cp_knee_s : 0.0;
+    return up ? s * (cp_iup_a * near_w + cp_iup_far_a * far_w) : -s * (cp_idn_a * near_w + cp_idn_far_a * far_w);
+  endfunction
+
+  // C1's voltage after an UP pulse of t seconds at scale s from v0, by small steps h, VCTRL clamped at vdd; the
+  // current is s * cp_iup_a up to the knee and s * cp_iup_far_a after it.
+  function automatic real rail_reference(real v0, real s, real t, real h, output real t_rail);
+    real v = v0, v1 = v0, dv, dv1, i;
     bit railed = 0;
     t_rail = -1.0;
     for (int n = 0; n < int'(t / h); n++) begin
+      i = s * ((n + 0.5) * h < cp_knee_s ? cp_iup_a : cp_iup_far_a);
       dv1 = (v - v1) / lpf_r_ohm / lpf_c1_f;
       dv = railed ? 0.0 : (i - (v - v1) / lpf_r_ohm) / lpf_c2_f;
       v += h * dv; v1 += h * dv1;
@@ -451,8 +462,9 @@ module pll_bench;
     err_lpf = lpf_rk4_error(375e-6, 3.0 * pll_lpf_eq::tau_s());
     fig("unit_lpf_rk4_error_uv", err_lpf * 1e6);
     ok &= err_lpf < 1e-6;
-    // (2) pump: an UP pulse of known width at ICP code 5 (scale 1.5) gives Q = 1.5 * cp_iup_a * width. The gain's
-    // slope and the leakage are set to zero for this check only.
+    // (2) pump: an UP pulse of known width (beyond the knee) at ICP code 5 (scale 1.5) gives
+    // Q = 1.5 * (cp_iup_a * knee + cp_iup_far_a * (width - knee)). The gain's slope and the leakage are set to
+    // zero for this check only.
     cp_slope_per_v = 0.0;
     cp_leak_a = 0.0;
     dut.np_vcoen = 0; dut.np_cpen = 1; dut.np_pre = 0; dut.np_divrst = 1; dut.np_icp = 3'd5;
@@ -466,7 +478,7 @@ module pll_bench;
     @(negedge dut.up); t_dn = dut.pfd_t;
     #1000;
     q1 = charge_now();
-    want = 1.5 * cp_iup_a * (t_dn - t_up);
+    want = lone_charge(1, 1.5, t_dn - t_up);
     err_up = (q1 - q0 - want) / want;
     fig("unit_up_width_ps", (t_dn - t_up) * 1e12);
     fig("unit_up_charge_rel_error", err_up);
@@ -494,7 +506,7 @@ module pll_bench;
     @(negedge dut.dn); t_dn = dut.pfd_t;
     #1000;
     q1 = charge_now();
-    want = -1.5 * cp_idn_a * (t_dn - t_up);
+    want = lone_charge(0, 1.5, t_dn - t_up);
     err_dn = (q1 - q0 - want) / want;
     fig("unit_dn_width_ps", (t_dn - t_up) * 1e12);
     fig("unit_dn_charge_rel_error", err_dn);
@@ -534,7 +546,7 @@ module pll_bench;
       #(3000.0 - t_rail_model * 1e12); dut.np_divrst = 1;
       @(negedge dut.up); t_dn = dut.pfd_t;
       v1_model = pll_lpf_eq::v1_at(dut.seg_t, dut.seg_v, dut.seg_v1, dut.seg_i, dut.seg_rail, t_dn);
-      v1_ref = rail_reference(vmid_v(), pll_cp::scale(7) * cp_iup_a, t_dn - t_up, 0.01e-12, t_rail_ref);
+      v1_ref = rail_reference(vmid_v(), pll_cp::scale(7), t_dn - t_up, 0.01e-12, t_rail_ref);
       fig("unit_rail_entries", dut.rail_events - rails0);
       fig("unit_rail_time_ps", t_rail_model * 1e12);
       fig("unit_rail_time_error_ps", (t_rail_model - t_rail_ref) * 1e12);
@@ -545,12 +557,12 @@ module pll_bench;
     end
     // (6) the pump's line: zero(V) at its three points, between them and beyond; then pairs at a VCTRL between VMID
     // and VHI (so the zero is interpolated, by hand here) 20 ps above the zero (REF first), 20 ps below it (DIV
-    // first) and half-way from the zero to no error, where DIV comes first but UP is on alone. Each pair's charge
-    // against scale * cp_iup_a * (e - zero) above the zero and scale * cp_idn_a * (e - zero) below it, at ICP
-    // code 5, the gain's slope and the leakage at zero as in (2).
+    // first), half-way from the zero to no error, where DIV comes first but UP is on alone, and the knee and 30 ps
+    // more above the zero and below it. Each pair's charge against lone_charge at ICP code 5 for e - zero (UP's
+    // side above the zero, DN's below), the gain's slope and the leakage at zero as in (2).
     begin
       real v_pair, z, e, q, want, worst = 0.0;
-      real errors[3], shares[6], zeros[6];
+      real errors[5], shares[6], zeros[6];
       bit  zero_ok = 1;
       shares = '{0.1, 0.35, 0.425, 0.5, 0.65, 0.9};
       zeros = '{cp_zero_vlo_s, cp_zero_vlo_s, 0.5 * (cp_zero_vlo_s + cp_zero_vmid_s), cp_zero_vmid_s, cp_zero_vhi_s,
@@ -567,10 +579,10 @@ module pll_bench;
       cycles(int'($ceil(vco_start_s / tref_s)) + 2);
       v_pair = 0.575 * vdd_v;
       z = 0.5 * (cp_zero_vmid_s + cp_zero_vhi_s);
-      errors = '{z + 20e-12, z - 20e-12, 0.5 * z};
+      errors = '{z + 20e-12, z - 20e-12, 0.5 * z, z + cp_knee_s + 30e-12, z - cp_knee_s - 30e-12};
       foreach (errors[n]) begin
         pair_charge(cb0, v_pair, errors[n], q, e);
-        want = pll_cp::scale(5) * (e > z ? cp_iup_a : cp_idn_a) * (e - z);
+        want = lone_charge(e > z, pll_cp::scale(5), e > z ? e - z : z - e);
         fig($sformatf("unit_pair%0d_error_ps", n), e * 1e12);
         fig($sformatf("unit_pair%0d_charge_fc", n), q * 1e15);
         fig($sformatf("unit_pair%0d_charge_error_fc", n), (q - want) * 1e15);

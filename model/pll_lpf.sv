@@ -9,7 +9,8 @@
 // publishes each interval as a segment (seg_t, seg_v, seg_v1, seg_i) that the oscillator and the comparators
 // follow with v_at(). A new interval starts at each change of the pump's inputs (at the PFD's exact edge time),
 // and every SUBSTEP_S while a pump branch is on, so the pump's gain(V) follows VCTRL (taken at the VCTRL predicted
-// for the middle of the substep: second order in the substep).
+// for the middle of the substep: second order in the substep), and at the pump's knee (cp_knee_s after a branch
+// came on alone), where its charge per ps changes.
 // PRE = 1: the precharge switch holds V = V1 = VMID (taken as ideal: its own time constant is not modelled).
 // Rails: the pump cannot drive VCTRL beyond its supply. When V reaches vdd (or 0) within an interval, a new
 // segment starts at that exact time (found by bisection) in which V stays at the rail and C1 charges through R:
@@ -102,6 +103,8 @@ module pll_lpf (
 
   real v, v1, t_s, i;     // state at t_s, and the current since t_s
   int  rail;              // +1: VCTRL held at vdd, -1: at 0, 0: free
+  int  lone = 0;          // +1: UP on alone, -1: DN on alone, 0: neither or both
+  real t_lone = 0.0;      // when the present lone state began
   int  preset_n = 0;
 
   // A bench sets the state (presets of C1 and VCTRL); the loop starts a new segment from it.
@@ -145,21 +148,28 @@ module pll_lpf (
     v = vmid_v(); v1 = vmid_v();
     pfd_seen = pfd_t;
     forever begin
+      int  now_lone;
+      real alone;
+      now_lone = (up && !dn) ? 1 : ((dn && !up) ? -1 : 0);
+      if (now_lone != lone) begin lone = now_lone; t_lone = t_s; end
+      alone = t_s - t_lone + 1e-18;   // at the knee's own wake, t_s - t_lone may fall an ulp short of cp_knee_s
       // this interval's current, and the segment the others follow
       if (pre) begin v = vmid_v(); v1 = vmid_v(); i = 0.0; rail = 0; end
       else begin
         real vm, v1m;
-        i = pll_cp::current(up, dn, cpen, bias_ok, int'(icp), v);
+        i = pll_cp::current(up, dn, cpen, bias_ok, int'(icp), v, alone);
         if (rail == 0 && (up || dn)) begin
           step(v, v1, i, 0, 0.5 * SUBSTEP_S, vm, v1m);
           if (vm > vdd_v) vm = vdd_v;
           if (vm < 0.0) vm = 0.0;
-          i = pll_cp::current(up, dn, cpen, bias_ok, int'(icp), vm);
+          i = pll_cp::current(up, dn, cpen, bias_ok, int'(icp), vm, alone);
         end
       end
       if (rail != 0 && !holds_rail(rail, i, v1)) rail = 0;
       seg_t = t_s; seg_v = v; seg_v1 = v1; seg_i = i; seg_rail = rail; seg_n++;
       t_next = t_s + ((rail == 0 && !pre && cpen && bias_ok && (up || dn)) ? SUBSTEP_S : IDLE_STEP_S);
+      // the knee: the lone branch's charge per ps changes there
+      if (lone != 0 && alone < cp_knee_s && t_lone + cp_knee_s < t_next) t_next = t_lone + cp_knee_s;
       t_rail = rail == 0 ? rail_crossing(t_next, which) : INF;
       if (t_rail < t_next) t_next = t_rail;
       arm(t_next);

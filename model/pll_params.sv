@@ -9,6 +9,7 @@ package pll_params;
 
   real tref_s, vdd_v, refbuf_delay_s, pfd_reset_s;
   real cp_iup_a, cp_idn_a, cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s, cp_slope_per_v, cp_leak_a;
+  real cp_knee_s, cp_iup_far_a, cp_idn_far_a;
   real lpf_r_ohm, lpf_c1_f, lpf_c2_f;
   real vco_l_h, vco_c0_f, vco_ccb_lsb_f, vco_ccb_msb_f, vco_cfb_f, vco_cv1_f_per_v, vco_cv2_f_per_v2, vco_start_s;
   real vco_fb_slew_s;
@@ -21,28 +22,31 @@ package pll_params;
   localparam real INF = 1.0e30;   // "no event pending"
 
   // Every key, with the plausible range of its value (a value outside stops the run).
-  localparam int NKEYS = 30;
+  localparam int NKEYS = 33;
   localparam string KEYS[NKEYS] = '{
     "tref_s", "vdd_v", "refbuf_delay_s", "pfd_reset_s",
     "cp_iup_a", "cp_idn_a", "cp_zero_vlo_s", "cp_zero_vmid_s", "cp_zero_vhi_s", "cp_slope_per_v", "cp_leak_a",
     "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f",
     "vco_l_h", "vco_c0_f", "vco_ccb_lsb_f", "vco_ccb_msb_f", "vco_cfb_f", "vco_cv1_f_per_v", "vco_cv2_f_per_v2",
     "vco_start_s", "div_first_cycles", "div_latency_s", "cmp_vlo_v", "cmp_vhi_v",
-    "lockdet_win_lead_s", "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s"};
+    "lockdet_win_lead_s", "lockdet_win_lag_s", "bias_start_s", "vco_fb_slew_s",
+    "cp_knee_s", "cp_iup_far_a", "cp_idn_far_a"};
   localparam real LO[NKEYS] = '{
     1e-9, 0.9, 0.0, 20e-12,
     50e-6, 50e-6, -100e-12, -100e-12, -100e-12, -2.0, -1e-6,
     1e3, 1e-12, 1e-14,
     0.1e-9, 0.1e-12, 0.0, 0.0, 0.0, -2e-12, -2e-12,
     0.0, 1.0, -2e-9, 0.0, 0.0,
-    5e-12, 5e-12, 0.0, 0.0};
+    5e-12, 5e-12, 0.0, 0.0,
+    5e-12, 50e-6, 50e-6};
   localparam real HI[NKEYS] = '{
     100e-9, 1.5, 3e-9, 1e-9,
     2e-3, 2e-3, 100e-12, 100e-12, 100e-12, 2.0, 1e-6,
     1e5, 1e-9, 1e-11,
     10e-9, 10e-12, 1e-12, 1e-11, 1e-13, 0.0, 2e-12,
     1e-6, 32.0, 3e-9, 1.5, 1.5,
-    200e-12, 200e-12, 5e-6, 50e-6};
+    200e-12, 200e-12, 5e-6, 50e-6,
+    200e-12, 2e-3, 2e-3};
 
   // A number: optional sign, digits with at most one point (at least one digit), optional exponent.
   function automatic bit is_number(string s);
@@ -124,6 +128,7 @@ package pll_params;
     div_first_cycles = value[22]; div_latency_s = value[23]; cmp_vlo_v = value[24]; cmp_vhi_v = value[25];
     lockdet_win_lead_s = value[26]; lockdet_win_lag_s = value[27]; bias_start_s = value[28];
     vco_fb_slew_s = value[29];
+    cp_knee_s = value[30]; cp_iup_far_a = value[31]; cp_idn_far_a = value[32];
     // Relations between keys.
     if (div_first_cycles != $floor(div_first_cycles))
       $fatal(1, "pll_params: div_first_cycles = %g is not a whole number of cycles", div_first_cycles);

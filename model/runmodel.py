@@ -38,9 +38,9 @@ Figures of a scenario (all from the model; times from ENA or from the HOLD relea
             drift_ps (least-squares slope over the last 32 pairs times R*C1), pairs, vctrl_5ghz_v, ...
     unit:   checks of the blocks against independent answers (edges is None): unit_lpf_rk4_error_uv,
             unit_up_charge_rel_error, unit_dn_charge_rel_error, unit_div_first_error_fs, unit_vco_ramp_error_fs,
-            unit_pump_zero_ok and unit_pair0..2_charge_error_fc (PFD pairs above, below and between the pump's
-            zero and no error, against the pump's line), unit_pass (1 when all are within tolerance; otherwise the
-            scenario fails)
+            unit_pump_zero_ok and unit_pair0..4_charge_error_fc (PFD pairs above, below and between the pump's
+            zero and no error, and beyond its knee either side, against the pump's curve), unit_pass (1 when all
+            are within tolerance; otherwise the scenario fails)
 """
 import math
 import os

@@ -257,7 +257,7 @@ def pump_line(**changes):
     """Figures as bench pfd_cp's measure returns them: unequal on every pair, so that a swap shows."""
     figures = {"static_vlo": -4e-12, "static_vmid": -12e-12, "static_vhi": -17e-12, "gain": 440e-6, "slope": 380e-6,
                "pa_step": 40.0, "na_step": 25.0, "window_up": 47e-12, "window_dn": 31e-12, "gain_up": 455e-6,
-               "gain_dn": 418e-6}
+               "gain_dn": 418e-6, "gain_up_far": 290e-6, "gain_dn_far": 335e-6}
     figures.update(changes)
     return figures
 
@@ -265,11 +265,13 @@ def pump_line(**changes):
 def test_pump_params_known_answer_both_orders():
     p = ch.pump_params(pump_line())
     assert p == {"cp_iup_a": 455e-6, "cp_idn_a": 418e-6, "cp_zero_vlo_s": -4e-12, "cp_zero_vmid_s": -12e-12,
-                 "cp_zero_vhi_s": -17e-12, "lockdet_win_lead_s": 31e-12, "lockdet_win_lag_s": 47e-12}
+                 "cp_zero_vhi_s": -17e-12, "lockdet_win_lead_s": 31e-12, "lockdet_win_lag_s": 47e-12,
+                 "cp_knee_s": 50e-12, "cp_iup_far_a": 290e-6, "cp_idn_far_a": 335e-6}
     # each pair the other way round follows its side
     p = ch.pump_params(pump_line(gain_up=418e-6, gain_dn=455e-6, window_up=31e-12, window_dn=47e-12,
-                                 static_vlo=-17e-12, static_vhi=-4e-12))
+                                 static_vlo=-17e-12, static_vhi=-4e-12, gain_up_far=335e-6, gain_dn_far=290e-6))
     assert (p["cp_iup_a"], p["cp_idn_a"]) == (418e-6, 455e-6)
+    assert (p["cp_iup_far_a"], p["cp_idn_far_a"]) == (335e-6, 290e-6)
     assert (p["lockdet_win_lag_s"], p["lockdet_win_lead_s"]) == (31e-12, 47e-12)
     assert (p["cp_zero_vlo_s"], p["cp_zero_vhi_s"]) == (-17e-12, -4e-12)
     # a zero of either sign is kept with its sign
@@ -279,7 +281,8 @@ def test_pump_params_known_answer_both_orders():
 
 @pytest.mark.parametrize("changes", [{"gain_up": None}, {"window_dn": None}, {"static_vhi": None},
                                      {"gain_dn": "418u"}, {"static_vmid": float("nan")}, {"window_up": float("inf")},
-                                     {"gain_up": -455e-6}, {"window_dn": 0.0}, {"static_vlo": 150e-12}])
+                                     {"gain_up": -455e-6}, {"window_dn": 0.0}, {"static_vlo": 150e-12},
+                                     {"gain_dn_far": None}, {"gain_up_far": 0.0}, {"gain_dn_far": "x"}])
 def test_pump_params_refuse_missing_or_garbled_figures(changes):
     figures = pump_line()
     for name, value in changes.items():

@@ -426,3 +426,33 @@ def test_source_steps_sparse_or_early_run_fails():
         bench.source_steps({name: values[keep] for name, values in wave.items()}, 4e-9)
     with pytest.raises(pllmeas.MeasureError):
         bench.source_steps(source_wave(4e-9), 0.3e-9)
+
+
+def side_cycles(q_up, q_dn, q_up_far, q_dn_far, d_up=48 * PS, d_dn=-53 * PS, d_up_far=97 * PS, d_dn_far=-104 * PS):
+    """Offsets from the zero and charges of a sides run's block ends (indices 0..3: up, dn, up_far, dn_far)."""
+    return [d_up, d_dn, d_up_far, d_dn_far], [q_up, q_dn, q_up_far, q_dn_far]
+
+
+def test_side_gains_known_answer_both_sides():
+    # UP: 24 fC at 48 ps (500 uA), 40 fC at 97 ps: (40 - 500 uA x 50 ps) / 47 ps = 319.1 uA beyond the knee;
+    # DN: -17.5 fC at -53 ps (330.2 uA), -34 fC at -104 ps: (34 - 16.51) / 54 ps = 323.9 uA
+    g = bench.side_gains(*side_cycles(24 * FC, -17.5 * FC, 40 * FC, -34 * FC), 0, 1, 2, 3)
+    assert g["gain_up"] == pytest.approx(500e-6, rel=1e-9)
+    assert g["gain_up_far"] == pytest.approx(15e-15 / 47e-12, rel=1e-9)
+    assert g["gain_dn"] == pytest.approx(17.5 / 53 * 1e-3, rel=1e-9)
+    assert g["gain_dn_far"] == pytest.approx((34 - 17.5 / 53 * 50) * FC / (54 * PS), rel=1e-9)
+    # the blocks given in the other order follow their indices
+    offsets, charges = side_cycles(24 * FC, -17.5 * FC, 40 * FC, -34 * FC)
+    h = bench.side_gains(offsets[::-1], charges[::-1], 3, 2, 1, 0)
+    assert h == pytest.approx(g, rel=1e-12)
+
+
+def test_side_gains_refuse_a_wrong_sign_or_a_block_inside_the_knee():
+    with pytest.raises(bench.BenchError):      # UP's near block gives charge of the wrong sign
+        bench.side_gains(*side_cycles(-24 * FC, -17.5 * FC, 40 * FC, -34 * FC), 0, 1, 2, 3)
+    with pytest.raises(bench.BenchError):      # DN's far block gives less than its near line at the knee
+        bench.side_gains(*side_cycles(24 * FC, -17.5 * FC, 40 * FC, -15 * FC), 0, 1, 2, 3)
+    with pytest.raises(bench.BenchError):      # the far block lies inside the knee's reach
+        bench.side_gains(*side_cycles(24 * FC, -17.5 * FC, 40 * FC, -34 * FC, d_up_far=60 * PS), 0, 1, 2, 3)
+    with pytest.raises(bench.BenchError):      # the sides swapped: UP's near block lies below the zero
+        bench.side_gains(*side_cycles(24 * FC, -17.5 * FC, 40 * FC, -34 * FC, d_up=-48 * PS), 0, 1, 2, 3)

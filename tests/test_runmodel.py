@@ -160,10 +160,12 @@ def test_model_unit_checks(binary):
     assert figures["unit_rail_entries"] == 1
     assert abs(figures["unit_rail_v1_error_uv"]) < 20.0
     # the pump's line at 0.575 vdd, its zero -14 ps (half-way between VMID's -10 and VHI's -18 ps), ICP code 5:
-    # 20 ps above it 1.5 x 430 uA x 20 ps, 20 ps below -1.5 x 400 uA x 20 ps, and at -7 ps (DIV first, but above
-    # the zero) 1.5 x 430 uA x 7 ps
+    # 20 ps above it 1.5 x 430 uA x 20 ps, 20 ps below -1.5 x 400 uA x 20 ps, at -7 ps (DIV first, but above
+    # the zero) 1.5 x 430 uA x 7 ps, and 80 ps either side, 30 ps beyond the knee: 1.5 x (430 uA x 50 ps + 330 uA
+    # x 30 ps) and -1.5 x (400 uA x 50 ps + 310 uA x 30 ps)
     assert figures["unit_pump_zero_ok"] == 1
-    for n, error_ps, charge_fc in ((0, 6.0, 12.9), (1, -34.0, -12.0), (2, -7.0, 4.515)):
+    for n, error_ps, charge_fc in ((0, 6.0, 12.9), (1, -34.0, -12.0), (2, -7.0, 4.515), (3, 66.0, 47.1),
+                                   (4, -94.0, -43.95)):
         assert figures[f"unit_pair{n}_error_ps"] == pytest.approx(error_ps, abs=0.01)
         assert figures[f"unit_pair{n}_charge_fc"] == pytest.approx(charge_fc, rel=1e-4)
         assert abs(figures[f"unit_pair{n}_charge_error_fc"]) < 1e-5

@@ -730,3 +730,15 @@ divider's output stage):
   replaced by resistors changed an oscillator run's CPU time by less than the machine's noise (10 to 40 % between
   equal runs while another bench shares the cores). Every step of those runs sits at its cap, and the cost is the
   oscillator's and the pump's devices at each step.
+- **The model's loop was faster than the transistors' at slow after the bias cell's change** (agreement_pct
+  28.7 % against 20 %, CI's run of commit 6dfe6ac, bench loop; 19.4 % before). With IBVCO at 94 µA the slow
+  corner's band runs at 5 GHz near VMID, and its settling run's error crossed zero at reference edge 17, the
+  model's at 13 (largest difference 35.1 ps at edge 9 of a 122.5 ps start). Cause: the model's pump was one line a
+  side, its charge per ps from blocks 50 ps out (UP 518 µA at slow), while the pump's charge per ps falls with the
+  pulse's width: a block 114 ps out gave 42.5 fC where that line gives 59 fC. Fix: the model's pump has a knee at
+  50 ps of a branch on alone and a second charge per ps beyond it (cp_iup_far_a, cp_idn_far_a), which takes the
+  line to the charge of a block 100 ps out (bench pfd_cp's sides run). With the far gains of development runs of
+  those blocks, the model against CI's settling runs of commit 6dfe6ac gave 6.6 / 10.9 / 5.3 % at tt / slow /
+  fast (12.3 / 28.7 / 10.1 % with one line). Still not in the model: after a run of long UP pulses the pump gives
+  6 to 10 fC more a cycle near its zero than the blocks show (the settling run's edges 16 to 20, and a drive run
+  of the same errors), a memory of about five cycles.

@@ -108,7 +108,8 @@ written by hand for the logic bench and labelled as such. Every key is required.
 | refbuf_delay_s | REFIN edge to REFCK edge |
 | pfd_reset_s | width of the PFD's reset pulse (UP and DN both high) |
 | cp_zero_vlo_s, cp_zero_vmid_s, cp_zero_vhi_s | the phase path's error of zero net charge (DIV less REF at the PFD's inputs) with VCTRL at VLO, VMID and VHI, measured with the loop's own edges (bench pfd_cp's measurement, REF through the reference buffer and DIV through the divider's output stage); the model interpolates it over VCTRL and holds the end values beyond |
-| cp_iup_a, cp_idn_a | the pump's charge per second of error at the default code above the zero (DIV lagging more, UP's side) and below it (DN's side), each from a block 50 ps out from VMID's zero; the pump's DC currents at VMID are only in the file's notes |
+| cp_iup_a, cp_idn_a | the pump's charge per second of error at the default code above the zero (DIV lagging more, UP's side) and below it (DN's side), each from a block 50 ps out from VMID's zero, and the model's line up to the knee; the pump's DC currents at VMID are only in the file's notes |
+| cp_knee_s, cp_iup_far_a, cp_idn_far_a | the knee (50 ps of a branch on alone), and the charge per second of error beyond it on UP's and DN's side: the slope that takes each side's line from the knee to the charge of a block 100 ps out from VMID's zero (the charge per ps falls with the pulse's width) |
 | cp_slope_per_v | relative change of the pump's charge per ps of error per volt of VCTRL away from VMID |
 | cp_leak_a | current into VCTRL with CPEN = 0 (positive charges VCTRL up) |
 | lpf_r_ohm, lpf_c1_f, lpf_c2_f | the filter |
