@@ -23,10 +23,9 @@ latched UP pulse. div2 is a CML divide-by-2; div16 is a ripple of TSPC-class sta
 
 ## Results
 
-Figures from CI's run of commit 6dfe6ac on a clean clone of this machine (`bash .ci/run` with an empty HOME,
-2026-12-25; `signoff run signoff/horizonclock.toml`: 103 of 122 items met, the three faults caught). That run ended
-**SIGNOFF FAIL** on two items of the pending list alone: model_agreement at slow, newly missed, had no pending row,
-and model_static_error, now met, still had one. Commit f14b715 mends the list and changes nothing else that runs. Source: **schematic** (xschem cells with estimated wire loads; nothing
+Figures from CI's run of commit 5a09612 on a clean clone of this machine (`bash .ci/run` with an empty HOME,
+2026-12-25; `signoff run signoff/horizonclock.toml`: 104 of 121 items met, every miss on the pending list, the
+three faults caught; **SIGNOFF OPEN**). Source: **schematic** (xschem cells with estimated wire loads; nothing
 is drawn or extracted yet), **model** (the real-number model, fitted at the corner to schematic block runs by its
 own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10), fast (ff,
 1.26 V, −40 °C, bcs passives, coil Q 12). `doc/results.md` lists every row at each corner from the same run
@@ -36,10 +35,10 @@ own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, 
 |---|---|---|---|---|---|---|
 | oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.682 / 5.261 | 4.540 / 5.164 | 4.809 / 5.345 | schematic, vco_range | met |
 | least overlap of adjacent bands (each band's span over VCTRL 0.3 V to vdd − 0.3 V, fine bank at mid-code) | ≥ 30 % | 54.1 % | 46.1 % | 61.9 % | schematic, vco_range | met |
-| closed-loop bandwidth (5 points a corner, Kvco from the band's local slope) | 2.5–5.5 MHz | 4.07–4.20 | 4.59–5.23 | 2.93–3.35 | model, model | met |
+| closed-loop bandwidth (5 points a corner, Kvco from the band's local slope) | 2.5–5.5 MHz | 4.07–4.20 | 4.59–5.23 | 2.94–3.35 | model, model | met |
 | peaking (5 points a corner) | ≤ 1.5 dB | 0.76–0.78 | 0.58–0.63 | 1.02–1.12 | model, model | met |
-| cold-start lock from ENA, band search included | ≤ 12 µs | 4.36 | 6.29 | 4.56 | model, model | met |
-| relock after a 10 µs hold (VCTRL near VLO, near VHI, HOLD 1 µs after a fine step; DIV early and late) | ≤ 1 µs | 0.45 | 0.44 | 0.83 | model, model | met |
+| cold-start lock from ENA, band search included | ≤ 12 µs | 4.41 | 6.41 | 4.58 | model, model | met |
+| relock after a 10 µs hold (VCTRL near VLO, near VHI, HOLD 1 µs after a fine step; DIV early and late) | ≤ 1 µs | 0.47 | 0.44 | 0.87 | model, model | met |
 | whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 28.4 ps | – | – | schematic, lock_tt | met |
 | whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.8 ps / 32 / 32 / 18.30 mW | – | – | schematic, lock_tt | met |
 | whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 20.3 ps | – | – | schematic, lock_tt | **missed** (pending) |
@@ -47,8 +46,8 @@ own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, 
 | settling run: mean error (the loop's static error) | ±30 ps | −14.7 ps | −17.1 ps | −8.1 ps | schematic, loop | met |
 | ten cycles on transistors, one run: count; first error lag / lead | 32; inside ±50 ps | 32; +39.1 / −39.3 | 32; +39.2 / −39.1 | 32; +38.3 / −38.5 | schematic, loop | met |
 | ten cycles: pump's net charge, lag / lead half | > 0 / < 0 | +88.4 / −42.0 fC | +92.3 / −37.9 fC | +76.2 / −52.3 fC | schematic, loop | met (sign 1) |
-| model against the settling run | ≤ 20 % | 12.3 % | 28.7 % | 10.1 % | model and schematic, loop | **missed** at slow (pending) |
-| model's settled error less the settling run's | ±5 ps | +3.7 ps | +4.2 ps | +3.0 ps | model and schematic, loop | met |
+| model against the settling run | ≤ 20 % | 6.6 % | 8.6 % | 5.3 % | model and schematic, loop | met |
+| model's settled error less the settling run's | ±5 ps | +3.5 ps | +4.0 ps | +2.9 ps | model and schematic, loop | met |
 | reference spur | ≤ −40 dBc | −78.7 | −75.3 | −80.7 | schematic (the schematic oscillator's gain), spur | met |
 | static phase error (REF and DIV through kit buffers) | ±30 ps | −13.5 ps | −18.3 ps | −9.7 ps | schematic, pfd_cp | met |
 | static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −54.4…+21.8 ps | – | – | schematic, pfd_cp | **missed** (pending) |
@@ -69,10 +68,12 @@ The phase path and its detector from the same run (block budgets of the architec
 
 The pump's DN cascode is regulated to the reference sinks' drain. The detector's margin at the four crossing
 corners is 22.9–35.2 ps (development runs of bench pfd_margin, `make crossings`) and the pump's DC mismatch is met
-at every corner. With the bias cell's IBVCO at 94 µA at slow, where the beta-multiplier alone gave 121 µA, the slow
-corner's band 8 runs at 5 GHz near VMID and the settling run settles at VCTRL 0.627 V. There the model settles too
-fast (its pump is one line of charge per ps for each sign, taken 50 ps from the zero), so its agreement with the
-settling run is 28.7 % against 20 % (pending model_agreement). The ten-cycle check is one run a corner: it lags by 40 ps for five cycles,
+at every corner. The pump's charge per ps of error falls with the pulse's width (at slow about 520 µA near the zero
+on UP's side and 234 µA beyond 50 ps), so the model's pump has a knee: its charge per ps near the zero comes from
+blocks 50 ps out and beyond the knee from blocks 100 ps out (bench pfd_cp's sides run in the model's
+characterisation). The model's error follows the settling run's cycle by cycle at the three corners (read from CI's
+runs of bench loop); at slow it undershoots to −16 ps where the transistors reach −25 ps, because after a run of
+long UP pulses the pump gives 6 to 10 fC a cycle more near its zero than the blocks show. The ten-cycle check is one run a corner: it lags by 40 ps for five cycles,
 stops, reads its own last lag pair and moves the reference so that DIV leads for five more; each half is judged by
 the pump's net charge (C1 ΔV(C1) + C2 ΔV(VCTRL) between instants where the pump idles). lock_tt from the same
 fast-mode preset as the settling run (110 ps start, 66 cycles) met every lock_tt row with 3.6 ps of drift in a
@@ -80,12 +81,11 @@ development run of the former pump, but its lock run took over 60 CPU-minutes, s
 waveform of CI's run (`doc/lock_tt.png`) undershoots to −28 ps near 190 ns and still approaches its static value
 at the end.
 
-CI's run of commit 6dfe6ac spent 5260 s on the rows and 1885 s on the faults, against 45 minutes in all (pending
-ci_time). It did not run alone. Development runs shared the machine for its first 7 minutes, and the next CI run
-(of commit f14b715) started while its faults ran, so both figures are high. lock_tt's lock run, about 103,500
-whole-transistor time points, ran from 14 to 90 minutes into the run and sets the rows' wall time by itself. The
-fault c1_decade_low reruns bench model at three corners, which now adds six oscillator runs a corner for the local
-slope. The previous release's CI, alone on this machine, took 5151 s and 461 CPU-minutes.
+CI's run of commit 5a09612, alone on this machine, took 5971 s and 524 CPU-minutes: 4850 s on the rows and 1033 s
+on the faults, against 45 minutes in all (pending ci_time). lock_tt's lock run, about 103,500 whole-transistor
+time points, sets the rows' wall time by itself, and the faults run after the rows. The fault c1_decade_low reruns
+bench model at three corners, with six oscillator runs a corner for the local slope. The previous release's CI,
+alone on this machine, took 5151 s and 461 CPU-minutes.
 
 The oscillator and its load from the same run (schematic, block budgets of the architecture):
 
@@ -207,8 +207,8 @@ under 1 ps):
 | model's settled error less the settling run's (row model_static_error, ±5 ps) | +2.7 ps | +6.0 ps | +3.5 ps |
 
 With DIV leading the agreement is met at every corner (it was 22.0 % at slow before the model took the pump's
-offset and the charge per ps of UP and of DN apart); the model's settled error misses at slow as it does with DIV
-lagging (pending model_static_error).
+offset and the charge per ps of UP and of DN apart); the model's settled error missed at slow in that run. That run
+is older than the bias cell's second loop and the pump's knee in the model.
 
 **Crossing corners** (`make crossings`: each block's shortest bench at corners beyond the specification's, defined
 in `benches/extra/extra.toml`): ss_cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 12), ff_hot (ff, 1.14 V, 125 °C,
@@ -238,7 +238,8 @@ four crossings, and their cells have not changed since.
 | outbuf | duty 49.1–50.7 %, edges ≤ 35.6 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 33.2 % of the supply) | power 8.61 / 10.35 / 8.41 / 12.96 / 8.61 mW |
 
 The model bench at ff_hot_hv (ff, 1.26 V, 125 °C, bcs passives, Q 12), where the tank swings hardest, gives a
-bandwidth of 2.94–4.10 MHz, peaking 0.88–1.10 dB, cold lock 6.43 µs and relock 0.86 µs (development run). There the
+bandwidth of 2.94–4.10 MHz, peaking 0.88–1.10 dB, cold lock 6.51 µs and relock 0.95 µs, the last within 5 % of
+its 1 µs row, from the hold near VLO with DIV early (development run of commit 5a09612). There the
 band's local slope is 53.7 MHz/V at VLO and 72.6 MHz/V at VMID. With the former bias cell the same bench read
 2.67 MHz at VLO.
 

@@ -737,8 +737,9 @@ divider's output stage):
   side, its charge per ps from blocks 50 ps out (UP 518 µA at slow), while the pump's charge per ps falls with the
   pulse's width: a block 114 ps out gave 42.5 fC where that line gives 59 fC. Fix: the model's pump has a knee at
   50 ps of a branch on alone and a second charge per ps beyond it (cp_iup_far_a, cp_idn_far_a), which takes the
-  line to the charge of a block 100 ps out (bench pfd_cp's sides run). With the far gains of development runs of
-  those blocks, the model against CI's settling runs of commit 6dfe6ac gave 6.6 / 10.9 / 5.3 % at tt / slow /
-  fast (12.3 / 28.7 / 10.1 % with one line). Still not in the model: after a run of long UP pulses the pump gives
-  6 to 10 fC more a cycle near its zero than the blocks show (the settling run's edges 16 to 20, and a drive run
-  of the same errors), a memory of about five cycles.
+  line to the charge of a block 100 ps out (bench pfd_cp's sides run). CI's run of commit 5a09612: 6.6 / 8.6 /
+  5.3 % at tt / slow / fast (12.3 / 28.7 / 10.1 % with one line; UP's charge per ps beyond the knee 282 / 234 /
+  308 µA against 440 / 518 / 409 µA near the zero). Relock at ff_hot_hv became 0.95 µs (0.86 µs with one line).
+  Still not in the model: after a run of long UP pulses the pump gives 6 to 10 fC more a cycle near its zero than
+  the blocks show (the settling run's edges 16 to 20, and a drive run of the same errors), a memory of about five
+  cycles.
