@@ -382,8 +382,6 @@ module pll_bench;
     return worst;
   endfunction
 
-  // C1's voltage after a current i for t from V = V1 = v0, by Euler steps of h on the two equations with VCTRL
-  // clamped at vdd once it gets there (independent of the filter's rail segments); also the time VCTRL reached vdd.
   // The pump's charge for a branch on alone for w seconds at scale s and gain 1: its near line up to the knee,
   // its far line beyond (up: UP's side, positive; else DN's side, negative).
   function automatic real lone_charge(bit up, real s, real w);
@@ -392,8 +390,9 @@ module pll_bench;
     return up ? s * (cp_iup_a * near_w + cp_iup_far_a * far_w) : -s * (cp_idn_a * near_w + cp_idn_far_a * far_w);
   endfunction
 
-  // C1's voltage after an UP pulse of t seconds at scale s from v0, by small steps h, VCTRL clamped at vdd; the
-  // current is s * cp_iup_a up to the knee and s * cp_iup_far_a after it.
+  // C1's voltage after an UP pulse of t seconds at scale s from V = V1 = v0, by Euler steps of h on the two
+  // equations with VCTRL clamped at vdd once it gets there (independent of the filter's rail segments); also the
+  // time VCTRL reached vdd. The current is s * cp_iup_a up to the knee and s * cp_iup_far_a after it.
   function automatic real rail_reference(real v0, real s, real t, real h, output real t_rail);
     real v = v0, v1 = v0, dv, dv1, i;
     bit railed = 0;

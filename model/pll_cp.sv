@@ -49,5 +49,4 @@ package pll_cp;
     if (dn && !up) return -scale(code) * gain(v) * (alone_s < cp_knee_s ? cp_idn_a : cp_idn_far_a);
     return 0.0;
   endfunction
-
 endpackage
