@@ -50,12 +50,12 @@ C {lab_pin.sym} -20 420 0 0 {name=l16 lab=OUTP}
 C {lab_pin.sym} 20 450 0 0 {name=l17 lab=OUTN}
 C {lab_pin.sym} 20 420 0 0 {name=l18 lab=VSS}
 T {feedback injection OUTP->OUTN, equal to M3} 80 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT l=0.26u w=194u ng=97 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT l=0.26u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l19 lab=TM}
 C {lab_pin.sym} -20 560 0 0 {name=l20 lab=TG}
 C {lab_pin.sym} 20 590 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 560 0 0 {name=l22 lab=VSS}
-T {tail, 2x minimum length: 194u against MD's 4u mirrors 100 uA by 48.5 (about 4.3-4.8 mA over corners with RCT's drop: <= 5 mA, and <= 6 mW at tt; 5 % more than 184u gave, which restores the slow corner's amplitude); wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
+T {tail, 2x minimum length: 192u against MD's 4u mirrors IBVCO by 48 (4.03 / 4.35 / 4.79 mA at slow / tt / fast, 4.97 mA at the hot, fast, low-supply crossing where IBVCO is highest: <= 5 mA, and <= 6 mW at tt; slow's amplitude, 0.654 V against 0.64, and start margin, 2.03 against 2, set the floor); wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEN l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} -20 700 0 0 {name=l24 lab=ENA}

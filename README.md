@@ -229,18 +229,18 @@ four crossings, and their cells have not changed since.
 | cp | Icp·R −4.9…+5.3 %, leakage, power ≤ 0.78 mW, PA and NA steps ≤ 41.9 mV, mismatch 0.34 / 0.37 % (ss_cold / ff_wcs) | mismatch 2.47 / 2.29 % (ff_hot / ss_bcs); charge slope +10.2 / +20.0 % (ss_cold / ss_bcs) |
 | lockdet (bench pfd_margin, the loop's edges) | window 36.1–48.9 ps on both sides; margin at the settled point 28.1 / 31.3 / 22.9 / 35.2 ps (ss_cold / ff_hot / ss_bcs / ff_wcs; static error −18.2…+0.9 ps) | – |
 | lpf | R, C1, C2 within their ranges | – |
-| vco_fine | slew 5.58 µs or more, step 7.00–7.41 MHz | – |
-| vco | device voltage 1.28–1.40 V, start margin 2.48–2.92, start 2.3–3.0 ns, amplitude 0.654–0.825 V, VCTRL current 2.1–9.7 nA, Kvco spread 2.4–7.6 % at ff_hot, ss_bcs and ff_wcs | tail 5.01 mA at ff_hot; Kvco spread 8.84 / 8.81 % (ss_cold / ss_cold_q10) |
-| vco_drift (a held band from −40 to 125 °C at the corner's process, supply and passives) | margin 5.3–13.6 MHz, drift 21.7–29.6 MHz | – |
-| osc_clock (pll_osc with the bias cell, the band nearest 5 GHz) | CKP and CKN swing 109–119 % of the supply, tank 0.68–0.78 V (0.68 V at ss_cold_q10) | – |
+| vco_fine | slew 5.58 µs or more, step 7.02–7.45 MHz | – |
+| vco | tail 3.62–4.97 mA, device voltage 1.28–1.40 V, start margin 2.46–2.90, start 2.3–3.0 ns, amplitude 0.649–0.821 V, VCTRL current 2.6–5.6 nA, Kvco spread 2.6–7.6 % at ff_hot, ss_bcs and ff_wcs | Kvco spread 8.93 / 8.86 % (ss_cold / ss_cold_q10) |
+| vco_drift (a held band from −40 to 125 °C at the corner's process, supply and passives) | margin 5.4–14.1 MHz, drift 21.3–29.6 MHz | – |
+| osc_clock (pll_osc with the bias cell, the band nearest 5 GHz) | CKP and CKN swing 109–119 % of the supply, tank 0.67–0.77 V (0.67 V at ss_cold_q10) | – |
 | div2 | divides by 2 at 4.2, 5.0 and 6.0 GHz, no D2 rise in reset, power 0.90–1.51 mW at 6 GHz, dead-oscillator reading 5.41–6.55 GHz (8–31 % from the target) | – |
 | div16 | every row (count 16 at 4.2 and 6.0 GHz, first DIV 29.1–31.1 VCO cycles after the release, edges ≤ 57.3 ps, retiming margins ≥ 174 ps), with the CML div2 ahead of it | – |
 | outbuf | duty 49.1–50.7 %, edges ≤ 35.6 ps, input load, CKDIV divides at 4.2–6.0 GHz (at 6 GHz CKDIV swings ≥ 33.2 % of the supply) | power 8.61 / 10.35 / 8.41 / 12.96 / 8.61 mW |
 
 The model bench at ff_hot_hv (ff, 1.26 V, 125 °C, bcs passives, Q 12), where the tank swings hardest, gives a
-bandwidth of 2.94–4.10 MHz, peaking 0.88–1.10 dB, cold lock 6.51 µs and relock 0.95 µs, the last within 5 % of
-its 1 µs row, from the hold near VLO with DIV early (development run of commit 5a09612). There the
-band's local slope is 53.7 MHz/V at VLO and 72.6 MHz/V at VMID. With the former bias cell the same bench read
+bandwidth of 2.91–4.08 MHz, peaking 0.89–1.10 dB, cold lock 6.45 µs and relock 0.94 µs, the last within 6 % of
+its 1 µs row, from the hold near VLO with DIV early (development run of the oscillator with the 192 µm tail). There
+the band's local slope is 53.4 MHz/V at VLO and 72.3 MHz/V at VMID. With the former bias cell the same bench read
 2.67 MHz at VLO.
 
 These misses stand in `signoff/pending` under the keys crossing_cp, crossing_vco and crossing_outbuf.
