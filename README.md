@@ -23,8 +23,8 @@ latched UP pulse. div2 is a CML divide-by-2; div16 is a ripple of TSPC-class sta
 
 ## Results
 
-Figures from CI's run of commit 5a09612 on a clean clone of this machine (`bash .ci/run` with an empty HOME,
-2026-12-25; `signoff run signoff/horizonclock.toml`: 104 of 121 items met, every miss on the pending list, the
+Figures from CI's run of commit 1b5203b on a clean clone of this machine (`bash .ci/run` with an empty HOME,
+2026-12-26; `signoff run signoff/horizonclock.toml`: 104 of 121 items met, every miss on the pending list, the
 three faults caught; **SIGNOFF OPEN**). Source: **schematic** (xschem cells with estimated wire loads; nothing
 is drawn or extracted yet), **model** (the real-number model, fitted at the corner to schematic block runs by its
 own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10), fast (ff,
@@ -33,22 +33,22 @@ own bench), or **RTL**. Corners: tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, 
 
 | row (specification) | limit | tt | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.682 / 5.261 | 4.540 / 5.164 | 4.809 / 5.345 | schematic, vco_range | met |
-| least overlap of adjacent bands (each band's span over VCTRL 0.3 V to vdd − 0.3 V, fine bank at mid-code) | ≥ 30 % | 54.1 % | 46.1 % | 61.9 % | schematic, vco_range | met |
-| closed-loop bandwidth (5 points a corner, Kvco from the band's local slope) | 2.5–5.5 MHz | 4.07–4.20 | 4.59–5.23 | 2.94–3.35 | model, model | met |
-| peaking (5 points a corner) | ≤ 1.5 dB | 0.76–0.78 | 0.58–0.63 | 1.02–1.12 | model, model | met |
-| cold-start lock from ENA, band search included | ≤ 12 µs | 4.41 | 6.41 | 4.58 | model, model | met |
-| relock after a 10 µs hold (VCTRL near VLO, near VHI, HOLD 1 µs after a fine step; DIV early and late) | ≤ 1 µs | 0.47 | 0.44 | 0.87 | model, model | met |
-| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 28.4 ps | – | – | schematic, lock_tt | met |
-| whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.8 ps / 32 / 32 / 18.30 mW | – | – | schematic, lock_tt | met |
-| whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 20.3 ps | – | – | schematic, lock_tt | **missed** (pending) |
-| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 15.1 / 122.3 / 0.67 | 17.4 / 122.5 / 2.34 | 8.2 / 122.9 / 0.28 | schematic, loop | met |
-| settling run: mean error (the loop's static error) | ±30 ps | −14.7 ps | −17.1 ps | −8.1 ps | schematic, loop | met |
-| ten cycles on transistors, one run: count; first error lag / lead | 32; inside ±50 ps | 32; +39.1 / −39.3 | 32; +39.2 / −39.1 | 32; +38.3 / −38.5 | schematic, loop | met |
-| ten cycles: pump's net charge, lag / lead half | > 0 / < 0 | +88.4 / −42.0 fC | +92.3 / −37.9 fC | +76.2 / −52.3 fC | schematic, loop | met (sign 1) |
-| model against the settling run | ≤ 20 % | 6.6 % | 8.6 % | 5.3 % | model and schematic, loop | met |
-| model's settled error less the settling run's | ±5 ps | +3.5 ps | +4.0 ps | +2.9 ps | model and schematic, loop | met |
-| reference spur | ≤ −40 dBc | −78.7 | −75.3 | −80.7 | schematic (the schematic oscillator's gain), spur | met |
+| oscillator range, lowest / highest (settled bands) | ≤ 4.90 / ≥ 5.10 GHz | 4.683 / 5.262 | 4.540 / 5.165 | 4.810 / 5.347 | schematic, vco_range | met |
+| least overlap of adjacent bands (each band's span over VCTRL 0.3 V to vdd − 0.3 V, fine bank at mid-code) | ≥ 30 % | 54.1 % | 46.2 % | 61.8 % | schematic, vco_range | met |
+| closed-loop bandwidth (5 points a corner, Kvco from the band's local slope) | 2.5–5.5 MHz | 4.01–4.27 | 4.67–5.18 | 2.94–3.38 | model, model | met |
+| peaking (5 points a corner) | ≤ 1.5 dB | 0.75–0.78 | 0.59–0.62 | 1.02–1.12 | model, model | met |
+| cold-start lock from ENA, band search included | ≤ 12 µs | 4.43 | 6.37 | 4.71 | model, model | met |
+| relock after a 10 µs hold (VCTRL near VLO, near VHI, HOLD 1 µs after a fine step; DIV early and late) | ≤ 1 µs | 0.47 | 0.44 | 0.88 | model, model | met |
+| whole loop on transistors: worst error, last 32 cycles | ≤ 50 ps | 23.4 ps | – | – | schematic, lock_tt | met |
+| whole loop: start error / INWIN cycles / count / power | ≥ 100 ps / 32 / 32 / ≤ 30 mW | 118.8 ps / 32 / 32 / 18.22 mW | – | – | schematic, lock_tt | met |
+| whole loop: drift (plain 60-cycle start) | ≤ 5 ps | 19.1 ps | – | – | schematic, lock_tt | **missed** (pending) |
+| settling run: worst error / start / drift (fast-mode start, 80 cycles) | ≤ 50 / ≥ 100 / ≤ 5 ps | 10.1 / 122.5 / 0.78 | 17.6 / 122.5 / 2.73 | 8.5 / 122.9 / 0.13 | schematic, loop | met |
+| settling run: mean error (the loop's static error) | ±30 ps | −9.7 ps | −17.3 ps | −8.4 ps | schematic, loop | met |
+| ten cycles on transistors, one run: count; first error lag / lead | 32; inside ±50 ps | 32; +39.1 / −38.5 | 32; +39.2 / −39.2 | 32; +38.4 / −38.5 | schematic, loop | met |
+| ten cycles: pump's net charge, lag / lead half | > 0 / < 0 | +71.9 / −47.9 fC | +93.8 / −38.1 fC | +77.5 / −52.0 fC | schematic, loop | met (sign 1) |
+| model against the settling run | ≤ 20 % | 13.6 % | 8.1 % | 5.7 % | model and schematic, loop | met |
+| model's settled error less the settling run's | ±5 ps | −1.4 ps | +4.5 ps | +2.9 ps | model and schematic, loop | met |
+| reference spur | ≤ −40 dBc | −78.7 | −75.3 | −80.6 | schematic (the schematic oscillator's gain), spur | met |
 | static phase error (REF and DIV through kit buffers) | ±30 ps | −13.5 ps | −18.3 ps | −9.7 ps | schematic, pfd_cp | met |
 | static phase error with mismatch, mean ± 3σ of 20 samples | ±30 ps | −54.4…+21.8 ps | – | – | schematic, pfd_cp | **missed** (pending) |
 | logic bench failures / checks; reset test's unknown outputs | 0 / ≥ 1; 0 | 0 / 84; 0 | – | – | RTL, logic, logic_reset | met |
@@ -72,38 +72,41 @@ at every corner. The pump's charge per ps of error falls with the pulse's width 
 on UP's side and 234 µA beyond 50 ps), so the model's pump has a knee: its charge per ps near the zero comes from
 blocks 50 ps out and beyond the knee from blocks 100 ps out (bench pfd_cp's sides run in the model's
 characterisation). The model's error follows the settling run's cycle by cycle at the three corners (read from CI's
-runs of bench loop); at slow it undershoots to −16 ps where the transistors reach −25 ps, because after a run of
-long UP pulses the pump gives 6 to 10 fC a cycle more near its zero than the blocks show. The ten-cycle check is one run a corner: it lags by 40 ps for five cycles,
+runs of bench loop). At slow it undershoots to −16 ps where the transistors reach −25 ps, because after a run of
+long UP pulses the pump gives 6 to 10 fC a cycle more near its zero than the blocks show. At tt the settling run
+locks at VCTRL 0.70 V, above VMID, where the pump's charge per ps is lower than the blocks at VMID give the model
+(pump_window_slope), so the model's error falls faster: 49 ps at cycle 10 where the transistors read 66 ps. The ten-cycle check is one run a corner: it lags by 40 ps for five cycles,
 stops, reads its own last lag pair and moves the reference so that DIV leads for five more; each half is judged by
 the pump's net charge (C1 ΔV(C1) + C2 ΔV(VCTRL) between instants where the pump idles). lock_tt from the same
 fast-mode preset as the settling run (110 ps start, 66 cycles) met every lock_tt row with 3.6 ps of drift in a
 development run of the former pump, but its lock run took over 60 CPU-minutes, so CI keeps the plain start; the
-waveform of CI's run (`doc/lock_tt.png`) undershoots to −28 ps near 190 ns and still approaches its static value
-at the end.
+waveform of CI's run (`doc/lock_tt.png`) undershoots to −23.4 ps near 212 ns and still approaches its static
+value at the end (−16.9 ps at the last edge).
 
-CI's run of commit 5a09612, alone on this machine, took 5971 s and 524 CPU-minutes: 4850 s on the rows and 1033 s
+CI's run of commit 1b5203b, alone on this machine, took 3117 s and 264 CPU-minutes: 2584 s on the rows and 486 s
 on the faults, against 45 minutes in all (pending ci_time). lock_tt's lock run, about 103,500 whole-transistor
 time points, sets the rows' wall time by itself, and the faults run after the rows. The fault c1_decade_low reruns
-bench model at three corners, with six oscillator runs a corner for the local slope. The previous release's CI,
-alone on this machine, took 5151 s and 461 CPU-minutes.
+bench model at three corners, with six oscillator runs a corner for the local slope. The same machine took 5971 s
+and 524 CPU-minutes for commit 5a09612, whose lock run had the same number of time points (103,517 here), so this
+machine's speed varies between runs.
 
 The oscillator and its load from the same run (schematic, block budgets of the architecture):
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| Kvco over the lock window (printed) / its spread | – / ≤ 8 % | 75.3 / 1.6 % | 74.3 / 3.4 % | 77.3 / 1.9 % | met |
-| start-up margin at CB 31, VCTRL 0.3 V | ≥ 2 | 2.89 | 2.04 | 3.90 | met |
+| Kvco over the lock window (printed) / its spread | – / ≤ 8 % | 75.4 / 1.7 % | 74.5 / 3.6 % | 77.4 / 2.3 % | met |
+| start-up margin at CB 31, VCTRL 0.3 V | ≥ 2 | 2.87 | 2.03 | 3.88 | met |
 | start-up from VCOEN at CB 0 / 15 / 31 | ≤ 50 ns | 2.2 / 2.3 / 2.7 | 2.8 / 3.4 / 3.8 | 1.6 / 1.9 / 2.0 | met |
-| amplitude, peak differential | 0.64–0.96 V | 0.777 | 0.659 | 0.863 | met |
-| VCTRL's current with the oscillator running | ≤ 20 nA | 3.1 | 6.4 | 6.1 | met |
-| largest voltage across two terminals of an lv device | ≤ 1.5 V | 1.357 | 1.272 | 1.455 | met |
-| worst adjacent pair's coarse step over its span | ≤ 0.65 | 0.46 | 0.55 | 0.39 | met |
-| tail current / power (power at tt) | ≤ 5 mA / ≤ 6 mW | 4.39 / 5.55 | 4.07 | 4.83 | met |
+| amplitude, peak differential | 0.64–0.96 V | 0.773 | 0.654 | 0.859 | met |
+| VCTRL's current with the oscillator running | ≤ 20 nA | 5.6 | 6.6 | 1.4 | met |
+| largest voltage across two terminals of an lv device | ≤ 1.5 V | 1.356 | 1.271 | 1.455 | met |
+| worst adjacent pair's coarse step over its span | ≤ 0.65 | 0.46 | 0.54 | 0.39 | met |
+| tail current / power (power at tt) | ≤ 5 mA / ≤ 6 mW | 4.35 / 5.50 | 4.03 | 4.79 | met |
 | output buffer: CKP duty, worst edge | 47–53 %, ≤ 40 ps | 50.2 %, 27.0 ps | 52.2 %, 38.7 ps | 50.1 %, 19.2 ps | met |
 | CKDIV clocks div2 at 4.2 / 5.0 / 6.0 GHz (ratio) | 2 | 2 / 2 / 2 | 2 / 2 / 1.999 | 2 / 2 / 2 | met |
 | IBVCO / IBBUF from the bias cell | 75–130 / 37.5–65 µA | 96.2 / 48.6 | 94.1 / 49.7 | 101.3 / 49.8 | met |
-| serializer clock from pll_osc with the bias cell, CKP and CKN swing (bench osc_clock) | ≥ 90 % of vdd | 112.8 % | 111.7 % | 111.6 % | met |
-| held band over −40…125 °C, what the fine bank and window can still follow less its drift (bench vco_drift) | ≥ 0 MHz | 7.6 | 13.6 | 6.4 | met |
+| serializer clock from pll_osc with the bias cell, CKP and CKN swing (bench osc_clock) | ≥ 90 % of vdd | 112.8 % | 111.7 % | 111.9 % | met |
+| held band over −40…125 °C, what the fine bank and window can still follow less its drift (bench vco_drift) | ≥ 0 MHz | 7.7 | 14.1 | 6.4 | met |
 | output buffer power | ≤ 4 mW | 10.92 | 8.57 | 12.81 | **missed** (pending: out of reach with these loads and edges) |
 | div2: power at 6 GHz / dead-oscillator reading from the target | ≤ 2 mW / ≥ 5 % | 1.29 / 19.8 % | 0.94 / 9.4 % | 1.74 / 32.3 % | met |
 

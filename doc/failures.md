@@ -607,7 +607,9 @@ divider's output stage):
   105.3 µA). The chosen mix rises by about 10 % from −40 to 125 °C at tt, which the drift margin absorbs. With RC at
   54 µm the tail reached 5.04 mA at ff_hot and ss_bcs (bench vco at the crossings), so RC is 56 µm and IBVCO
   96 µA at tt. With RC at 56 µm the tail still read 5.01 mA at ff_hot, so the tail device is 192 µm in place of
-  194 µm (a ratio of 48): 4.97 mA at ff_hot, with slow's amplitude at 0.654 V and start margin at 2.03. The
+  194 µm (a ratio of 48): 4.97 mA at ff_hot, with slow's amplitude at 0.654 V and start margin at 2.03. In CI's
+  run of that commit the settling run at tt locked at VCTRL 0.70 V, above VMID, where the pump gives less charge
+  per ps than the model's blocks at VMID, and model_agreement at tt rose from 6.6 to 13.6 % (met). The
   vco, vco_fine, vco_range, outbuf and outbuf_6g benches now take their currents from the bias cell, and bench
   model takes Kvco at each judged point from the band's local slope (runs 25 mV either side of VLO, VMID and
   VHI) in place of the quadratic's derivative.
