@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l19 lab=TM}
 C {lab_pin.sym} -20 560 0 0 {name=l20 lab=TG}
 C {lab_pin.sym} 20 590 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 560 0 0 {name=l22 lab=VSS}
-T {tail, 2x minimum length: 192u against MD's 4u mirrors IBVCO by 48 (4.03 / 4.35 / 4.79 mA at slow / tt / fast, 4.97 mA at the hot, fast, low-supply crossing where IBVCO is highest: <= 5 mA, and <= 6 mW at tt; slow's amplitude, 0.654 V against 0.64, and start margin, 2.03 against 2, set the floor); wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
+T {tail, 2x minimum length: 192u against MD's 4u mirrors IBVCO by 48: within 5 mA where the bias cell's IBVCO is highest (ff, 1.14 V, 125 C; 194u was not) while the slow corner keeps its amplitude and 2x start-up margin; wide for a low saturation voltage under TAIL at the slow corner. It conducts whether or not VCOEN is high} 80 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEN l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} -20 700 0 0 {name=l24 lab=ENA}
